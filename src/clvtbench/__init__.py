@@ -1,0 +1,1 @@
+"""Regression bench for sky130 stage timing over supply and temperature."""

@@ -1,0 +1,73 @@
+"""Characterised cells at one corner, as the Liberty writer takes them. Units: ns, pF, V, nW, pJ."""
+
+import dataclasses
+
+
+@dataclasses.dataclass
+class Table:
+    """Values indexed by input_net_transition (rows, ns) and total_output_net_capacitance (columns, pF)."""
+
+    slews: tuple
+    loads: tuple
+    values: list  # values[slew index][load index]
+
+    def __post_init__(self):
+        if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
+            raise ValueError(f"table of {len(self.values)} rows does not fit {len(self.slews)} x {len(self.loads)} indices")
+
+
+@dataclasses.dataclass
+class TimingArc:
+    """One timing group: the related input pin and the output's tables, slowest side state at each entry."""
+
+    related_pin: str
+    timing_sense: str  # negative_unate, positive_unate or non_unate
+    timing_type: str  # combinational
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+    rise_power: Table  # internal energy, pJ, output rising
+    fall_power: Table  # internal energy, pJ, output falling
+
+
+@dataclasses.dataclass
+class InputPin:
+    name: str
+    rise_capacitance: float  # pF
+    fall_capacitance: float  # pF
+
+    @property
+    def capacitance(self):
+        return (self.rise_capacitance + self.fall_capacitance) / 2
+
+
+@dataclasses.dataclass
+class CellModel:
+    name: str
+    area: float  # um2
+    area_source: str  # a sentence saying where the area comes from
+    inputs: list  # InputPin
+    output: str
+    function: str
+    max_capacitance: float  # pF
+    arcs: list  # TimingArc
+    leakage: list  # (when, nW), one per input state
+
+    @property
+    def cell_leakage_power(self):
+        return sum(value for _, value in self.leakage) / len(self.leakage)
+
+
+@dataclasses.dataclass
+class LibraryModel:
+    """One Liberty file: a corner's cells and the conventions copied from the kit."""
+
+    name: str  # clvtbench__CORNER
+    corner: str
+    process: str  # model section, such as tt
+    voltage: float
+    temperature: float
+    conventions: dict  # from kit.conventions()
+    generator: str  # what wrote the file and from which run (configuration hash)
+    cells: list  # CellModel

@@ -1,0 +1,136 @@
+"""One ngspice process driven over its pipe, and plain batch runs."""
+
+import os
+import re
+import select
+import subprocess
+import time
+from pathlib import Path
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
+FAILED = re.compile(r"^\s*meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!", re.I)
+ERROR = re.compile(r"^\s*(Error\b|error:|Fatal\b)|Timestep too small|simulation\(s\) aborted|no such (command|vector)|"
+                   r"Unable to open|doAnalyses:", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(folder):
+    """ngspice reads .spiceinit from SPICE_USERINIT_DIR, and runs on one thread."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+
+
+def measures(text):
+    """({name: value} of 'name = number' lines, [names of failed measures])."""
+    values, failed = {}, []
+    for line in text.split("\n"):
+        if match := FAILED.match(line):
+            failed.append(match[1].lower())
+        elif match := MEASURE.match(line.strip()):
+            values[match[1].lower()] = float(match[2])
+    return values, failed
+
+
+def errors(text):
+    """Lines that void a run. A failed measure is not one of them: see measures."""
+    return [line.strip() for line in text.split("\n")
+            if ERROR.search(line) and not FAILED.match(line) and "out of interval" not in line
+            and not line.strip().lower().startswith("error: measure")]
+
+
+class Session:
+    """An ngspice process in pipe mode. Each call sends lines and reads up to a marker.
+
+    The guard is wall-clock and only turns a hung process into a failure."""
+
+    def __init__(self, deck, folder, guard_seconds=900):
+        self.folder = Path(folder)
+        self.guard = guard_seconds
+        self.count = 0
+        self.transcript = open(self.folder / "control.txt", "w")
+        self.log = open(self.folder / "session.log", "w")
+        started = time.monotonic()
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        env=environment(self.folder))
+        self.buffer = b""
+        loaded = self.send([])
+        self.load_seconds = time.monotonic() - started
+        if problems := errors(loaded):
+            self.close()
+            raise SimulationError(f"loading {deck} failed: {problems[0]}")
+
+    def send(self, lines):
+        """Send control lines and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        text = "\n".join([*lines, f"echo {marker}"]) + "\n"
+        self.transcript.write(text)
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice exited with code {self.process.wait()}") from None
+        deadline = time.monotonic() + self.guard
+        while (end := self.buffer.find(f"\n{marker}\n".encode())) < 0 and not self.buffer.startswith(f"{marker}\n".encode()):
+            remaining = deadline - time.monotonic()
+            if remaining <= 0:
+                self.close()
+                raise SimulationError(f"ngspice gave no answer within {self.guard} s")
+            ready, _, _ = select.select([self.process.stdout], [], [], remaining)
+            if ready:
+                chunk = os.read(self.process.stdout.fileno(), 1 << 16)
+                if not chunk:
+                    code = self.process.wait()
+                    self.log.write(self.buffer.decode(errors="replace"))
+                    raise SimulationError(f"ngspice exited with code {code}")
+                self.buffer += chunk
+        end = max(end, -1) + 1
+        reply, self.buffer = self.buffer[:end].decode(errors="replace"), self.buffer[end + len(marker) + 1:]
+        self.log.write(reply)
+        return reply
+
+    def rss_kb(self):
+        try:
+            status = Path(f"/proc/{self.process.pid}/status").read_text()
+        except OSError:
+            return float("nan")
+        match = re.search(r"^VmRSS:\s+(\d+)", status, re.M)
+        return int(match[1]) if match else float("nan")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired, ValueError):
+                self.process.kill()
+                self.process.wait()
+        self.transcript.close()
+        self.log.close()
+        return self.process.returncode
+
+
+def batch(deck, folder, guard_seconds=900):
+    """Run a deck with ngspice -b in folder. Returns the printed text; raises on an error or a non-zero exit."""
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                              text=True, env=environment(folder), timeout=guard_seconds)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} gave no answer within {guard_seconds} s") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if problems := errors(text):
+        raise SimulationError(f"{deck}: {problems[0]}")
+    if done.returncode:
+        raise SimulationError(f"{deck}: ngspice exited with code {done.returncode}")
+    return text

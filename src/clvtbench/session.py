@@ -1,0 +1,322 @@
+"""NLDM sessions: one ngspice process per cell and configuration, looping over PVT points with alter."""
+
+import csv
+import dataclasses
+import itertools
+import json
+import math
+import time
+from pathlib import Path
+
+from . import config, kit
+from .ngspice import Session, SimulationError, batch, errors, measures
+
+DECKS = config.ROOT / "decks"
+START = 0.01  # ns before the input edge starts
+STEPS = 2000  # maximum step is the window over this
+DOUBLINGS = 2
+FRESH_TOLERANCE = 0.005
+
+# At ngspice's default gmin the conductance across each junction draws more
+# than the devices leak, so the operating points for leakage use a smaller one.
+DEFAULT_GMIN = 1e-12
+LEAKAGE_GMIN = 1e-15
+
+TIMING_FIELDS = ("kind", "corner", "vdd", "temp", "pin", "side", "edge", "slew", "load", "delay", "transition",
+                 "supply_charge", "input_charge", "start_current", "window", "tries", "rss_kb")
+LEAKAGE_FIELDS = ("kind", "corner", "vdd", "temp", "state", "supply_current")
+
+
+class PointError(SimulationError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    corner: str
+    pin: str
+    side: str
+    edge: str  # edge of the input: rise or fall
+    slew: float  # ns, the input_net_transition index
+    load: float  # pF
+
+    def __str__(self):
+        return (f"{self.corner} {self.pin} {self.edge} side {self.side} "
+                f"slew {self.slew:g} ns load {self.load:g} pF")
+
+
+def output_edge(arc, edge):
+    if arc.sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    if arc.sense == "positive_unate":
+        return edge
+    raise SimulationError(f"arc {arc.pin}: {arc.sense} arcs are not characterised yet")
+
+
+def node(port, cell):
+    if port in ("VGND", "VNB"):
+        return "0"
+    if port in ("VPWR", "VPB"):
+        return "vpwr"
+    return port.lower()
+
+
+def ramp(slew, conventions, edge):
+    """Rail-to-rail time of an input ramp whose transition index is slew."""
+    lower = conventions[f"slew_lower_threshold_pct_{edge}"]
+    upper = conventions[f"slew_upper_threshold_pct_{edge}"]
+    return slew / conventions["slew_derate_from_library"] / ((upper - lower) / 100)
+
+
+def pulse(low, high, ramp_ns, edge):
+    """PULSE arguments (V, ns) of an edge that starts at START and holds."""
+    first, second = (low, high) if edge == "rise" else (high, low)
+    return f"{first:g} {second:g} {START:g}n {ramp_ns:.6g}n {ramp_ns:.6g}n 1e6n 2e6n"
+
+
+def level_pulse(level):
+    return f"{level:g} {level:g} 0 1n 1n 1e6n 2e6n"
+
+
+def render(template, **fields):
+    return (DECKS / template).read_text().format(**fields)
+
+
+def deck_fields(cell, configuration, corner):
+    return {
+        "cell": cell.name, "configuration": configuration.run_name, "netlist": cell.netlist,
+        "model_file": kit.expand(configuration.model_file), "section": corner.section,
+        "method": configuration.method, "reltol": f"{configuration.reltol:g}",
+        "nodes": " ".join(node(port, cell) for port in cell.ports), "output": node(cell.output, cell),
+    }
+
+
+def measure_lines(pin, out, edge, out_edge, vdd, conventions, stop):
+    half_in = vdd * conventions[f"input_threshold_pct_{edge}"] / 100
+    half_out = vdd * conventions[f"output_threshold_pct_{out_edge}"] / 100
+    low = vdd * conventions[f"slew_lower_threshold_pct_{out_edge}"] / 100
+    high = vdd * conventions[f"slew_upper_threshold_pct_{out_edge}"] / 100
+    first, last = (low, high) if out_edge == "rise" else (high, low)
+    return [
+        f"meas tran delay trig v({pin}) val={half_in:.6g} {edge}=1 targ v({out}) val={half_out:.6g} {out_edge}=1",
+        f"meas tran transition trig v({out}) val={first:.6g} {out_edge}=1 targ v({out}) val={last:.6g} {out_edge}=1",
+        f"meas tran supply_charge integ vdd#branch from=0 to={stop:.6g}n",
+        f"meas tran input_charge integ v{pin}#branch from=0 to={stop:.6g}n",
+        f"meas tran start_current find vdd#branch at=0",
+    ]
+
+
+class NldmSession:
+    """Runs every point of one cell under one configuration and section, and writes its result file."""
+
+    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, slews=None, loads=None):
+        if len({corner.section for corner in corner_list}) != 1:
+            raise SimulationError("one session serves one model section")
+        self.cell, self.configuration, self.corners = cell, configuration, corner_list
+        self.conventions = conventions
+        self.slews = tuple(slews or grid.slews)
+        self.loads = tuple(loads or grid.loads[cell.name])
+        self.first_window = grid.first_window
+        self.folder = Path(folder) / cell.name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.rows, self.leakage, self.simulations = [], [], 0
+
+    def plan(self):
+        """Every timing point in loop order: corner, arc, side state, edge, slew, load."""
+        for corner, arc in itertools.product(self.corners, self.cell.arcs):
+            for side, edge, slew, load in itertools.product(arc.side_names(), ("rise", "fall"), self.slews, self.loads):
+                yield Point(corner.name, arc.pin, side, edge, slew, load)
+
+    def states(self):
+        return input_states(self.cell.inputs)
+
+    def run(self):
+        started = time.monotonic()
+        first = self.corners[0]
+        sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse({level_pulse(0)})" for pin in self.cell.inputs)
+        deck = self.folder / "session.sp"
+        deck.write_text(render("nldm.sp", **deck_fields(self.cell, self.configuration, first), vdd=f"{first.vdd:g}",
+                               sources=sources, load=f"{self.loads[0]:g}p"))
+        self.session = Session(deck, self.folder)
+        try:
+            nodes = [f"v({pin.lower()})" for pin in self.cell.inputs] + [f"v({self.cell.output.lower()})", "vdd#branch"]
+            nodes += [f"v{pin.lower()}#branch" for pin in self.cell.inputs]
+            self.send(["save " + " ".join(nodes)])
+            for corner in self.corners:
+                self.send([f"alter vdd dc = {corner.vdd:g}", f"option temp = {corner.temp:g}"])
+                self.measure_leakage(corner)
+                self.measure_timing(corner)
+        finally:
+            code = self.session.close()
+        if code not in (0, None):
+            raise SimulationError(f"{self.cell.name}: ngspice exited with code {code}")
+        self.wall_seconds = time.monotonic() - started
+        self.write()
+        self.fresh = self.check_fresh_deck()
+        self.write_summary()
+        return self
+
+    def send(self, lines, point=None):
+        reply = self.session.send(lines)
+        if problems := errors(reply):
+            raise PointError(f"{self.cell.name}" + (f" at {point}" if point else "") + f": {problems[0]}")
+        return reply
+
+    def set_inputs(self, levels, vdd):
+        return [f"alter @v{pin.lower()}[pulse] = [ {level_pulse(levels[pin] * vdd)} ]" for pin in self.cell.inputs]
+
+    def measure_leakage(self, corner):
+        for state in self.states():
+            name = state_name(state)
+            lines = self.set_inputs(state, corner.vdd) + [f"option gmin = {LEAKAGE_GMIN:g}", "op",
+                                                          "let supply_current = vdd#branch", "print supply_current",
+                                                          "destroy all", f"option gmin = {DEFAULT_GMIN:g}"]
+            reply = self.send(lines, f"{corner.name} leakage {name}")
+            self.simulations += 1
+            values, _ = measures(reply)
+            if "supply_current" not in values:
+                raise PointError(f"{self.cell.name} at {corner.name} leakage {name}: no supply current printed")
+            self.leakage.append({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                                 "state": name, "supply_current": values["supply_current"]})
+
+    def measure_timing(self, corner):
+        block_seed = None  # the first point at this corner: a lumped-load run at the same supply and temperature
+        for arc in self.cell.arcs:
+            for side, edge in itertools.product(arc.sides, ("rise", "fall")):
+                row_seed, previous = block_seed, None
+                for slew in self.slews:
+                    for index, load in enumerate(self.loads):
+                        neighbour = previous if index else row_seed
+                        point = Point(corner.name, arc.pin, config.side_name(side), edge, slew, load)
+                        row = self.measure_point(corner, arc, dict(side), point, neighbour)
+                        self.rows.append(row)
+                        previous = row
+                        if index == 0:
+                            row_seed = row
+                            block_seed = block_seed or row
+
+    def window(self, point, edge, neighbour):
+        ramp_ns = ramp(point.slew, self.conventions, edge)
+        if neighbour is None:
+            return START + ramp_ns + self.first_window
+        return START + ramp_ns + 4 * (max(neighbour["delay"], 0) + neighbour["transition"])
+
+    def measure_point(self, corner, arc, side, point, neighbour):
+        pin, out = arc.pin.lower(), self.cell.output.lower()
+        out_edge = output_edge(arc, point.edge)
+        ramp_ns = ramp(point.slew, self.conventions, point.edge)
+        setup = self.set_inputs({**side, arc.pin: 0}, corner.vdd)
+        setup[self.cell.inputs.index(arc.pin)] = f"alter @v{pin}[pulse] = [ {pulse(0, corner.vdd, ramp_ns, point.edge)} ]"
+        setup.append(f"alter cload = {point.load:g}p")
+        stop = self.window(point, point.edge, neighbour)
+        for tries in range(DOUBLINGS + 1):
+            lines = setup + [f"tran {stop / STEPS:.6g}n {stop:.6g}n"]
+            lines += measure_lines(pin, out, point.edge, out_edge, corner.vdd, self.conventions, stop) + ["destroy all"]
+            values, failed = measures(self.send(lines, point))
+            self.simulations += 1
+            if {"delay", "transition"} <= set(values):
+                break
+            stop *= 2
+        else:
+            raise PointError(f"{self.cell.name} at {point}: output did not cross its thresholds within {stop / 2:.4g} ns "
+                             f"after {DOUBLINGS} doublings ({', '.join(failed) or 'no value'})")
+        missing = {"supply_charge", "input_charge", "start_current"} - set(values)
+        if failed or missing:
+            raise PointError(f"{self.cell.name} at {point}: measure {', '.join(failed or sorted(missing))} failed")
+        scale = self.conventions["slew_derate_from_library"]
+        return {"kind": "timing", **dataclasses.asdict(point), "vdd": corner.vdd, "temp": corner.temp,
+                "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
+                "supply_charge": values["supply_charge"], "input_charge": values["input_charge"],
+                "start_current": values["start_current"], "window": stop, "tries": tries + 1,
+                "rss_kb": self.session.rss_kb()}
+
+    def write(self):
+        with open(self.folder.parent / f"{self.cell.name}.csv", "w", newline="") as file:
+            writer = csv.DictWriter(file, TIMING_FIELDS, extrasaction="raise")
+            writer.writeheader()
+            writer.writerows(self.rows)
+        with open(self.folder.parent / f"{self.cell.name}.leakage.csv", "w", newline="") as file:
+            writer = csv.DictWriter(file, LEAKAGE_FIELDS, extrasaction="raise")
+            writer.writeheader()
+            writer.writerows(self.leakage)
+
+    def check_point(self):
+        """The point rerun from a fresh deck: the last corner, first arc and side state, middle slew and load."""
+        corner, arc = self.corners[-1], self.cell.arcs[0]
+        slew, load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+        point = Point(corner.name, arc.pin, arc.side_names()[0], "rise", slew, load)
+        row = next(row for row in self.rows if all(row[key] == value for key, value in dataclasses.asdict(point).items()))
+        return corner, arc, point, row
+
+    def check_fresh_deck(self):
+        corner, arc, point, row = self.check_point()
+        values = fresh_deck(self.cell, self.configuration, corner, arc, point, row["window"], self.conventions,
+                            self.folder / "fresh")
+        self.simulations += 1
+        result = {"point": str(point), "session": {key: row[key] for key in ("delay", "transition")}, "fresh": values}
+        for key in ("delay", "transition"):
+            if not agree(row[key], values[key], FRESH_TOLERANCE):
+                raise SimulationError(f"{self.cell.name} at {point}: {key} {row[key]:.6g} ns in the session but "
+                                      f"{values[key]:.6g} ns from a fresh deck, beyond {FRESH_TOLERANCE:.1%}")
+        return result
+
+    def write_summary(self):
+        summary = {"cell": self.cell.name, "configuration": self.configuration.run_name,
+                   "corners": [corner.name for corner in self.corners], "simulations": self.simulations,
+                   "wall_seconds": round(self.wall_seconds, 2), "load_seconds": round(self.session.load_seconds, 2),
+                   "rows": len(self.rows), "leakage_rows": len(self.leakage), "fresh_deck": self.fresh,
+                   "peak_rss_kb": max((row["rss_kb"] for row in self.rows), default=0),
+                   "doubled_points": sum(row["tries"] > 1 for row in self.rows)}
+        (self.folder.parent / f"{self.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def input_states(inputs):
+    """Every input vector, as {pin: level}."""
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def state_name(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def agree(first, second, tolerance):
+    """Whether two values agree within a relative tolerance of the second."""
+    if not (math.isfinite(first) and math.isfinite(second)) or second == 0:
+        return False
+    return abs(first - second) <= tolerance * abs(second)
+
+
+def fresh_deck(cell, configuration, corner, arc, point, stop, conventions, folder):
+    """Delay and transition of one point from its own deck, with .temp and plain sources, in ns."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    side = _side(point.side)
+    ramp_ns = ramp(point.slew, conventions, point.edge)
+    sources = []
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 pulse({pulse(0, corner.vdd, ramp_ns, point.edge)})")
+        else:
+            sources.append(f"v{pin.lower()} {pin.lower()} 0 dc {side[pin] * corner.vdd:g}")
+    out_edge = output_edge(arc, point.edge)
+    thresholds = {key: corner.vdd * conventions[key] / 100 for key in conventions if key.endswith(("_rise", "_fall"))}
+    low, high = thresholds[f"slew_lower_threshold_pct_{out_edge}"], thresholds[f"slew_upper_threshold_pct_{out_edge}"]
+    first, last = (low, high) if out_edge == "rise" else (high, low)
+    half = thresholds[f"input_threshold_pct_{point.edge}"]
+    if abs(half - thresholds[f"output_threshold_pct_{out_edge}"]) > 1e-12:
+        raise SimulationError("the fresh deck assumes equal input and output delay thresholds")
+    deck = folder / "point.sp"
+    deck.write_text(render("point.sp", **deck_fields(cell, configuration, corner), point=str(point), temp=f"{corner.temp:g}",
+                           vdd=f"{corner.vdd:g}", sources="\n".join(sources), load=f"{point.load:g}p",
+                           step=f"{stop / STEPS:.6g}n", stop=f"{stop:.6g}n", pin=arc.pin.lower(), half=f"{half:.6g}",
+                           input_edge=point.edge, output_edge=out_edge, slew_from=f"{first:.6g}", slew_to=f"{last:.6g}"))
+    values, failed = measures(batch(deck, folder))
+    if failed or not {"delay", "transition"} <= set(values):
+        raise SimulationError(f"fresh deck at {point}: measure {', '.join(failed) or 'delay or transition'} failed")
+    return {"delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * conventions["slew_derate_from_library"]}
+
+
+def _side(name):
+    if name == "-":
+        return {}
+    return {pin: int(level) for pin, level in (part.split("=") for part in name.split())}

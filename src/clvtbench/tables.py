@@ -1,0 +1,122 @@
+"""Result files read back and checked, and turned into NLDM tables with the slowest side state."""
+
+import csv
+import math
+from pathlib import Path
+
+from . import config, session
+from .model import CellModel, InputPin, Table, TimingArc
+
+NUMERIC = ("vdd", "temp", "slew", "load", "delay", "transition", "supply_charge", "input_charge", "start_current", "window")
+
+
+class ResultError(ValueError):
+    pass
+
+
+def _number(row, key, where):
+    try:
+        value = float(row[key])
+    except (KeyError, TypeError, ValueError):
+        raise ResultError(f"{where}: {key} is {row.get(key)!r}, not a number") from None
+    if not math.isfinite(value):
+        raise ResultError(f"{where}: {key} is {value}")
+    return value
+
+
+def read_timing(path, plan):
+    """{Point: row} for every planned point, from a cell's result file. A missing, doubled or non-numeric row fails."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as file:
+            lines = list(csv.DictReader(file))
+    except OSError as error:
+        raise ResultError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for number, row in enumerate(lines, start=2):
+        where = f"{path.name} line {number}"
+        if row.get("kind") != "timing" or None in row or None in row.values():
+            raise ResultError(f"{where}: not a timing row of {len(session.TIMING_FIELDS)} fields")
+        values = {key: _number(row, key, where) for key in NUMERIC}
+        point = session.Point(row["corner"], row["pin"], row["side"], row["edge"], values["slew"], values["load"])
+        if point in found:
+            raise ResultError(f"{where}: {point} appears twice")
+        found[point] = row | values
+    planned = list(plan)
+    if missing := [point for point in planned if point not in found]:
+        raise ResultError(f"{path.name}: no row for {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    if extra := set(found) - set(planned):
+        raise ResultError(f"{path.name}: unplanned row {sorted(extra, key=str)[0]}")
+    return found
+
+
+def read_leakage(path, cell, corners):
+    """{(corner, state): supply current in A} for every input state at every corner."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as file:
+            lines = list(csv.DictReader(file))
+    except OSError as error:
+        raise ResultError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for number, row in enumerate(lines, start=2):
+        where = f"{path.name} line {number}"
+        if row.get("kind") != "leakage" or None in row or None in row.values():
+            raise ResultError(f"{where}: not a leakage row")
+        found[row["corner"], row["state"]] = _number(row, "supply_current", where)
+    for corner in corners:
+        for levels in session.input_states(cell.inputs):
+            state = session.state_name(levels)
+            if (corner.name, state) not in found:
+                raise ResultError(f"{path.name}: no leakage row for {corner.name} {state}")
+    return found
+
+
+def slowest(rows, corner, arc, edge, slew, load):
+    """The row of the side state with the largest delay at one point; the first listed wins a tie."""
+    best = None
+    for side in arc.side_names():
+        row = rows[session.Point(corner.name, arc.pin, side, edge, slew, load)]
+        if best is None or row["delay"] > best["delay"]:
+            best = row
+    return best
+
+
+def internal_energy(row, output_edge):
+    """Energy from the supply in pJ, less leakage over the window and the load's C V^2 when the supply charges it."""
+    vdd = row["vdd"]
+    charge = -(row["supply_charge"] - row["start_current"] * row["window"] * 1e-9)
+    energy = vdd * charge * 1e12
+    if output_edge == "rise":
+        energy -= row["load"] * vdd ** 2
+    return energy
+
+
+def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source):
+    """The CellModel of one cell at one corner, from checked result rows."""
+    arcs, pins = [], {}
+    for arc in cell.arcs:
+        tables = {}
+        for edge in ("rise", "fall"):
+            out = session.output_edge(arc, edge)
+            picked = [[slowest(rows, corner, arc, edge, slew, load) for load in loads] for slew in slews]
+            tables[f"cell_{out}"] = Table(slews, loads, [[row["delay"] for row in line] for line in picked])
+            tables[f"{out}_transition"] = Table(slews, loads, [[row["transition"] for row in line] for line in picked])
+            tables[f"{out}_power"] = Table(slews, loads, [[internal_energy(row, out) for row in line] for line in picked])
+        arcs.append(TimingArc(arc.pin, arc.sense, "combinational", **tables))
+        pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads) for edge in ("rise", "fall")))
+    leakages = []
+    for levels in session.input_states(cell.inputs):
+        state = session.state_name(levels)
+        when = "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+        leakages.append((when, -leakage[corner.name, state] * corner.vdd * 1e9))
+    return CellModel(cell.name, area, area_source, [pins[pin] for pin in cell.inputs], cell.output, cell.function,
+                     cell.max_load, arcs, leakages)
+
+
+def pin_capacitance(rows, corner, arc, edge, slews, loads):
+    """Charge drawn from the input's source over its swing, in pF: middle slew, lightest load, largest over side states."""
+    slew = slews[len(slews) // 2]
+    charges = [rows[session.Point(corner.name, arc.pin, side, edge, slew, loads[0])]["input_charge"] for side in arc.side_names()]
+    sign = -1 if edge == "rise" else 1
+    return max(sign * charge for charge in charges) / corner.vdd * 1e12

@@ -1,0 +1,60 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from clvtbench import report
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = [{"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0, "kit_reference": "nokit_tt"},
+           {"name": "tt_095C_1v50", "vdd": 1.5, "temp": 95.0, "kit_reference": ""}]
+
+
+def load(name):
+    return json.loads((CASES / name).read_text())
+
+
+def test_report_of_each_corner(tmp_path):
+    text = report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md")
+    assert "| tt_025C_1v80 | 1.80 V | 25 C | 6.2 % | 2 | 1 |" in text
+    assert "| tt_095C_1v50 | 1.50 V | 95 C | no kit table | 1 | 1 |" in text
+    # 8 s of 80 s went to the model file
+    assert "| nokit_inv | 391 | 80.0 s | 8.0 s | 10.0% | 0 | 78 MB |" in text
+    assert "run reference-000000000000 of 2026-01-01" in text
+
+
+def test_missing_kit_median_fails():
+    signoff = load("signoff_report.json")
+    del signoff["figures"]["kit_median_error_tt_025C_1v80_plain_pct"]
+    with pytest.raises(report.ReportError, match="no kit_median_error_tt_025C_1v80_plain_pct"):
+        report.render(load("run_summary.json"), signoff, CORNERS)
+
+
+def test_corner_without_arcs_fails():
+    signoff = load("signoff_report.json")
+    signoff["checks"]["arcs"]["items"] = signoff["checks"]["arcs"]["items"][:2]
+    with pytest.raises(report.ReportError, match="no arc at tt_095C_1v50"):
+        report.render(load("run_summary.json"), signoff, CORNERS)
+
+
+def test_uncompared_corner_needs_a_reason():
+    signoff = load("signoff_report.json")
+    signoff["checks"]["reference"]["notes"] = []
+    with pytest.raises(report.ReportError, match="neither compares tt_095C_1v50"):
+        report.render(load("run_summary.json"), signoff, CORNERS)
+
+
+def test_missing_section_fails():
+    signoff = load("signoff_report.json")
+    del signoff["checks"]["reference"]
+    with pytest.raises(report.ReportError, match="no 'reference'"):
+        report.render(load("run_summary.json"), signoff, CORNERS)
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    garbled = tmp_path / "report.json"
+    garbled.write_text('{"checks": ')
+    with pytest.raises(report.ReportError, match="not JSON"):
+        report.write(CASES / "run_summary.json", garbled, CORNERS, tmp_path / "out.md")
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.write(tmp_path / "none.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md")

@@ -1,0 +1,134 @@
+import csv
+
+import pytest
+
+from clvtbench import config, session, tables
+
+CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+ARC = config.Arc("B1", "negative_unate", ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1))))
+SLEWS, LOADS = (0.01, 0.1), (0.001, 0.01)
+
+
+def row(side, edge, slew, load, delay, **extra):
+    values = {"kind": "timing", "corner": CORNER.name, "vdd": 1.8, "temp": 25.0, "pin": "B1", "side": side,
+              "edge": edge, "slew": slew, "load": load, "delay": delay, "transition": delay / 2,
+              "supply_charge": -1e-14, "input_charge": -5e-15, "start_current": -1e-11, "window": 1.0,
+              "tries": 1, "rss_kb": 1000}
+    return values | extra
+
+
+def rows_with(first_delay, second_delay):
+    found = {}
+    for side, delay in zip(ARC.side_names(), (first_delay, second_delay)):
+        for edge in ("rise", "fall"):
+            for slew in SLEWS:
+                for load in LOADS:
+                    found[session.Point(CORNER.name, "B1", side, edge, slew, load)] = row(side, edge, slew, load, delay)
+    return found
+
+
+@pytest.mark.parametrize("first, second, winner", [(0.2, 0.3, "A1=0 A2=1"), (0.3, 0.2, "A1=0 A2=0")])
+def test_slowest_side_state_in_both_orders(first, second, winner):
+    picked = tables.slowest(rows_with(first, second), CORNER, ARC, "rise", 0.01, 0.001)
+    assert picked["side"] == winner and picked["delay"] == 0.3
+
+
+def test_a_tie_keeps_the_first_side_state():
+    assert tables.slowest(rows_with(0.2, 0.2), CORNER, ARC, "rise", 0.01, 0.001)["side"] == "A1=0 A2=0"
+
+
+def test_table_entries_pick_their_own_slowest_state():
+    found = rows_with(0.2, 0.3)
+    slow_entry = session.Point(CORNER.name, "B1", "A1=0 A2=0", "fall", 0.1, 0.01)
+    found[slow_entry] = found[slow_entry] | {"delay": 0.5, "transition": 0.123}
+    cell = config.Cell("nokit_cell", ("B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("B1",), "Y", "!B1", 0.01, (ARC,))
+    leakage = {(CORNER.name, session.state_name(state)): -1e-11 for state in session.input_states(cell.inputs)}
+    model = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit")
+    (arc,) = model.arcs
+    # input fall drives the output rise on a negative-unate arc
+    assert arc.cell_rise.values == [[0.3, 0.3], [0.3, 0.5]]
+    assert arc.rise_transition.values == [[0.15, 0.15], [0.15, 0.123]]
+    assert arc.cell_fall.values == [[0.3, 0.3], [0.3, 0.3]]
+    assert model.leakage == [("!B1", pytest.approx(1e-11 * 1.8 * 1e9)), ("B1", pytest.approx(1e-11 * 1.8 * 1e9))]
+
+
+def test_internal_energy_by_hand():
+    entry = row("-", "fall", 0.01, 0.002, 0.1, supply_charge=-1.2e-14, start_current=-1e-6, window=2.0)
+    # 1.8 V * (12 fC - 1 uA * 2 ns) = 18 fJ, less 2 fF * 1.8^2 = 6.48 fJ when the output rises
+    assert tables.internal_energy(entry, "rise") == pytest.approx(0.018 - 0.00648)
+    assert tables.internal_energy(entry, "fall") == pytest.approx(0.018)
+
+
+def test_pin_capacitance_sign_of_each_edge():
+    found = rows_with(0.2, 0.3)
+    for point, values in found.items():
+        values["input_charge"] = (-1 if point.edge == "rise" else 1) * (9e-15 if point.side == "A1=0 A2=1" else 7e-15)
+    assert tables.pin_capacitance(found, CORNER, ARC, "rise", SLEWS, LOADS) == pytest.approx(9e-3 / 1.8)
+    assert tables.pin_capacitance(found, CORNER, ARC, "fall", SLEWS, LOADS) == pytest.approx(9e-3 / 1.8)
+
+
+def write(path, found):
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, session.TIMING_FIELDS)
+        writer.writeheader()
+        writer.writerows(found.values())
+    return path
+
+
+def plan():
+    return list(rows_with(0.2, 0.3))
+
+
+def test_read_back_every_point(tmp_path):
+    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan())
+    assert len(found) == 16 and found[plan()[0]]["delay"] == 0.2
+
+
+def test_missing_row_names_the_point(tmp_path):
+    found = rows_with(0.2, 0.3)
+    del found[plan()[5]]
+    with pytest.raises(tables.ResultError, match="no row for tt_025C_1v80 B1 fall side A1=0 A2=0 slew 0.01 ns load 0.01 pF"):
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan())
+
+
+@pytest.mark.parametrize("value", ["", "nan", "1.2.3", "inf"])
+def test_non_numeric_row_fails(tmp_path, value):
+    found = rows_with(0.2, 0.3)
+    found[plan()[3]]["delay"] = value
+    with pytest.raises(tables.ResultError, match="line 5: delay"):
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan())
+
+
+def test_doubled_and_unplanned_rows_fail(tmp_path):
+    found = rows_with(0.2, 0.3)
+    path = write(tmp_path / "cell.csv", found)
+    with open(path, "a") as file:
+        file.write(",".join(str(value) for value in found[plan()[0]].values()) + "\n")
+    with pytest.raises(tables.ResultError, match="appears twice"):
+        tables.read_timing(path, plan())
+    with pytest.raises(tables.ResultError, match="unplanned row"):
+        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:])
+
+
+def test_truncated_row_fails(tmp_path):
+    path = write(tmp_path / "cell.csv", rows_with(0.2, 0.3))
+    text = path.read_text().rstrip("\n")
+    path.write_text(text[: text.rfind(",")] + "\n")
+    with pytest.raises(tables.ResultError, match="not a timing row"):
+        tables.read_timing(path, plan())
+
+
+def test_missing_result_file(tmp_path):
+    with pytest.raises(tables.ResultError, match="cannot read"):
+        tables.read_timing(tmp_path / "none.csv", plan())
+
+
+def test_missing_leakage_state_fails(tmp_path):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    path = tmp_path / "leak.csv"
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
+        writer.writeheader()
+        writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": "A=0", "supply_current": -1e-11})
+    with pytest.raises(tables.ResultError, match="no leakage row for tt_025C_1v80 A=1"):
+        tables.read_leakage(path, cell, [CORNER])
