@@ -224,3 +224,14 @@ def test_yosys_reads(written):
     assert result.returncode == 0, output
     assert "ERROR" not in output, output
     assert "Imported 2 cell types" in output
+
+
+@pytest.mark.parametrize("first, second", [(1.4, 1.5), (1.5, 1.4)])
+def test_max_transition_is_the_largest_last_slew(first, second):
+    library = build_library()
+    for cell, last in zip(library.cells, (first, second)):
+        for arc in cell.arcs:
+            for kind in liberty.DELAY_TABLES + liberty.POWER_TABLES:
+                table = getattr(arc, kind)
+                setattr(arc, kind, Table(table.slews[:-1] + (last,), table.loads, table.values))
+    assert "default_max_transition : 1.5;" in liberty.text(library)

@@ -16,12 +16,13 @@ CORNER = "tt_095C_1v50"
 class Watched(session.NldmSession):
     """Asks ngspice after every point which plots are alive."""
 
-    plots = []
+    plots, saves = [], []
 
     def measure_point(self, *arguments):
         row = super().measure_point(*arguments)
         listing = self.session.send(["setplot"])
         self.plots.append(re.findall(r"^\s*(?:Current\s+)?(\w+)\t", listing, re.M))
+        self.saves.append(re.findall(r"^\s*\d+\s+save\s+(\S+)", self.session.send(["status"]), re.M))
         return row
 
 
@@ -46,6 +47,7 @@ def test_fifty_iterations_with_flat_memory(fifty):
     assert one.error is None, str(one.error)
     assert len(one.rows) == 50
     assert len(one.plots) == 50 and all(plots == ["const"] for plots in one.plots)
+    assert all(sorted(saves) == ["a", "va#branch", "vdd#branch", "y"] for saves in one.saves), one.saves[0]
     memory = [row["rss_kb"] for row in one.rows]
     assert max(memory[10:]) - memory[9] <= 1024, memory
 

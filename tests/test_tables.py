@@ -59,10 +59,11 @@ def test_internal_energy_by_hand():
     assert tables.internal_energy(entry, "fall") == pytest.approx(0.018)
 
 
-def test_pin_capacitance_sign_of_each_edge():
+@pytest.mark.parametrize("larger", ["A1=0 A2=1", "A1=0 A2=0"])
+def test_pin_capacitance_sign_of_each_edge(larger):
     found = rows_with(0.2, 0.3)
     for point, values in found.items():
-        values["input_charge"] = (-1 if point.edge == "rise" else 1) * (9e-15 if point.side == "A1=0 A2=1" else 7e-15)
+        values["input_charge"] = (-1 if point.edge == "rise" else 1) * (9e-15 if point.side == larger else 7e-15)
     assert tables.pin_capacitance(found, CORNER, ARC, "rise", SLEWS, LOADS) == pytest.approx(9e-3 / 1.8)
     assert tables.pin_capacitance(found, CORNER, ARC, "fall", SLEWS, LOADS) == pytest.approx(9e-3 / 1.8)
 

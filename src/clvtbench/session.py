@@ -139,9 +139,6 @@ class NldmSession:
                                sources=sources, load=f"{self.loads[0]:g}p"))
         self.session = Session(deck, self.folder)
         try:
-            nodes = [f"v({pin.lower()})" for pin in self.cell.inputs] + [f"v({self.cell.output.lower()})", "vdd#branch"]
-            nodes += [f"v{pin.lower()}#branch" for pin in self.cell.inputs]
-            self.send(["save " + " ".join(nodes)])
             for corner in self.corners:
                 self.send([f"alter vdd dc = {corner.vdd:g}", f"option temp = {corner.temp:g}"])
                 self.measure_leakage(corner)
@@ -182,6 +179,8 @@ class NldmSession:
     def measure_timing(self, corner):
         block_seed = None  # the first point at this corner: a lumped-load run at the same supply and temperature
         for arc in self.cell.arcs:
+            pin = arc.pin.lower()
+            self.send(["delete all", f"save v({pin}) v({self.cell.output.lower()}) vdd#branch v{pin}#branch"])
             for side, edge in itertools.product(arc.sides, ("rise", "fall")):
                 row_seed, previous = block_seed, None
                 for slew in self.slews:
