@@ -64,20 +64,15 @@ def _templates(library):
                 energy.setdefault(_size(getattr(arc, kind)), getattr(arc, kind))
 
     lines = []
-    for size, table in delay.items():
-        lines += _group(f"lu_table_template (delay_template_{size})", [
-            "variable_1 : input_net_transition;",
-            "variable_2 : total_output_net_capacitance;",
-            f"index_1 {_index(table.slews)};",
-            f"index_2 {_index(table.loads)};",
-        ])
-    for size, table in energy.items():
-        lines += _group(f"power_lut_template (energy_template_{size})", [
-            "variable_1 : input_transition_time;",
-            "variable_2 : total_output_net_capacitance;",
-            f"index_1 {_index(table.slews)};",
-            f"index_2 {_index(table.loads)};",
-        ])
+    for group, name, variable, found in (("lu_table_template", "delay_template", "input_net_transition", delay),
+                                         ("power_lut_template", "energy_template", "input_transition_time", energy)):
+        for size, table in found.items():
+            lines += _group(f"{group} ({name}_{size})", [
+                f"variable_1 : {variable};",
+                "variable_2 : total_output_net_capacitance;",
+                f"index_1 {_index(table.slews)};",
+                f"index_2 {_index(table.loads)};",
+            ])
     return lines
 
 

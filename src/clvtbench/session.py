@@ -53,7 +53,7 @@ def output_edge(arc, edge):
     raise SimulationError(f"arc {arc.pin}: {arc.sense} arcs are not characterised yet")
 
 
-def node(port, cell):
+def node(port):
     if port in ("VGND", "VNB"):
         return "0"
     if port in ("VPWR", "VPB"):
@@ -87,7 +87,7 @@ def deck_fields(cell, configuration, corner):
         "cell": cell.name, "configuration": configuration.run_name, "netlist": cell.netlist,
         "model_file": kit.expand(configuration.model_file), "section": corner.section,
         "method": configuration.method, "reltol": f"{configuration.reltol:g}",
-        "nodes": " ".join(node(port, cell) for port in cell.ports), "output": node(cell.output, cell),
+        "nodes": " ".join(node(port) for port in cell.ports), "output": node(cell.output),
     }
 
 

@@ -24,19 +24,25 @@ def _number(row, key, where):
     return value
 
 
-def read_timing(path, plan):
-    """{Point: row} for every planned point, from a cell's result file. A missing, doubled or non-numeric row fails."""
-    path = Path(path)
+def _rows(path, kind):
+    """(where, row) of every line of a result file; a row of another kind or field count fails."""
     try:
         with open(path, newline="") as file:
             lines = list(csv.DictReader(file))
     except OSError as error:
         raise ResultError(f"cannot read {path}: {error.strerror}") from None
-    found = {}
     for number, row in enumerate(lines, start=2):
         where = f"{path.name} line {number}"
-        if row.get("kind") != "timing" or None in row or None in row.values():
-            raise ResultError(f"{where}: not a timing row of {len(session.TIMING_FIELDS)} fields")
+        if row.get("kind") != kind or None in row or None in row.values():
+            raise ResultError(f"{where}: not a {kind} row")
+        yield where, row
+
+
+def read_timing(path, plan):
+    """{Point: row} for every planned point, from a cell's result file. A missing, doubled or non-numeric row fails."""
+    path = Path(path)
+    found = {}
+    for where, row in _rows(path, "timing"):
         values = {key: _number(row, key, where) for key in NUMERIC}
         point = session.Point(row["corner"], row["pin"], row["side"], row["edge"], values["slew"], values["load"])
         if point in found:
@@ -53,16 +59,8 @@ def read_timing(path, plan):
 def read_leakage(path, cell, corners):
     """{(corner, state): supply current in A} for every input state at every corner."""
     path = Path(path)
-    try:
-        with open(path, newline="") as file:
-            lines = list(csv.DictReader(file))
-    except OSError as error:
-        raise ResultError(f"cannot read {path}: {error.strerror}") from None
     found = {}
-    for number, row in enumerate(lines, start=2):
-        where = f"{path.name} line {number}"
-        if row.get("kind") != "leakage" or None in row or None in row.values():
-            raise ResultError(f"{where}: not a leakage row")
+    for where, row in _rows(path, "leakage"):
         found[row["corner"], row["state"]] = _number(row, "supply_current", where)
     for corner in corners:
         for levels in session.input_states(cell.inputs):
