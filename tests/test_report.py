@@ -18,8 +18,8 @@ def test_report_of_each_corner(tmp_path):
     text = report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md")
     assert "| tt_025C_1v80 | 1.80 V | 25 C | 6.2 % | 2 | 1 |" in text
     assert "| tt_095C_1v50 | 1.50 V | 95 C | no kit table | 1 | 1 |" in text
-    # 8 s of 80 s went to the model file
-    assert "| nokit_inv | 391 | 80.0 s | 8.0 s | 10.0% | 0 | 78 MB |" in text
+    # 8 s of 80 s went to the model file, and 72 s over 391 simulations is 184 ms each
+    assert "| nokit_inv | 391 | 80.0 s | 8.0 s | 10.0% | 184 ms | 0 | 78 MB |" in text
     assert "run reference-000000000000 of 2026-01-01" in text
 
 

@@ -103,7 +103,7 @@ def write_liberty(configuration, cells, corners, grid, conventions):
                                conventions, f"clvtbench NLDM, run {configuration.run_name}", models)
         path = out / f"{library.name}.lib"
         liberty.write(library, path)
-        print(f"  wrote {path.relative_to(config.ROOT)} ({len(models)} cells)")
+        print(f"  wrote {os.path.relpath(path, config.ROOT)} ({len(models)} cells)")
     return 0
 
 

@@ -72,15 +72,18 @@ def render(run, signoff, corners):
         "## Sessions",
         "",
         "One ngspice session per cell loads the model file once and runs every corner. "
-        "Simulations count every transient, operating point and the fresh-deck point.",
+        "Simulations count every transient and operating point of the session, and the time per simulation is "
+        "the wall time less the model file load, over the simulations. The fresh-deck point runs afterwards in "
+        "an ngspice process of its own and is counted in neither.",
         "",
-        "| cell | simulations | wall time | model file load | share | points doubled | peak memory |",
-        "|---|---|---|---|---|---|---|",
+        "| cell | simulations | wall time | model file load | share | per simulation | points doubled | peak memory |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for one in run["sessions"]:
         share = one["load_seconds"] / one["wall_seconds"]
+        each = (one["wall_seconds"] - one["load_seconds"]) / one["simulations"]
         lines.append(f"| {one['cell']} | {one['simulations']} | {one['wall_seconds']:.1f} s | {one['load_seconds']:.1f} s "
-                     f"| {share:.1%} | {one['doubled_points']} | {one['peak_rss_kb'] / 1024:.0f} MB |")
+                     f"| {share:.1%} | {each * 1e3:.0f} ms | {one['doubled_points']} | {one['peak_rss_kb'] / 1024:.0f} MB |")
     lines += ["", f"The whole run took {run['wall_seconds']:.0f} s of wall time.", "",
               "## Fresh-deck points", "",
               "Each session reran one point from a fresh deck with `.temp` and plain sources. The bound is 0.5 %.", "",

@@ -251,7 +251,6 @@ class NldmSession:
         corner, arc, point, row = self.check_point()
         values = fresh_deck(self.cell, self.configuration, corner, arc, point, row["window"], self.conventions,
                             self.folder / "fresh")
-        self.simulations += 1
         result = {"point": str(point), "session": {key: row[key] for key in ("delay", "transition")}, "fresh": values}
         for key in ("delay", "transition"):
             if not agree(row[key], values[key], FRESH_TOLERANCE):
