@@ -118,7 +118,9 @@ def rewrite(arguments):
 def write_report(arguments):
     configuration = config.configuration(arguments.config)
     corners = [dataclasses.asdict(corner) for corner in config.corners()]
-    report.write(run_folder(configuration) / "run.json", BUILD / "signoff" / "stages" / "report.json", corners, arguments.out)
+    build = Path(arguments.build)
+    run = build / "runs" / configuration.run_name / "run.json"
+    report.write(run, build / "signoff" / "stages" / "report.json", corners, arguments.out)
     print(f"wrote {arguments.out}")
     return 0
 
@@ -136,6 +138,7 @@ def main(argv=None):
     writing = commands.add_parser("report", help="write the first-cells report from the last run and signoff's report")
     writing.add_argument("--config", default=config.CONFIGS / "reference.toml")
     writing.add_argument("--out", default=config.ROOT / "reports" / "first-cells.md")
+    writing.add_argument("--build", default=BUILD, help="build folder of the run and of signoff (default: this tree's)")
     listing = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy gate there")
     listing.add_argument("path", nargs="?")
     arguments = parser.parse_args(argv)
