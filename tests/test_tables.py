@@ -133,3 +133,16 @@ def test_missing_leakage_state_fails(tmp_path):
         writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": "A=0", "supply_current": -1e-11})
     with pytest.raises(tables.ResultError, match="no leakage row for tt_025C_1v80 A=1"):
         tables.read_leakage(path, cell, [CORNER])
+
+
+def test_doubled_leakage_row_fails(tmp_path):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    path = tmp_path / "leak.csv"
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
+        writer.writeheader()
+        for state, current in (("A=0", -1e-11), ("A=1", -2e-11), ("A=0", -3e-11)):
+            writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": state,
+                             "supply_current": current})
+    with pytest.raises(tables.ResultError, match="line 4: leakage of tt_025C_1v80 A=0 appears twice"):
+        tables.read_leakage(path, cell, [CORNER])

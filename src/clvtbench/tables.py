@@ -61,6 +61,8 @@ def read_leakage(path, cell, corners):
     path = Path(path)
     found = {}
     for where, row in _rows(path, "leakage"):
+        if (row["corner"], row["state"]) in found:
+            raise ResultError(f"{where}: leakage of {row['corner']} {row['state']} appears twice")
         found[row["corner"], row["state"]] = _number(row, "supply_current", where)
     for corner in corners:
         for levels in session.input_states(cell.inputs):
