@@ -25,8 +25,8 @@ def test_the_name_does_not_move_the_hash():
     assert dataclasses.replace(reference, name="candidate").hash == reference.hash
 
 
-def write(tmp_path, text):
-    path = tmp_path / "configuration.toml"
+def write(tmp_path, text, name="configuration.toml"):
+    path = tmp_path / name
     path.write_text(text)
     return path
 
@@ -79,7 +79,7 @@ sides = [{A = 1}]
 """
 
 
-@pytest.mark.parametrize("sides", ["{}", "{B = 2}", "{B = 1, A = 1}", "{C = 1}"])
+@pytest.mark.parametrize("sides", ["{}", "{B = 2}", "{B = true}", "{B = 1, A = 1}", "{C = 1}"])
 def test_side_state_must_set_each_other_input(tmp_path, sides):
     with pytest.raises(config.ConfigError, match="side state"):
         config.cells(write(tmp_path, CELL.replace("SIDES", sides)))
@@ -102,7 +102,7 @@ def test_geometric_grid():
     assert max(ratios) / min(ratios) < 1 + 1e-4
 
 
-@pytest.mark.parametrize("first, last, points", [(0.01, 1.5, 1), (0, 1.5, 8), (1.5, 0.01, 8)])
+@pytest.mark.parametrize("first, last, points", [(0.01, 1.5, 1), (0.01, 1.5, "8"), (0, 1.5, 8), (1.5, 0.01, 8)])
 def test_bad_grid(first, last, points):
     with pytest.raises(config.ConfigError):
         config.geometric(first, last, points)
@@ -131,3 +131,77 @@ def test_every_input_needs_one_arc(tmp_path):
     doubled = text + text[first:text.index("[[cell.nokit_nand2.arc]]", first + 1)]
     with pytest.raises(config.ConfigError, match="exactly one arc"):
         config.cells(write(tmp_path, doubled))
+
+
+GRID = """
+[grid]
+slew_first = 0.01
+slew_last = 1.5
+slew_points = 8
+load_first = 0.0005
+load_points = 8
+first_window = 2.0
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("slew_points = 8", 'slew_points = "8"', r"\[grid\] slew_points must be an integer, not the string '8'"),
+    ("load_points = 8", "load_points = true", r"\[grid\] load_points must be an integer, not the boolean true"),
+    ("slew_first = 0.01", 'slew_first = "0.01"', r"\[grid\] slew_first must be a number of ns, not the string"),
+    ("slew_points = 8", "slew_points = 1", r"\[grid\] slew_points must be at least 2, not the number 1"),
+    ("load_first = 0.0005\n", "", r"\[grid\] has no load_first \(a number of pF\)"),
+    ("first_window = 2.0", "first_window = 0", r"\[grid\] first_window must be positive"),
+    ("slew_last = 1.5", "slew_last = 0.005", r"\[grid\] slew_last must be above slew_first"),
+    ("max_load = 0.1", "max_load = -0.1", "cell nokit_nand2 max_load must be positive, not the number -0.1"),
+    ("max_load = 0.1", 'max_load = "0.1"', "cell nokit_nand2 max_load must be a number of pF"),
+    ('"A", "B", "VGND"', '"A", 2, "VGND"', "cell nokit_nand2 ports must be a list of strings"),
+    ('output = "Y"', 'output = "Z"', "cell nokit_nand2 output must be one of its ports, not the string 'Z'"),
+    ('function = "!(A&B)"\n', "", r"cell nokit_nand2 has no function \(a string\)"),
+    ('pin = "A"', "pin = 1", "cell nokit_nand2 arc number 1 pin must be a string"),
+    ('sense = "negative_unate"', 'sense = "unate"', "cell nokit_nand2 arc A sense must be one of negative_unate"),
+    ("sides = [{B = 1}]", "sides = []", "cell nokit_nand2 arc A sides must be a non-empty list"),
+    ("sides = [{B = 1}]", "sides = {B = 1}", "cell nokit_nand2 arc A sides must be a list of tables, not a table"),
+])
+def test_bad_cells_file(tmp_path, old, new, message):
+    text = (GRID + CELL.replace("SIDES", "{B = 1}")).replace(old, new, 1)
+    path = write(tmp_path, text, "cells.toml")
+    with pytest.raises(config.ConfigError, match=f"cells.toml: {message}"):
+        config.grid(config.cells(path), path)
+
+
+def test_two_points_are_enough(tmp_path):
+    text = (GRID + CELL.replace("SIDES", "{B = 1}")).replace("slew_points = 8", "slew_points = 2")
+    path = write(tmp_path, text, "cells.toml")
+    assert config.grid(config.cells(path), path).slews == (0.01, 1.5)
+
+
+CORNER = """
+[[corner]]
+name = "nokit_hot"
+section = "tt"
+vdd = 1.8
+temp = 100
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 1.8\n", "", r"corner nokit_hot has no vdd \(a number of volts\)"),
+    ("temp = 100\n", "", r"corner nokit_hot has no temp \(a number of degrees Celsius\)"),
+    ("vdd = 1.8", 'vdd = "1.8"', "corner nokit_hot vdd must be a number of volts, not the string '1.8'"),
+    ("temp = 100", "temp = true", "corner nokit_hot temp must be a number of degrees Celsius, not the boolean true"),
+    ("vdd = 1.8", "vdd = 3.3", "corner nokit_hot vdd must be between 0.5 and 2.5 V, not the number 3.3"),
+    ("temp = 100", "temp = 100\nvdd_max = 2.0", "corner nokit_hot has an unknown key vdd_max"),
+    ('name = "nokit_hot"', "name = 3", "corner number 1 name must be a string, not the number 3"),
+    ('section = "tt"', "section = 3", "corner nokit_hot section must be a string"),
+    ("temp = 100", 'temp = 100\nuse_case = ["hot"]', "corner nokit_hot use_case must be a string, not the list"),
+])
+def test_bad_corner(tmp_path, old, new, message):
+    path = write(tmp_path, CORNER.replace(old, new), "corners.toml")
+    with pytest.raises(config.ConfigError, match=f"corners.toml: {message}"):
+        config.corners(path)
+
+
+def test_good_corner(tmp_path):
+    (corner,) = config.corners(write(tmp_path, CORNER, "corners.toml"))
+    assert corner == config.Corner("nokit_hot", "tt", 1.8, 100.0)
+    assert isinstance(corner.temp, float)

@@ -27,6 +27,55 @@ def _load(path):
         raise ConfigError(f"{path}: {error}") from None
 
 
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _is_integer(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+_KINDS = {
+    "a string": lambda value: isinstance(value, str),
+    "a number": _is_number,
+    "an integer": _is_integer,
+    "a table": lambda value: isinstance(value, dict),
+    "a list of strings": lambda value: isinstance(value, list) and all(isinstance(item, str) for item in value),
+    "a list of tables": lambda value: isinstance(value, list) and all(isinstance(item, dict) for item in value),
+}
+_POSITIVE = ("positive", lambda value: 0 < value < math.inf)
+_MISSING = object()
+
+
+def _described(value):
+    """A TOML value as the file's reader would name it, for example "the string '8'"."""
+    if isinstance(value, bool):
+        return f"the boolean {str(value).lower()}"
+    if isinstance(value, str):
+        return f"the string {value!r}"
+    if isinstance(value, (int, float)):
+        return f"the number {value}"
+    if isinstance(value, dict):
+        return "a table"
+    return f"the {type(value).__name__} {value!r}"
+
+
+def _get(path, table, where, key, kind, unit="", rule=None, default=_MISSING):
+    """table[key], which must be of a kind in _KINDS and pass rule, a (wording, test) pair."""
+    if key not in table:
+        if default is _MISSING:
+            raise ConfigError(f"{path}: {where} has no {key} ({kind}{unit})")
+        return default
+    value = table[key]
+    if not _KINDS[kind](value):
+        expected = kind + unit
+    elif rule and not rule[1](value):
+        expected = rule[0]
+    else:
+        return value
+    raise ConfigError(f"{path}: {f'{where} {key}'.strip()} must be {expected}, not {_described(value)}")
+
+
 @dataclasses.dataclass(frozen=True)
 class Configuration:
     """The things whose change the bench measures."""
@@ -80,14 +129,20 @@ class Corner:
 
 def corners(path=CONFIGS / "corners.toml"):
     found = []
-    for entry in _load(path).get("corner", []):
-        try:
-            corner = Corner(**entry)
-        except TypeError as error:
-            raise ConfigError(f"{path}: corner {entry.get('name', '?')}: {error}") from None
-        if not 0.5 < corner.vdd < 2.5 or not -60 <= corner.temp <= 175:
-            raise ConfigError(f"{path}: corner {corner.name} is out of range")
-        found.append(dataclasses.replace(corner, vdd=float(corner.vdd), temp=float(corner.temp)))
+    for number, entry in enumerate(_get(path, _load(path), "", "corner", "a list of tables", default=[]), 1):
+        name = _get(path, entry, f"corner number {number}", "name", "a string")
+        where = f"corner {name}"
+        keys = [field.name for field in dataclasses.fields(Corner)]
+        unknown = sorted(set(entry) - set(keys))
+        if unknown:
+            raise ConfigError(f"{path}: {where} has an unknown key {unknown[0]} (a corner takes {', '.join(keys)})")
+        section = _get(path, entry, where, "section", "a string")
+        vdd = _get(path, entry, where, "vdd", "a number", " of volts",
+                   ("between 0.5 and 2.5 V", lambda value: 0.5 < value < 2.5))
+        temp = _get(path, entry, where, "temp", "a number", " of degrees Celsius",
+                    ("between -60 and 175 C", lambda value: -60 <= value <= 175))
+        extras = [_get(path, entry, where, key, "a string", default="") for key in ("kit_reference", "use_case")]
+        found.append(Corner(name, section, float(vdd), float(temp), *extras))
     if not found:
         raise ConfigError(f"{path}: no [[corner]]")
     return found
@@ -131,53 +186,73 @@ class Grid:
 
 
 def geometric(first, last, points):
-    if points < 2 or first <= 0 or last <= first:
-        raise ConfigError(f"cannot space {points} points from {first} to {last}")
+    if not _is_integer(points) or points < 2 or not 0 < first < last < math.inf:
+        raise ConfigError(f"cannot space {points!r} points from {first} to {last}")
     ratio = (last / first) ** (1 / (points - 1))
     return tuple(float(f"{first * ratio ** index:.6g}") for index in range(points))
 
 
 def cells(path=CONFIGS / "cells.toml", names=None):
-    table = _load(path)
+    table = _get(path, _load(path), "", "cell", "a table", default={})
     found = []
-    for name, entry in table.get("cell", {}).items():
+    for name in table:
         if names and name not in names:
             continue
-        try:
-            ports, output = tuple(entry["ports"]), entry["output"]
-            supplies = ("VGND", "VNB", "VPB", "VPWR")
-            inputs = tuple(port for port in ports if port not in supplies and port != output)
-            arcs = []
-            for arc in entry["arc"]:
-                if arc["sense"] not in SENSES:
-                    raise ConfigError(f"{path}: {name} arc {arc['pin']}: sense {arc['sense']}")
-                sides = []
-                for side in arc["sides"]:
-                    if set(side) != set(inputs) - {arc["pin"]} or any(level not in (0, 1) for level in side.values()):
-                        raise ConfigError(f"{path}: {name} arc {arc['pin']}: side state {side} must set each other input to 0 or 1")
-                    sides.append(tuple(sorted(side.items())))
-                arcs.append(Arc(arc["pin"], arc["sense"], tuple(sides)))
-            cell = Cell(name, ports, inputs, output, entry["function"], float(entry["max_load"]), tuple(arcs))
-        except KeyError as error:
-            raise ConfigError(f"{path}: cell {name} has no {error.args[0]}") from None
-        if output not in ports or sorted(arc.pin for arc in cell.arcs) != sorted(inputs):
+        entry = _get(path, table, "cell", name, "a table")
+        where = f"cell {name}"
+        ports = tuple(_get(path, entry, where, "ports", "a list of strings"))
+        output = _get(path, entry, where, "output", "a string", rule=("one of its ports", lambda value: value in ports))
+        function = _get(path, entry, where, "function", "a string")
+        max_load = float(_get(path, entry, where, "max_load", "a number", " of pF", _POSITIVE))
+        supplies = ("VGND", "VNB", "VPB", "VPWR")
+        inputs = tuple(port for port in ports if port not in supplies and port != output)
+
+        # arcs and their side states
+        arcs = []
+        for number, arc in enumerate(_get(path, entry, where, "arc", "a list of tables"), 1):
+            pin = _get(path, arc, f"{where} arc number {number}", "pin", "a string")
+            arc_where = f"{where} arc {pin}"
+            sense = _get(path, arc, arc_where, "sense", "a string",
+                         rule=(f"one of {', '.join(SENSES)}", lambda value: value in SENSES))
+            sides = []
+            for side in _get(path, arc, arc_where, "sides", "a list of tables", rule=("a non-empty list", bool)):
+                binary = all(_is_integer(level) and level in (0, 1) for level in side.values())
+                if set(side) != set(inputs) - {pin} or not binary:
+                    raise ConfigError(f"{path}: {arc_where} side state {side} in sides "
+                                      "must set each other input to 0 or 1")
+                sides.append(tuple(sorted(side.items())))
+            arcs.append(Arc(pin, sense, tuple(sides)))
+        if sorted(arc.pin for arc in arcs) != sorted(inputs):
             raise ConfigError(f"{path}: cell {name}: every input needs exactly one arc to {output}")
-        found.append(cell)
+        found.append(Cell(name, ports, inputs, output, function, max_load, tuple(arcs)))
     if names and len(found) != len(set(names)):
         raise ConfigError(f"{path}: no cell {', '.join(sorted(set(names) - {cell.name for cell in found}))}")
     return found
 
 
 def grid(cell_list, path=CONFIGS / "cells.toml"):
-    table = _load(path).get("grid")
+    table = _get(path, _load(path), "", "grid", "a table", default={})
     if not table:
         raise ConfigError(f"{path}: no [grid]")
-    try:
-        slews = geometric(table["slew_first"], table["slew_last"], table["slew_points"])
-        loads = {cell.name: geometric(table["load_first"], cell.max_load, table["load_points"]) for cell in cell_list}
-        first_window = float(table["first_window"])
-    except KeyError as error:
-        raise ConfigError(f"{path}: [grid] has no {error.args[0]}") from None
-    if not math.isfinite(first_window) or first_window <= 0:
-        raise ConfigError(f"{path}: first_window must be positive")
+
+    def number(key, unit):
+        return float(_get(path, table, "[grid]", key, "a number", unit, _POSITIVE))
+
+    def count(key):
+        return _get(path, table, "[grid]", key, "an integer", rule=("at least 2", lambda value: value >= 2))
+
+    slew_first, slew_last, slew_points = number("slew_first", " of ns"), number("slew_last", " of ns"), count("slew_points")
+    load_first, load_points = number("load_first", " of pF"), count("load_points")
+    first_window = number("first_window", " of ns")
+
+    # ends of each axis
+    if slew_last <= slew_first:
+        raise ConfigError(f"{path}: [grid] slew_last must be above slew_first ({slew_first}), not {slew_last}")
+    for cell in cell_list:
+        if cell.max_load <= load_first:
+            raise ConfigError(f"{path}: [grid] load_first must be below the max_load of cell {cell.name} "
+                              f"({cell.max_load}), not {load_first}")
+
+    slews = geometric(slew_first, slew_last, slew_points)
+    loads = {cell.name: geometric(load_first, cell.max_load, load_points) for cell in cell_list}
     return Grid(slews, loads, first_window)

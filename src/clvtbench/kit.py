@@ -1,7 +1,9 @@
 """Facts read from the sky130 kit at run time: Liberty conventions, cell sizes, model paths."""
 
+import hashlib
 import os
 import re
+import shlex
 from pathlib import Path
 
 HD = "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -105,3 +107,65 @@ def cell_area(cell, lef=None):
     if not size:
         raise KitError(f"{lef.name}: macro {cell} has no SIZE")
     return round(float(size[1]) * float(size[2]), 6)
+
+
+# .include FILE, .inc FILE, .lib FILE SECTION and the section opener .lib SECTION
+_REFERENCE = re.compile(r"^\s*\.(include|inc|lib)(?:\s+(.*?))?\s*$", re.I)
+
+
+def _references(path, text):
+    """(line number, name) for every file named in a model file, in every section."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = _REFERENCE.match(line)
+        if not match:
+            continue
+        directive = match[1].lower()
+        try:
+            words = shlex.split(match[2] or "")
+        except ValueError as error:
+            raise KitError(f"{path} line {number}: cannot read {line.strip()!r}: {error}") from None
+
+        if directive == "lib" and len(words) == 1:
+            continue
+        expected = 2 if directive == "lib" else 1
+        if len(words) != expected:
+            raise KitError(f"{path} line {number}: cannot read {line.strip()!r}")
+        found.append((number, words[0]))
+    return found
+
+
+def model_digest(path):
+    """SHA-256 over a model file and every file it includes, and the sorted list of those files.
+
+    Every file is hashed under its path relative to the top file's folder, so a
+    copy of the kit elsewhere gives the same digest."""
+    top = Path(os.path.normpath(os.path.abspath(path)))
+    try:
+        contents = {top: top.read_bytes()}
+    except OSError as error:
+        raise KitError(f"cannot read model file {top}: {error.strerror}") from None
+
+    # walk the includes
+    pending = [top]
+    while pending:
+        parent = pending.pop()
+        text = contents[parent].decode("latin-1")
+        for number, name in _references(parent, text):
+            target = Path(os.path.normpath(parent.parent / name))
+            if target in contents:
+                continue
+            try:
+                contents[target] = target.read_bytes()
+            except OSError as error:
+                raise KitError(f"cannot read {target}, named in {parent} line {number}: "
+                               f"{error.strerror}") from None
+            pending.append(target)
+
+    # hash in path order
+    digest = hashlib.sha256()
+    keyed = sorted((Path(os.path.relpath(file, top.parent)).as_posix(), data) for file, data in contents.items())
+    for key, data in keyed:
+        digest.update(f"{key}\0{len(data)}\0".encode())
+        digest.update(data)
+    return digest.hexdigest(), sorted(contents)
