@@ -1,67 +1,192 @@
 import csv
 import dataclasses
+import json
+import os
+import types
 
 import pytest
 
-from clvtbench import cli, config, kit, session
+from clvtbench import cli, config, runs, session
+
+INV = "sky130_fd_sc_hd__inv_4"
+A21OI = "sky130_fd_sc_hd__a21oi_1"
 
 
-def fake_results(folder, cells, corners, grid, conventions):
-    """Result files whose delays grow with slew and load, for every planned point."""
-    configuration = config.configuration()
-    for cell in cells:
-        plan = session.NldmSession(cell, configuration, corners, grid, conventions, folder).plan()
-        with open(folder / f"{cell.name}.csv", "w", newline="") as file:
+class Quick(session.NldmSession):
+    """Writes result files whose delays grow with slew and load, for every planned point, without ngspice."""
+
+    def run(self):
+        self.point_done()
+        with open(self.folder.parent / f"{self.cell.name}.csv", "w", newline="") as file:
             writer = csv.DictWriter(file, session.TIMING_FIELDS)
             writer.writeheader()
-            for point in plan:
+            for point in self.plan():
+                self.rows.append(point)
                 writer.writerow(dataclasses.asdict(point) | {
                     "kind": "timing", "vdd": 1.8, "temp": 25, "delay": 0.02 + point.slew / 4 + point.load * 3,
                     "transition": 0.01 + point.load * 4, "supply_charge": -1e-14, "input_charge": -2e-15,
-                    "start_current": -1e-11, "window": 1.0, "tries": 1, "rss_kb": 1000})
-        with open(folder / f"{cell.name}.leakage.csv", "w", newline="") as file:
+                    "start_current": -1e-11, "window": 10.0, "tries": 1, "rss_kb": 1000})
+                self.point_done()
+        with open(self.folder.parent / f"{self.cell.name}.leakage.csv", "w", newline="") as file:
             writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
             writer.writeheader()
-            for corner in corners:
-                for levels in session.input_states(cell.inputs):
+            for corner in self.corners:
+                for levels in self.states():
                     writer.writerow({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                                      "state": session.state_name(levels), "supply_current": -1e-12})
+                    self.leakage.append(levels)
+                    self.point_done()
+        self.simulations, self.wall_seconds = len(self.rows), 0.0
+        self.session = types.SimpleNamespace(load_seconds=0.0)
+        (self.folder.parent / f"{self.cell.name}.json").write_text(json.dumps({"cell": self.cell.name}))
+        return self
 
 
 @pytest.fixture
-def built(tmp_path, monkeypatch):
-    cells, corners = config.cells(), config.corners()
-    grid, conventions = config.grid(cells), kit.conventions()
-    configuration = config.configuration()
-    monkeypatch.setattr(cli, "BUILD", tmp_path)
-    folder = cli.run_folder(configuration)
-    folder.mkdir(parents=True)
-    fake_results(folder, cells, corners, grid, conventions)
-    return tmp_path, configuration, cells, corners, grid, conventions
-
-
-def test_every_cell_at_every_corner(built, monkeypatch):
-    out, configuration, cells, corners, grid, conventions = built
+def quick(monkeypatch, tmp_path):
+    monkeypatch.setattr(session, "NldmSession", Quick)
     monkeypatch.setattr(cli, "left_out", lambda: {})
-    assert cli.write_liberty(configuration, cells, corners, grid, conventions) == 0
-    for corner in corners:
-        text = (out / "liberty" / f"clvtbench__{corner.name}.lib").read_text()
-        assert all(f"cell ({cell.name})" in text for cell in cells)
-        assert f"run {configuration.run_name}" in text.split("\n")[0]
+    return tmp_path / "build"
 
 
-def test_a_left_out_cell_is_not_written(built, monkeypatch):
-    out, configuration, cells, corners, grid, conventions = built
-    monkeypatch.setattr(cli, "left_out", lambda: {("sky130_fd_sc_hd__a21oi_1", "tt_100C_1v80"): "delay 7 % off"})
-    cli.write_liberty(configuration, cells, corners, grid, conventions)
-    assert "sky130_fd_sc_hd__a21oi_1" not in (out / "liberty" / "clvtbench__tt_100C_1v80.lib").read_text()
-    assert "cell (sky130_fd_sc_hd__a21oi_1)" in (out / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text()
+def run(build, *extra):
+    return cli.main(["run", "--build", str(build), "--jobs", "2", *extra])
 
 
-def test_a_missing_result_file_stops_the_liberty(built):
-    out, configuration, cells, corners, grid, conventions = built
-    (cli.run_folder(configuration) / "sky130_fd_sc_hd__inv_4.leakage.csv").unlink()
-    assert cli.main(["liberty"]) == 1
+def key(build, cells=None):
+    return cli.prepare(types.SimpleNamespace(config=config.CONFIGS / "reference.toml", cells=cells, build=build)).key
+
+
+def snapshot(folder):
+    return {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in folder.rglob("*") if path.is_file()}
+
+
+def test_a_run_of_every_cell_writes_the_library(quick, capsys):
+    assert run(quick) == 0
+    out = capsys.readouterr().out
+    name = key(quick)
+    summary = json.loads((quick / "runs" / name / "run.json").read_text())
+    assert summary["models"].startswith(name.split("-")[-1]) and summary["finished"] and not summary["subset"]
+    for corner in config.corners():
+        text = (quick / "liberty" / f"clvtbench__{corner.name}.lib").read_text()
+        assert f"run {name};" in text.split("\n")[0]
+        assert f"cell ({INV})" in text and f"cell ({A21OI})" in text
+    assert f"{INV}: started, 390 points planned" in out and f"{INV}: 390 of 390 points" in out
+
+
+def test_the_key_holds_the_model_digest_and_the_cells(quick):
+    full, subset = key(quick), key(quick, [INV])
+    assert full.startswith("reference-23ac21e1e68b-") and len(full.split("-")[-1]) == 12
+    assert subset.startswith(full + "-cells-") and subset != key(quick, [A21OI])
+
+
+def test_a_subset_run_leaves_the_library_alone(quick, capsys):
+    assert run(quick) == 0
+    library = snapshot(quick / "liberty")
+    full = snapshot(quick / "runs" / key(quick))
+    assert run(quick, "--cells", INV) == 0
+    assert "is left as it was" in capsys.readouterr().out
+    assert snapshot(quick / "liberty") == library and snapshot(quick / "runs" / key(quick)) == full
+    text = (quick / "runs" / key(quick, [INV]) / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text()
+    assert f"Cells {INV} only, not the whole library" in text.split("\n")[0]
+    assert A21OI not in text
+
+
+def test_a_second_run_is_refused_while_the_first_holds_the_folder(quick, capsys):
+    assert run(quick) == 0
+    before = snapshot(quick / "runs" / key(quick))
+    with runs.RunFolder(quick, key(quick)).acquire("clvtbench run"):
+        assert run(quick) == 1
+    assert f"is held by process {os.getpid()} (clvtbench run)" in capsys.readouterr().err
+    assert snapshot(quick / "runs" / key(quick)) == before
+    assert not (quick / "runs" / f"{key(quick)}.work").exists()
+
+
+def test_no_ngspice_touches_nothing(quick, capsys, monkeypatch, tmp_path):
+    assert run(quick) == 0
+    before = snapshot(quick)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert run(quick) == 1
+    assert "error: ngspice not found on PATH" in capsys.readouterr().err
+    assert snapshot(quick) == before
+
+
+def test_a_missing_model_file_is_named(quick, capsys, tmp_path):
+    candidate = tmp_path / "candidate.toml"
+    candidate.write_text((config.CONFIGS / "reference.toml").read_text()
+                         .replace("$PDK_ROOT/sky130A/libs.tech/combined", str(tmp_path / "nokit")))
+    assert cli.main(["run", "--build", str(quick), "--config", str(candidate)]) == 1
+    assert f"cannot read model file {tmp_path / 'nokit' / 'sky130.lib.spice'}" in capsys.readouterr().err
+    assert not quick.exists()
+
+
+def test_liberty_names_the_run_it_reads(quick, capsys):
+    assert run(quick) == 0
+    capsys.readouterr()
+    library = (quick / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text()
+    assert cli.main(["liberty", "--build", str(quick)]) == 0
+    assert f"Liberty from run {key(quick)}, finished 20" in capsys.readouterr().out
+    assert (quick / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text() == library
+
+
+def test_liberty_without_a_finished_run_fails(quick, capsys):
+    assert cli.main(["liberty", "--build", str(quick)]) == 1
+    assert f"no finished run {key(quick)}" in capsys.readouterr().err
+
+
+def test_liberty_refuses_a_delay_the_point_cannot_produce(quick, capsys):
+    assert run(quick) == 0
+    library = snapshot(quick / "liberty")
+    results = quick / "runs" / key(quick) / f"{A21OI}.csv"
+    lines = results.read_text().split("\n")
+    fields = lines[1].split(",")
+    fields[session.TIMING_FIELDS.index("delay")] = "-5"
+    results.write_text("\n".join([lines[0], ",".join(fields), *lines[2:]]))
+    assert cli.main(["liberty", "--build", str(quick)]) == 1
+    assert f"{A21OI}.csv line 2: delay -5 ns is earlier than the input ramp" in capsys.readouterr().err
+    assert snapshot(quick / "liberty") == library
+
+
+def test_report_names_the_missing_signoff_report(quick, capsys, tmp_path):
+    assert run(quick) == 0
+    assert cli.main(["report", "--build", str(quick), "--out", str(tmp_path / "report.md")]) == 1
+    error = capsys.readouterr().err
+    assert "no signoff report" in error and "signoff/stages/report.json" in error
+    assert "`signoff run signoff/stages.toml` makes it" in error
+
+
+def test_report_refuses_a_signoff_report_older_than_the_run(quick, capsys, tmp_path):
+    signoff_report = quick / "signoff" / "stages" / "report.json"
+    signoff_report.parent.mkdir(parents=True)
+    signoff_report.write_text("{}")
+    assert run(quick) == 0
+    os.utime(signoff_report, (1, 1))
+    assert cli.main(["report", "--build", str(quick), "--out", str(tmp_path / "report.md")]) == 1
+    assert f"is older than run {key(quick)}" in capsys.readouterr().err
+
+
+def test_report_without_a_finished_run(quick, capsys, tmp_path):
+    assert cli.main(["report", "--build", str(quick), "--out", str(tmp_path / "report.md")]) == 1
+    assert "no finished run" in capsys.readouterr().err
+
+
+def test_a_left_out_cell_is_not_written(quick, monkeypatch):
+    monkeypatch.setattr(cli, "left_out", lambda: {(A21OI, "tt_100C_1v80"): "delay 7 % off"})
+    assert run(quick) == 0
+    assert A21OI not in (quick / "liberty" / "clvtbench__tt_100C_1v80.lib").read_text()
+    assert f"cell ({A21OI})" in (quick / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text()
+
+
+def test_a_missing_result_file_stops_the_liberty(quick, capsys):
+    assert run(quick) == 0
+    (quick / "runs" / key(quick) / f"{INV}.leakage.csv").unlink()
+    assert cli.main(["liberty", "--build", str(quick)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_negative_jobs_are_refused(quick):
+    with pytest.raises(SystemExit):
+        run(quick, "--jobs", "-1")
 
 
 @pytest.mark.parametrize("text, message", [

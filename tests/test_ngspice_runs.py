@@ -82,7 +82,7 @@ def second(folder, what, **fields):
 def test_liberty_figures_against_second_simulations(fifty, tmp_path):
     one, cell, corner, slews, loads = fifty
     assert one.error is None, str(one.error)
-    rows = tables.read_timing(one.folder.parent / f"{CELL}.csv", one.plan())
+    rows = tables.read_timing(one.folder.parent / f"{CELL}.csv", one.plan(), kit.conventions())
     leakage = tables.read_leakage(one.folder.parent / f"{CELL}.leakage.csv", cell, [corner])
     model = tables.cell_model(cell, corner, rows, leakage, slews, loads, 6.256, "test")
     library = LibraryModel("clvtbench__test", corner.name, "tt", corner.vdd, corner.temp, kit.conventions(), "test", [model])

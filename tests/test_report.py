@@ -20,7 +20,15 @@ def test_report_of_each_corner(tmp_path):
     assert "| tt_095C_1v50 | 1.50 V | 95 C | no kit table | 1 | 1 |" in text
     # 8 s of 80 s went to the model file, and 72 s over 391 simulations is 184 ms each
     assert "| nokit_inv | 391 | 80.0 s | 8.0 s | 10.0% | 184 ms | 0 | 78 MB |" in text
-    assert "run reference-000000000000 of 2026-01-01" in text
+    assert "run reference-000000000000-111111111111, finished 2026-01-01T12:00:00" in text
+    assert "digest 111111111111aaaa" in text and "the 194 files it includes" in text
+
+
+def test_a_summary_without_its_model_digest_fails():
+    run = load("run_summary.json")
+    del run["models"]
+    with pytest.raises(report.ReportError, match="the run summary has no models"):
+        report.render(run, load("signoff_report.json"), CORNERS)
 
 
 def test_missing_kit_median_fails():

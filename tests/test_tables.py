@@ -7,6 +7,10 @@ from clvtbench import config, session, tables
 CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 ARC = config.Arc("B1", "negative_unate", ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1))))
 SLEWS, LOADS = (0.01, 0.1), (0.001, 0.01)
+CONVENTIONS = {f"{kind}_{edge}": value for edge in ("rise", "fall")
+               for kind, value in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
+                                   ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))}
+CONVENTIONS["slew_derate_from_library"] = 1.0
 
 
 def row(side, edge, slew, load, delay, **extra):
@@ -81,7 +85,7 @@ def plan():
 
 
 def test_read_back_every_point(tmp_path):
-    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan())
+    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan(), CONVENTIONS)
     assert len(found) == 16 and found[plan()[0]]["delay"] == 0.2
 
 
@@ -89,7 +93,7 @@ def test_missing_row_names_the_point(tmp_path):
     found = rows_with(0.2, 0.3)
     del found[plan()[5]]
     with pytest.raises(tables.ResultError, match="no row for tt_025C_1v80 B1 fall side A1=0 A2=0 slew 0.01 ns load 0.01 pF"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan())
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)
 
 
 @pytest.mark.parametrize("value", ["", "nan", "1.2.3", "inf"])
@@ -97,7 +101,7 @@ def test_non_numeric_row_fails(tmp_path, value):
     found = rows_with(0.2, 0.3)
     found[plan()[3]]["delay"] = value
     with pytest.raises(tables.ResultError, match="line 5: delay"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan())
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)
 
 
 def test_doubled_and_unplanned_rows_fail(tmp_path):
@@ -106,9 +110,9 @@ def test_doubled_and_unplanned_rows_fail(tmp_path):
     with open(path, "a") as file:
         file.write(",".join(str(value) for value in found[plan()[0]].values()) + "\n")
     with pytest.raises(tables.ResultError, match="appears twice"):
-        tables.read_timing(path, plan())
+        tables.read_timing(path, plan(), CONVENTIONS)
     with pytest.raises(tables.ResultError, match="unplanned row"):
-        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:])
+        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:], CONVENTIONS)
 
 
 def test_truncated_row_fails(tmp_path):
@@ -116,12 +120,12 @@ def test_truncated_row_fails(tmp_path):
     text = path.read_text().rstrip("\n")
     path.write_text(text[: text.rfind(",")] + "\n")
     with pytest.raises(tables.ResultError, match="not a timing row"):
-        tables.read_timing(path, plan())
+        tables.read_timing(path, plan(), CONVENTIONS)
 
 
 def test_missing_result_file(tmp_path):
     with pytest.raises(tables.ResultError, match="cannot read"):
-        tables.read_timing(tmp_path / "none.csv", plan())
+        tables.read_timing(tmp_path / "none.csv", plan(), CONVENTIONS)
 
 
 def test_missing_leakage_state_fails(tmp_path):
@@ -146,3 +150,57 @@ def test_doubled_leakage_row_fails(tmp_path):
                              "supply_current": current})
     with pytest.raises(tables.ResultError, match="line 4: leakage of tt_025C_1v80 A=0 appears twice"):
         tables.read_leakage(path, cell, [CORNER])
+
+
+# values a point cannot produce; a 0.3 ns slew is a 0.5 ns ramp, which reaches 50 % after 0.25 ns
+def point(**values):
+    return row("-", values.pop("edge", "rise"), 0.3, 0.01, values.pop("delay", 0.1), **values) | {"window": 2.0}
+
+
+@pytest.mark.parametrize("delay, passes", [(-0.25 * 0.999, True), (-0.25 * 1.001, False)])
+def test_a_delay_no_earlier_than_the_input_ramp(delay, passes):
+    if passes:
+        tables.check_point(point(delay=delay, transition=0.1), CONVENTIONS, "here")
+    else:
+        with pytest.raises(tables.ResultError, match="here: delay .* earlier than the input ramp"):
+            tables.check_point(point(delay=delay, transition=0.1), CONVENTIONS, "here")
+
+
+@pytest.mark.parametrize("edge, threshold, earliest", [("rise", 40, -0.2), ("fall", 40, -0.3)])
+def test_the_ramp_reaches_its_threshold_by_edge(edge, threshold, earliest):
+    # at 40 % a rising ramp needs 0.4 of its time and a falling one 0.6
+    conventions = CONVENTIONS | {f"input_threshold_pct_{edge}": threshold}
+    tables.check_point(point(edge=edge, delay=earliest * 0.999, transition=0.1), conventions, "here")
+    with pytest.raises(tables.ResultError, match="earlier than the input ramp"):
+        tables.check_point(point(edge=edge, delay=earliest * 1.001, transition=0.1), conventions, "here")
+
+
+@pytest.mark.parametrize("factor, passes", [(0.9999, True), (1.0001, False)])
+def test_a_crossing_inside_the_window(factor, passes):
+    # the output crosses at 0.01 ns start + 0.25 ns + delay
+    delay = 2.0 * factor - 0.26
+    if passes:
+        tables.check_point(point(delay=delay, transition=0.1), CONVENTIONS, "here")
+    else:
+        with pytest.raises(tables.ResultError, match="past the window of 2 ns"):
+            tables.check_point(point(delay=delay, transition=0.1), CONVENTIONS, "here")
+
+
+@pytest.mark.parametrize("transition, message", [(0.0, "transition 0 is not positive"), (-0.01, "not positive"),
+                                                 (2.0002, "longer than the window")])
+def test_a_transition_the_point_cannot_produce(transition, message):
+    with pytest.raises(tables.ResultError, match=message):
+        tables.check_point(point(transition=transition), CONVENTIONS, "here")
+    tables.check_point(point(transition=1.9998), CONVENTIONS, "here")
+
+
+def test_a_garbled_edge_fails():
+    with pytest.raises(tables.ResultError, match="edge is 'up'"):
+        tables.check_point(point(edge="up", transition=0.1), CONVENTIONS, "here")
+
+
+def test_an_impossible_delay_in_a_result_file_names_its_line(tmp_path):
+    found = rows_with(0.2, 0.3)
+    found[plan()[6]]["delay"] = -5.0
+    with pytest.raises(tables.ResultError, match="cell.csv line 8: delay -5 ns is earlier than the input ramp"):
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)

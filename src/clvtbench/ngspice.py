@@ -3,7 +3,9 @@
 import os
 import re
 import select
+import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -17,6 +19,43 @@ ERROR = re.compile(r"^\s*(Error\b|error:|Fatal\b)|Timestep too small|simulation\
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Processes:
+    """The ngspice processes of this run, so that an interrupt can end them all at once."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = False
+
+    def start(self, arguments, **options):
+        for tool in ("stdbuf", "ngspice"):
+            if shutil.which(tool) is None:
+                raise SimulationError(f"{tool} not found on PATH")
+        with self.lock:
+            if self.stopped:
+                raise SimulationError("the run is stopping, no new ngspice process is started")
+            process = subprocess.Popen(arguments, **options)
+            self.live.add(process)
+        return process
+
+    def done(self, process):
+        with self.lock:
+            self.live.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.live:
+                process.kill()
+
+    def reopen(self):
+        with self.lock:
+            self.stopped = False
+
+
+PROCESSES = Processes()
 
 
 def environment(folder):
@@ -44,6 +83,12 @@ def errors(text):
             and not line.strip().lower().startswith("error: measure")]
 
 
+def exit_message(code, text):
+    """Why ngspice stopped, in its own words where it gave any."""
+    said = errors(text) or [line.strip() for line in text.split("\n") if line.strip()][-1:]
+    return f"ngspice exited with code {code}" + (f": {said[0]}" if said else "")
+
+
 class Session:
     """An ngspice process in pipe mode. Each call sends lines and reads up to a marker.
 
@@ -56,11 +101,20 @@ class Session:
         self.transcript = open(self.folder / "control.txt", "w")
         self.log = open(self.folder / "session.log", "w")
         started = time.monotonic()
-        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        env=environment(self.folder))
+        try:
+            self.process = PROCESSES.start(["stdbuf", "-oL", "-eL", "ngspice", "-p", str(deck)], cwd=self.folder,
+                                           stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                           env=environment(self.folder))
+        except SimulationError:
+            self.transcript.close()
+            self.log.close()
+            raise
         self.buffer = b""
-        loaded = self.send([])
+        try:
+            loaded = self.send([])
+        except SimulationError:
+            self.close()
+            raise
         self.load_seconds = time.monotonic() - started
         if problems := errors(loaded):
             self.close()
@@ -76,7 +130,7 @@ class Session:
             self.process.stdin.write(text.encode())
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise SimulationError(f"ngspice exited with code {self.process.wait()}") from None
+            raise SimulationError(exit_message(self.process.wait(), self.buffer.decode(errors="replace"))) from None
         deadline = time.monotonic() + self.guard
         while (end := self.buffer.find(f"\n{marker}\n".encode())) < 0 and not self.buffer.startswith(f"{marker}\n".encode()):
             remaining = deadline - time.monotonic()
@@ -88,8 +142,9 @@ class Session:
                 chunk = os.read(self.process.stdout.fileno(), 1 << 16)
                 if not chunk:
                     code = self.process.wait()
-                    self.log.write(self.buffer.decode(errors="replace"))
-                    raise SimulationError(f"ngspice exited with code {code}")
+                    text = self.buffer.decode(errors="replace")
+                    self.log.write(text)
+                    raise SimulationError(exit_message(code, text))
                 self.buffer += chunk
         end = max(end, -1) + 1
         reply, self.buffer = self.buffer[:end].decode(errors="replace"), self.buffer[end + len(marker) + 1:]
@@ -113,6 +168,7 @@ class Session:
             except (BrokenPipeError, subprocess.TimeoutExpired, ValueError):
                 self.process.kill()
                 self.process.wait()
+        PROCESSES.done(self.process)
         self.transcript.close()
         self.log.close()
         return self.process.returncode
@@ -122,15 +178,19 @@ def batch(deck, folder, guard_seconds=900):
     """Run a deck with ngspice -b in folder. Returns the printed text; raises on an error or a non-zero exit."""
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
+    process = PROCESSES.start(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, env=environment(folder))
     try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                              text=True, env=environment(folder), timeout=guard_seconds)
+        text, _ = process.communicate(timeout=guard_seconds)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
         raise SimulationError(f"{deck} gave no answer within {guard_seconds} s") from None
-    text = done.stdout + done.stderr
+    finally:
+        PROCESSES.done(process)
     log.write_text(text)
     if problems := errors(text):
         raise SimulationError(f"{deck}: {problems[0]}")
-    if done.returncode:
-        raise SimulationError(f"{deck}: ngspice exited with code {done.returncode}")
+    if process.returncode:
+        raise SimulationError(f"{deck}: {exit_message(process.returncode, text)}")
     return text

@@ -120,6 +120,7 @@ class NldmSession:
         self.folder = Path(folder) / cell.name
         self.folder.mkdir(parents=True, exist_ok=True)
         self.rows, self.leakage, self.simulations = [], [], 0
+        self.progress = None  # called with the points done, after each point
 
     def plan(self):
         """Every timing point in loop order: corner, arc, side state, edge, slew, load."""
@@ -130,8 +131,17 @@ class NldmSession:
     def states(self):
         return input_states(self.cell.inputs)
 
+    def planned(self):
+        """Timing points and leakage operating points of the session."""
+        return sum(1 for _ in self.plan()) + len(self.states()) * len(self.corners)
+
+    def point_done(self):
+        if self.progress:
+            self.progress(len(self.rows) + len(self.leakage))
+
     def run(self):
         started = time.monotonic()
+        self.point_done()
         first = self.corners[0]
         sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse({level_pulse(0)})" for pin in self.cell.inputs)
         deck = self.folder / "session.sp"
@@ -175,6 +185,7 @@ class NldmSession:
                 raise PointError(f"{self.cell.name} at {corner.name} leakage {name}: no supply current printed")
             self.leakage.append({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                                  "state": name, "supply_current": values["supply_current"]})
+            self.point_done()
 
     def measure_timing(self, corner):
         block_seed = None  # the first point at this corner: a lumped-load run at the same supply and temperature
@@ -189,6 +200,7 @@ class NldmSession:
                         point = Point(corner.name, arc.pin, config.side_name(side), edge, slew, load)
                         row = self.measure_point(corner, arc, dict(side), point, neighbour)
                         self.rows.append(row)
+                        self.point_done()
                         previous = row
                         if index == 0:
                             row_seed = row

@@ -38,12 +38,44 @@ def _rows(path, kind):
         yield where, row
 
 
-def read_timing(path, plan):
-    """{Point: row} for every planned point, from a cell's result file. A missing, doubled or non-numeric row fails."""
+# ngspice prints a measure to seven digits, so a crossing read back can sit that far past the window's end.
+PRINTED_DIGITS = 1e-6
+
+
+def check_point(row, conventions, where):
+    """A delay, transition and window that the point can produce.
+
+    The output cannot cross before the input ramp starts, so a delay is never below minus the ramp's time to its
+    threshold, and every crossing that a measure found lies inside the window."""
+    edge = row["edge"]
+    if edge not in ("rise", "fall"):
+        raise ResultError(f"{where}: edge is {edge!r}, not rise or fall")
+    for key in ("slew", "load", "window", "transition"):
+        if row[key] <= 0:
+            raise ResultError(f"{where}: {key} {row[key]:g} is not positive")
+    ramp_ns = session.ramp(row["slew"], conventions, edge)
+    threshold = conventions[f"input_threshold_pct_{edge}"] / 100
+    to_threshold = ramp_ns * (threshold if edge == "rise" else 1 - threshold)
+    if row["delay"] < -to_threshold:
+        raise ResultError(f"{where}: delay {row['delay']:g} ns is earlier than the input ramp, which reaches its "
+                          f"threshold {to_threshold:g} ns after it starts")
+    crossing = session.START + to_threshold + row["delay"]
+    if crossing > row["window"] * (1 + PRINTED_DIGITS):
+        raise ResultError(f"{where}: delay {row['delay']:g} ns puts the output crossing at {crossing:g} ns, "
+                          f"past the window of {row['window']:g} ns")
+    if row["transition"] / conventions["slew_derate_from_library"] > row["window"] * (1 + PRINTED_DIGITS):
+        raise ResultError(f"{where}: transition {row['transition']:g} ns is longer than the window of {row['window']:g} ns")
+
+
+def read_timing(path, plan, conventions):
+    """{Point: row} for every planned point, from a cell's result file.
+
+    A missing, doubled or non-numeric row fails, and so does a value that its point cannot produce."""
     path = Path(path)
     found = {}
     for where, row in _rows(path, "timing"):
         values = {key: _number(row, key, where) for key in NUMERIC}
+        check_point(row | values, conventions, where)
         point = session.Point(row["corner"], row["pin"], row["side"], row["edge"], values["slew"], values["load"])
         if point in found:
             raise ResultError(f"{where}: {point} appears twice")

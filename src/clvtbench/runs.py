@@ -1,0 +1,138 @@
+"""Run folders: one writer at a time, and results put in place only when a run has finished."""
+
+import datetime
+import fcntl
+import json
+import os
+import shutil
+import signal
+import sys
+import threading
+import time
+from pathlib import Path
+
+
+class RunError(RuntimeError):
+    pass
+
+
+class RunFolder:
+    """build/runs/KEY holds the last finished run of KEY. A run works in KEY.work under the lock KEY.lock,
+    and its folder replaces KEY only once every session has finished and its results have been read back."""
+
+    def __init__(self, build, key):
+        self.runs = Path(build) / "runs"
+        self.key = key
+        self.path = self.runs / key
+        self.work = self.runs / f"{key}.work"
+        self.lock_path = self.runs / f"{key}.lock"
+        self.handle = None
+
+    def acquire(self, command):
+        """Take the lock, or fail naming the process that holds it."""
+        self.runs.mkdir(parents=True, exist_ok=True)
+        handle = open(self.lock_path, "a+")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "a process that has not written its name yet"
+            handle.close()
+            raise RunError(f"{self.path} is held by {holder}") from None
+        handle.seek(0)
+        handle.truncate()
+        started = datetime.datetime.now().isoformat(timespec="seconds")
+        handle.write(f"process {os.getpid()} ({command}) since {started}\n")
+        handle.flush()
+        self.handle = handle
+        return self
+
+    def release(self):
+        if self.handle:
+            self.handle.seek(0)
+            self.handle.truncate()
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.release()
+
+    def start(self):
+        """A new, empty work folder. What an interrupted or failed run left there goes."""
+        if not self.handle:
+            raise RunError(f"{self.work}: the lock is not held")
+        if self.work.exists():
+            shutil.rmtree(self.work)
+        self.work.mkdir(parents=True)
+        return self.work
+
+    def finish(self, summary):
+        """Write run.json into the work folder and put the folder in place of the last finished run."""
+        if not self.handle:
+            raise RunError(f"{self.work}: the lock is not held")
+        summary = summary | {"finished": datetime.datetime.now().isoformat(timespec="seconds")}
+        (self.work / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
+        swap(self.work, self.path)
+        return self.path
+
+
+def swap(new, old):
+    """Put folder new in place of folder old, with SIGINT and SIGTERM held back so that neither is left half moved."""
+    held = threading.current_thread() is threading.main_thread()
+    if held:
+        previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+    try:
+        retired = old.with_name(old.name + ".old")
+        if retired.exists():
+            shutil.rmtree(retired)
+        if old.exists():
+            old.rename(retired)
+        new.rename(old)
+        if retired.exists():
+            shutil.rmtree(retired)
+    finally:
+        if held:
+            signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
+def finished(build, key):
+    """(folder, summary) of the last finished run of key."""
+    path = Path(build) / "runs" / key
+    summary = path / "run.json"
+    if not summary.is_file():
+        raise RunError(f"no finished run {key} in {path.parent}; `clvtbench run` makes one")
+    try:
+        return path, json.loads(summary.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise RunError(f"{summary} cannot be read: {error}") from None
+
+
+class Progress:
+    """Prints a session's points done of planned when it starts and each time it passes another tenth of them."""
+
+    lock = threading.Lock()
+
+    def __init__(self, name, planned, out=None, steps=10):
+        if planned <= 0:
+            raise RunError(f"{name}: no points planned")
+        self.name, self.planned, self.steps = name, planned, steps
+        self.out = out or sys.stdout
+        self.started = None
+        self.shown = 0
+
+    def __call__(self, done):
+        if self.started is None:
+            self.started = time.monotonic()
+            self.show(f"started, {self.planned} points planned")
+        tenth = min(done, self.planned) * self.steps // self.planned
+        if tenth > self.shown:
+            self.shown = tenth
+            self.show(f"{done} of {self.planned} points, {time.monotonic() - self.started:.0f} s")
+
+    def show(self, text):
+        with self.lock:
+            print(f"  {self.name}: {text}", file=self.out, flush=True)
