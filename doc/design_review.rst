@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is our table of the ten findings of the design review of the plan. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is being built now, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built.
+This file keeps the eighteen findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
 
 Findings
 --------
@@ -28,10 +28,10 @@ Findings
    * - 3
      - One k_temp and k_volt pair per table over 1.40 to 1.60 V and 65 to 125 C misses by 2.5 times the bound on a21oi_1. At 1.42 V and 70 C its cell_fall entry at 1.5 ns and 0.5 fF is 259.1 ps in ngspice but 226.8 ps scaled.
      - high
-     - The window is measured, not chosen. It starts at about 20 mV and 8 C around the base, where the worst entry sits near three quarters of the bound, and is widened only as far as every entry allows. The window reached is reported.
+     - The window is measured, not chosen. It starts at about 20 mV and 8 C around the base and is widened only as far as every entry allows. The window reached is reported, and finding 18 adds the search per slew cap.
      - pending row ``unbuilt:use_case:k_factors`` (unseen-point gate and report of the window)
    * - 4
-     - The inv_4 cell_fall entry at 1.5 ns and 0.5 fF is -13.0 ps at the hot_low_supply base, +38.8 ps at 1.40 V and -50.3 ps at 1.60 V. No factor can scale an entry that changes sign inside the window.
+     - On the hand-written copy of inv_4, the cell_fall entry at 1.5 ns and 0.5 fF is -13.0 ps at the hot_low_supply base, +38.8 ps at 1.40 V and -50.3 ps at 1.60 V. No factor can scale an entry that changes sign inside the window.
      - high
      - Every entry must keep its sign with margin over the window. Where one does not, the slew index is capped and the cap is written as max_transition. The entry is kept as a test case.
      - pending row ``unbuilt:use_case:k_factors`` (fit precondition test and the case in tests/cases/)
@@ -63,7 +63,7 @@ Findings
    * - 10
      - The budget priced a coupled ladder like a plain one, but l900c took 2.43 s for the 2,016 steps that l900 ran in 1.04 s. Loading the model file took 7.5 s on one run.
      - medium
-     - The budget is kept per ladder kind and allows 5 to 7.5 s a session for the model load.
+     - The budget is kept per ladder kind and allows 6 to 10 s a session for the model load.
      - reports/first-cells.md for the NLDM sessions timed so far, pending row ``unbuilt:stages:sweep`` for the stage sweep
 
 Second review of the plan
@@ -84,3 +84,60 @@ A second look at the plan turned up two cases where a gate that drops its misses
    * - If every miss is simply dropped and listed, the gate can never fail. Playback at order 2 on l900 is an expected miss, and a planted fault would only add another listed row.
      - Misses are judged against a committed list of known omissions, each a model or arc with its measured error. Every model is judged before anything is dropped, and CI fails on any miss that is not on the list. Planted-fault runs use the same list unchanged.
      - ``unbuilt:review:known_omissions``
+
+Review of the changes after the first landing
+---------------------------------------------
+
+What the first landing measured changed how the stage sweep is split into sessions, how the time step is chosen, where a ladder point gets its first window, and the budgets. It also brought in the timing of whole paths. The findings below were raised against those changes.
+
+Today the bench runs NLDM sessions for inv_4 and a21oi_1 at tt_025C_1v80, tt_100C_1v80 and tt_095C_1v50, with one session folder per cell under the run folder and a maximum step of the window over 2000. The Liberty has one default timing group per related pin, holding the slowest side state, and no ``when`` groups. Pin capacitance is the charge drawn over the whole swing. Where a fix is not built yet, the last column names its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - inv_4 at its slow-slew, light-load entry (1.5 ns, 0.5 fF) at 1.50 V and 95 C, with the window over 4000 as reference. The window over 500 gives 26.834 ps against 26.871 ps (-0.137 %), and even the window over 2000 is 0.105 % off. A relative bound of 0.05 % on its own would demand the window over 4000 and 1.7 times the present cost.
+     - high
+     - The maximum step is a fixed fraction of the output's own time scale, which is the delay plus slew of the neighbouring faster point, and no longer of the window, which a slow ramp makes long. The study accepts a step whose delay and slew stay within 0.05 % or 0.1 ps of the reference, whichever is larger.
+     - pending row ``unbuilt:cells:step_study`` (study report and its test at one point). Until then the step stays at the window over 2000 of finding 1.
+   * - 12
+     - With rise_capacitance_range measured over input slew, inv_4 driving one and three inv_4 behind a fast edge reads 18.4 % and 17.6 % slow, because OpenSTA uses the greatest value of the range in late analysis for every edge. The charge over the whole swing hardly moves with slew (8.223 to 8.229 fF), and with it the slow-edge case with six loads comes out 15.8 % fast.
+     - high
+     - Liberty carries no capacitance range, and pin capacitance remains the charge over the whole swing. No delay calculator of OpenSTA 3.1 reads receiver_capacitance tables from an NLDM library, so the path gate relies on ``when`` groups and on stage errors of either sign offsetting along a path. Every stage error is reported next to its path error. If the gate misses, CCS driver tables with receiver models are measured as the next step.
+     - tests/test_ngspice_runs.py for the pin capacitance against a second simulation, pending row ``unbuilt:yosys:adder`` for the timed-path gate
+   * - 13
+     - The budget counted 26 arc, edge and side combinations, but the cell table gives 32. Its CI row also left out the k fits and unseen points that the unseen-point gate and the planted k_temp fault depend on.
+     - medium
+     - The stage sweep is budgeted at 10,240 points, which is 2.2 to 2.7 core-hours at the window over 500. The CI row holds about 23,500 simulations and should take about 15 minutes on two cores.
+     - CI wall time on two cores, given in every closing note, and pending row ``unbuilt:stages:sweep`` for the stage points
+   * - 14
+     - The fallback for a slow sweep raised the supply floor of l900 and l900c. These two ladders take 84 % of the sweep and every supply point costs about the same on them, so dropping the supplies from 0.90 to 1.00 V saves only 16 %. A higher floor would also lose the inversion brackets near 1.05 V.
+     - medium
+     - Points are cut instead at supplies where the l200 sweep finds no bracket, and the report names the cut.
+     - pending row ``unbuilt:stages:sweep`` (timed full sweep in reports/stages.md)
+   * - 15
+     - Running one session per stage departs from a single session per cell with one result file per cell, but the plan described it as if it met that.
+     - medium
+     - The split is kept and stated as a departure with its reason. A deck holding all four ladders pays for every ladder on each ``tran``, about 6.7 times the cost of separate stages. All supply and temperature points of a stage stay in one session, and the rows of a cell's stages are gathered into one result file per cell.
+     - pending row ``unbuilt:stages:session_per_stage`` (the departure stated in the README and reports/stages.md)
+   * - 16
+     - With ss_100C_1v40 added to the corners and two workers, the two sessions of inv_4 shared one folder and one deck. The deck left behind named the ss section, and the tt session gave 0.1233 ns at tt_095C_1v50 where a fresh tt deck gives 0.1091 ns. The run stopped only because the fresh-deck check failed.
+     - high
+     - Every session gets a folder of its own, one per cell and model section. A test runs two sections of the same cell side by side and checks every row against its own section.
+     - pending row ``unbuilt:corners:one_folder_per_section`` (the side-by-side test). Every corner built today uses the tt section, so the present folder per cell holds a single section.
+   * - 17
+     - A path through a21oi_1 B1 with A1 and A2 low, timed by OpenSTA on our Liberty, is 12.8 % slower than ngspice at tt_025C_1v80 and 22.8 % slower at 1.50 V and 95 C, past the 10 % path bound. At tt_025C_1v80 the default group holds the slowest side state at 0.3054 ns, while this state takes 0.2137 ns.
+     - high
+     - Besides the default group, Liberty carries one ``when`` group per side state. When the side inputs are constant, OpenSTA picks the group whose ``when`` holds.
+     - pending rows ``unbuilt:liberty:when_groups`` and ``unbuilt:yosys:adder`` (timed-path gate on the adder)
+   * - 18
+     - Findings 3 and 4 measured again on our own inv_4 and a21oi_1 at hot_low_supply, with slews up to 1.5 ns. At ±20 mV and ±8 C the best pair misses at 279 % of the bound on inv_4 (cell_fall at 1.5 ns and 0.56 pF, 1270.4 ps simulated against 1092.9 ps scaled) and at 141 % on a21oi_1, far from three quarters. The inv_4 cell_fall entry at 1.5 ns and 0.5 fF is +26.8 ps at the base, not -13.0 ps. With max_transition capped at 0.175 ns, both cells hold ±20 mV with ±16 C at both base points (92 % of the bound at worst) and ±40 mV with ±8 C at hot_low_supply. Writing the rise k_temp of a21oi_1 onto its fall table reaches 137 % of the bound at ±16 C but only 68 % at ±8 C.
+     - high
+     - The window is searched for each slew cap with the cells judged together, and the widest window that passes is written with its cap stated as max_transition. The unseen points sit on the window's temperature edges, where the planted k_temp fault shows once the window reaches ±16 C.
+     - pending rows ``unbuilt:use_case:k_factors`` (unseen-point gate and the window table of the use-case report) and ``unbuilt:faults:k_temp_rise_on_fall``

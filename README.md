@@ -14,7 +14,52 @@ and one runs the tests:
 
     pip install -e '.[test]' && python3 -m pytest -q
 
-`clvtbench run` starts one ngspice session per cell under `build/runs/<configuration>-<hash>/` and writes `build/liberty/clvtbench__<corner>.lib`. `clvtbench liberty` writes the Liberty again from the last results, `clvtbench report` writes `reports/first-cells.md` from the last run and signoff's report, and `clvtbench pending` prints the pending list.
+The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, which reads the Liberty we write.
+
+### Commands
+
+| command | what it does |
+|---|---|
+| `clvtbench run` | characterises the cells in ngspice, one session per cell, and writes the Liberty |
+| `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
+| `clvtbench report` | writes `reports/first-cells.md` from the last finished run and signoff's report of it |
+| `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there |
+
+`run`, `liberty` and `report` take `--config FILE` (default `configs/reference.toml`) and `--build FOLDER` (default `build/`). `run` and `liberty` also take `--cells NAME ...` to work on some of the configured cells, and `run` takes `--jobs N`, the number of sessions run side by side (default one a core, each session on one thread). `report` reads signoff's report, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run.
+
+### Where results land
+
+A run is named by its configuration's name and hash and by the first twelve digits of a SHA-256 digest over the model file and every file it includes, for example `reference-23ac21e1e68b-d66d8b563af8`. A new release of the models at the same path therefore gets a run of its own. `run.json` in the run folder holds both hashes, the full digest and the number of model files, and every report and Liberty file names the run.
+
+| path | contents |
+|---|---|
+| `build/runs/<run>/` | the last finished run |
+| `build/runs/<run>/<cell>.csv` | one row per timing point of the cell |
+| `build/runs/<run>/<cell>.leakage.csv` | one row per corner and input state |
+| `build/runs/<run>/<cell>/` | the session's deck, control lines sent to ngspice (`control.txt`), ngspice's output (`session.log`) and the fresh-deck point |
+| `build/runs/<run>/<cell>.json`, `run.json` | session and run summaries: simulations, wall time, model file load, peak memory |
+| `build/runs/<run>/liberty/` | the Liberty of that run |
+| `build/liberty/clvtbench__<corner>.lib` | the Liberty that signoff reads, one file per corner, from the last finished run of every cell |
+
+| column | unit | meaning |
+|---|---|---|
+| corner, vdd, temp | name, V, C | the PVT point |
+| pin, side, edge | | the arc's input, the levels of the other inputs, the input's edge |
+| slew, load | ns, pF | input_net_transition and total_output_net_capacitance index |
+| delay, transition | ns | 50 % input to 50 % output, and the output's 20 to 80 % time, by the kit's thresholds |
+| supply_charge, input_charge | C | integral of the supply's and the input source's current over the window |
+| start_current | A | supply current at the start of the window |
+| window, tries | ns, count | the transient's length, and 1 plus the doublings it needed |
+| rss_kb | kB | ngspice's resident memory after the point |
+| supply_current (leakage) | A | supply current at the operating point |
+
+Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line.
+
+### Runs that stop
+
+A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`. A second `run` or `liberty` of the same configuration refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name ends in `-cells-` and a hash of the names. SIGINT or SIGTERM ends every ngspice process of the run at once, and the last finished run is left as it was. A failed run keeps its work folder, with every session's log, until the next run of that configuration starts.
+
+Each session prints a line when it starts and whenever it has done another tenth of its points.
 
 ## Sign-off
 
@@ -31,7 +76,7 @@ Thresholds, slew derate and units are read at run time from the header of the ki
 | `cells/` | our transistor netlists |
 | `decks/` | SPICE deck templates |
 | `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out |
-| `src/clvtbench/` | kit facts, sessions, result checks, tables, Liberty, report, pending list |
+| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, report, pending list |
 | `signoff/` | the signoff configuration and the pending list |
 | `liberty/` | committed copies of the Liberty of the last run, held equal to the built ones by signoff |
 | `reports/` | short reports, each naming the run that made it |
