@@ -141,6 +141,7 @@ slew_points = 8
 load_first = 0.0005
 load_points = 8
 first_window = 2.0
+max_slew_interval = 10.0
 """
 
 
@@ -205,3 +206,31 @@ def test_good_corner(tmp_path):
     (corner,) = config.corners(write(tmp_path, CORNER, "corners.toml"))
     assert corner == config.Corner("nokit_hot", "tt", 1.8, 100.0)
     assert isinstance(corner.temp, float)
+
+
+@pytest.mark.parametrize("longest, expected", [
+    (10.0, (0.01, 0.1, 1.0, 1.5)),
+    (0.5, (0.01, 0.1, 0.55, 1.0, 1.5)),
+    (0.45, (0.01, 0.1, 0.55, 1.0, 1.25, 1.5)),
+    (0.4499, (0.01, 0.1, 0.4, 0.7, 1.0, 1.25, 1.5)),
+    (0.25, (0.01, 0.1, 0.325, 0.55, 0.775, 1.0, 1.25, 1.5)),
+])
+def test_long_slew_intervals_are_split(longest, expected):
+    assert config.split_long((0.01, 0.1, 1.0, 1.5), longest) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0", r"max_slew_interval must be positive, not the number 0"),
+    ('"0.2"', r"max_slew_interval must be a number of ns, not the string '0.2'"),
+])
+def test_bad_max_slew_interval(tmp_path, value, message):
+    text = (GRID + CELL.replace("SIDES", "{B = 1}")).replace("max_slew_interval = 10.0", f"max_slew_interval = {value}")
+    path = write(tmp_path, text, "cells.toml")
+    with pytest.raises(config.ConfigError, match=message):
+        config.grid(config.cells(path), path)
+
+
+def test_committed_grid_has_no_slew_interval_over_its_limit():
+    slews = config.grid(config.cells()).slews
+    assert max(upper - lower for lower, upper in zip(slews, slews[1:])) <= 0.2 * (1 + 1e-5)
+    assert slews[0] == 0.01 and slews[-1] == 1.5 and len(slews) == 12

@@ -1,6 +1,7 @@
 """Runs stopped by a signal, and ngspice's own words when it stops, on real ngspice processes."""
 
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -44,9 +45,9 @@ def test_a_signal_ends_the_run_and_leaves_the_finished_one(number, monkeypatch, 
     shown = []
     for line in process.stdout:
         shown.append(line)
-        if " of 390 points" in line:
+        if re.search(r": \d+ of \d+ points", line):
             break
-    assert " of 390 points" in shown[-1], "".join(shown)
+    assert re.search(r": \d+ of \d+ points", shown[-1]), "".join(shown)
     assert session_members(process.pid), "no ngspice ran"
 
     process.send_signal(number)

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from clvtbench import config, kit, liberty, ngspice, session, tables
+from clvtbench import arcs, config, kit, liberty, ngspice, session, tables
 from clvtbench.model import LibraryModel
 
 pytestmark = pytest.mark.ngspice
@@ -88,17 +88,18 @@ def test_liberty_figures_against_second_simulations(fifty, tmp_path):
     library = LibraryModel("clvtbench__test", corner.name, "tt", corner.vdd, corner.temp, kit.conventions(), "test", [model])
     written = liberty.parse(liberty.text(library))[CELL]
     slew, load = slews[2], loads[2]
-    ramp = session.ramp(slew, kit.conventions(), "rise")
-    stop = rows[session.Point(CORNER, "A", "-", "rise", slew, load)]["window"]
+    ramp = arcs.ramp(slew, kit.conventions(), "rise")
+    checked = rows[arcs.Point(CORNER, "A", "-", "rise", slew, load)]
+    stop, step = checked["window"], checked["step"]
     fields = dict(model_file=kit.expand(config.configuration().model_file), netlist=cell.netlist, temp=corner.temp,
                   vdd=corner.vdd, cell=CELL, load=load)
     energy = ".tran {step}n {stop}n\n.meas tran energy integ par('-v(vpwr)*i(vdd)') from=0 to={stop}n\n" \
              ".meas tran charge integ i(va) from=0 to={stop}n\n.meas tran start find i(vdd) at=0"
     decks = {
-        "rise": dict(source=f"pulse(0 {corner.vdd} {session.START}n {ramp}n {ramp}n 1u 2u)", options="",
-                     analysis=energy.format(step=stop / 2000, stop=stop)),
-        "fall": dict(source=f"pulse({corner.vdd} 0 {session.START}n {ramp}n {ramp}n 1u 2u)", options="",
-                     analysis=energy.format(step=stop / 2000, stop=stop)),
+        "rise": dict(source=f"pulse(0 {corner.vdd} {arcs.START}n {ramp}n {ramp}n 1u 2u)", options="",
+                     analysis=energy.format(step=step, stop=stop)),
+        "fall": dict(source=f"pulse({corner.vdd} 0 {arcs.START}n {ramp}n {ramp}n 1u 2u)", options="",
+                     analysis=energy.format(step=step, stop=stop)),
         "leakage": dict(source="dc 0", options="gmin=1e-15", analysis=".control\nop\nlet current = i(vdd)\nprint current\n.endc"),
     }
     with concurrent.futures.ThreadPoolExecutor(3) as pool:

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from clvtbench import config, kit, ngspice, session
+from clvtbench import arcs, config, kit, ngspice, session
 
 CONVENTIONS = {f"{kind}_{edge}": value for edge in ("rise", "fall")
                for kind, value in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
@@ -39,7 +39,7 @@ def fake(replies):
     grid = config.Grid((0.01,), {cell.name: (0.0005,)}, 1.0)
     one = session.NldmSession(cell, config.configuration(), [corner], grid, CONVENTIONS, "/tmp/clvtbench-test")
     one.session = FakeSession(replies)
-    point = session.Point(corner.name, "A", "-", "rise", 0.01, 0.0005)
+    point = arcs.Point(corner.name, "A", "-", "rise", 0.01, 0.0005)
     return one, corner, cell.arcs[0], point
 
 
@@ -47,7 +47,7 @@ def test_a_point_that_crosses_at_once():
     one, corner, arc, point = fake([GOOD])
     row = one.measure_point(corner, arc, {}, point, None)
     assert row["tries"] == 1 and row["delay"] == pytest.approx(0.02) and row["transition"] == pytest.approx(0.015)
-    assert row["window"] == pytest.approx(session.START + 0.01 / 0.6 + 1.0)
+    assert row["window"] == pytest.approx(arcs.START + 0.01 / 0.6 + 1.0)
 
 
 def test_two_doublings_are_allowed():
@@ -80,9 +80,9 @@ def test_an_ngspice_error_names_the_point():
 def test_window_from_the_faster_neighbour():
     one, corner, arc, point = fake([])
     neighbour = {"delay": 0.1, "transition": 0.05}
-    assert one.window(point, "rise", neighbour) == pytest.approx(session.START + 0.01 / 0.6 + 0.6)
+    assert one.window(point, "rise", neighbour) == pytest.approx(arcs.START + 0.01 / 0.6 + 0.6)
     # a negative delay (slow input, light load) counts as zero
-    assert one.window(point, "rise", {"delay": -0.2, "transition": 0.05}) == pytest.approx(session.START + 0.01 / 0.6 + 0.2)
+    assert one.window(point, "rise", {"delay": -0.2, "transition": 0.05}) == pytest.approx(arcs.START + 0.01 / 0.6 + 0.2)
 
 
 def test_plan_runs_from_fast_to_slow():
@@ -90,24 +90,32 @@ def test_plan_runs_from_fast_to_slow():
     grid = config.grid([cell])
     one = session.NldmSession(cell, config.configuration(), config.corners()[:1], grid, CONVENTIONS, "/tmp/clvtbench-test")
     points = list(one.plan())
-    assert len(points) == 5 * 2 * 64
-    block = points[:64]
+    assert len(points) == 5 * 2 * 96
+    block = points[:96]
     assert [(p.slew, p.load) for p in block] == sorted((p.slew, p.load) for p in block)
 
 
 def test_ramp_of_a_transition_index():
     # 20 to 80 % in 60 ps is a 100 ps rail-to-rail ramp
-    assert session.ramp(0.06, CONVENTIONS, "rise") == pytest.approx(0.1)
+    assert arcs.ramp(0.06, CONVENTIONS, "rise") == pytest.approx(0.1)
     derated = CONVENTIONS | {"slew_derate_from_library": 0.5}
-    assert session.ramp(0.06, derated, "fall") == pytest.approx(0.2)
+    assert arcs.ramp(0.06, derated, "fall") == pytest.approx(0.2)
 
 
-def test_output_edge_of_each_sense():
-    arc = config.Arc("A", "negative_unate", ((),))
-    assert session.output_edge(arc, "rise") == "fall" and session.output_edge(arc, "fall") == "rise"
-    assert session.output_edge(config.Arc("A", "positive_unate", ((),)), "rise") == "rise"
-    with pytest.raises(ngspice.SimulationError):
-        session.output_edge(config.Arc("S", "non_unate", ((),)), "rise")
+def test_step_from_the_own_neighbour():
+    one, corner, arc, point = fake([])
+    # the first point of an arc, side state and edge takes the window over 2000
+    assert one.max_step(2.0, None) == pytest.approx(0.001)
+    assert one.max_step(2.0, {"delay": 0.1, "transition": 0.05}) == pytest.approx(0.15 * session.STEP_FRACTION)
+    # a negative delay counts as zero, as in the window
+    assert one.max_step(2.0, {"delay": -0.2, "transition": 0.05}) == pytest.approx(0.05 * session.STEP_FRACTION)
+
+
+def test_the_step_reaches_the_transient():
+    one, corner, arc, point = fake([GOOD])
+    row = one.measure_point(corner, arc, {}, point, {"delay": 0.1, "transition": 0.05}, {"delay": 0.1, "transition": 0.05})
+    (tran,) = [line for lines in one.session.sent for line in lines if line.startswith("tran ")]
+    assert tran.split()[1] == f"{0.15 * session.STEP_FRACTION:.6g}n" and row["step"] == pytest.approx(0.15 * session.STEP_FRACTION)
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -131,5 +139,5 @@ def test_measures_and_errors():
 
 
 def test_input_states():
-    states = session.input_states(("A1", "A2"))
-    assert [session.state_name(state) for state in states] == ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0", "A1=1 A2=1"]
+    states = arcs.input_states(("A1", "A2"))
+    assert [arcs.state_name(state) for state in states] == ["A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0", "A1=1 A2=1"]

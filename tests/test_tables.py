@@ -2,11 +2,12 @@ import csv
 
 import pytest
 
-from clvtbench import config, session, tables
+from clvtbench import arcs, config, session, tables
 
 CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 ARC = config.Arc("B1", "negative_unate", ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1))))
 SLEWS, LOADS = (0.01, 0.1), (0.001, 0.01)
+RISES = [(dict(side), "rise") for side in ARC.sides]
 CONVENTIONS = {f"{kind}_{edge}": value for edge in ("rise", "fall")
                for kind, value in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
                                    ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))}
@@ -16,7 +17,7 @@ CONVENTIONS["slew_derate_from_library"] = 1.0
 def row(side, edge, slew, load, delay, **extra):
     values = {"kind": "timing", "corner": CORNER.name, "vdd": 1.8, "temp": 25.0, "pin": "B1", "side": side,
               "edge": edge, "slew": slew, "load": load, "delay": delay, "transition": delay / 2,
-              "supply_charge": -1e-14, "input_charge": -5e-15, "start_current": -1e-11, "window": 1.0,
+              "supply_charge": -1e-14, "input_charge": -5e-15, "start_current": -1e-11, "window": 1.0, "step": 0.001,
               "tries": 1, "rss_kb": 1000}
     return values | extra
 
@@ -27,26 +28,26 @@ def rows_with(first_delay, second_delay):
         for edge in ("rise", "fall"):
             for slew in SLEWS:
                 for load in LOADS:
-                    found[session.Point(CORNER.name, "B1", side, edge, slew, load)] = row(side, edge, slew, load, delay)
+                    found[arcs.Point(CORNER.name, "B1", side, edge, slew, load)] = row(side, edge, slew, load, delay)
     return found
 
 
 @pytest.mark.parametrize("first, second, winner", [(0.2, 0.3, "A1=0 A2=1"), (0.3, 0.2, "A1=0 A2=0")])
 def test_slowest_side_state_in_both_orders(first, second, winner):
-    picked = tables.slowest(rows_with(first, second), CORNER, ARC, "rise", 0.01, 0.001)
+    picked = tables.slowest(rows_with(first, second), CORNER, ARC, RISES, 0.01, 0.001)
     assert picked["side"] == winner and picked["delay"] == 0.3
 
 
 def test_a_tie_keeps_the_first_side_state():
-    assert tables.slowest(rows_with(0.2, 0.2), CORNER, ARC, "rise", 0.01, 0.001)["side"] == "A1=0 A2=0"
+    assert tables.slowest(rows_with(0.2, 0.2), CORNER, ARC, RISES, 0.01, 0.001)["side"] == "A1=0 A2=0"
 
 
 def test_table_entries_pick_their_own_slowest_state():
     found = rows_with(0.2, 0.3)
-    slow_entry = session.Point(CORNER.name, "B1", "A1=0 A2=0", "fall", 0.1, 0.01)
+    slow_entry = arcs.Point(CORNER.name, "B1", "A1=0 A2=0", "fall", 0.1, 0.01)
     found[slow_entry] = found[slow_entry] | {"delay": 0.5, "transition": 0.123}
     cell = config.Cell("nokit_cell", ("B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("B1",), "Y", "!B1", 0.01, (ARC,))
-    leakage = {(CORNER.name, session.state_name(state)): -1e-11 for state in session.input_states(cell.inputs)}
+    leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(cell.inputs)}
     model = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit")
     (arc,) = model.arcs
     # input fall drives the output rise on a negative-unate arc
@@ -204,3 +205,27 @@ def test_an_impossible_delay_in_a_result_file_names_its_line(tmp_path):
     found[plan()[6]]["delay"] = -5.0
     with pytest.raises(tables.ResultError, match="cell.csv line 8: delay -5 ns is earlier than the input ramp"):
         tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)
+
+
+# a select arc: S rising makes Y rise with A0=1 A1=0 and fall with A0=0 A1=1
+SELECT = config.Arc("S", "non_unate", ((("A0", 1), ("A1", 0)), (("A0", 0), ("A1", 1))))
+# only the select pin is an input here, so that the model needs no data arcs
+MUX = config.Cell("nokit_mux", ("S", "VGND", "VNB", "VPB", "VPWR", "Y"), ("S",), "Y", "(!A0&!S) | (!A1&S)", 0.01, (SELECT,))
+
+
+@pytest.mark.parametrize("rising_input, falling_input", [(0.3, 0.2), (0.2, 0.3)])
+def test_a_non_unate_table_keeps_the_slowest_input_edge(rising_input, falling_input):
+    found = {}
+    for side in SELECT.side_names():
+        for edge in ("rise", "fall"):
+            for slew in SLEWS:
+                for load in LOADS:
+                    out = arcs.output_edge(MUX.function, "S", arcs.side_levels(side), edge)
+                    delay = {"rise": rising_input, "fall": falling_input}[edge] + (0.05 if out == "fall" else 0)
+                    found[arcs.Point(CORNER.name, "S", side, edge, slew, load)] = row(side, edge, slew, load, delay) | {"pin": "S"}
+    leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(MUX.inputs)}
+    (arc,) = tables.cell_model(MUX, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
+    assert arc.timing_sense == "non_unate"
+    # the output rises from S rising in one data state and from S falling in the other
+    assert arc.cell_rise.values == [[max(rising_input, falling_input)] * 2] * 2
+    assert arc.cell_fall.values == [[max(rising_input, falling_input) + 0.05] * 2] * 2

@@ -7,6 +7,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from . import arcs
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGS = ROOT / "configs"
 CONFIGURATION_KEYS = {"name": str, "model_file": str, "section": str, "method": str, "reltol": float}
@@ -155,12 +157,7 @@ class Arc:
     sides: tuple  # tuple of tuples of (pin, level)
 
     def side_names(self):
-        return [side_name(side) for side in self.sides]
-
-
-def side_name(side):
-    """A side state as text, for example 'A1=0 A2=1', or '-' for none."""
-    return " ".join(f"{pin}={level}" for pin, level in side) or "-"
+        return [arcs.side_name(dict(side)) for side in self.sides]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -208,7 +205,7 @@ def cells(path=CONFIGS / "cells.toml", names=None):
         inputs = tuple(port for port in ports if port not in supplies and port != output)
 
         # arcs and their side states
-        arcs = []
+        timing = []
         for number, arc in enumerate(_get(path, entry, where, "arc", "a list of tables"), 1):
             pin = _get(path, arc, f"{where} arc number {number}", "pin", "a string")
             arc_where = f"{where} arc {pin}"
@@ -221,10 +218,16 @@ def cells(path=CONFIGS / "cells.toml", names=None):
                     raise ConfigError(f"{path}: {arc_where} side state {side} in sides "
                                       "must set each other input to 0 or 1")
                 sides.append(tuple(sorted(side.items())))
-            arcs.append(Arc(pin, sense, tuple(sides)))
-        if sorted(arc.pin for arc in arcs) != sorted(inputs):
+            try:
+                derived = arcs.sense(function, pin, [dict(side) for side in sides])
+            except arcs.ArcError as error:
+                raise ConfigError(f"{path}: {arc_where}: {error}") from None
+            if derived != sense:
+                raise ConfigError(f"{path}: {arc_where} is {derived} by its function and side states, not {sense}")
+            timing.append(Arc(pin, sense, tuple(sides)))
+        if sorted(arc.pin for arc in timing) != sorted(inputs):
             raise ConfigError(f"{path}: cell {name}: every input needs exactly one arc to {output}")
-        found.append(Cell(name, ports, inputs, output, function, max_load, tuple(arcs)))
+        found.append(Cell(name, ports, inputs, output, function, max_load, tuple(timing)))
     if names and len(found) != len(set(names)):
         raise ConfigError(f"{path}: no cell {', '.join(sorted(set(names) - {cell.name for cell in found}))}")
     return found
@@ -244,6 +247,7 @@ def grid(cell_list, path=CONFIGS / "cells.toml"):
     slew_first, slew_last, slew_points = number("slew_first", " of ns"), number("slew_last", " of ns"), count("slew_points")
     load_first, load_points = number("load_first", " of pF"), count("load_points")
     first_window = number("first_window", " of ns")
+    longest = number("max_slew_interval", " of ns")
 
     # ends of each axis
     if slew_last <= slew_first:
@@ -253,6 +257,15 @@ def grid(cell_list, path=CONFIGS / "cells.toml"):
             raise ConfigError(f"{path}: [grid] load_first must be below the max_load of cell {cell.name} "
                               f"({cell.max_load}), not {load_first}")
 
-    slews = geometric(slew_first, slew_last, slew_points)
+    slews = split_long(geometric(slew_first, slew_last, slew_points), longest)
     loads = {cell.name: geometric(load_first, cell.max_load, load_points) for cell in cell_list}
     return Grid(slews, loads, first_window)
+
+
+def split_long(values, longest):
+    """values with every interval longer than longest split into equal parts no longer than it."""
+    split = [values[0]]
+    for lower, upper in zip(values, values[1:]):
+        parts = math.ceil((upper - lower) / longest * (1 - 1e-12))
+        split += [float(f"{lower + (upper - lower) * part / parts:.6g}") for part in range(1, parts)] + [upper]
+    return tuple(split)

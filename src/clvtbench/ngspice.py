@@ -1,5 +1,7 @@
 """One ngspice process driven over its pipe, and plain batch runs."""
 
+import concurrent.futures
+import contextlib
 import os
 import re
 import select
@@ -56,6 +58,21 @@ class Processes:
 
 
 PROCESSES = Processes()
+
+
+@contextlib.contextmanager
+def worker_pool(jobs):
+    """A thread pool for ngspice sessions. Any exception, an interrupt among them, ends every ngspice process at
+    once, so that the pool's shutdown does not wait for sessions that nobody will read."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+    try:
+        yield pool
+    except BaseException:
+        PROCESSES.stop()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+        PROCESSES.reopen()
 
 
 def environment(folder):

@@ -9,11 +9,12 @@ import time
 from pathlib import Path
 
 from . import config, kit
+from .arcs import EDGES, START, Point, input_states, output_edge, ramp, side_levels, side_name, state_name
 from .ngspice import Session, SimulationError, batch, errors, measures
 
 DECKS = config.ROOT / "decks"
-START = 0.01  # ns before the input edge starts
-STEPS = 2000  # maximum step is the window over this
+STEPS = 2000  # maximum step of a point without a faster neighbour of its own block: the window over this
+STEP_FRACTION = 1 / 200  # maximum step of every other point: this share of the neighbour's delay plus slew
 DOUBLINGS = 2
 FRESH_TOLERANCE = 0.005
 
@@ -23,34 +24,12 @@ DEFAULT_GMIN = 1e-12
 LEAKAGE_GMIN = 1e-15
 
 TIMING_FIELDS = ("kind", "corner", "vdd", "temp", "pin", "side", "edge", "slew", "load", "delay", "transition",
-                 "supply_charge", "input_charge", "start_current", "window", "tries", "rss_kb")
+                 "supply_charge", "input_charge", "start_current", "window", "step", "tries", "rss_kb")
 LEAKAGE_FIELDS = ("kind", "corner", "vdd", "temp", "state", "supply_current")
 
 
 class PointError(SimulationError):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Point:
-    corner: str
-    pin: str
-    side: str
-    edge: str  # edge of the input: rise or fall
-    slew: float  # ns, the input_net_transition index
-    load: float  # pF
-
-    def __str__(self):
-        return (f"{self.corner} {self.pin} {self.edge} side {self.side} "
-                f"slew {self.slew:g} ns load {self.load:g} pF")
-
-
-def output_edge(arc, edge):
-    if arc.sense == "negative_unate":
-        return "fall" if edge == "rise" else "rise"
-    if arc.sense == "positive_unate":
-        return edge
-    raise SimulationError(f"arc {arc.pin}: {arc.sense} arcs are not characterised yet")
 
 
 def node(port):
@@ -59,13 +38,6 @@ def node(port):
     if port in ("VPWR", "VPB"):
         return "vpwr"
     return port.lower()
-
-
-def ramp(slew, conventions, edge):
-    """Rail-to-rail time of an input ramp whose transition index is slew."""
-    lower = conventions[f"slew_lower_threshold_pct_{edge}"]
-    upper = conventions[f"slew_upper_threshold_pct_{edge}"]
-    return slew / conventions["slew_derate_from_library"] / ((upper - lower) / 100)
 
 
 def pulse(low, high, ramp_ns, edge):
@@ -120,12 +92,13 @@ class NldmSession:
         self.folder = Path(folder) / cell.name
         self.folder.mkdir(parents=True, exist_ok=True)
         self.rows, self.leakage, self.simulations = [], [], 0
+        self.step_fraction = STEP_FRACTION
         self.progress = None  # called with the points done, after each point
 
     def plan(self):
         """Every timing point in loop order: corner, arc, side state, edge, slew, load."""
         for corner, arc in itertools.product(self.corners, self.cell.arcs):
-            for side, edge, slew, load in itertools.product(arc.side_names(), ("rise", "fall"), self.slews, self.loads):
+            for side, edge, slew, load in itertools.product(arc.side_names(), EDGES, self.slews, self.loads):
                 yield Point(corner.name, arc.pin, side, edge, slew, load)
 
     def states(self):
@@ -192,13 +165,14 @@ class NldmSession:
         for arc in self.cell.arcs:
             pin = arc.pin.lower()
             self.send(["delete all", f"save v({pin}) v({self.cell.output.lower()}) vdd#branch v{pin}#branch"])
-            for side, edge in itertools.product(arc.sides, ("rise", "fall")):
+            for side, edge in itertools.product(arc.sides, EDGES):
                 row_seed, previous = block_seed, None
-                for slew in self.slews:
+                for slew_index, slew in enumerate(self.slews):
                     for index, load in enumerate(self.loads):
                         neighbour = previous if index else row_seed
-                        point = Point(corner.name, arc.pin, config.side_name(side), edge, slew, load)
-                        row = self.measure_point(corner, arc, dict(side), point, neighbour)
+                        own = neighbour if index or slew_index else None
+                        point = Point(corner.name, arc.pin, side_name(dict(side)), edge, slew, load)
+                        row = self.measure_point(corner, arc, dict(side), point, neighbour, own)
                         self.rows.append(row)
                         self.point_done()
                         previous = row
@@ -212,16 +186,25 @@ class NldmSession:
             return START + ramp_ns + self.first_window
         return START + ramp_ns + 4 * (max(neighbour["delay"], 0) + neighbour["transition"])
 
-    def measure_point(self, corner, arc, side, point, neighbour):
+    def max_step(self, stop, neighbour):
+        """The output's own time scale, from a faster point of the same arc, side state and edge, sets the step.
+        The first point of each such block has none and takes a share of its window, as every point does where
+        step_fraction is None."""
+        if neighbour is None or self.step_fraction is None:
+            return stop / STEPS
+        return self.step_fraction * (max(neighbour["delay"], 0) + neighbour["transition"])
+
+    def measure_point(self, corner, arc, side, point, neighbour, own=None):
         pin, out = arc.pin.lower(), self.cell.output.lower()
-        out_edge = output_edge(arc, point.edge)
+        out_edge = output_edge(self.cell.function, arc.pin, side, point.edge)
         ramp_ns = ramp(point.slew, self.conventions, point.edge)
         setup = self.set_inputs({**side, arc.pin: 0}, corner.vdd)
         setup[self.cell.inputs.index(arc.pin)] = f"alter @v{pin}[pulse] = [ {pulse(0, corner.vdd, ramp_ns, point.edge)} ]"
         setup.append(f"alter cload = {point.load:g}p")
         stop = self.window(point, point.edge, neighbour)
+        step = self.max_step(stop, own)
         for tries in range(DOUBLINGS + 1):
-            lines = setup + [f"tran {stop / STEPS:.6g}n {stop:.6g}n"]
+            lines = setup + [f"tran {step:.6g}n {stop:.6g}n"]
             lines += measure_lines(pin, out, point.edge, out_edge, corner.vdd, self.conventions, stop) + ["destroy all"]
             values, failed = measures(self.send(lines, point))
             self.simulations += 1
@@ -238,7 +221,8 @@ class NldmSession:
         return {"kind": "timing", **dataclasses.asdict(point), "vdd": corner.vdd, "temp": corner.temp,
                 "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
                 "supply_charge": values["supply_charge"], "input_charge": values["input_charge"],
-                "start_current": values["start_current"], "window": stop, "tries": tries + 1,
+                "start_current": values["start_current"], "window": stop, "step": float(f"{step:.6g}"),
+                "tries": tries + 1,
                 "rss_kb": self.session.rss_kb()}
 
     def write(self):
@@ -261,8 +245,8 @@ class NldmSession:
 
     def check_fresh_deck(self):
         corner, arc, point, row = self.check_point()
-        values = fresh_deck(self.cell, self.configuration, corner, arc, point, row["window"], self.conventions,
-                            self.folder / "fresh")
+        values = fresh_deck(self.cell, self.configuration, corner, arc, point, row["window"], row["step"],
+                            self.conventions, self.folder / "fresh")
         result = {"point": str(point), "session": {key: row[key] for key in ("delay", "transition")}, "fresh": values}
         for key in ("delay", "transition"):
             if not agree(row[key], values[key], FRESH_TOLERANCE):
@@ -280,15 +264,6 @@ class NldmSession:
         (self.folder.parent / f"{self.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
-def input_states(inputs):
-    """Every input vector, as {pin: level}."""
-    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
-
-
-def state_name(levels):
-    return " ".join(f"{pin}={level}" for pin, level in levels.items())
-
-
 def agree(first, second, tolerance):
     """Whether two values agree within a relative tolerance of the second."""
     if not (math.isfinite(first) and math.isfinite(second)) or second == 0:
@@ -296,11 +271,11 @@ def agree(first, second, tolerance):
     return abs(first - second) <= tolerance * abs(second)
 
 
-def fresh_deck(cell, configuration, corner, arc, point, stop, conventions, folder):
+def fresh_deck(cell, configuration, corner, arc, point, stop, step, conventions, folder):
     """Delay and transition of one point from its own deck, with .temp and plain sources, in ns."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    side = _side(point.side)
+    side = side_levels(point.side)
     ramp_ns = ramp(point.slew, conventions, point.edge)
     sources = []
     for pin in cell.inputs:
@@ -308,7 +283,7 @@ def fresh_deck(cell, configuration, corner, arc, point, stop, conventions, folde
             sources.append(f"v{pin.lower()} {pin.lower()} 0 pulse({pulse(0, corner.vdd, ramp_ns, point.edge)})")
         else:
             sources.append(f"v{pin.lower()} {pin.lower()} 0 dc {side[pin] * corner.vdd:g}")
-    out_edge = output_edge(arc, point.edge)
+    out_edge = output_edge(cell.function, arc.pin, side, point.edge)
     thresholds = {key: corner.vdd * conventions[key] / 100 for key in conventions if key.endswith(("_rise", "_fall"))}
     low, high = thresholds[f"slew_lower_threshold_pct_{out_edge}"], thresholds[f"slew_upper_threshold_pct_{out_edge}"]
     first, last = (low, high) if out_edge == "rise" else (high, low)
@@ -318,15 +293,9 @@ def fresh_deck(cell, configuration, corner, arc, point, stop, conventions, folde
     deck = folder / "point.sp"
     deck.write_text(render("point.sp", **deck_fields(cell, configuration, corner), point=str(point), temp=f"{corner.temp:g}",
                            vdd=f"{corner.vdd:g}", sources="\n".join(sources), load=f"{point.load:g}p",
-                           step=f"{stop / STEPS:.6g}n", stop=f"{stop:.6g}n", pin=arc.pin.lower(), half=f"{half:.6g}",
+                           step=f"{step:.6g}n", stop=f"{stop:.6g}n", pin=arc.pin.lower(), half=f"{half:.6g}",
                            input_edge=point.edge, output_edge=out_edge, slew_from=f"{first:.6g}", slew_to=f"{last:.6g}"))
     values, failed = measures(batch(deck, folder))
     if failed or not {"delay", "transition"} <= set(values):
         raise SimulationError(f"fresh deck at {point}: measure {', '.join(failed) or 'delay or transition'} failed")
     return {"delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * conventions["slew_derate_from_library"]}
-
-
-def _side(name):
-    if name == "-":
-        return {}
-    return {pin: int(level) for pin, level in (part.split("=") for part in name.split())}

@@ -4,10 +4,12 @@ import csv
 import math
 from pathlib import Path
 
-from . import config, session
+from . import arcs, config
+from .arcs import START, Point, ramp
 from .model import CellModel, InputPin, Table, TimingArc
 
-NUMERIC = ("vdd", "temp", "slew", "load", "delay", "transition", "supply_charge", "input_charge", "start_current", "window")
+NUMERIC = ("vdd", "temp", "slew", "load", "delay", "transition", "supply_charge", "input_charge", "start_current", "window",
+           "step")
 
 
 class ResultError(ValueError):
@@ -50,16 +52,16 @@ def check_point(row, conventions, where):
     edge = row["edge"]
     if edge not in ("rise", "fall"):
         raise ResultError(f"{where}: edge is {edge!r}, not rise or fall")
-    for key in ("slew", "load", "window", "transition"):
+    for key in ("slew", "load", "window", "step", "transition"):
         if row[key] <= 0:
             raise ResultError(f"{where}: {key} {row[key]:g} is not positive")
-    ramp_ns = session.ramp(row["slew"], conventions, edge)
+    ramp_ns = ramp(row["slew"], conventions, edge)
     threshold = conventions[f"input_threshold_pct_{edge}"] / 100
     to_threshold = ramp_ns * (threshold if edge == "rise" else 1 - threshold)
     if row["delay"] < -to_threshold:
         raise ResultError(f"{where}: delay {row['delay']:g} ns is earlier than the input ramp, which reaches its "
                           f"threshold {to_threshold:g} ns after it starts")
-    crossing = session.START + to_threshold + row["delay"]
+    crossing = START + to_threshold + row["delay"]
     if crossing > row["window"] * (1 + PRINTED_DIGITS):
         raise ResultError(f"{where}: delay {row['delay']:g} ns puts the output crossing at {crossing:g} ns, "
                           f"past the window of {row['window']:g} ns")
@@ -76,7 +78,7 @@ def read_timing(path, plan, conventions):
     for where, row in _rows(path, "timing"):
         values = {key: _number(row, key, where) for key in NUMERIC}
         check_point(row | values, conventions, where)
-        point = session.Point(row["corner"], row["pin"], row["side"], row["edge"], values["slew"], values["load"])
+        point = Point(row["corner"], row["pin"], row["side"], row["edge"], values["slew"], values["load"])
         if point in found:
             raise ResultError(f"{where}: {point} appears twice")
         found[point] = row | values
@@ -97,18 +99,18 @@ def read_leakage(path, cell, corners):
             raise ResultError(f"{where}: leakage of {row['corner']} {row['state']} appears twice")
         found[row["corner"], row["state"]] = _number(row, "supply_current", where)
     for corner in corners:
-        for levels in session.input_states(cell.inputs):
-            state = session.state_name(levels)
+        for levels in arcs.input_states(cell.inputs):
+            state = arcs.state_name(levels)
             if (corner.name, state) not in found:
                 raise ResultError(f"{path.name}: no leakage row for {corner.name} {state}")
     return found
 
 
-def slowest(rows, corner, arc, edge, slew, load):
-    """The row of the side state with the largest delay at one point; the first listed wins a tie."""
+def slowest(rows, corner, arc, transitions, slew, load):
+    """The row of the largest delay over the (side state, input edge) transitions at one index; the first wins a tie."""
     best = None
-    for side in arc.side_names():
-        row = rows[session.Point(corner.name, arc.pin, side, edge, slew, load)]
+    for side, edge in transitions:
+        row = rows[Point(corner.name, arc.pin, arcs.side_name(side), edge, slew, load)]
         if best is None or row["delay"] > best["delay"]:
             best = row
     return best
@@ -126,29 +128,29 @@ def internal_energy(row, output_edge):
 
 def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source):
     """The CellModel of one cell at one corner, from checked result rows."""
-    arcs, pins = [], {}
+    timing, pins = [], {}
     for arc in cell.arcs:
         tables = {}
-        for edge in ("rise", "fall"):
-            out = session.output_edge(arc, edge)
-            picked = [[slowest(rows, corner, arc, edge, slew, load) for load in loads] for slew in slews]
+        for out in arcs.EDGES:
+            transitions = arcs.pairs(cell.function, arc.pin, [dict(side) for side in arc.sides], out)
+            picked = [[slowest(rows, corner, arc, transitions, slew, load) for load in loads] for slew in slews]
             tables[f"cell_{out}"] = Table(slews, loads, [[row["delay"] for row in line] for line in picked])
             tables[f"{out}_transition"] = Table(slews, loads, [[row["transition"] for row in line] for line in picked])
             tables[f"{out}_power"] = Table(slews, loads, [[internal_energy(row, out) for row in line] for line in picked])
-        arcs.append(TimingArc(arc.pin, arc.sense, "combinational", **tables))
-        pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads) for edge in ("rise", "fall")))
+        timing.append(TimingArc(arc.pin, arc.sense, "combinational", **tables))
+        pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads) for edge in arcs.EDGES))
     leakages = []
-    for levels in session.input_states(cell.inputs):
-        state = session.state_name(levels)
+    for levels in arcs.input_states(cell.inputs):
+        state = arcs.state_name(levels)
         when = "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
         leakages.append((when, -leakage[corner.name, state] * corner.vdd * 1e9))
     return CellModel(cell.name, area, area_source, [pins[pin] for pin in cell.inputs], cell.output, cell.function,
-                     cell.max_load, arcs, leakages)
+                     cell.max_load, timing, leakages)
 
 
 def pin_capacitance(rows, corner, arc, edge, slews, loads):
     """Charge drawn from the input's source over its swing, in pF: middle slew, lightest load, largest over side states."""
     slew = slews[len(slews) // 2]
-    charges = [rows[session.Point(corner.name, arc.pin, side, edge, slew, loads[0])]["input_charge"] for side in arc.side_names()]
+    charges = [rows[Point(corner.name, arc.pin, side, edge, slew, loads[0])]["input_charge"] for side in arc.side_names()]
     sign = -1 if edge == "rise" else 1
     return max(sign * charge for charge in charges) / corner.vdd * 1e12
