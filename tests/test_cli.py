@@ -6,7 +6,7 @@ import types
 
 import pytest
 
-from clvtbench import cli, config, runs, session
+from clvtbench import arcs, cli, config, runs, session
 
 INV = "sky130_fd_sc_hd__inv_4"
 A21OI = "sky130_fd_sc_hd__a21oi_1"
@@ -25,7 +25,7 @@ class Quick(session.NldmSession):
                 writer.writerow(dataclasses.asdict(point) | {
                     "kind": "timing", "vdd": 1.8, "temp": 25, "delay": 0.02 + point.slew / 4 + point.load * 3,
                     "transition": 0.01 + point.load * 4, "supply_charge": -1e-14, "input_charge": -2e-15,
-                    "start_current": -1e-11, "window": 10.0, "tries": 1, "rss_kb": 1000})
+                    "start_current": -1e-11, "window": 10.0, "step": 0.005, "tries": 1, "rss_kb": 1000})
                 self.point_done()
         with open(self.folder.parent / f"{self.cell.name}.leakage.csv", "w", newline="") as file:
             writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
@@ -33,7 +33,7 @@ class Quick(session.NldmSession):
             for corner in self.corners:
                 for levels in self.states():
                     writer.writerow({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                                     "state": session.state_name(levels), "supply_current": -1e-12})
+                                     "state": arcs.state_name(levels), "supply_current": -1e-12})
                     self.leakage.append(levels)
                     self.point_done()
         self.simulations, self.wall_seconds = len(self.rows), 0.0
@@ -71,7 +71,7 @@ def test_a_run_of_every_cell_writes_the_library(quick, capsys):
         text = (quick / "liberty" / f"clvtbench__{corner.name}.lib").read_text()
         assert f"run {name};" in text.split("\n")[0]
         assert f"cell ({INV})" in text and f"cell ({A21OI})" in text
-    assert f"{INV}: started, 390 points planned" in out and f"{INV}: 390 of 390 points" in out
+    assert f"{INV}: started, 582 points planned" in out and f"{INV}: 582 of 582 points" in out
 
 
 def test_the_key_holds_the_model_digest_and_the_cells(quick):
@@ -208,3 +208,15 @@ def test_committed_left_out_list_reads():
 def test_missing_left_out_list(tmp_path):
     with pytest.raises(config.ConfigError):
         cli.left_out(tmp_path / "none.toml")
+
+
+
+def test_max_load_is_reached_from_the_command(capsys):
+    assert cli.main(["max-load", "nokit_inv"]) == 1
+    assert "no cell nokit_inv" in capsys.readouterr().err
+
+
+def test_step_study_is_reached_from_the_command(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["step-study", "--jobs", "many"])
+    assert "clvtbench step-study: error: argument --jobs" in capsys.readouterr().err

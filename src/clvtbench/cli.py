@@ -95,9 +95,8 @@ def sessions(job, folder):
 
 def run_sessions(planned, jobs):
     """Run the sessions on a pool of workers; returns the failures. An interrupt ends every ngspice process at once."""
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
     failures = []
-    try:
+    with ngspice.worker_pool(jobs) as pool:
         futures = {pool.submit(one.run): one for one in planned}
         for future in concurrent.futures.as_completed(futures):
             one = futures[future]
@@ -107,12 +106,6 @@ def run_sessions(planned, jobs):
                       f"(model file {one.session.load_seconds:.1f} s)", flush=True)
             except Exception as error:  # every failure is reported, and the run fails
                 failures.append(f"{one.cell.name}: {error}")
-    except BaseException:
-        ngspice.PROCESSES.stop()
-        raise
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-        ngspice.PROCESSES.reopen()
     return failures
 
 
@@ -241,6 +234,13 @@ def main(argv=None):
             command.add_argument("--jobs", type=int, default=0, help="workers (default: one a core)")
     listing = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy gate there")
     listing.add_argument("path", nargs="?")
+    for name, help_text in (("max-load", "measure each cell's max_load from a load sweep"),
+                            ("step-study", "choose the maximum step of a point by a convergence study")):
+        commands.add_parser(name, help=help_text, add_help=False)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in ("max-load", "step-study"):
+        from . import maxload, study  # both build on this module
+        return {"max-load": maxload, "step-study": study}[argv[0]].main(argv[1:])
     arguments = parser.parse_args(argv)
     if arguments.command == "pending":
         return pending.main([arguments.path] if arguments.path else [])

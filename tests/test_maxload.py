@@ -1,0 +1,117 @@
+import math
+
+import pytest
+
+from clvtbench import config, kit, maxload
+
+
+def row(load, transition, pin="A", side="-", edge="rise"):
+    return {"corner": maxload.CORNER, "pin": pin, "side": side, "edge": edge, "slew": maxload.SLEW,
+            "load": load, "transition": transition}
+
+
+def sweep(pairs, **fields):
+    return [row(load, transition, **fields) for load, transition in pairs]
+
+
+def test_crossing_between_two_loads():
+    # 1.5 ns lies halfway from 1.0 ns at 0.2 pF to 2.0 ns at 0.4 pF, so the crossing is
+    # the geometric mean sqrt(0.2 * 0.4) = 0.28284 pF (halfway in load would be 0.3)
+    pick = maxload.pick(sweep([(0.1, 0.5), (0.2, 1.0), (0.4, 2.0), (0.8, 4.0)]))
+    assert pick.crossing == pytest.approx(math.sqrt(0.08), rel=1e-12)
+    assert pick.max_load == 0.28
+    assert pick.below == (0.2, 1.0) and pick.above == (0.4, 2.0)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_worst_transition_of_every_row(slow_first):
+    fast = sweep([(0.1, 0.4), (0.2, 0.8), (0.4, 1.2)], pin="A", edge="fall")
+    slow = sweep([(0.1, 0.5), (0.2, 1.0), (0.4, 2.0)], pin="B", side="A=1", edge="rise")
+    rows = slow + fast if slow_first else fast + slow
+    pick = maxload.pick(rows)
+    assert pick.max_load == 0.28
+    assert pick.below == (0.2, 1.0) and pick.above == (0.4, 2.0)
+
+
+@pytest.mark.parametrize("worst, crossing, max_load", [
+    # within the limit at 0.2 pF: 0.2 * 2 ** (0.0001 / 1.5001)
+    (1.4999, 0.2000092, 0.2),
+    (1.5, 0.2, 0.2),
+    # past the limit at 0.2 pF: 0.1 * 2 ** (0.5 / 0.5001)
+    (1.5001, 0.1999723, 0.19),
+])
+def test_worst_transition_at_the_limit(worst, crossing, max_load):
+    pick = maxload.pick(sweep([(0.1, 1.0), (0.2, worst), (0.4, 3.0)]))
+    assert pick.crossing == pytest.approx(crossing, rel=1e-6)
+    assert pick.max_load == max_load
+
+
+@pytest.mark.parametrize("value, rounded", [
+    (0.5634, 0.56), (0.07291, 0.072), (1.234, 1.2), (0.0999, 0.099), (12.5, 12.0),
+    # exact two-digit values stay as they are, although 0.29 * 100 is 28.999999999999996
+    (0.29, 0.29), (0.07, 0.07), (0.56, 0.56),
+])
+def test_round_down(value, rounded):
+    assert maxload.round_down(value) == rounded
+
+
+def test_lightest_load_past_the_limit():
+    with pytest.raises(maxload.MaxLoadError, match="lightest load 0.1 pF"):
+        maxload.pick(sweep([(0.1, 1.5001), (0.2, 2.0), (0.4, 3.0)]))
+
+
+def test_no_load_reaches_the_limit():
+    with pytest.raises(maxload.MaxLoadError, match="heaviest load 0.4 pF"):
+        maxload.pick(sweep([(0.1, 0.5), (0.2, 1.0), (0.4, 1.5)]))
+
+
+@pytest.mark.parametrize("transition", [math.nan, -0.3, 0.0, math.inf, None, "1.2"])
+def test_garbled_transition(transition):
+    rows = sweep([(0.1, 0.5), (0.2, 1.0), (0.4, 2.0)]) + [row(0.2, transition, pin="B")]
+    with pytest.raises(maxload.MaxLoadError, match="transition .* is not a positive number"):
+        maxload.pick(rows)
+
+
+def test_missing_row_at_one_load():
+    rows = sweep([(0.1, 0.5), (0.2, 1.0), (0.4, 2.0)]) + sweep([(0.1, 0.6), (0.4, 2.2)], pin="B")
+    with pytest.raises(maxload.MaxLoadError, match="no row of B rise side - at load 0.2 pF"):
+        maxload.pick(rows)
+
+
+def test_rows_of_two_slews():
+    rows = sweep([(0.1, 0.5), (0.2, 1.0), (0.4, 2.0)])
+    rows[1]["slew"] = 0.75
+    with pytest.raises(maxload.MaxLoadError, match="more than one slew"):
+        maxload.pick(rows)
+
+
+def test_one_load_is_not_a_sweep():
+    with pytest.raises(maxload.MaxLoadError, match="two loads or more"):
+        maxload.pick(sweep([(0.1, 2.0)]))
+
+
+def test_main_fails_when_one_cell_fails(monkeypatch, capsys):
+    def measure(cell, build, loads, configuration, conventions):
+        if cell.name == "sky130_fd_sc_hd__a21oi_1":
+            raise maxload.MaxLoadError("the heaviest load 5 pF has a worst transition of 1.2 ns")
+        return maxload.pick(sweep([(0.4, 1.0), (0.8, 2.0)]))
+
+    monkeypatch.setattr(maxload, "measure", measure)
+    monkeypatch.setattr(kit, "conventions", dict)
+    assert maxload.main(["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__a21oi_1", "--jobs", "1"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "sky130_fd_sc_hd__a21oi_1: error: the heaviest load 5 pF" in "\n".join(lines)
+    assert any(line.startswith("sky130_fd_sc_hd__inv_4: measured 0.56 pF, configured 0.56 pF, difference +0 pF")
+               for line in lines)
+
+
+def test_main_unknown_cell():
+    assert maxload.main(["sky130_fd_sc_hd__nocell"]) == 1
+
+
+@pytest.mark.ngspice
+def test_inv_4_measures_its_configured_max_load(tmp_path):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    loads = [load for load in config.geometric(*maxload.SWEEP) if 0.45 < load < 0.62]
+    pick = maxload.measure(cell, tmp_path, loads)
+    assert pick.max_load == cell.max_load == 0.56, pick
