@@ -18,7 +18,7 @@ Findings
    * - 1
      - A B1 rise of a21oi_1 into l900c at 0.90 V and -40 C reaches its 80 % point after 16.5 us, against 39 ns at 1.80 V and 25 C. With a fixed 50 ps step that point alone takes about 10 min and the session about 4 h, and two window doublings cannot span a 427x range.
      - high
-     - Every point gets its own window from the neighbouring faster point and a maximum step of the window over 2000. Points run from fast to slow, and the supply grid has 16 points. The first timed run at the slow corner replaces the budget estimates.
+     - Every point gets its own window from the neighbouring faster point. Its maximum step was first the window over 2000 and is now a share of the neighbour's delay plus slew (finding 11). Points run from fast to slow, and the supply grid has 16 points. The first timed run at the slow corner replaces the budget estimates.
      - timed stage sweep, pending row ``unbuilt:stages:sweep``
    * - 2
      - Two l900c transients of 20,016 points in one session peak at 654 MB, because ngspice keeps every node of every plot inside a control loop. A single slow point would need 7.2 GB.
@@ -90,7 +90,7 @@ Review of the changes after the first landing
 
 What the first landing measured changed how the stage sweep is split into sessions, how the time step is chosen, where a ladder point gets its first window, and the budgets. It also brought in the timing of whole paths. The findings below were raised against those changes.
 
-Today the bench runs NLDM sessions for inv_4 and a21oi_1 at tt_025C_1v80, tt_100C_1v80 and tt_095C_1v50, with one session folder per cell under the run folder and a maximum step of the window over 2000. The Liberty has one default timing group per related pin, holding the slowest side state, and no ``when`` groups. Pin capacitance is the charge drawn over the whole swing. Where a fix is not built yet, the last column names its pending row.
+Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at tt_025C_1v80, tt_100C_1v80 and tt_095C_1v50, with one session folder per cell under the run folder and a maximum step chosen by the step study of finding 11. The Liberty has one default timing group per related pin, holding the slowest side state, and no ``when`` groups. Pin capacitance is the charge drawn over the whole swing. Where a fix is not built yet, the last column names its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ Today the bench runs NLDM sessions for inv_4 and a21oi_1 at tt_025C_1v80, tt_100
      - inv_4 at its slow-slew, light-load entry (1.5 ns, 0.5 fF) at 1.50 V and 95 C, with the window over 4000 as reference. The window over 500 gives 26.834 ps against 26.871 ps (-0.137 %), and even the window over 2000 is 0.105 % off. A relative bound of 0.05 % on its own would demand the window over 4000 and 1.7 times the present cost.
      - high
      - The maximum step is a fixed fraction of the output's own time scale, which is the delay plus slew of the neighbouring faster point, and no longer of the window, which a slow ramp makes long. The study accepts a step whose delay and slew stay within 0.05 % or 0.1 ps of the reference, whichever is larger.
-     - pending row ``unbuilt:cells:step_study`` (study report and its test at one point). Until then the step stays at the window over 2000 of finding 1.
+     - reports/step-study.md, made by ``clvtbench step-study``, and tests/test_study.py, which holds the chosen step to the bound at inv_4's slowest slew and lightest load at 1.50 V and 95 C. No share met the bound at every table corner, so the pending row ``clvtbench:step_study:table_corners`` holds the measured miss.
    * - 12
      - With rise_capacitance_range measured over input slew, inv_4 driving one and three inv_4 behind a fast edge reads 18.4 % and 17.6 % slow, because OpenSTA uses the greatest value of the range in late analysis for every edge. The charge over the whole swing hardly moves with slew (8.223 to 8.229 fF), and with it the slow-edge case with six loads comes out 15.8 % fast.
      - high

@@ -19,7 +19,6 @@ def run(path, capsys):
 def test_committed_list_passes(capsys):
     found = pending.rows(pending.PENDING)
     assert found
-    assert all(key.startswith("unbuilt:") for key, reason in found)
     assert pending.problems(found) == []
 
     status, out = run(pending.PENDING, capsys)

@@ -16,8 +16,11 @@ def load(name):
 
 def test_report_of_each_corner(tmp_path):
     text = report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md")
-    assert "| tt_025C_1v80 | 1.80 V | 25 C | 6.2 % | 2 | 1 |" in text
-    assert "| tt_095C_1v50 | 1.50 V | 95 C | no kit table | 1 | 1 |" in text
+    assert "| tt_025C_1v80 | 1.80 V | 25 C | 6.2 % | 4 | 3 |" in text
+    assert "| tt_095C_1v50 | 1.50 V | 95 C | no kit table | 3 | 3 |" in text
+    # 1.5 ps over 50 ps is 60 % of the 2.5 ps bound; 10 ps against the slower state's 11 ps is half of 2 ps
+    assert "| tt_025C_1v80 | nokit_inv/tt_025C_1v80/slew/A-Y/fall/between | 60% |" in text
+    assert "| tt_095C_1v50 | nokit_inv/tt_095C_1v50/delay/A-Y/rise/between | 50% |" in text
     # 8 s of 80 s went to the model file, and 72 s over 391 simulations is 184 ms each
     assert "| nokit_inv | 391 | 80.0 s | 8.0 s | 10.0% | 184 ms | 0 | 78 MB |" in text
     assert "run reference-000000000000-111111111111, finished 2026-01-01T12:00:00" in text
@@ -66,3 +69,40 @@ def test_garbled_and_missing_files_fail(tmp_path):
         report.write(CASES / "run_summary.json", garbled, CORNERS, tmp_path / "out.md")
     with pytest.raises(report.ReportError, match="cannot read"):
         report.write(tmp_path / "none.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md")
+
+
+@pytest.mark.parametrize("values, share", [([9.0, 11.0], 0.5), ([11.0, 9.0], 0.5), ([10.5, 9.0], 0.25)])
+def test_a_delay_between_points_is_taken_against_the_slowest_state(values, share):
+    signoff = load("signoff_report.json")
+    item = next(item for item in signoff["checks"]["arcs"]["items"]
+                if item["name"] == "nokit_inv/tt_095C_1v50/delay/A-Y/rise/between")
+    item["ngspice_ps"] = values
+    signoff["checks"]["arcs"]["items"] = [entry for entry in signoff["checks"]["arcs"]["items"]
+                                          if "tt_095C_1v50/slew" not in entry["name"]]
+    assert report.between_points(signoff, CORNERS)["tt_095C_1v50"][0] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("table, share", [(21.0, 0.0), (20.0, 0.25), (23.0, 0.5)])
+def test_a_slew_between_points_is_taken_against_the_nearer_end(table, share):
+    signoff = load("signoff_report.json")
+    item = next(item for item in signoff["checks"]["arcs"]["items"]
+                if item["name"] == "nokit_inv/tt_095C_1v50/slew/A-Y/rise/between")
+    item["table_ps"] = table
+    signoff["checks"]["arcs"]["items"] = [entry for entry in signoff["checks"]["arcs"]["items"]
+                                          if "tt_095C_1v50/delay" not in entry["name"]]
+    assert report.between_points(signoff, CORNERS)["tt_095C_1v50"][0] == pytest.approx(share)
+
+
+def test_a_garbled_between_item_fails():
+    signoff = load("signoff_report.json")
+    next(item for item in signoff["checks"]["arcs"]["items"] if item["name"].endswith("between"))["ngspice_ps"] = []
+    with pytest.raises(report.ReportError, match="between-point items cannot be read"):
+        report.between_points(signoff, CORNERS)
+
+
+def test_a_corner_without_a_between_item_fails():
+    signoff = load("signoff_report.json")
+    signoff["checks"]["arcs"]["items"] = [item for item in signoff["checks"]["arcs"]["items"]
+                                          if "tt_095C_1v50" not in item["name"] or "between" not in item["name"]]
+    with pytest.raises(report.ReportError, match="no item between grid points at tt_095C_1v50"):
+        report.between_points(signoff, CORNERS)
