@@ -17,7 +17,7 @@ class Quick(session.NldmSession):
 
     def run(self):
         self.point_done()
-        with open(self.folder.parent / f"{self.cell.name}.csv", "w", newline="") as file:
+        with open(self.results, "w", newline="") as file:
             writer = csv.DictWriter(file, session.TIMING_FIELDS)
             writer.writeheader()
             for point in self.plan():
@@ -27,7 +27,7 @@ class Quick(session.NldmSession):
                     "transition": 0.01 + point.load * 4, "supply_charge": -1e-14, "input_charge": -2e-15,
                     "start_current": -1e-11, "window": 10.0, "step": 0.005, "tries": 1, "rss_kb": 1000})
                 self.point_done()
-        with open(self.folder.parent / f"{self.cell.name}.leakage.csv", "w", newline="") as file:
+        with open(self.leakage_results, "w", newline="") as file:
             writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
             writer.writeheader()
             for corner in self.corners:
@@ -38,7 +38,7 @@ class Quick(session.NldmSession):
                     self.point_done()
         self.simulations, self.wall_seconds = len(self.rows), 0.0
         self.session = types.SimpleNamespace(load_seconds=0.0)
-        (self.folder.parent / f"{self.cell.name}.json").write_text(json.dumps({"cell": self.cell.name}))
+        self.summary_path.write_text(json.dumps({"cell": self.cell.name, "section": self.section}))
         return self
 
 
@@ -71,7 +71,10 @@ def test_a_run_of_every_cell_writes_the_library(quick, capsys):
         text = (quick / "liberty" / f"clvtbench__{corner.name}.lib").read_text()
         assert f"run {name};" in text.split("\n")[0]
         assert f"cell ({INV})" in text and f"cell ({A21OI})" in text
-    assert f"{INV}: started, 582 points planned" in out and f"{INV}: 582 of 582 points" in out
+    # four tt corners of 12 slews, 8 loads and two edges, and two leakage states each; one ss corner
+    assert f"{INV} tt: started, 776 points planned" in out and f"{INV} tt: 776 of 776 points" in out
+    assert f"{INV} ss: started, 194 points planned" in out and f"{INV} ss: 194 of 194 points" in out
+    assert [one["section"] for one in summary["sessions"] if one["cell"] == INV] == ["tt", "ss"]
 
 
 def test_the_key_holds_the_model_digest_and_the_cells(quick):

@@ -119,7 +119,7 @@ def test_grid_of_each_cell():
 
 def test_corners():
     names = [corner.name for corner in config.corners()]
-    assert names == ["tt_025C_1v80", "tt_100C_1v80", "tt_095C_1v50"]
+    assert names == ["tt_025C_1v80", "tt_100C_1v80", "tt_095C_1v50", "ss_100C_1v40", "tt_n30C_1v80"]
 
 
 def test_every_input_needs_one_arc(tmp_path):

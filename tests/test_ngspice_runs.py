@@ -82,8 +82,8 @@ def second(folder, what, **fields):
 def test_liberty_figures_against_second_simulations(fifty, tmp_path):
     one, cell, corner, slews, loads = fifty
     assert one.error is None, str(one.error)
-    rows = tables.read_timing(one.folder.parent / f"{CELL}.csv", one.plan(), kit.conventions())
-    leakage = tables.read_leakage(one.folder.parent / f"{CELL}.leakage.csv", cell, [corner])
+    rows = tables.read_timing(one.results, one.plan(), kit.conventions())
+    leakage = tables.read_leakage(one.leakage_results, cell, [corner])
     model = tables.cell_model(cell, corner, rows, leakage, slews, loads, 6.256, "test")
     library = LibraryModel("clvtbench__test", corner.name, "tt", corner.vdd, corner.temp, kit.conventions(), "test", [model])
     written = liberty.parse(liberty.text(library))[CELL]
@@ -122,3 +122,26 @@ def test_liberty_figures_against_second_simulations(fifty, tmp_path):
     # leakage of the state with A low
     leak = dict(written["leakage"])["!A"]
     assert leak == pytest.approx(-found["leakage"]["current"] * corner.vdd * 1e9, rel=0.01)
+
+
+def test_two_sections_of_one_cell_side_by_side(tmp_path):
+    # the same supply and temperature in two model sections, so every ss row must be the slower one
+    cell = config.cells(names=[CELL])[0]
+    grid = config.grid([cell])
+    slews, loads = grid.slews[-2:], grid.loads[CELL][:2]
+    corners = [config.Corner("tt_same", "tt", 1.5, 95.0), config.Corner("ss_same", "ss", 1.5, 95.0)]
+    sessions = [session.NldmSession(cell, config.configuration(), [corner], grid, kit.conventions(), tmp_path,
+                                    slews=slews, loads=loads) for corner in corners]
+    with ngspice.worker_pool(2) as pool:
+        list(pool.map(lambda one: one.run(), sessions))
+    assert sessions[0].folder != sessions[1].folder
+    for one in sessions:
+        assert f'.lib "{kit.expand(config.configuration().model_file)}" {one.section}' in (one.folder / "session.sp").read_text()
+
+    session.gather(sessions, tmp_path)
+    rows = tables.read_timing(tmp_path / f"{CELL}.csv", [*sessions[0].plan(), *sessions[1].plan()], kit.conventions())
+    typical = [point for point in rows if point.corner == "tt_same"]
+    assert len(typical) == 8 and len(rows) == 16
+    for point in typical:
+        slow = rows[arcs.Point("ss_same", point.pin, point.side, point.edge, point.slew, point.load)]
+        assert slow["delay"] > rows[point]["delay"] and slow["transition"] > rows[point]["transition"], point

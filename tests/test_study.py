@@ -101,7 +101,7 @@ def test_the_chosen_step_holds_at_a_slow_light_point(tmp_path):
                                   tmp_path / f"{share:g}", slews=slews, loads=loads)
         one.step_fraction = share
         one.run()
-        found[share] = tables.read_timing(one.folder.parent / f"{cell.name}.csv", one.plan(), kit.conventions())
+        found[share] = tables.read_timing(one.results, one.plan(), kit.conventions())
     for edge in arcs.EDGES:
         point = arcs.Point(corner.name, "A", "-", edge, slews[-1], loads[0])
         share, key = study.excess(found[session.STEP_FRACTION][point], found[session.STEP_FRACTION / 4][point])

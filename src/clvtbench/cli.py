@@ -5,6 +5,7 @@ import concurrent.futures
 import dataclasses
 import datetime
 import hashlib
+import itertools
 import json
 import os
 import shutil
@@ -20,6 +21,8 @@ from .model import LibraryModel
 BUILD = config.ROOT / "build"
 AREA_SOURCE = "width times height of the cell's SIZE in the kit's hd LEF"
 SIGNOFF_REPORT = Path("signoff") / "stages" / "report.json"
+# the hot low-supply anchor, which the report compares with the kit entry by entry
+COMPARED = ("ss_100C_1v40",)
 
 
 class Interrupted(Exception):
@@ -102,10 +105,10 @@ def run_sessions(planned, jobs):
             one = futures[future]
             try:
                 future.result()
-                print(f"  {one.cell.name}: {one.simulations} simulations in {one.wall_seconds:.1f} s "
+                print(f"  {one.cell.name} {one.section}: {one.simulations} simulations in {one.wall_seconds:.1f} s "
                       f"(model file {one.session.load_seconds:.1f} s)", flush=True)
             except Exception as error:  # every failure is reported, and the run fails
-                failures.append(f"{one.cell.name}: {error}")
+                failures.append(f"{one.cell.name} {one.section}: {error}")
     return failures
 
 
@@ -119,7 +122,7 @@ def characterise(arguments):
         work = folder.start()
         planned = sessions(job, work)
         for one in planned:
-            one.progress = runs.Progress(one.cell.name, one.planned())
+            one.progress = runs.Progress(f"{one.cell.name} {one.section}", one.planned())
         scope = f"{len(job.cells)} of the configured cells" if job.subset else "every configured cell"
         print(f"run {job.key}: {scope}, {len(planned)} sessions on {jobs} workers", flush=True)
         started = time.monotonic()
@@ -135,7 +138,8 @@ def characterise(arguments):
                    "cells": [cell.name for cell in job.cells], "subset": job.subset,
                    "date": datetime.date.today().isoformat(), "cores": len(os.sched_getaffinity(0)), "workers": jobs,
                    "wall_seconds": round(time.monotonic() - started, 1),
-                   "sessions": [json.loads((work / f"{one.cell.name}.json").read_text()) for one in planned]}
+                   "sessions": [json.loads(one.summary_path.read_text()) for one in planned]}
+        session.gather(planned, work)
 
         # every result is read back and checked before the run replaces the last finished one
         write_liberty(job, work, work / "liberty")
@@ -148,8 +152,9 @@ def write_liberty(job, folder, out):
     """Liberty of every corner from the results in folder, written to out."""
     omitted = left_out()
     results = {}
+    planned = sessions(job, folder)
     for cell in job.cells:
-        plan = session.NldmSession(cell, job.configuration, job.corners, job.grid, job.conventions, folder).plan()
+        plan = itertools.chain.from_iterable(one.plan() for one in planned if one.cell == cell)
         results[cell.name] = (tables.read_timing(folder / f"{cell.name}.csv", plan, job.conventions),
                               tables.read_leakage(folder / f"{cell.name}.leakage.csv", cell, job.corners))
     out.mkdir(parents=True, exist_ok=True)
@@ -211,7 +216,11 @@ def write_report(arguments):
         raise report.ReportError(f"signoff report {os.path.relpath(signoff_report)} is older than run {job.key}: "
                                  f"run `signoff run signoff/stages.toml` again")
     corners = [dataclasses.asdict(corner) for corner in job.corners]
-    report.write(path / "run.json", signoff_report, corners, arguments.out)
+    out = Path(arguments.out)
+    compared = [(name, signoff_report.parent / "models" / f"reference.{name}.csv",
+                 path / "liberty" / f"clvtbench__{name}.lib", out.with_name(f"{out.stem}-{name}.png"))
+                for name in COMPARED if any(corner.name == name for corner in job.corners)]
+    report.write(path / "run.json", signoff_report, corners, out, compared)
     print(f"wrote {arguments.out} from run {job.key}")
     return 0
 
@@ -221,7 +230,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, help_text in (("run", "characterise the cells and write Liberty"),
                             ("liberty", "write Liberty again from the last finished run"),
-                            ("report", "write the first-cells report from the last finished run and signoff's report")):
+                            ("report", "write the cells report from the last finished run and signoff's report")):
         command = commands.add_parser(name, help=help_text)
         command.add_argument("--config", default=config.CONFIGS / "reference.toml")
         command.add_argument("--build", help="build folder (default: build/ in this tree)")
@@ -229,7 +238,7 @@ def main(argv=None):
             command.add_argument("--cells", nargs="+", help="cell names (default: every configured cell)")
         else:
             command.set_defaults(cells=None)
-            command.add_argument("--out", default=config.ROOT / "reports" / "first-cells.md")
+            command.add_argument("--out", default=config.ROOT / "reports" / "cells.md")
         if name == "run":
             command.add_argument("--jobs", type=int, default=0, help="workers (default: one a core)")
     listing = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy gate there")

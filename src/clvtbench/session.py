@@ -79,7 +79,8 @@ def measure_lines(pin, out, edge, out_edge, vdd, conventions, stop):
 
 
 class NldmSession:
-    """Runs every point of one cell under one configuration and section, and writes its result file."""
+    """Runs every point of one cell under one configuration and model section, in a folder of its own, and writes
+    the session's result files beside that folder."""
 
     def __init__(self, cell, configuration, corner_list, grid, conventions, folder, slews=None, loads=None):
         if len({corner.section for corner in corner_list}) != 1:
@@ -89,8 +90,12 @@ class NldmSession:
         self.slews = tuple(slews or grid.slews)
         self.loads = tuple(loads or grid.loads[cell.name])
         self.first_window = grid.first_window
-        self.folder = Path(folder) / cell.name
-        self.folder.mkdir(parents=True, exist_ok=True)
+        self.section = corner_list[0].section
+        self.name = f"{cell.name}.{self.section}"
+        self.folder = Path(folder) / self.name
+        self.results = Path(folder) / f"{self.name}.csv"
+        self.leakage_results = Path(folder) / f"{self.name}.leakage.csv"
+        self.summary_path = Path(folder) / f"{self.name}.json"
         self.rows, self.leakage, self.simulations = [], [], 0
         self.step_fraction = STEP_FRACTION
         self.progress = None  # called with the points done, after each point
@@ -114,6 +119,7 @@ class NldmSession:
 
     def run(self):
         started = time.monotonic()
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.point_done()
         first = self.corners[0]
         sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse({level_pulse(0)})" for pin in self.cell.inputs)
@@ -226,11 +232,11 @@ class NldmSession:
                 "rss_kb": self.session.rss_kb()}
 
     def write(self):
-        with open(self.folder.parent / f"{self.cell.name}.csv", "w", newline="") as file:
+        with open(self.results, "w", newline="") as file:
             writer = csv.DictWriter(file, TIMING_FIELDS, extrasaction="raise")
             writer.writeheader()
             writer.writerows(self.rows)
-        with open(self.folder.parent / f"{self.cell.name}.leakage.csv", "w", newline="") as file:
+        with open(self.leakage_results, "w", newline="") as file:
             writer = csv.DictWriter(file, LEAKAGE_FIELDS, extrasaction="raise")
             writer.writeheader()
             writer.writerows(self.leakage)
@@ -255,13 +261,13 @@ class NldmSession:
         return result
 
     def write_summary(self):
-        summary = {"cell": self.cell.name, "configuration": self.configuration.run_name,
+        summary = {"cell": self.cell.name, "section": self.section, "configuration": self.configuration.run_name,
                    "corners": [corner.name for corner in self.corners], "simulations": self.simulations,
                    "wall_seconds": round(self.wall_seconds, 2), "load_seconds": round(self.session.load_seconds, 2),
                    "rows": len(self.rows), "leakage_rows": len(self.leakage), "fresh_deck": self.fresh,
                    "peak_rss_kb": max((row["rss_kb"] for row in self.rows), default=0),
                    "doubled_points": sum(row["tries"] > 1 for row in self.rows)}
-        (self.folder.parent / f"{self.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+        self.summary_path.write_text(json.dumps(summary, indent=1) + "\n")
 
 
 def agree(first, second, tolerance):
@@ -299,3 +305,21 @@ def fresh_deck(cell, configuration, corner, arc, point, stop, step, conventions,
     if failed or not {"delay", "transition"} <= set(values):
         raise SimulationError(f"fresh deck at {point}: measure {', '.join(failed) or 'delay or transition'} failed")
     return {"delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * conventions["slew_derate_from_library"]}
+
+
+def gather(sessions, folder):
+    """One timing and one leakage result file per cell, from the result files of its sessions in order."""
+    by_cell = {}
+    for one in sessions:
+        by_cell.setdefault(one.cell.name, []).append(one)
+    for name, group in by_cell.items():
+        for suffix, fields, part in ((".csv", TIMING_FIELDS, "results"), (".leakage.csv", LEAKAGE_FIELDS, "leakage_results")):
+            with open(Path(folder) / f"{name}{suffix}", "w", newline="") as out:
+                writer = csv.DictWriter(out, fields, extrasaction="raise")
+                writer.writeheader()
+                for one in group:
+                    with open(getattr(one, part), newline="") as file:
+                        reader = csv.DictReader(file)
+                        if tuple(reader.fieldnames or ()) != fields:
+                            raise SimulationError(f"{getattr(one, part)} has columns {reader.fieldnames}, not {fields}")
+                        writer.writerows(reader)

@@ -87,12 +87,12 @@ def measure(job, folder, cell, fraction, corners, reuse=False):
     one.step_fraction = None if fraction is None else float(fraction)
     if not reuse:
         one.run()
-    rows = tables.read_timing(folder / name / f"{cell.name}.csv", one.plan(), job.conventions)
+    rows = tables.read_timing(one.results, one.plan(), job.conventions)
     try:
-        summary = json.loads((folder / name / f"{cell.name}.json").read_text())
+        summary = json.loads(one.summary_path.read_text())
         simulations, seconds = summary["simulations"], summary["wall_seconds"] - summary["load_seconds"]
     except (OSError, ValueError, KeyError) as error:
-        raise StudyError(f"{folder / name / cell.name}.json cannot be read: {error!r}") from None
+        raise StudyError(f"{one.summary_path} cannot be read: {error!r}") from None
     return Result(cell.name, fraction, rows, simulations, seconds)
 
 
