@@ -64,7 +64,7 @@ Findings
      - The budget priced a coupled ladder like a plain one, but l900c took 2.43 s for the 2,016 steps that l900 ran in 1.04 s. Loading the model file took 7.5 s on one run.
      - medium
      - The budget is kept per ladder kind and allows 6 to 10 s a session for the model load.
-     - reports/first-cells.md for the NLDM sessions timed so far, pending row ``unbuilt:stages:sweep`` for the stage sweep
+     - reports/cells.md for the NLDM sessions timed so far, pending row ``unbuilt:stages:sweep`` for the stage sweep
 
 Second review of the plan
 -------------------------
@@ -90,7 +90,7 @@ Review of the changes after the first landing
 
 What the first landing measured changed how the stage sweep is split into sessions, how the time step is chosen, where a ladder point gets its first window, and the budgets. It also brought in the timing of whole paths. The findings below were raised against those changes.
 
-Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at tt_025C_1v80, tt_100C_1v80 and tt_095C_1v50, with one session folder per cell under the run folder and a maximum step chosen by the step study of finding 11. The Liberty has one default timing group per related pin, holding the slowest side state, and no ``when`` groups. Pin capacitance is the charge drawn over the whole swing. Where a fix is not built yet, the last column names its pending row.
+Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners (tt_025C_1v80, tt_100C_1v80, tt_095C_1v50, ss_100C_1v40 and tt_n30C_1v80), with one session folder per cell and model section under the run folder and a maximum step chosen by the step study of finding 11. The Liberty has one default timing group per related pin, holding the slowest side state, and no ``when`` groups. Pin capacitance is the charge drawn over the whole swing. Where a fix is not built yet, the last column names its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - With ss_100C_1v40 added to the corners and two workers, the two sessions of inv_4 shared one folder and one deck. The deck left behind named the ss section, and the tt session gave 0.1233 ns at tt_095C_1v50 where a fresh tt deck gives 0.1091 ns. The run stopped only because the fresh-deck check failed.
      - high
      - Every session gets a folder of its own, one per cell and model section. A test runs two sections of the same cell side by side and checks every row against its own section.
-     - pending row ``unbuilt:corners:one_folder_per_section`` (the side-by-side test). Every corner built today uses the tt section, so the present folder per cell holds a single section.
+     - tests/test_ngspice_runs.py, which runs inv_4 in the tt and ss sections side by side at one supply and temperature, checks that each deck names its own section and that every ss row is slower than its tt row
    * - 17
      - A path through a21oi_1 B1 with A1 and A2 low, timed by OpenSTA on our Liberty, is 12.8 % slower than ngspice at tt_025C_1v80 and 22.8 % slower at 1.50 V and 95 C, past the 10 % path bound. At tt_025C_1v80 the default group holds the slowest side state at 0.3054 ns, while this state takes 0.2137 ns.
      - high

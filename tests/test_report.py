@@ -22,7 +22,7 @@ def test_report_of_each_corner(tmp_path):
     assert "| tt_025C_1v80 | nokit_inv/tt_025C_1v80/slew/A-Y/fall/between | 60% |" in text
     assert "| tt_095C_1v50 | nokit_inv/tt_095C_1v50/delay/A-Y/rise/between | 50% |" in text
     # 8 s of 80 s went to the model file, and 72 s over 391 simulations is 184 ms each
-    assert "| nokit_inv | 391 | 80.0 s | 8.0 s | 10.0% | 184 ms | 0 | 78 MB |" in text
+    assert "| nokit_inv | tt | 391 | 80.0 s | 8.0 s | 10.0% | 184 ms | 0 | 78 MB |" in text
     assert "run reference-000000000000-111111111111, finished 2026-01-01T12:00:00" in text
     assert "digest 111111111111aaaa" in text and "the 194 files it includes" in text
 
@@ -106,3 +106,18 @@ def test_a_corner_without_a_between_item_fails():
                                           if "tt_095C_1v50" not in item["name"] or "between" not in item["name"]]
     with pytest.raises(report.ReportError, match="no item between grid points at tt_095C_1v50"):
         report.between_points(signoff, CORNERS)
+
+
+def test_a_corner_compared_entry_by_entry(tmp_path):
+    compared = [("nokit_corner", CASES / "kitcompare" / "entries.csv", CASES / "kitcompare" / "nokit.lib",
+                 tmp_path / "out-nokit_corner.png")]
+    text = report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md", compared)
+    assert "## Kit comparison, nokit_corner" in text and "![Error histograms per cell, nokit_corner](out-nokit_corner.png)" in text
+    assert (tmp_path / "out-nokit_corner.png").read_bytes().startswith(b"\x89PNG")
+    assert text.index("## Kit comparison") < text.index("## Sessions")
+
+
+def test_a_missing_comparison_fails(tmp_path):
+    compared = [("nokit_corner", tmp_path / "none.csv", CASES / "kitcompare" / "nokit.lib", tmp_path / "out.png")]
+    with pytest.raises(report.ReportError, match="kit comparison at nokit_corner"):
+        report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md", compared)

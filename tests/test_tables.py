@@ -52,7 +52,8 @@ def test_table_entries_pick_their_own_slowest_state():
     (arc,) = model.arcs
     # input fall drives the output rise on a negative-unate arc
     assert arc.cell_rise.values == [[0.3, 0.3], [0.3, 0.5]]
-    assert arc.rise_transition.values == [[0.15, 0.15], [0.15, 0.123]]
+    # the slow state's own transition (0.123) is below the other state's (0.15), and the table keeps the larger
+    assert arc.rise_transition.values == [[0.15, 0.15], [0.15, 0.15]]
     assert arc.cell_fall.values == [[0.3, 0.3], [0.3, 0.3]]
     assert model.leakage == [("!B1", pytest.approx(1e-11 * 1.8 * 1e9)), ("B1", pytest.approx(1e-11 * 1.8 * 1e9))]
 
@@ -229,3 +230,17 @@ def test_a_non_unate_table_keeps_the_slowest_input_edge(rising_input, falling_in
     # the output rises from S rising in one data state and from S falling in the other
     assert arc.cell_rise.values == [[max(rising_input, falling_input)] * 2] * 2
     assert arc.cell_fall.values == [[max(rising_input, falling_input) + 0.05] * 2] * 2
+
+
+@pytest.mark.parametrize("first, second", [((0.7, 0.05), (0.4, 0.15)), ((0.4, 0.15), (0.7, 0.05))])
+def test_each_table_keeps_its_own_worst_state(first, second):
+    # one state is slower and the other makes the slower edge, as on mux2i_1 S to Y
+    found = rows_with(0.2, 0.3)
+    for point in found:
+        delay, transition = first if point.side == "A1=0 A2=0" else second
+        found[point] = found[point] | {"delay": delay, "transition": transition}
+    cell = config.Cell("nokit_cell", ("B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("B1",), "Y", "!B1", 0.01, (ARC,))
+    leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(cell.inputs)}
+    (arc,) = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
+    assert arc.cell_fall.values == [[0.7, 0.7], [0.7, 0.7]]
+    assert arc.fall_transition.values == [[0.15, 0.15], [0.15, 0.15]]

@@ -1,7 +1,10 @@
 """The cells report, from a run's summary and signoff's report.json."""
 
 import json
+import os
 from pathlib import Path
+
+from . import kitcompare
 
 
 class ReportError(ValueError):
@@ -73,14 +76,15 @@ def between_points(signoff, corners):
     return worst
 
 
-def render(run, signoff, corners):
+def render(run, signoff, corners, compared=()):
+    """The report's text; compared holds the Markdown lines of each corner compared entry by entry."""
     missing = [key for key in ("key", "finished", "configuration", "models", "model_files", "cores", "workers",
                                "sessions", "wall_seconds") if key not in run]
     if missing:
         raise ReportError(f"the run summary has no {', '.join(missing)}")
     rows = corner_rows(signoff, corners)
     between = between_points(signoff, corners)
-    cells = ", ".join(one["cell"].removeprefix("sky130_fd_sc_hd__") for one in run["sessions"])
+    cells = ", ".join(dict.fromkeys(one["cell"].removeprefix("sky130_fd_sc_hd__") for one in run["sessions"]))
     lines = [
         f"# Cells: {cells}",
         "",
@@ -116,39 +120,54 @@ def render(run, signoff, corners):
     for corner in corners:
         share, name, text = between[corner["name"]]
         lines.append(f"| {corner['name']} | {name} | {share:.0%} | {text} |")
+    lines += list(compared)
     lines += [
         "",
         "## Sessions",
         "",
-        "One ngspice session per cell loads the model file once and runs every corner. "
+        "One ngspice session per cell and model section loads the model file once and runs every corner of its "
+        "section. "
         "Simulations count every transient and operating point of the session, and the time per simulation is "
         "the wall time less the model file load, over the simulations. The fresh-deck point runs afterwards in "
         "an ngspice process of its own and is counted in neither.",
         "",
-        "| cell | simulations | wall time | model file load | share | per simulation | points doubled | peak memory |",
-        "|---|---|---|---|---|---|---|---|",
+        "| cell | section | simulations | wall time | model file load | share | per simulation | points doubled "
+        "| peak memory |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for one in run["sessions"]:
         share = one["load_seconds"] / one["wall_seconds"]
         each = (one["wall_seconds"] - one["load_seconds"]) / one["simulations"]
-        lines.append(f"| {one['cell']} | {one['simulations']} | {one['wall_seconds']:.1f} s | {one['load_seconds']:.1f} s "
+        lines.append(f"| {one['cell']} | {one['section']} | {one['simulations']} | {one['wall_seconds']:.1f} s "
+                     f"| {one['load_seconds']:.1f} s "
                      f"| {share:.1%} | {each * 1e3:.0f} ms | {one['doubled_points']} | {one['peak_rss_kb'] / 1024:.0f} MB |")
-    lines += ["", f"The whole run took {run['wall_seconds']:.0f} s of wall time.", "",
+    lines += ["", f"The whole run took {run['wall_seconds']:.0f} s of wall time on {run['cores']} cores.", "",
               "## Fresh-deck points", "",
               "Each session reran one point from a fresh deck with `.temp` and plain sources. The bound is 0.5 %.", "",
-              "| cell | point | delay, session | delay, fresh deck | transition, session | transition, fresh deck |",
-              "|---|---|---|---|---|---|"]
+              "| cell | section | point | delay, session | delay, fresh deck | transition, session "
+              "| transition, fresh deck |",
+              "|---|---|---|---|---|---|---|"]
     for one in run["sessions"]:
         fresh = one["fresh_deck"]
-        lines.append(f"| {one['cell']} | {fresh['point']} | {fresh['session']['delay'] * 1e3:.3f} ps "
+        lines.append(f"| {one['cell']} | {one['section']} | {fresh['point']} | {fresh['session']['delay'] * 1e3:.3f} ps "
                      f"| {fresh['fresh']['delay'] * 1e3:.3f} ps | {fresh['session']['transition'] * 1e3:.3f} ps "
                      f"| {fresh['fresh']['transition'] * 1e3:.3f} ps |")
     return "\n".join(lines) + "\n"
 
 
-def write(run_path, signoff_path, corners, out):
+def write(run_path, signoff_path, corners, out, compared=()):
+    """compared: (corner, signoff's entry CSV, our Liberty, PNG path) of each corner compared entry by entry."""
     run = _load(run_path, "run summary")
     signoff = _load(signoff_path, "signoff report")
-    text = render(run, signoff, corners)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    sections = []
+    for corner, entries_path, liberty_path, png in compared:
+        try:
+            entries = kitcompare.read(entries_path)
+            kitcompare.plot(entries, png, corner)
+            sections += ["", *kitcompare.render(entries, corner, liberty_path, os.path.relpath(png, Path(out).parent))]
+        except kitcompare.KitCompareError as error:
+            raise ReportError(f"kit comparison at {corner}: {error}") from None
+    text = render(run, signoff, corners, sections)
     Path(out).write_text(text)
     return text

@@ -106,12 +106,13 @@ def read_leakage(path, cell, corners):
     return found
 
 
-def slowest(rows, corner, arc, transitions, slew, load):
-    """The row of the largest delay over the (side state, input edge) transitions at one index; the first wins a tie."""
+def slowest(rows, corner, arc, transitions, slew, load, measure=lambda row: row["delay"]):
+    """The row of the largest measure over the (side state, input edge) transitions at one index; the first wins a
+    tie. The measure is the delay unless another table asks for its own."""
     best = None
     for side, edge in transitions:
         row = rows[Point(corner.name, arc.pin, arcs.side_name(side), edge, slew, load)]
-        if best is None or row["delay"] > best["delay"]:
+        if best is None or measure(row) > measure(best):
             best = row
     return best
 
@@ -133,10 +134,14 @@ def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source):
         tables = {}
         for out in arcs.EDGES:
             transitions = arcs.pairs(cell.function, arc.pin, [dict(side) for side in arc.sides], out)
-            picked = [[slowest(rows, corner, arc, transitions, slew, load) for load in loads] for slew in slews]
-            tables[f"cell_{out}"] = Table(slews, loads, [[row["delay"] for row in line] for line in picked])
-            tables[f"{out}_transition"] = Table(slews, loads, [[row["transition"] for row in line] for line in picked])
-            tables[f"{out}_power"] = Table(slews, loads, [[internal_energy(row, out) for row in line] for line in picked])
+            # Each table keeps its own worst over the states it covers, so that a default group never gives STA a
+            # slew or energy that any of them exceeds. The slowest state's own slew can be far from the worst:
+            # mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state, in 387 ps with 155 ps from the other.
+            for table, measure in ((f"cell_{out}", lambda row: row["delay"]),
+                                   (f"{out}_transition", lambda row: row["transition"]),
+                                   (f"{out}_power", lambda row: internal_energy(row, out))):
+                tables[table] = Table(slews, loads, [[measure(slowest(rows, corner, arc, transitions, slew, load, measure))
+                                                      for load in loads] for slew in slews])
         timing.append(TimingArc(arc.pin, arc.sense, "combinational", **tables))
         pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads) for edge in arcs.EDGES))
     leakages = []

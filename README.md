@@ -2,7 +2,7 @@
 
 clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read. For a change of model file, corner section or ngspice option, the bench will report how far stage delays moved and whether the temperature-inversion picture changed.
 
-This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at three corners: tt_025C_1v80, tt_100C_1v80 and the hot_low_supply base point (tt, 1.50 V, 95 C). Everything not built yet is listed in `signoff/pending`.
+This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -20,9 +20,9 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 
 | command | what it does |
 |---|---|
-| `clvtbench run` | characterises the cells in ngspice, one session per cell, and writes the Liberty |
+| `clvtbench run` | characterises the cells in ngspice, one session per cell and model section, and writes the Liberty |
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
-| `clvtbench report` | writes `reports/first-cells.md` from the last finished run and signoff's report of it |
+| `clvtbench report` | writes `reports/cells.md` from the last finished run and signoff's report of it, with the ss_100C_1v40 tables compared with the kit's entry by entry |
 | `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there |
 | `clvtbench max-load` | measures each cell's max_load from a load sweep and compares it with `configs/cells.toml` |
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
@@ -36,10 +36,11 @@ A run is named by its configuration's name and hash and by the first twelve digi
 | path | contents |
 |---|---|
 | `build/runs/<run>/` | the last finished run |
-| `build/runs/<run>/<cell>.csv` | one row per timing point of the cell |
+| `build/runs/<run>/<cell>.<section>/` | one session's deck, control lines sent to ngspice (`control.txt`), ngspice's output (`session.log`) and the fresh-deck point |
+| `build/runs/<run>/<cell>.<section>.csv`, `.leakage.csv`, `.json` | that session's rows and summary |
+| `build/runs/<run>/<cell>.csv` | one row per timing point of the cell, gathered from its sessions |
 | `build/runs/<run>/<cell>.leakage.csv` | one row per corner and input state |
-| `build/runs/<run>/<cell>/` | the session's deck, control lines sent to ngspice (`control.txt`), ngspice's output (`session.log`) and the fresh-deck point |
-| `build/runs/<run>/<cell>.json`, `run.json` | session and run summaries: simulations, wall time, model file load, peak memory |
+| `build/runs/<run>/run.json` | the run's summary, with every session's simulations, wall time, model file load and peak memory |
 | `build/runs/<run>/liberty/` | the Liberty of that run |
 | `build/liberty/clvtbench__<corner>.lib` | the Liberty that signoff reads, one file per corner, from the last finished run of every cell |
 
@@ -69,9 +70,9 @@ Each session prints a line when it starts and whenever it has done another tenth
 
 ## Method
 
-Each session loads the model file once, then loops over the corners with `alter` and `option temp`, and inside that over arcs, side states, input slews and loads. Every point gets its own transient window, four times the delay plus slew of its faster neighbour. Its maximum step is a share of that neighbour's delay plus slew, so the step follows the output's own time scale and not a window that a slow input ramp makes long. The share is chosen by `clvtbench step-study`, whose report is `reports/step-study.md`. No share met the study's bound of 0.05 % or 0.1 ps at every table corner, because at heavy loads the delay moves by up to about 1 ps as the step shrinks at ngspice's default reltol, so the miss stands in `signoff/pending`. The first point of each arc, side state and edge has no such neighbour and takes its window over 2000. A point whose output has not crossed its last threshold is rerun with a doubled window, at most twice. Only the input, output and supply nodes are saved, and each plot is destroyed after its measurements. One point of every session is rerun from a fresh deck with `.temp` and plain sources and must agree within 0.5 %.
+Each session serves one cell in one model section, in a folder of its own, so that the ss session of a cell never reads the tt session's deck. It loads the model file once, then loops over the corners of its section with `alter` and `option temp`, and inside that over arcs, side states, input slews and loads. Every point gets its own transient window, four times the delay plus slew of its faster neighbour. Its maximum step is a share of that neighbour's delay plus slew, so the step follows the output's own time scale and not a window that a slow input ramp makes long. The share is chosen by `clvtbench step-study`, whose report is `reports/step-study.md`. No share met the study's bound of 0.05 % or 0.1 ps at every table corner, because at heavy loads the delay moves by up to about 1 ps as the step shrinks at ngspice's default reltol, so the miss stands in `signoff/pending`. The first point of each arc, side state and edge has no such neighbour and takes its window over 2000. A point whose output has not crossed its last threshold is rerun with a doubled window, at most twice. Only the input, output and supply nodes are saved, and each plot is destroyed after its measurements. One point of every session is rerun from a fresh deck with `.temp` and plain sources and must agree within 0.5 %.
 
-An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. Its cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. The input slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The load index runs geometrically from 0.5 fF to the cell's max_load in eight points. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
+An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. Its cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. The input slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The load index runs geometrically from 0.5 fF to the cell's max_load in eight points. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
 
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
