@@ -49,7 +49,7 @@ Findings
      - A 3150 ohm ladder at -40 C is 2483.4 ohm in ngspice but 2453.8 ohm in Python with the kit's tref of 30 C. ngspice ignores ``tref`` and refers the kit resistor and instance coefficients alike to TNOM = 27 C. A guard against a kit resistor therefore agreed to 0.0 % while SPEF and PRIMA sat about 1 % off the full ladder.
      - medium
      - The ladder resistors sit on a ``.model`` of their own with ``tnom`` set to the kit's tref. The ngspice ladder is checked against the hand formula at -40 and 125 C.
-     - pending rows ``unbuilt:ladders:*`` (resistance and capacitance guard)
+     - the ladder guard (``clvtbench ladder-guard``), run by signoff's spec check on all four ladders at -40 and 125 C, with tests/test_guard.py and the planted fault ``metal_tc_on_capacitance``
    * - 8
      - At order 8 before pruning, the smallest eigenvalue of Gq + Gq^T is -5.5e-18 on l200 and +4.5e-20 on l900, against 0.239 at the top. The true value is zero because the common mode of a line dissipates nothing, so a plain non-negativity test rejects passive models on the sign of roundoff.
      - medium
