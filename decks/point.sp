@@ -8,6 +8,5 @@ vdd vpwr 0 dc {vdd}
 xdut {nodes} {cell}
 cload {output} 0 {load}
 .tran {step} {stop}
-.meas tran delay trig v({pin}) val={half} {input_edge}=1 targ v({output}) val={half} {output_edge}=1
-.meas tran transition trig v({output}) val={slew_from} {output_edge}=1 targ v({output}) val={slew_to} {output_edge}=1
+{measures}
 .end

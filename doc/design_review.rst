@@ -19,12 +19,12 @@ Findings
      - A B1 rise of a21oi_1 into l900c at 0.90 V and -40 C reaches its 80 % point after 16.5 us, against 39 ns at 1.80 V and 25 C. With a fixed 50 ps step that point alone takes about 10 min and the session about 4 h, and two window doublings cannot span a 427x range.
      - high
      - Every point gets its own window from the neighbouring faster point. Its maximum step was first the window over 2000 and is now a share of the neighbour's delay plus slew (finding 11). Points run from fast to slow, and the supply grid has 16 points. The first timed run at the slow corner replaces the budget estimates.
-     - timed stage sweep, pending row ``unbuilt:stages:sweep``
+     - reports/wires.md, which times the slowest stage point (a21oi_1 B1 into l900c at 0.90 V and -40 C) and checks its step on l900, and the timed full sweep, pending row ``unbuilt:stages:sweep``
    * - 2
      - Two l900c transients of 20,016 points in one session peak at 654 MB, because ngspice keeps every node of every plot inside a control loop. A single slow point would need 7.2 GB.
      - high
      - Only the input and output nodes are saved before each ``tran``, and every plot is destroyed after its ``meas``.
-     - tests/test_ngspice_runs.py, fifty-iteration memory test
+     - fifty-point memory tests of an NLDM session (tests/test_ngspice_runs.py) and of an l900c stage session (tests/test_stage_runs.py)
    * - 3
      - One k_temp and k_volt pair per table over 1.40 to 1.60 V and 65 to 125 C misses by 2.5 times the bound on a21oi_1. At 1.42 V and 70 C its cell_fall entry at 1.5 ns and 0.5 fF is 259.1 ps in ngspice but 226.8 ps scaled.
      - high
@@ -64,7 +64,7 @@ Findings
      - The budget priced a coupled ladder like a plain one, but l900c took 2.43 s for the 2,016 steps that l900 ran in 1.04 s. Loading the model file took 7.5 s on one run.
      - medium
      - The budget is kept per ladder kind and allows 6 to 10 s a session for the model load.
-     - reports/cells.md for the NLDM sessions timed so far, pending row ``unbuilt:stages:sweep`` for the stage sweep
+     - reports/cells.md for the NLDM sessions, reports/wires.md for the time per stage point on each ladder and the budget of the stage sweep, and pending row ``unbuilt:stages:sweep`` for the sweep itself
 
 Second review of the plan
 -------------------------

@@ -1,9 +1,9 @@
 """Short ngspice runs written afresh: a fifty-point session and second simulations of its figures."""
 
 import concurrent.futures
-import re
 
 import pytest
+from conftest import run_caught, watching
 
 from clvtbench import arcs, config, kit, liberty, ngspice, session, tables
 from clvtbench.model import LibraryModel
@@ -13,17 +13,7 @@ CELL = "sky130_fd_sc_hd__inv_4"
 CORNER = "tt_095C_1v50"
 
 
-class Watched(session.NldmSession):
-    """Asks ngspice after every point which plots are alive."""
-
-    plots, saves = [], []
-
-    def measure_point(self, *arguments):
-        row = super().measure_point(*arguments)
-        listing = self.session.send(["setplot"])
-        self.plots.append(re.findall(r"^\s*(?:Current\s+)?(\w+)\t", listing, re.M))
-        self.saves.append(re.findall(r"^\s*\d+\s+save\s+(\S+)", self.session.send(["status"]), re.M))
-        return row
+Watched = watching(session.NldmSession)
 
 
 @pytest.fixture(scope="module")
@@ -34,11 +24,7 @@ def fifty(tmp_path_factory):
     slews, loads = grid.slews[::2][:4] + grid.slews[-1:], grid.loads[CELL][::2][:4] + grid.loads[CELL][-1:]
     one = Watched(cell, config.configuration(), [corner], grid, kit.conventions(), tmp_path_factory.mktemp("fifty"),
                   slews=slews, loads=loads)
-    try:
-        one.run()
-        one.error = None
-    except ngspice.SimulationError as error:
-        one.error = error
+    run_caught(one)
     return one, cell, corner, slews, loads
 
 

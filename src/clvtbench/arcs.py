@@ -27,6 +27,19 @@ class Point:
                 f"slew {self.slew:g} ns load {self.load:g} pF")
 
 
+@dataclasses.dataclass(frozen=True)
+class StagePoint:
+    corner: str
+    ladder: str
+    pin: str
+    side: str
+    edge: str  # edge of the input: rise or fall
+    slew: float  # ns, 20 to 80 % time of the input ramp
+
+    def __str__(self):
+        return f"{self.corner} {self.ladder} {self.pin} {self.edge} side {self.side} slew {self.slew:g} ns"
+
+
 def ramp(slew, conventions, edge):
     """Rail-to-rail time of an input ramp whose transition index is slew."""
     lower = conventions[f"slew_lower_threshold_pct_{edge}"]

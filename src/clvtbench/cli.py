@@ -246,12 +246,14 @@ def main(argv=None):
     listing.add_argument("path", nargs="?")
     for name, help_text in (("max-load", "measure each cell's max_load from a load sweep"),
                             ("step-study", "choose the maximum step of a point by a convergence study"),
-                            ("ladder-guard", "check each ladder's resistance and capacitance in ngspice by hand values")):
+                            ("ladder-guard", "check each ladder's resistance and capacitance in ngspice by hand values"),
+                            ("wires-report", "time the slowest stage point, check its step and write reports/wires.md")):
         commands.add_parser(name, help=help_text, add_help=False)
     argv = sys.argv[1:] if argv is None else list(argv)
-    if argv and argv[0] in ("max-load", "step-study", "ladder-guard"):
-        from . import guard, maxload, study  # these build on this module
-        return {"max-load": maxload, "step-study": study, "ladder-guard": guard}[argv[0]].main(argv[1:])
+    if argv and argv[0] in ("max-load", "step-study", "ladder-guard", "wires-report"):
+        from . import guard, maxload, study, wirereport  # these build on this module
+        return {"max-load": maxload, "step-study": study, "ladder-guard": guard,
+                "wires-report": wirereport}[argv[0]].main(argv[1:])
     arguments = parser.parse_args(argv)
     if arguments.command == "pending":
         return pending.main([arguments.path] if arguments.path else [])

@@ -42,6 +42,7 @@ _KINDS = {
     "a number": _is_number,
     "an integer": _is_integer,
     "a table": lambda value: isinstance(value, dict),
+    "a list of numbers": lambda value: isinstance(value, list) and all(_is_number(item) for item in value),
     "a list of strings": lambda value: isinstance(value, list) and all(isinstance(item, str) for item in value),
     "a list of tables": lambda value: isinstance(value, list) and all(isinstance(item, dict) for item in value),
 }

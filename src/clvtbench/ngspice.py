@@ -168,12 +168,13 @@ class Session:
         self.log.write(reply)
         return reply
 
-    def rss_kb(self):
+    def rss_kb(self, field="VmRSS"):
+        """Resident memory of the process now, or with VmHWM its peak so far."""
         try:
             status = Path(f"/proc/{self.process.pid}/status").read_text()
         except OSError:
             return float("nan")
-        match = re.search(r"^VmRSS:\s+(\d+)", status, re.M)
+        match = re.search(rf"^{field}:\s+(\d+)", status, re.M)
         return int(match[1]) if match else float("nan")
 
     def close(self):

@@ -63,7 +63,8 @@ def deck_fields(cell, configuration, corner):
     }
 
 
-def measure_lines(pin, out, edge, out_edge, vdd, conventions, stop):
+def crossing_lines(pin, out, edge, out_edge, vdd, conventions):
+    """meas lines of the delay from the input's threshold to the output's, and the output's transition."""
     half_in = vdd * conventions[f"input_threshold_pct_{edge}"] / 100
     half_out = vdd * conventions[f"output_threshold_pct_{out_edge}"] / 100
     low = vdd * conventions[f"slew_lower_threshold_pct_{out_edge}"] / 100
@@ -72,119 +73,99 @@ def measure_lines(pin, out, edge, out_edge, vdd, conventions, stop):
     return [
         f"meas tran delay trig v({pin}) val={half_in:.6g} {edge}=1 targ v({out}) val={half_out:.6g} {out_edge}=1",
         f"meas tran transition trig v({out}) val={first:.6g} {out_edge}=1 targ v({out}) val={last:.6g} {out_edge}=1",
+    ]
+
+
+def measure_lines(pin, out, edge, out_edge, vdd, conventions, stop):
+    return crossing_lines(pin, out, edge, out_edge, vdd, conventions) + [
         f"meas tran supply_charge integ vdd#branch from=0 to={stop:.6g}n",
         f"meas tran input_charge integ v{pin}#branch from=0 to={stop:.6g}n",
         f"meas tran start_current find vdd#branch at=0",
     ]
 
 
-class NldmSession:
-    """Runs every point of one cell under one configuration and model section, in a folder of its own, and writes
-    the session's result files beside that folder."""
+class PointSession:
+    """One ngspice process that loads the model file once and loops over supply and temperature with alter and
+    option temp, measuring each point with its own window and maximum step. Subclasses give the deck, the plan in
+    loop order, each point's neighbours and its measures."""
 
-    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, slews=None, loads=None):
-        if len({corner.section for corner in corner_list}) != 1:
-            raise SimulationError("one session serves one model section")
+    kind = "timing"
+    fields = TIMING_FIELDS
+
+    def __init__(self, cell, configuration, corner_list, conventions, folder, name, slews):
         self.cell, self.configuration, self.corners = cell, configuration, corner_list
+        self.arcs = cell.arcs
         self.conventions = conventions
-        self.slews = tuple(slews or grid.slews)
-        self.loads = tuple(loads or grid.loads[cell.name])
-        self.first_window = grid.first_window
-        self.section = corner_list[0].section
-        self.name = f"{cell.name}.{self.section}"
-        self.folder = Path(folder) / self.name
-        self.results = Path(folder) / f"{self.name}.csv"
-        self.leakage_results = Path(folder) / f"{self.name}.leakage.csv"
-        self.summary_path = Path(folder) / f"{self.name}.json"
-        self.rows, self.leakage, self.simulations = [], [], 0
+        self.slews = tuple(slews)
+        self.name = name
+        self.folder = Path(folder) / name
+        self.results = Path(folder) / f"{name}.csv"
+        self.summary_path = Path(folder) / f"{name}.json"
+        self.rows, self.simulations, self.measured, self.seeds = [], 0, {}, {}
         self.step_fraction = STEP_FRACTION
+        self.steps = STEPS
         self.progress = None  # called with the points done, after each point
 
-    def plan(self):
-        """Every timing point in loop order: corner, arc, side state, edge, slew, load."""
-        for corner, arc in itertools.product(self.corners, self.cell.arcs):
-            for side, edge, slew, load in itertools.product(arc.side_names(), EDGES, self.slews, self.loads):
-                yield Point(corner.name, arc.pin, side, edge, slew, load)
-
-    def states(self):
-        return input_states(self.cell.inputs)
-
     def planned(self):
-        """Timing points and leakage operating points of the session."""
-        return sum(1 for _ in self.plan()) + len(self.states()) * len(self.corners)
+        return sum(1 for _ in self.plan())
+
+    def done_count(self):
+        return len(self.rows)
 
     def point_done(self):
         if self.progress:
-            self.progress(len(self.rows) + len(self.leakage))
+            self.progress(self.done_count())
 
     def run(self):
         started = time.monotonic()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.point_done()
-        first = self.corners[0]
-        sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse({level_pulse(0)})" for pin in self.cell.inputs)
         deck = self.folder / "session.sp"
-        deck.write_text(render("nldm.sp", **deck_fields(self.cell, self.configuration, first), vdd=f"{first.vdd:g}",
-                               sources=sources, load=f"{self.loads[0]:g}p"))
+        deck.write_text(self.deck(self.corners[0]))
         self.session = Session(deck, self.folder)
         try:
+            plan = list(self.plan())
             for corner in self.corners:
                 self.send([f"alter vdd dc = {corner.vdd:g}", f"option temp = {corner.temp:g}"])
-                self.measure_leakage(corner)
-                self.measure_timing(corner)
+                self.before_timing(corner)
+                for arc in self.arcs:
+                    self.send(["delete all", f"save {' '.join(self.saved(arc))}"])
+                    for point in (point for point in plan if point.corner == corner.name and point.pin == arc.pin):
+                        neighbour, own = self.neighbours(corner, arc, point)
+                        row = self.measure_point(corner, arc, side_levels(point.side), point, neighbour, own)
+                        self.measured[point] = row
+                        self.seeds.setdefault(corner.name, row)
+                        self.rows.append(row)
+                        self.point_done()
         finally:
             code = self.session.close()
         if code not in (0, None):
-            raise SimulationError(f"{self.cell.name}: ngspice exited with code {code}")
+            raise SimulationError(f"{self.name}: ngspice exited with code {code}")
         self.wall_seconds = time.monotonic() - started
         self.write()
         self.fresh = self.check_fresh_deck()
         self.write_summary()
         return self
 
+    def before_timing(self, corner):
+        pass
+
     def send(self, lines, point=None):
         reply = self.session.send(lines)
         if problems := errors(reply):
-            raise PointError(f"{self.cell.name}" + (f" at {point}" if point else "") + f": {problems[0]}")
+            raise PointError(f"{self.name}" + (f" at {point}" if point else "") + f": {problems[0]}")
         return reply
 
     def set_inputs(self, levels, vdd):
         return [f"alter @v{pin.lower()}[pulse] = [ {level_pulse(levels[pin] * vdd)} ]" for pin in self.cell.inputs]
 
-    def measure_leakage(self, corner):
-        for state in self.states():
-            name = state_name(state)
-            lines = self.set_inputs(state, corner.vdd) + [f"option gmin = {LEAKAGE_GMIN:g}", "op",
-                                                          "let supply_current = vdd#branch", "print supply_current",
-                                                          "destroy all", f"option gmin = {DEFAULT_GMIN:g}"]
-            reply = self.send(lines, f"{corner.name} leakage {name}")
-            self.simulations += 1
-            values, _ = measures(reply)
-            if "supply_current" not in values:
-                raise PointError(f"{self.cell.name} at {corner.name} leakage {name}: no supply current printed")
-            self.leakage.append({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                                 "state": name, "supply_current": values["supply_current"]})
-            self.point_done()
-
-    def measure_timing(self, corner):
-        block_seed = None  # the first point at this corner: a lumped-load run at the same supply and temperature
-        for arc in self.cell.arcs:
-            pin = arc.pin.lower()
-            self.send(["delete all", f"save v({pin}) v({self.cell.output.lower()}) vdd#branch v{pin}#branch"])
-            for side, edge in itertools.product(arc.sides, EDGES):
-                row_seed, previous = block_seed, None
-                for slew_index, slew in enumerate(self.slews):
-                    for index, load in enumerate(self.loads):
-                        neighbour = previous if index else row_seed
-                        own = neighbour if index or slew_index else None
-                        point = Point(corner.name, arc.pin, side_name(dict(side)), edge, slew, load)
-                        row = self.measure_point(corner, arc, dict(side), point, neighbour, own)
-                        self.rows.append(row)
-                        self.point_done()
-                        previous = row
-                        if index == 0:
-                            row_seed = row
-                            block_seed = block_seed or row
+    def input_edge(self, corner, arc, side, point):
+        """alter lines that hold the side inputs and ramp the arc's pin."""
+        setup = self.set_inputs({**side, arc.pin: 0}, corner.vdd)
+        ramp_ns = ramp(point.slew, self.conventions, point.edge)
+        setup[self.cell.inputs.index(arc.pin)] = (f"alter @v{arc.pin.lower()}[pulse] = "
+                                                  f"[ {pulse(0, corner.vdd, ramp_ns, point.edge)} ]")
+        return setup
 
     def window(self, point, edge, neighbour):
         ramp_ns = ramp(point.slew, self.conventions, edge)
@@ -197,77 +178,164 @@ class NldmSession:
         The first point of each such block has none and takes a share of its window, as every point does where
         step_fraction is None."""
         if neighbour is None or self.step_fraction is None:
-            return stop / STEPS
+            return stop / self.steps
         return self.step_fraction * (max(neighbour["delay"], 0) + neighbour["transition"])
 
-    def measure_point(self, corner, arc, side, point, neighbour, own=None):
-        pin, out = arc.pin.lower(), self.cell.output.lower()
-        out_edge = output_edge(self.cell.function, arc.pin, side, point.edge)
-        ramp_ns = ramp(point.slew, self.conventions, point.edge)
-        setup = self.set_inputs({**side, arc.pin: 0}, corner.vdd)
-        setup[self.cell.inputs.index(arc.pin)] = f"alter @v{pin}[pulse] = [ {pulse(0, corner.vdd, ramp_ns, point.edge)} ]"
-        setup.append(f"alter cload = {point.load:g}p")
-        stop = self.window(point, point.edge, neighbour)
-        step = self.max_step(stop, own)
-        for tries in range(DOUBLINGS + 1):
-            lines = setup + [f"tran {step:.6g}n {stop:.6g}n"]
-            lines += measure_lines(pin, out, point.edge, out_edge, corner.vdd, self.conventions, stop) + ["destroy all"]
+    def simulate(self, point, setup, measures_at, stop, step, required, doublings=DOUBLINGS, steps=None):
+        """(values, window, tries) of a point's tran, its window doubled until the output crosses its thresholds.
+        With steps, the maximum step follows each window as that share of it."""
+        for tries in range(doublings + 1):
+            if steps:
+                step = stop / steps
+            lines = setup + [f"tran {step:.6g}n {stop:.6g}n"] + measures_at(stop) + ["destroy all"]
             values, failed = measures(self.send(lines, point))
             self.simulations += 1
             if {"delay", "transition"} <= set(values):
                 break
             stop *= 2
         else:
-            raise PointError(f"{self.cell.name} at {point}: output did not cross its thresholds within {stop / 2:.4g} ns "
-                             f"after {DOUBLINGS} doublings ({', '.join(failed) or 'no value'})")
-        missing = {"supply_charge", "input_charge", "start_current"} - set(values)
+            raise PointError(f"{self.name} at {point}: output did not cross its thresholds within {stop / 2:.4g} ns "
+                             f"after {doublings} doublings ({', '.join(failed) or 'no value'})")
+        missing = set(required) - set(values)
         if failed or missing:
-            raise PointError(f"{self.cell.name} at {point}: measure {', '.join(failed or sorted(missing))} failed")
+            raise PointError(f"{self.name} at {point}: measure {', '.join(failed or sorted(missing))} failed")
+        return values, stop, step, tries + 1
+
+    def write(self):
+        with open(self.results, "w", newline="") as file:
+            writer = csv.DictWriter(file, self.fields, extrasaction="raise")
+            writer.writeheader()
+            writer.writerows(self.rows)
+
+    def check_point(self):
+        """The point rerun from a fresh deck: the last corner, first arc and side state, and the middle of the
+        session's other axes."""
+        corner, arc = self.corners[-1], self.arcs[0]
+        point = self.middle_point(corner, arc)
+        row = self.measured[point]
+        return corner, arc, point, row
+
+    def check_fresh_deck(self):
+        corner, arc, point, row = self.check_point()
+        values = self.fresh_deck(corner, arc, point, row["window"], row["step"], self.folder / "fresh")
+        result = {"point": str(point), "session": {key: row[key] for key in ("delay", "transition")}, "fresh": values}
+        for key in ("delay", "transition"):
+            if not agree(row[key], values[key], FRESH_TOLERANCE):
+                raise SimulationError(f"{self.name} at {point}: {key} {row[key]:.6g} ns in the session but "
+                                      f"{values[key]:.6g} ns from a fresh deck, beyond {FRESH_TOLERANCE:.1%}")
+        return result
+
+    def summary(self):
+        return {"cell": self.cell.name, "section": self.section, "configuration": self.configuration.run_name,
+                "corners": [corner.name for corner in self.corners], "simulations": self.simulations,
+                "wall_seconds": round(self.wall_seconds, 2), "load_seconds": round(self.session.load_seconds, 2),
+                "rows": len(self.rows), "fresh_deck": self.fresh,
+                "peak_rss_kb": max((row["rss_kb"] for row in self.rows), default=0),
+                "doubled_points": sum(row["tries"] > 1 for row in self.rows)}
+
+    def write_summary(self):
+        self.summary_path.write_text(json.dumps(self.summary(), indent=1) + "\n")
+
+
+class NldmSession(PointSession):
+    """Runs every point of one cell under one configuration and model section, in a folder of its own, and writes
+    the session's result files beside that folder."""
+
+    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, slews=None, loads=None):
+        if len({corner.section for corner in corner_list}) != 1:
+            raise SimulationError("one session serves one model section")
+        self.section = corner_list[0].section
+        super().__init__(cell, configuration, corner_list, conventions, folder, f"{cell.name}.{self.section}",
+                         slews or grid.slews)
+        self.loads = tuple(loads or grid.loads[cell.name])
+        self.first_window = grid.first_window
+        self.leakage_results = Path(folder) / f"{self.name}.leakage.csv"
+        self.leakage = []
+
+    def plan(self):
+        """Every timing point in loop order: corner, arc, side state, edge, slew, load."""
+        for corner, arc in itertools.product(self.corners, self.cell.arcs):
+            for side, edge, slew, load in itertools.product(arc.side_names(), EDGES, self.slews, self.loads):
+                yield Point(corner.name, arc.pin, side, edge, slew, load)
+
+    def states(self):
+        return input_states(self.cell.inputs)
+
+    def planned(self):
+        """Timing points and leakage operating points of the session."""
+        return super().planned() + len(self.states()) * len(self.corners)
+
+    def done_count(self):
+        return len(self.rows) + len(self.leakage)
+
+    def deck(self, corner):
+        sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse({level_pulse(0)})" for pin in self.cell.inputs)
+        return render("nldm.sp", **deck_fields(self.cell, self.configuration, corner), vdd=f"{corner.vdd:g}",
+                      sources=sources, load=f"{self.loads[0]:g}p")
+
+    def saved(self, arc):
+        pin = arc.pin.lower()
+        return [f"v({pin})", f"v({self.cell.output.lower()})", "vdd#branch", f"v{pin}#branch"]
+
+    def neighbours(self, corner, arc, point):
+        """(the faster point whose delay and slew set the window, the same where it is of the point's own block).
+        Along a row of loads it is the lighter load, down the first column the faster slew, and the first point of
+        a block takes the first point measured at its corner."""
+        slew, load = self.slews.index(point.slew), self.loads.index(point.load)
+        if load:
+            found = self.measured[dataclasses.replace(point, load=self.loads[load - 1])]
+        elif slew:
+            found = self.measured[dataclasses.replace(point, slew=self.slews[slew - 1])]
+        else:
+            return self.seeds.get(corner.name), None
+        return found, found
+
+    def before_timing(self, corner):
+        for state in self.states():
+            name = state_name(state)
+            lines = self.set_inputs(state, corner.vdd) + [f"option gmin = {LEAKAGE_GMIN:g}", "op",
+                                                          "let supply_current = vdd#branch", "print supply_current",
+                                                          "destroy all", f"option gmin = {DEFAULT_GMIN:g}"]
+            reply = self.send(lines, f"{corner.name} leakage {name}")
+            self.simulations += 1
+            values, _ = measures(reply)
+            if "supply_current" not in values:
+                raise PointError(f"{self.name} at {corner.name} leakage {name}: no supply current printed")
+            self.leakage.append({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                                 "state": name, "supply_current": values["supply_current"]})
+            self.point_done()
+
+    def measure_point(self, corner, arc, side, point, neighbour, own=None):
+        pin, out = arc.pin.lower(), self.cell.output.lower()
+        out_edge = output_edge(self.cell.function, arc.pin, side, point.edge)
+        setup = self.input_edge(corner, arc, side, point) + [f"alter cload = {point.load:g}p"]
+        stop = self.window(point, point.edge, neighbour)
+        values, stop, step, tries = self.simulate(
+            point, setup, lambda stop: measure_lines(pin, out, point.edge, out_edge, corner.vdd, self.conventions, stop),
+            stop, self.max_step(stop, own), ("supply_charge", "input_charge", "start_current"))
         scale = self.conventions["slew_derate_from_library"]
         return {"kind": "timing", **dataclasses.asdict(point), "vdd": corner.vdd, "temp": corner.temp,
                 "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
                 "supply_charge": values["supply_charge"], "input_charge": values["input_charge"],
                 "start_current": values["start_current"], "window": stop, "step": float(f"{step:.6g}"),
-                "tries": tries + 1,
-                "rss_kb": self.session.rss_kb()}
+                "tries": tries, "rss_kb": self.session.rss_kb()}
 
     def write(self):
-        with open(self.results, "w", newline="") as file:
-            writer = csv.DictWriter(file, TIMING_FIELDS, extrasaction="raise")
-            writer.writeheader()
-            writer.writerows(self.rows)
+        super().write()
         with open(self.leakage_results, "w", newline="") as file:
             writer = csv.DictWriter(file, LEAKAGE_FIELDS, extrasaction="raise")
             writer.writeheader()
             writer.writerows(self.leakage)
 
-    def check_point(self):
-        """The point rerun from a fresh deck: the last corner, first arc and side state, middle slew and load."""
-        corner, arc = self.corners[-1], self.cell.arcs[0]
-        slew, load = self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
-        point = Point(corner.name, arc.pin, arc.side_names()[0], "rise", slew, load)
-        row = next(row for row in self.rows if all(row[key] == value for key, value in dataclasses.asdict(point).items()))
-        return corner, arc, point, row
+    def middle_point(self, corner, arc):
+        return Point(corner.name, arc.pin, arc.side_names()[0], "rise", self.slews[len(self.slews) // 2],
+                     self.loads[len(self.loads) // 2])
 
-    def check_fresh_deck(self):
-        corner, arc, point, row = self.check_point()
-        values = fresh_deck(self.cell, self.configuration, corner, arc, point, row["window"], row["step"],
-                            self.conventions, self.folder / "fresh")
-        result = {"point": str(point), "session": {key: row[key] for key in ("delay", "transition")}, "fresh": values}
-        for key in ("delay", "transition"):
-            if not agree(row[key], values[key], FRESH_TOLERANCE):
-                raise SimulationError(f"{self.cell.name} at {point}: {key} {row[key]:.6g} ns in the session but "
-                                      f"{values[key]:.6g} ns from a fresh deck, beyond {FRESH_TOLERANCE:.1%}")
-        return result
+    def fresh_deck(self, corner, arc, point, stop, step, folder):
+        return fresh_deck(self.cell, self.configuration, corner, arc, point, stop, step, self.conventions, folder)
 
-    def write_summary(self):
-        summary = {"cell": self.cell.name, "section": self.section, "configuration": self.configuration.run_name,
-                   "corners": [corner.name for corner in self.corners], "simulations": self.simulations,
-                   "wall_seconds": round(self.wall_seconds, 2), "load_seconds": round(self.session.load_seconds, 2),
-                   "rows": len(self.rows), "leakage_rows": len(self.leakage), "fresh_deck": self.fresh,
-                   "peak_rss_kb": max((row["rss_kb"] for row in self.rows), default=0),
-                   "doubled_points": sum(row["tries"] > 1 for row in self.rows)}
-        self.summary_path.write_text(json.dumps(summary, indent=1) + "\n")
+    def summary(self):
+        return super().summary() | {"leakage_rows": len(self.leakage)}
 
 
 def agree(first, second, tolerance):
@@ -277,34 +345,43 @@ def agree(first, second, tolerance):
     return abs(first - second) <= tolerance * abs(second)
 
 
+def plain_sources(cell, arc, side, point, vdd, conventions):
+    """Sources of a fresh deck: the arc's pin ramps and every other input is a dc level."""
+    ramp_ns = ramp(point.slew, conventions, point.edge)
+    lines = []
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pulse({pulse(0, vdd, ramp_ns, point.edge)})")
+        else:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 dc {side[pin] * vdd:g}")
+    return "\n".join(lines)
+
+
+def fresh_measures(cell, arc, side, point, out, vdd, conventions):
+    """The .meas cards of a fresh deck: the session's own delay and transition measures."""
+    out_edge = output_edge(cell.function, arc.pin, side, point.edge)
+    return "\n".join("." + line for line in crossing_lines(arc.pin.lower(), out, point.edge, out_edge, vdd, conventions))
+
+
+def fresh_values(deck, folder, point, conventions):
+    """Delay and transition in ns from a batch run of a fresh deck."""
+    values, failed = measures(batch(deck, folder))
+    if failed or not {"delay", "transition"} <= set(values):
+        raise SimulationError(f"fresh deck at {point}: measure {', '.join(failed) or 'delay or transition'} failed")
+    return {"delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * conventions["slew_derate_from_library"]}
+
+
 def fresh_deck(cell, configuration, corner, arc, point, stop, step, conventions, folder):
     """Delay and transition of one point from its own deck, with .temp and plain sources, in ns."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     side = side_levels(point.side)
-    ramp_ns = ramp(point.slew, conventions, point.edge)
-    sources = []
-    for pin in cell.inputs:
-        if pin == arc.pin:
-            sources.append(f"v{pin.lower()} {pin.lower()} 0 pulse({pulse(0, corner.vdd, ramp_ns, point.edge)})")
-        else:
-            sources.append(f"v{pin.lower()} {pin.lower()} 0 dc {side[pin] * corner.vdd:g}")
-    out_edge = output_edge(cell.function, arc.pin, side, point.edge)
-    thresholds = {key: corner.vdd * conventions[key] / 100 for key in conventions if key.endswith(("_rise", "_fall"))}
-    low, high = thresholds[f"slew_lower_threshold_pct_{out_edge}"], thresholds[f"slew_upper_threshold_pct_{out_edge}"]
-    first, last = (low, high) if out_edge == "rise" else (high, low)
-    half = thresholds[f"input_threshold_pct_{point.edge}"]
-    if abs(half - thresholds[f"output_threshold_pct_{out_edge}"]) > 1e-12:
-        raise SimulationError("the fresh deck assumes equal input and output delay thresholds")
     deck = folder / "point.sp"
     deck.write_text(render("point.sp", **deck_fields(cell, configuration, corner), point=str(point), temp=f"{corner.temp:g}",
-                           vdd=f"{corner.vdd:g}", sources="\n".join(sources), load=f"{point.load:g}p",
-                           step=f"{step:.6g}n", stop=f"{stop:.6g}n", pin=arc.pin.lower(), half=f"{half:.6g}",
-                           input_edge=point.edge, output_edge=out_edge, slew_from=f"{first:.6g}", slew_to=f"{last:.6g}"))
-    values, failed = measures(batch(deck, folder))
-    if failed or not {"delay", "transition"} <= set(values):
-        raise SimulationError(f"fresh deck at {point}: measure {', '.join(failed) or 'delay or transition'} failed")
-    return {"delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * conventions["slew_derate_from_library"]}
+                           vdd=f"{corner.vdd:g}", sources=plain_sources(cell, arc, side, point, corner.vdd, conventions),
+                           load=f"{point.load:g}p", step=f"{step:.6g}n", stop=f"{stop:.6g}n",
+                           measures=fresh_measures(cell, arc, side, point, node(cell.output), corner.vdd, conventions)))
+    return fresh_values(deck, folder, point, conventions)
 
 
 def gather(sessions, folder):

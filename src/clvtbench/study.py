@@ -194,13 +194,19 @@ def chosen_in_report(path=REPORT):
     raise StudyError(f"{path} names no chosen share")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clvtbench step-study")
+def report_parser(prog, out, reuse):
+    """Arguments of a command that runs sessions and writes a report."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--build", help="build folder (default: build/ in this tree)")
     parser.add_argument("--jobs", type=int, default=0, help="sessions side by side (default: one a core)")
-    parser.add_argument("--out", default=REPORT)
-    parser.add_argument("--reuse", action="store_true",
-                        help="judge the sessions of the last study again, from its folder, instead of running them")
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--reuse", action="store_true", help=reuse)
+    return parser
+
+
+def main(argv=None):
+    parser = report_parser("clvtbench step-study", REPORT,
+                           "judge the sessions of the last study again, from its folder, instead of running them")
     arguments = parser.parse_args(argv)
     job = cli.prepare(argparse.Namespace(config=config.CONFIGS / "reference.toml", cells=None, build=arguments.build))
     jobs = arguments.jobs or len(os.sched_getaffinity(0))

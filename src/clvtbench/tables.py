@@ -5,11 +5,13 @@ import math
 from pathlib import Path
 
 from . import arcs, config
-from .arcs import START, Point, ramp
+from .arcs import START, Point, StagePoint, ramp
 from .model import CellModel, InputPin, Table, TimingArc
 
 NUMERIC = ("vdd", "temp", "slew", "load", "delay", "transition", "supply_charge", "input_charge", "start_current", "window",
            "step")
+STAGE_NUMERIC = ("vdd", "temp", "slew", "delay", "transition", "supply_charge", "window", "step", "tries", "timepoints",
+                 "seconds", "rss_kb", "peak_rss_kb")
 
 
 class ResultError(ValueError):
@@ -53,7 +55,7 @@ def check_point(row, conventions, where):
     if edge not in ("rise", "fall"):
         raise ResultError(f"{where}: edge is {edge!r}, not rise or fall")
     for key in ("slew", "load", "window", "step", "transition"):
-        if row[key] <= 0:
+        if key in row and row[key] <= 0:
             raise ResultError(f"{where}: {key} {row[key]:g} is not positive")
     ramp_ns = ramp(row["slew"], conventions, edge)
     threshold = conventions[f"input_threshold_pct_{edge}"] / 100
@@ -69,16 +71,16 @@ def check_point(row, conventions, where):
         raise ResultError(f"{where}: transition {row['transition']:g} ns is longer than the window of {row['window']:g} ns")
 
 
-def read_timing(path, plan, conventions):
-    """{Point: row} for every planned point, from a cell's result file.
+def read_points(path, plan, conventions, kind, numeric, point_of):
+    """{point: row} for every planned point of one kind, from a result file; point_of makes a row's point.
 
     A missing, doubled or non-numeric row fails, and so does a value that its point cannot produce."""
     path = Path(path)
     found = {}
-    for where, row in _rows(path, "timing"):
-        values = {key: _number(row, key, where) for key in NUMERIC}
+    for where, row in _rows(path, kind):
+        values = {key: _number(row, key, where) for key in numeric}
         check_point(row | values, conventions, where)
-        point = Point(row["corner"], row["pin"], row["side"], row["edge"], values["slew"], values["load"])
+        point = point_of(row | values)
         if point in found:
             raise ResultError(f"{where}: {point} appears twice")
         found[point] = row | values
@@ -88,6 +90,19 @@ def read_timing(path, plan, conventions):
     if extra := set(found) - set(planned):
         raise ResultError(f"{path.name}: unplanned row {sorted(extra, key=str)[0]}")
     return found
+
+
+def read_timing(path, plan, conventions):
+    """{Point: row} for every planned NLDM point, from a cell's result file."""
+    return read_points(path, plan, conventions, "timing", NUMERIC,
+                       lambda row: Point(row["corner"], row["pin"], row["side"], row["edge"], row["slew"], row["load"]))
+
+
+def read_stage(path, plan, conventions):
+    """{StagePoint: row} for every planned stage point, from a stage session's result file."""
+    return read_points(path, plan, conventions, "stage", STAGE_NUMERIC,
+                       lambda row: StagePoint(row["corner"], row["ladder"], row["pin"], row["side"], row["edge"],
+                                              row["slew"]))
 
 
 def read_leakage(path, cell, corners):

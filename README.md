@@ -27,6 +27,7 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 | `clvtbench max-load` | measures each cell's max_load from a load sweep and compares it with `configs/cells.toml` |
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
 | `clvtbench ladder-guard` | measures each RC ladder's resistance and capacitance in ngspice at -40 and 125 C against the hand values |
+| `clvtbench wires-report` | runs a21oi_1 B1 on every ladder in stage sessions, checks the step on l900 and writes `reports/wires.md` with the budget of the stage sweep |
 
 `run`, `liberty` and `report` take `--config FILE` (default `configs/reference.toml`) and `--build FOLDER` (default `build/`). `run` and `liberty` also take `--cells NAME ...` to work on some of the configured cells, and `run` takes `--jobs N`, the number of sessions run side by side (default one a core, each session on one thread). `report` reads signoff's report, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run.
 
@@ -44,6 +45,7 @@ A run is named by its configuration's name and hash and by the first twelve digi
 | `build/runs/<run>/run.json` | the run's summary, with every session's simulations, wall time, model file load and peak memory |
 | `build/runs/<run>/liberty/` | the Liberty of that run |
 | `build/liberty/clvtbench__<corner>.lib` | the Liberty that signoff reads, one file per corner, from the last finished run of every cell |
+| `build/runs/<run>-wires/` | the last run of `wires-report`: its stage sessions under `share/` and `quarter/`, and each ladder alone under `ladders/` |
 
 | column | unit | meaning |
 |---|---|---|
@@ -56,6 +58,8 @@ A run is named by its configuration's name and hash and by the first twelve digi
 | window, tries | ns, count | the transient's length, and 1 plus the doublings it needed |
 | rss_kb | kB | ngspice's resident memory after the point |
 | supply_current (leakage) | A | supply current at the operating point |
+
+A stage session's rows (kind `stage`) name the ladder instead of a load. Their delay runs from the input's 50 % point to the far end's, their transition is the far end's 20 to 80 % time, and their supply_charge is drawn by the whole stage, receivers included. They also give the transient's accepted time points (timepoints), the point's wall time with its doublings (seconds, s) and ngspice's high-water memory after it (peak_rss_kb, kB).
 
 Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line.
 
@@ -77,13 +81,15 @@ An arc's output edge follows from the cell's function and the side state, so the
 
 The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm and 2 fF a segment, from the Report for Parameterized Model Order Reduction of RCL Interconnects, section 3) are generated from that file and never committed. Their resistors sit on a `.model` of their own with the met1 tc1 and tc2 of the kit's sky130_fd_pr__res_generic_m1 and `tnom` set to its tref of 30 C, because ngspice ignores `tref` and would refer the coefficients to 27 C. The ladder guard holds each ladder's end-to-end resistance to N x 3.5 ohm x (1 + tc1 dT + tc2 dT^2) and its capacitance to N x 2 fF (3 fF with the neighbour grounded) within 0.1 % at -40 and 125 C, and signoff runs it.
 
+A stage is a cell driving a ladder whose far end feeds our inv_4 (`decks/stage.sp`). On l200c and l900c the quiet neighbour line is held low at its near end by an inv_4 with its input tied high, and its far end feeds another inv_4. A stage session shares the NLDM session's loop: it loads the model file once and runs every supply and temperature of `configs/stages.toml` with `alter` and `option temp`, each temperature from its highest supply down, so that every point's window and step come from the same arc, side state and edge at the next higher supply. The highest supply of a temperature takes the highest supply of the temperature before. The first point of a session has no faster point, so a coarse scout run finds its time scale, starting from four times the ladder's own Elmore delay and doubling until the far end crosses. Only the input, the far end and the supply are saved. The stage input is a straight ramp of 0.1 ns (20 to 80 %) at every supply and temperature, so that a move of the stage delay comes from the cell and the wire and not from the edge that reaches it. `reports/wires.md` gives the slowest stage point timed, the step checked on l900 at its slowest and fastest points, and the budget of the full sweep.
+
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
 | path | contents |
 |---|---|
 | `cells/` | our transistor netlists |
 | `decks/` | SPICE deck templates |
-| `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out |
+| `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out, ladders and the stage sweep |
 | `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, report, pending list |
 | `signoff/` | the signoff configuration and the pending list |
 | `liberty/` | committed copies of the Liberty of the last run, held equal to the built ones by signoff |
