@@ -230,6 +230,13 @@ def test_unknown_pin(tmp_path):
         stage(tmp_path, pins=["C1"])
 
 
+def test_a_receiver_needs_one_input(tmp_path):
+    with pytest.raises(SimulationError, match="receiver sky130_fd_sc_hd__a21oi_1 has inputs A1, A2, B1"):
+        stages.StageSession(config.cells(names=[INV_4])[0], wires.ladders()["l200"], COEFFICIENTS,
+                            config.cells(names=[A21OI_1])[0], config.configuration(),
+                            stages.stage_corners("tt", [1.8], [25]), 0.1, CONVENTIONS, tmp_path)
+
+
 def test_saved_vectors(tmp_path):
     one = stage(tmp_path)
     (arc,) = [arc for arc in one.arcs if arc.pin == "B1"]
@@ -239,17 +246,16 @@ def test_saved_vectors(tmp_path):
 # the session loop, without ngspice
 
 def drive(one):
-    """Every point in loop order as PointSession.run measures it, with the neighbours each one was given."""
-    plan, given = list(one.plan()), {}
+    """Every corner through the session's own loop, keeping the neighbours each point was given."""
+    plan, given, neighbours = list(one.plan()), {}, one.neighbours
+
+    def recorded(corner, arc, point):
+        given[point] = neighbours(corner, arc, point)
+        return given[point]
+
+    one.neighbours = recorded
     for corner in one.corners:
-        for arc in one.arcs:
-            for point in (point for point in plan if point.corner == corner.name and point.pin == arc.pin):
-                neighbour, own = one.neighbours(corner, arc, point)
-                given[point] = (neighbour, own)
-                row = one.measure_point(corner, arc, arcs.side_levels(point.side), point, neighbour, own)
-                one.measured[point] = row
-                one.seeds.setdefault(corner.name, row)
-                one.rows.append(row)
+        one.measure_corner(corner, plan)
     return plan, given
 
 
@@ -292,8 +298,13 @@ def test_the_loop(tmp_path):
     assert all(set(row) == set(stages.STAGE_FIELDS) for row in one.rows)
     assert all(row["timepoints"] == 1234 and isinstance(row["timepoints"], int) for row in one.rows)
 
+    # each corner sets its supply and temperature, and each arc its saved vectors
+    assert one.session.sent[0] == ["alter vdd dc = 1.8", "option temp = 25"]
+    assert ["alter vdd dc = 0.9", "option temp = 25"] in one.session.sent
+    assert one.session.sent[1] == ["delete all", "save v(a1) v(far) vdd#branch"]
+
     # what goes before each tran
-    for lines in one.session.sent:
+    for lines in (lines for lines in one.session.sent if tran(lines)):
         before = lines[:[line.startswith("tran ") for line in lines].index(True)]
         assert len(before) == len(one.cell.inputs)
         assert all(line.startswith("alter @v") and "[pulse]" in line for line in before)

@@ -126,17 +126,7 @@ class PointSession:
         try:
             plan = list(self.plan())
             for corner in self.corners:
-                self.send([f"alter vdd dc = {corner.vdd:g}", f"option temp = {corner.temp:g}"])
-                self.before_timing(corner)
-                for arc in self.arcs:
-                    self.send(["delete all", f"save {' '.join(self.saved(arc))}"])
-                    for point in (point for point in plan if point.corner == corner.name and point.pin == arc.pin):
-                        neighbour, own = self.neighbours(corner, arc, point)
-                        row = self.measure_point(corner, arc, side_levels(point.side), point, neighbour, own)
-                        self.measured[point] = row
-                        self.seeds.setdefault(corner.name, row)
-                        self.rows.append(row)
-                        self.point_done()
+                self.measure_corner(corner, plan)
         finally:
             code = self.session.close()
         if code not in (0, None):
@@ -146,6 +136,20 @@ class PointSession:
         self.fresh = self.check_fresh_deck()
         self.write_summary()
         return self
+
+    def measure_corner(self, corner, plan):
+        """Every planned point of one corner, arc by arc, each from its neighbours measured before it."""
+        self.send([f"alter vdd dc = {corner.vdd:g}", f"option temp = {corner.temp:g}"])
+        self.before_timing(corner)
+        for arc in self.arcs:
+            self.send(["delete all", f"save {' '.join(self.saved(arc))}"])
+            for point in (point for point in plan if point.corner == corner.name and point.pin == arc.pin):
+                neighbour, own = self.neighbours(corner, arc, point)
+                row = self.measure_point(corner, arc, side_levels(point.side), point, neighbour, own)
+                self.measured[point] = row
+                self.seeds.setdefault(corner.name, row)
+                self.rows.append(row)
+                self.point_done()
 
     def before_timing(self, corner):
         pass

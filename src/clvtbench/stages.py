@@ -113,6 +113,9 @@ class StageSession(PointSession):
         if {corner.section for corner in corner_list} != {configuration.section}:
             raise SimulationError(f"{self.name}: a stage session runs in its configuration's section "
                                   f"{configuration.section} only")
+        if len(receiver.inputs) != 1:
+            raise SimulationError(f"{self.name}: the receiver {receiver.name} has inputs {', '.join(receiver.inputs)}, "
+                                  "not one")
         unknown = sorted(set(pins or ()) - {arc.pin for arc in cell.arcs})
         if unknown:
             raise SimulationError(f"{self.name}: no arc from pin {unknown[0]}")
