@@ -259,7 +259,8 @@ def render(job, key, measured, cores, jobs):
         "",
         f"The {STEP_LADDER} session ran once more with a quarter of the maximum step, at its first points a quarter "
         "of the window's share as well. Every side state and edge is compared at the session's slowest and fastest "
-        f"point, against the step study's bound of {study.RELATIVE:.2%} or {study.ABSOLUTE * 1e3:g} ps, whichever is "
+        "supply and temperature, taken as those whose slowest side state and edge has the largest and the smallest "
+        f"delay, against the step study's bound of {study.RELATIVE:.2%} or {study.ABSOLUTE * 1e3:g} ps, whichever is "
         "larger.",
         "",
         "| point | worst against a quarter of the step | at |",

@@ -45,7 +45,7 @@ The same session ran on each ladder, the sessions side by side. Time per point i
 
 ## Step on l900
 
-The l900 session ran once more with a quarter of the maximum step, at its first points a quarter of the window's share as well. Every side state and edge is compared at the session's slowest and fastest point, against the step study's bound of 0.05% or 0.1 ps, whichever is larger.
+The l900 session ran once more with a quarter of the maximum step, at its first points a quarter of the window's share as well. Every side state and edge is compared at the session's slowest and fastest supply and temperature, taken as those whose slowest side state and edge has the largest and the smallest delay, against the step study's bound of 0.05% or 0.1 ps, whichever is larger.
 
 | point | worst against a quarter of the step | at |
 |---|---|---|
