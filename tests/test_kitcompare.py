@@ -77,7 +77,7 @@ def test_garbled_number_fails(tmp_path, column, value):
     fields = row.split(",")
     fields[5 if column == "own_ps" else 6] = value
     path = garbled(tmp_path, row, ",".join(fields))
-    with pytest.raises(KitCompareError, match=f"entries.csv line 6: {column} is"):
+    with pytest.raises(KitCompareError, match=f"entries.csv line 6: {column}: .* is not a (finite )?number"):
         kitcompare.read(path)
 
 

@@ -71,26 +71,25 @@ def test_garbled_and_missing_files_fail(tmp_path):
         report.write(tmp_path / "none.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md")
 
 
+def between_share(measure, key, value):
+    """The worst between-point share at tt_095C_1v50 with one rise item of measure changed and the other measure's
+    items taken out."""
+    signoff = load("signoff_report.json")
+    items = signoff["checks"]["arcs"]["items"]
+    next(item for item in items if item["name"] == f"nokit_inv/tt_095C_1v50/{measure}/A-Y/rise/between")[key] = value
+    other = "slew" if measure == "delay" else "delay"
+    signoff["checks"]["arcs"]["items"] = [item for item in items if f"tt_095C_1v50/{other}" not in item["name"]]
+    return report.between_points(signoff, CORNERS)["tt_095C_1v50"][0]
+
+
 @pytest.mark.parametrize("values, share", [([9.0, 11.0], 0.5), ([11.0, 9.0], 0.5), ([10.5, 9.0], 0.25)])
 def test_a_delay_between_points_is_taken_against_the_slowest_state(values, share):
-    signoff = load("signoff_report.json")
-    item = next(item for item in signoff["checks"]["arcs"]["items"]
-                if item["name"] == "nokit_inv/tt_095C_1v50/delay/A-Y/rise/between")
-    item["ngspice_ps"] = values
-    signoff["checks"]["arcs"]["items"] = [entry for entry in signoff["checks"]["arcs"]["items"]
-                                          if "tt_095C_1v50/slew" not in entry["name"]]
-    assert report.between_points(signoff, CORNERS)["tt_095C_1v50"][0] == pytest.approx(share)
+    assert between_share("delay", "ngspice_ps", values) == pytest.approx(share)
 
 
 @pytest.mark.parametrize("table, share", [(21.0, 0.0), (20.0, 0.25), (23.0, 0.5)])
 def test_a_slew_between_points_is_taken_against_the_nearer_end(table, share):
-    signoff = load("signoff_report.json")
-    item = next(item for item in signoff["checks"]["arcs"]["items"]
-                if item["name"] == "nokit_inv/tt_095C_1v50/slew/A-Y/rise/between")
-    item["table_ps"] = table
-    signoff["checks"]["arcs"]["items"] = [entry for entry in signoff["checks"]["arcs"]["items"]
-                                          if "tt_095C_1v50/delay" not in entry["name"]]
-    assert report.between_points(signoff, CORNERS)["tt_095C_1v50"][0] == pytest.approx(share)
+    assert between_share("slew", "table_ps", table) == pytest.approx(share)
 
 
 def test_a_garbled_between_item_fails():

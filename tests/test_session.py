@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from clvtbench import arcs, config, kit, ngspice, session
+from clvtbench import arcs, config, ngspice, session
 
 CONVENTIONS = {f"{kind}_{edge}": value for edge in ("rise", "fall")
                for kind, value in (("input_threshold_pct", 50), ("output_threshold_pct", 50),

@@ -8,7 +8,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from .liberty import parse
+from .liberty import parse, read_number
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
@@ -64,12 +64,9 @@ class Table:
 
 def _number(path, line, name, text):
     try:
-        value = float(text)
-    except ValueError:
-        raise KitCompareError(f"{path} line {line}: {name} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise KitCompareError(f"{path} line {line}: {name} is {text!r}")
-    return value
+        return read_number(text, f"{path} line {line}: {name}")
+    except ValueError as error:
+        raise KitCompareError(str(error)) from None
 
 
 def _entry(path, line, row):

@@ -268,7 +268,7 @@ def _statements(tokens, position, depth):
             raise ValueError(f"line {line}: expected ':' or '(' after {name}, found {value!r}")
 
 
-def _number(text, where):
+def read_number(text, where):
     try:
         value = float(text)
     except ValueError:
@@ -279,7 +279,7 @@ def _number(text, where):
 
 
 def _numbers(text, where):
-    return [_number(entry.strip(), where) for entry in text.split(",")]
+    return [read_number(entry.strip(), where) for entry in text.split(",")]
 
 
 def _subgroups(group, name):
@@ -296,7 +296,7 @@ def _simple(group, name, where):
     if name not in group["simple"]:
         raise ValueError(f"{where}: no {name}")
     value = group["simple"][name]
-    return _number(value, f"{where} {name}") if name in NUMERIC else value
+    return read_number(value, f"{where} {name}") if name in NUMERIC else value
 
 
 def _complex(group, name):

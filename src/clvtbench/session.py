@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import config, kit
-from .arcs import EDGES, START, Point, input_states, output_edge, ramp, side_levels, side_name, state_name
+from .arcs import EDGES, START, Point, input_states, output_edge, ramp, side_levels, state_name
 from .ngspice import Session, SimulationError, batch, errors, measures
 
 DECKS = config.ROOT / "decks"
@@ -221,7 +221,11 @@ class PointSession:
 
     def check_fresh_deck(self):
         corner, arc, point, row = self.check_point()
-        values = self.fresh_deck(corner, arc, point, row["window"], row["step"], self.folder / "fresh")
+        folder = self.folder / "fresh"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "point.sp"
+        deck.write_text(self.fresh_deck(corner, arc, side_levels(point.side), point, row["window"], row["step"]))
+        values = fresh_values(deck, folder, point, self.conventions)
         result = {"point": str(point), "session": {key: row[key] for key in ("delay", "transition")}, "fresh": values}
         for key in ("delay", "transition"):
             if not agree(row[key], values[key], FRESH_TOLERANCE):
@@ -335,8 +339,14 @@ class NldmSession(PointSession):
         return Point(corner.name, arc.pin, arc.side_names()[0], "rise", self.slews[len(self.slews) // 2],
                      self.loads[len(self.loads) // 2])
 
-    def fresh_deck(self, corner, arc, point, stop, step, folder):
-        return fresh_deck(self.cell, self.configuration, corner, arc, point, stop, step, self.conventions, folder)
+    def fresh_deck(self, corner, arc, side, point, stop, step):
+        """The point's own deck, with .temp and plain sources."""
+        return render("point.sp", **deck_fields(self.cell, self.configuration, corner), point=str(point),
+                      temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+                      sources=plain_sources(self.cell, arc, side, point, corner.vdd, self.conventions),
+                      load=f"{point.load:g}p", step=f"{step:.6g}n", stop=f"{stop:.6g}n",
+                      measures=fresh_measures(self.cell, arc, side, point, node(self.cell.output), corner.vdd,
+                                              self.conventions))
 
     def summary(self):
         return super().summary() | {"leakage_rows": len(self.leakage)}
@@ -373,19 +383,6 @@ def fresh_values(deck, folder, point, conventions):
     if failed or not {"delay", "transition"} <= set(values):
         raise SimulationError(f"fresh deck at {point}: measure {', '.join(failed) or 'delay or transition'} failed")
     return {"delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * conventions["slew_derate_from_library"]}
-
-
-def fresh_deck(cell, configuration, corner, arc, point, stop, step, conventions, folder):
-    """Delay and transition of one point from its own deck, with .temp and plain sources, in ns."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    side = side_levels(point.side)
-    deck = folder / "point.sp"
-    deck.write_text(render("point.sp", **deck_fields(cell, configuration, corner), point=str(point), temp=f"{corner.temp:g}",
-                           vdd=f"{corner.vdd:g}", sources=plain_sources(cell, arc, side, point, corner.vdd, conventions),
-                           load=f"{point.load:g}p", step=f"{step:.6g}n", stop=f"{stop:.6g}n",
-                           measures=fresh_measures(cell, arc, side, point, node(cell.output), corner.vdd, conventions)))
-    return fresh_values(deck, folder, point, conventions)
 
 
 def gather(sessions, folder):

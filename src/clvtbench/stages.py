@@ -2,13 +2,12 @@
 
 import dataclasses
 import time
-from pathlib import Path
 
 from . import config, wires
 from .arcs import START, StagePoint, output_edge, ramp, side_levels
 from .config import ConfigError, Corner, _get, _load
 from .ngspice import SimulationError
-from .session import (PointSession, crossing_lines, deck_fields, fresh_measures, fresh_values, level_pulse, node,
+from .session import (PointSession, crossing_lines, deck_fields, fresh_measures, level_pulse, node,
                       plain_sources, render)
 
 SWEEP = config.CONFIGS / "stages.toml"
@@ -72,7 +71,7 @@ def stage_corners(section, supplies, temperatures):
 def faster_corners(corner_list):
     """{corner: the corner before it in the chain of faster points}: the next higher supply at the same temperature,
     and for the highest supply of a temperature the highest supply of the temperature before. The first has none."""
-    before, first, previous = {}, None, None
+    before, first, previous, seen = {}, None, None, set()
     for corner in corner_list:
         if previous is not None and previous.temp == corner.temp:
             if corner.vdd >= previous.vdd:
@@ -80,11 +79,12 @@ def faster_corners(corner_list):
                                       f"supply down")
             before[corner.name] = previous.name
         else:
-            if previous is not None and any(other.temp == corner.temp for other in corner_list[:corner_list.index(corner)]):
+            if corner.temp in seen:
                 raise SimulationError(f"{corner.name}: the supplies of {corner.temp:g} C are not in one run")
             if first is not None:
                 before[corner.name] = first.name
             first = corner
+            seen.add(corner.temp)
         previous = corner
     return before
 
@@ -213,16 +213,11 @@ class StageSession(PointSession):
     def middle_point(self, corner, arc):
         return StagePoint(corner.name, self.ladder.name, arc.pin, arc.side_names()[0], "rise", self.slew)
 
-    def fresh_deck(self, corner, arc, point, stop, step, folder):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        side = side_levels(point.side)
+    def fresh_deck(self, corner, arc, side, point, stop, step):
         analysis = "\n".join([f".temp {corner.temp:g}", f".tran {step:.6g}n {stop:.6g}n",
                               fresh_measures(self.cell, arc, side, point, FAR, corner.vdd, self.conventions)])
-        deck = folder / "point.sp"
-        deck.write_text(self.deck(corner, analysis=analysis,
-                                  sources=plain_sources(self.cell, arc, side, point, corner.vdd, self.conventions)))
-        return fresh_values(deck, folder, point, self.conventions)
+        return self.deck(corner, analysis=analysis,
+                         sources=plain_sources(self.cell, arc, side, point, corner.vdd, self.conventions))
 
     def summary(self):
         return super().summary() | {"ladder": self.ladder.name, "scout": self.scouted,

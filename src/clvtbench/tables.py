@@ -4,7 +4,7 @@ import csv
 import math
 from pathlib import Path
 
-from . import arcs, config
+from . import arcs
 from .arcs import START, Point, StagePoint, ramp
 from .model import CellModel, InputPin, Table, TimingArc
 

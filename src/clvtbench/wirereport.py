@@ -30,8 +30,8 @@ class WireReportError(RuntimeError):
 def timed_corners(section, sweep):
     """Every supply at -40 C, where the slowest point sits, then 25 C from the highest supply down to 1.80 V."""
     top = [vdd for vdd in sweep.supplies if vdd >= TIMED_POINTS[1][0]]
-    return stages.stage_corners(section, sweep.supplies, [TIMED_POINTS[0][1]]) + \
-        [corner for corner in stages.stage_corners(section, top, [TIMED_POINTS[1][1]])]
+    return (stages.stage_corners(section, sweep.supplies, [TIMED_POINTS[0][1]])
+            + stages.stage_corners(section, top, [TIMED_POINTS[1][1]]))
 
 
 def schedule(costs, workers):
@@ -97,16 +97,17 @@ class Measured:
 
 
 def sessions(job, sweep, ladder_map, coefficients, receiver, folder):
-    cell = next(cell for cell in config.cells(names=[TIMED_CELL]))
+    """The timed session on every ladder, and on the step check's ladder once more at a quarter of the step."""
+    cell = config.cells(names=[TIMED_CELL])[0]
     corners = timed_corners(job.configuration.section, sweep)
-    found = {}
-    for name, ladder in ladder_map.items():
-        found[name] = stages.StageSession(cell, ladder, coefficients[name], receiver, job.configuration, corners,
-                                          sweep.slew, job.conventions, folder / "share", pins=[TIMED_PIN])
-    quarter = stages.StageSession(cell, ladder_map[STEP_LADDER], coefficients[STEP_LADDER], receiver, job.configuration,
-                                  corners, sweep.slew, job.conventions, folder / "quarter", pins=[TIMED_PIN])
-    quarter.step_fraction, quarter.steps = session.STEP_FRACTION / 4, session.STEPS * 4
-    found["quarter"] = quarter
+
+    def stage(ladder, where):
+        return stages.StageSession(cell, ladder, coefficients, receiver, job.configuration, corners, sweep.slew,
+                                   job.conventions, folder / where, pins=[TIMED_PIN])
+
+    found = {name: stage(ladder, "share") for name, ladder in ladder_map.items()}
+    found["quarter"] = stage(ladder_map[STEP_LADDER], "quarter")
+    found["quarter"].step_fraction, found["quarter"].steps = session.STEP_FRACTION / 4, session.STEPS * 4
     return found
 
 
@@ -119,7 +120,7 @@ def measure(job, folder, jobs, reuse=False):
     layer = next(iter(layers.values()))
     coefficients = wires.coefficients(layer)
     receiver = config.cells(names=[sweep.receiver])[0]
-    planned = sessions(job, sweep, ladder_map, {name: coefficients for name in ladder_map}, receiver, folder)
+    planned = sessions(job, sweep, ladder_map, coefficients, receiver, folder)
 
     # each ladder alone at the report's temperatures
     values_path = folder / "ladders.json"
