@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the eighteen findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
+This file keeps the twenty-three findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
 
 Findings
 --------
@@ -141,3 +141,28 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - high
      - The window is searched for each slew cap with the cells judged together, and the widest window that passes is written with its cap stated as max_transition. The unseen points sit on the window's temperature edges, where the planted k_temp fault shows once the window reaches ±16 C.
      - pending rows ``unbuilt:use_case:k_factors`` (unseen-point gate and the window table of the use-case report) and ``unbuilt:faults:k_temp_rise_on_fall``
+   * - 19
+     - The run key held the configuration hash and the model-file digest only. A change of the ladder coupling from 1.0 to 0.5 fF (l900c falls from 2.70 to 2.25 pF) would keep the key, and a comparison would read the old sweep as the reference and blame about -17 % drift on the candidate. ``wires-report --reuse`` after a change of ``configs/ladders.toml`` set old measurements against new hand values and exited 0.
+     - high
+     - The key also carries a digest of every input that shapes a row: ``cells/``, ``decks/``, ``configs/cells.toml``, ``corners.toml``, ``ladders.toml`` and ``stages.toml``, the package's source, the step share and the kit's thresholds. ``run.json`` holds it, and a run is read again only when it is equal.
+     - tests/test_runner.py, which changes one byte of each input in a copy of the tree and requires a new key, and refuses a finished run whose digests differ
+   * - 20
+     - A cell left out of a use-case Liberty and listed as a known omission still fails signoff, which judges every cell of the library at every corner, so CI could never pass with a listed omission. The adder mapped with another corner's Liberty then cannot link.
+     - high
+     - CI accepts SIGNOFF OPEN only when every open item is a presence row of a cell and corner that matches a known omission one for one, checked by ``clvtbench pending``. Each corner's paths are timed on a netlist mapped with that corner's own Liberty.
+     - pending rows ``unbuilt:review:known_omissions`` and ``unbuilt:yosys:adder``
+   * - 21
+     - Ten fresh decks per inversion, each its own ngspice process with a 9 s model load, cost about 100 s of core time each. If all 18 sampled tables invert, CI on two cores reaches 60 to 64 minutes.
+     - high
+     - CI checks one inversion per output edge on l200 with fresh decks, and the sweep on demand checks every inversion. The CI budget is restated with the measured time per simulation.
+     - pending row ``unbuilt:inversion:voltages``, and CI wall time on two cores in every closing note
+   * - 22
+     - With ``when`` groups present, an unseen-point gate that simulates only the slowest side state reads a21oi_1 B1's A1=A2=0 group about 30 % fast (0.2137 against 0.3054 ns at tt_025C_1v80), so a correct cell would be left out.
+     - medium
+     - The gate judges every timing group in its own side state, and a cell's k pair is fitted on its default and conditional groups together.
+     - pending rows ``unbuilt:liberty:when_groups`` and ``unbuilt:use_case:k_factors``
+   * - 23
+     - cold_nominal clipped to -40 to -6 C at a temperature half-width of 24 C puts an unseen point at -42 C, outside the window and the range of the kit.
+     - low
+     - Each unseen point takes half of its own side's clipped half-width, and a test at 24 C requires every unseen point inside the window and inside -40 to 125 C.
+     - pending row ``unbuilt:use_case:k_factors``

@@ -1,4 +1,5 @@
 import itertools
+import re
 
 import pytest
 
@@ -68,3 +69,15 @@ def test_side_state_names_round_trip():
     assert arcs.side_levels("-") == {}
     with pytest.raises(arcs.ArcError, match="PIN=LEVEL"):
         arcs.side_levels("A1 0")
+
+
+@pytest.mark.parametrize("function, passes", [("!(A&B 1 1)'^0 | B", True), ("!(A&B&1 1)'^0 | B", False)])
+def test_reading_stops_at_the_step_limit(monkeypatch, function, passes):
+    # at two steps a character, 17 characters and the extra one allow 36 steps: the first function takes exactly 36,
+    # and the second one more for its added &
+    monkeypatch.setattr(arcs, "STEPS_PER_CHARACTER", 2)
+    if passes:
+        assert arcs.evaluate(function, {"A": 1, "B": 0}) == 0
+    else:
+        with pytest.raises(arcs.ArcError, match=re.escape(f"function {function!r}: not read within 36 steps")):
+            arcs.evaluate(function, {"A": 1, "B": 0})

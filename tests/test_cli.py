@@ -6,7 +6,7 @@ import types
 
 import pytest
 
-from clvtbench import arcs, cli, config, runs, session
+from clvtbench import arcs, cli, config, runner, runs, session
 
 INV = "sky130_fd_sc_hd__inv_4"
 A21OI = "sky130_fd_sc_hd__a21oi_1"
@@ -24,7 +24,8 @@ class Quick(session.NldmSession):
                 self.rows.append(point)
                 writer.writerow(dataclasses.asdict(point) | {
                     "kind": "timing", "vdd": 1.8, "temp": 25, "delay": 0.02 + point.slew / 4 + point.load * 3,
-                    "transition": 0.01 + point.load * 4, "supply_charge": -1e-14, "input_charge": -2e-15,
+                    "transition": 0.01 + point.load * 4, "supply_charge": -1e-14,
+                    "input_charge": -2e-15 if point.edge == "rise" else 2e-15,
                     "start_current": -1e-11, "window": 10.0, "step": 0.005, "tries": 1, "rss_kb": 1000})
                 self.point_done()
         with open(self.leakage_results, "w", newline="") as file:
@@ -45,7 +46,7 @@ class Quick(session.NldmSession):
 @pytest.fixture
 def quick(monkeypatch, tmp_path):
     monkeypatch.setattr(session, "NldmSession", Quick)
-    monkeypatch.setattr(cli, "left_out", lambda: {})
+    monkeypatch.setattr(runner, "left_out", lambda: {})
     return tmp_path / "build"
 
 
@@ -54,7 +55,7 @@ def run(build, *extra):
 
 
 def key(build, cells=None):
-    return cli.prepare(types.SimpleNamespace(config=config.CONFIGS / "reference.toml", cells=cells, build=build)).key
+    return runner.prepare(cells=cells, build=build).key
 
 
 def snapshot(folder):
@@ -66,7 +67,8 @@ def test_a_run_of_every_cell_writes_the_library(quick, capsys):
     out = capsys.readouterr().out
     name = key(quick)
     summary = json.loads((quick / "runs" / name / "run.json").read_text())
-    assert summary["models"].startswith(name.split("-")[-1]) and summary["finished"] and not summary["subset"]
+    assert summary["models"].startswith(name.split("-")[2]) and summary["inputs"].startswith(name.split("-")[3])
+    assert summary["finished"] and not summary["subset"]
     for corner in config.corners():
         text = (quick / "liberty" / f"clvtbench__{corner.name}.lib").read_text()
         assert f"run {name};" in text.split("\n")[0]
@@ -77,9 +79,9 @@ def test_a_run_of_every_cell_writes_the_library(quick, capsys):
     assert [one["section"] for one in summary["sessions"] if one["cell"] == INV] == ["tt", "ss"]
 
 
-def test_the_key_holds_the_model_digest_and_the_cells(quick):
+def test_the_key_holds_the_model_and_input_digests_and_the_cells(quick):
     full, subset = key(quick), key(quick, [INV])
-    assert full.startswith("reference-23ac21e1e68b-") and len(full.split("-")[-1]) == 12
+    assert full.startswith("reference-23ac21e1e68b-") and [len(part) for part in full.split("-")[2:]] == [12, 12]
     assert subset.startswith(full + "-cells-") and subset != key(quick, [A21OI])
 
 
@@ -174,7 +176,7 @@ def test_report_without_a_finished_run(quick, capsys, tmp_path):
 
 
 def test_a_left_out_cell_is_not_written(quick, monkeypatch):
-    monkeypatch.setattr(cli, "left_out", lambda: {(A21OI, "tt_100C_1v80"): "delay 7 % off"})
+    monkeypatch.setattr(runner, "left_out", lambda: {(A21OI, "tt_100C_1v80"): "delay 7 % off"})
     assert run(quick) == 0
     assert A21OI not in (quick / "liberty" / "clvtbench__tt_100C_1v80.lib").read_text()
     assert f"cell ({A21OI})" in (quick / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text()
@@ -201,16 +203,16 @@ def test_bad_left_out_list(tmp_path, text, message):
     path = tmp_path / "left_out.toml"
     path.write_text(text)
     with pytest.raises(config.ConfigError, match=message):
-        cli.left_out(path)
+        runner.left_out(path)
 
 
 def test_committed_left_out_list_reads():
-    assert cli.left_out() == {}
+    assert runner.left_out() == {}
 
 
 def test_missing_left_out_list(tmp_path):
     with pytest.raises(config.ConfigError):
-        cli.left_out(tmp_path / "none.toml")
+        runner.left_out(tmp_path / "none.toml")
 
 
 
@@ -223,3 +225,19 @@ def test_step_study_is_reached_from_the_command(capsys):
     with pytest.raises(SystemExit):
         cli.main(["step-study", "--jobs", "many"])
     assert "clvtbench step-study: error: argument --jobs" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["wires-report", "step-study", "max-load", "run"])
+def test_an_empty_kit_folder_is_one_line(name, capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    (tmp_path / "nokit").mkdir()
+    assert cli.main([name, "--build", str(tmp_path / "build")]) == 1
+    out, error = capsys.readouterr()
+    assert error.startswith("error: cannot read ") and len(error.splitlines()) == 1, error
+    assert not (tmp_path / "build").exists()
+
+
+def test_an_unknown_ladder_is_one_line(capsys):
+    assert cli.main(["ladder-guard", "nokit"]) == 1
+    assert capsys.readouterr().err == ("error: no ladder nokit in configs/ladders.toml "
+                                       "(ladders: l200, l200c, l900, l900c)\n")

@@ -300,3 +300,17 @@ def test_report_section():
     assert "| nokit_nand2 | A-Y | cell_rise | 0.01 | 0.002 | 33.00 | 20.00 | +65.0 % |" in text
     assert sum(line.startswith("| nokit_") for line in lines) == 10
     assert lines[-1] == "![Error histograms per cell, nokit_tt](kit_nokit_tt.png)"
+
+
+def test_panel_bars_and_limit_lines():
+    shape = kitcompare.panel({"delay": counts({-50: 1, 45: 2}, under=3), "slew": counts({0: 4}, over=5)})
+    # slots are 5 % wide, so each bar is 2.5 % wide and sits 1.25 % either side of its slot's centre
+    delay, delay_heights = shape["bars"]["delay"]
+    slew, slew_heights = shape["bars"]["slew"]
+    assert len(delay) == len(slew) == 22 and shape["width"] == 2.5
+    assert (delay[0], delay[1], delay[11], delay[-2], delay[-1]) == (-53.75, -48.75, 1.25, 46.25, 51.25)
+    assert (slew[0], slew[1], slew[11], slew[-2], slew[-1]) == (-51.25, -46.25, 3.75, 48.75, 53.75)
+    assert delay_heights == [3, 1] + [0] * 18 + [2, 0]
+    assert slew_heights == [0] * 11 + [4] + [0] * 9 + [5]
+    assert shape["limits"] == (-50, 50)
+    assert shape["range"] == (-55, 55) and shape["ticks"] == [-52.5, -25, 0, 25, 52.5]

@@ -235,3 +235,12 @@ def test_max_transition_is_the_largest_last_slew(first, second):
                 table = getattr(arc, kind)
                 setattr(arc, kind, Table(table.slews[:-1] + (last,), table.loads, table.values))
     assert "default_max_transition : 1.5;" in liberty.text(library)
+
+
+@pytest.mark.parametrize("extra", ["library (nokit_other) {\n}\n", "define (nokit_note, cell, string);\n"],
+                         ids=["second group", "define"])
+def test_anything_after_the_library_group_is_refused(written, extra):
+    _, path = written
+    path.write_text(path.read_text() + extra)
+    with pytest.raises(ValueError, match="^expected exactly one library group and nothing else$"):
+        liberty.read_back(path)

@@ -1,8 +1,10 @@
+import json
 import math
+import os
 
 import pytest
 
-from clvtbench import config, kit, maxload
+from clvtbench import cli, config, maxload, runner, runs
 
 
 def row(load, transition, pin="A", side="-", edge="rise"):
@@ -90,23 +92,87 @@ def test_one_load_is_not_a_sweep():
         maxload.pick(sweep([(0.1, 2.0)]))
 
 
-def test_main_fails_when_one_cell_fails(monkeypatch, capsys):
-    def measure(cell, build, loads, configuration, conventions):
-        if cell.name == "sky130_fd_sc_hd__a21oi_1":
+INV = "sky130_fd_sc_hd__inv_4"
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+
+
+def measured(values, failing=()):
+    """A stand-in for maxload.measure whose sweep crosses 1.5 ns half a percent above the given load."""
+
+    def measure(cell, folder, loads, configuration, conventions):
+        if cell.name in failing:
             raise maxload.MaxLoadError("the heaviest load 5 pF has a worst transition of 1.2 ns")
-        return maxload.pick(sweep([(0.4, 1.0), (0.8, 2.0)]))
+        load = values[cell.name]
+        return maxload.pick(sweep([(load, 1.4), (load * 1.01, 1.6)]))
 
-    monkeypatch.setattr(maxload, "measure", measure)
-    monkeypatch.setattr(kit, "conventions", dict)
-    assert maxload.main(["sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__a21oi_1", "--jobs", "1"]) == 1
-    lines = capsys.readouterr().out.splitlines()
-    assert "sky130_fd_sc_hd__a21oi_1: error: the heaviest load 5 pF" in "\n".join(lines)
-    assert any(line.startswith("sky130_fd_sc_hd__inv_4: measured 0.56 pF, configured 0.56 pF, difference +0 pF")
-               for line in lines)
+    return measure
 
 
-def test_main_unknown_cell():
-    assert maxload.main(["sky130_fd_sc_hd__nocell"]) == 1
+def test_command_fails_when_one_cell_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(maxload, "measure", measured({INV: 0.56}, failing=(A21OI,)))
+    assert cli.main(["max-load", INV, A21OI, "--jobs", "1", "--build", str(tmp_path)]) == 1
+    out, error = capsys.readouterr()
+    assert f"error: {A21OI}: the heaviest load 5 pF" in error
+    assert f"{INV}: measured 0.56 pF, configured 0.56 pF, difference +0 pF" in out
+    assert not list((tmp_path / "runs").glob("*/run.json"))
+
+
+def test_command_unknown_cell(capsys, tmp_path):
+    assert cli.main(["max-load", "sky130_fd_sc_hd__nocell", "--build", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("error: ")
+
+
+@pytest.mark.parametrize("value, status", [(0.56, 0), (0.5649, 0), (0.55, 1), (0.57, 1), (0.30, 1)])
+def test_configured_max_load_must_be_the_measured_one(monkeypatch, capsys, tmp_path, value, status):
+    # inv_4 is configured at 0.56 pF, and a crossing rounds down to two digits
+    monkeypatch.setattr(maxload, "measure", measured({INV: value}))
+    assert cli.main(["max-load", INV, "--build", str(tmp_path)]) == status
+    error = capsys.readouterr().err
+    if status:
+        assert error == f"error: {INV}: max_load is 0.56 pF in configs/cells.toml, but measures {value:g} pF\n"
+    else:
+        assert error == ""
+    summary = json.loads(next((tmp_path / "runs").glob("*-max-load/run.json")).read_text())
+    assert summary["max_load"][INV]["max_load"] == maxload.round_down(value)
+
+
+@pytest.mark.parametrize("cores, arguments, expected", [
+    ({0, 1, 2}, [], 2), ({0, 1, 2}, [INV], 1), ({0}, [], 1), ({0, 1, 2, 3}, ["--jobs", "3"], 3),
+    ({0, 1}, ["--jobs", "1"], 1)])
+def test_workers_are_one_a_core_and_at_most_one_a_cell(monkeypatch, tmp_path, cores, arguments, expected):
+    pools = []
+    pool = maxload.ngspice.worker_pool
+
+    def recorded(jobs):
+        pools.append(jobs)
+        return pool(jobs)
+
+    monkeypatch.setattr(maxload.ngspice, "worker_pool", recorded)
+    monkeypatch.setattr(maxload.os, "sched_getaffinity", lambda pid: cores)
+    monkeypatch.setattr(maxload, "measure", measured({INV: 0.56, A21OI: 0.9}))
+    cells = [name for name in arguments if not name.startswith("-") and not name.isdigit()]
+    options = [name for name in arguments if name not in cells]
+    cli.main(["max-load", *(cells or [INV, A21OI]), *options, "--build", str(tmp_path)])
+    assert pools == [expected]
+
+
+def test_a_second_max_load_is_refused_while_the_first_holds_the_folder(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(maxload, "measure", measured({INV: 0.56}))
+    job = runner.prepare(cells=[INV], build=tmp_path)
+    with runs.RunFolder(tmp_path, f"{job.key}-max-load").acquire("clvtbench max-load"):
+        assert cli.main(["max-load", INV, "--build", str(tmp_path)]) == 1
+    assert f"is held by process {os.getpid()} (clvtbench max-load)" in capsys.readouterr().err
+    assert not (tmp_path / "runs" / f"{job.key}-max-load").exists()
+
+
+def test_max_load_without_ngspice_leaves_the_last_run(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(maxload, "measure", measured({INV: 0.56}))
+    assert cli.main(["max-load", INV, "--build", str(tmp_path)]) == 0
+    before = {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()}
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert cli.main(["max-load", INV, "--build", str(tmp_path)]) == 1
+    assert "error: ngspice not found on PATH" in capsys.readouterr().err
+    assert {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()} == before
 
 
 @pytest.mark.ngspice

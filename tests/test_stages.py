@@ -344,7 +344,7 @@ def test_read_stage(tmp_path):
     plan = list(one.plan())
     assert len(plan) == 2
     path = write_rows(tmp_path / "stage.csv", [stage_row(point) for point in plan])
-    found = tables.read_stage(path, plan, CONVENTIONS)
+    found = tables.read_stage(path, plan, CONVENTIONS, 0.5)
     assert set(found) == set(plan) and found[plan[1]]["delay"] == 0.05
 
 
@@ -359,4 +359,37 @@ def test_read_stage_rejects(tmp_path, rows, message):
     plan = list(one.plan())
     path = write_rows(tmp_path / "stage.csv", rows(plan))
     with pytest.raises(tables.ResultError, match=message):
-        tables.read_stage(path, plan, CONVENTIONS)
+        tables.read_stage(path, plan, CONVENTIONS, 0.5)
+
+
+# 0.5 pF at 1.8 V is 0.9 pC, so the stage's supply may draw -0.09 to 1.8 pC
+@pytest.mark.parametrize("charge, passes", [(-1.8e-12 * 0.999, True), (-1.8e-12 * 1.001, False),
+                                            (9e-14 * 0.999, True), (9e-14 * 1.001, False), (1e-9, False)])
+def test_read_stage_holds_the_supply_charge(tmp_path, charge, passes):
+    one = stage(tmp_path, cell=INV_4, corner_list=stages.stage_corners("tt", [1.8], [25]))
+    plan = list(one.plan())
+    path = write_rows(tmp_path / "stage.csv", [stage_row(plan[0], supply_charge=charge), stage_row(plan[1])])
+    if passes:
+        assert tables.read_stage(path, plan, CONVENTIONS, 0.5)[plan[0]]["supply_charge"] == charge
+    else:
+        with pytest.raises(tables.ResultError, match="line 2: the stage's supply draws .* C, outside -9e-14 to 1.8e-12 C"):
+            tables.read_stage(path, plan, CONVENTIONS, 0.5)
+
+
+def test_stage_capacitance_by_hand(tmp_path):
+    # l900c: 900 x (2 + 1) fF, with the max_load of a21oi_1 (0.069 pF) and of the inv_4 receiver (0.56 pF)
+    assert stage(tmp_path, ladder="l900c").capacitance() == pytest.approx(2.7 + 0.069 + 0.56)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nokit_inv", "receiver nokit_inv is not a cell of configs/cells.toml (cells: sky130_fd_sc_hd__inv_4, "),
+    (A21OI_1, f"receiver {A21OI_1} has inputs A1, A2, B1; a receiver must have one input")])
+def test_the_receiver_is_a_configured_cell_of_one_input(tmp_path, name, message):
+    sweep = stages.Sweep((1.8,), (25.0,), 0.1, name)
+    with pytest.raises(config.ConfigError) as caught:
+        stages.receiver(sweep, tmp_path / "stages.toml")
+    assert str(caught.value).startswith(f"{tmp_path / 'stages.toml'}: {message}")
+
+
+def test_the_committed_receiver():
+    assert stages.receiver(stages.sweep()).name == INV_4

@@ -1,8 +1,13 @@
+import csv
+import json
+import os
+import types
 from fractions import Fraction
 
 import pytest
 
-from clvtbench import arcs, config, kit, session, study, tables
+from clvtbench import arcs, cli, config, kit, runner, runs, session, study, tables
+from test_cli import Quick
 
 POINT = arcs.Point("tt_095C_1v50", "A", "-", "rise", 1.5, 0.0005)
 
@@ -74,8 +79,31 @@ def test_nothing_judged_fails():
 def test_corners_of_lowest_and_highest_supply(order):
     corners = [config.Corner("nokit_a", "tt", 1.8, 25.0), config.Corner("nokit_b", "tt", 1.5, 95.0),
                config.Corner("nokit_c", "tt", 1.8, 100.0)][::order]
-    found = study.study_corners(corners)
+    found = study.study_corners(corners, "tt")
     assert [corner.vdd for corner in found] == [1.5, 1.8]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corners_of_another_section_are_passed_over(order):
+    corners = [config.Corner("nokit_a", "tt", 1.8, 25.0), config.Corner("nokit_b", "ss", 1.4, 100.0),
+               config.Corner("nokit_c", "tt", 1.5, 95.0), config.Corner("nokit_d", "ff", 1.95, 100.0)][::order]
+    assert [corner.name for corner in study.study_corners(corners, "tt")] == ["nokit_c", "nokit_a"]
+
+
+def test_a_section_without_corners_fails():
+    with pytest.raises(study.StudyError, match="^no corner in model section ff$"):
+        study.study_corners([config.Corner("nokit_a", "tt", 1.8, 25.0)], "ff")
+
+
+def test_the_study_plans_its_sessions_on_the_committed_corners(tmp_path):
+    job = runner.prepare(build=tmp_path)
+    corners, tasks = study.plan(job, tmp_path)
+    assert {corner.section for corner in corners} == {job.configuration.section}
+    assert [corner.name for corner in corners] == ["tt_095C_1v50", "tt_025C_1v80"]
+    shares = {fraction for _, fraction, _ in tasks}
+    assert shares == {None, *study.CANDIDATES, *(fraction / 4 for fraction in study.CANDIDATES)}
+    assert len(tasks) == len(job.cells) * len(shares)
+    assert all(one.corners == corners for _, _, one in tasks)
 
 
 def test_the_session_uses_the_chosen_share():
@@ -101,8 +129,144 @@ def test_the_chosen_step_holds_at_a_slow_light_point(tmp_path):
                                   tmp_path / f"{share:g}", slews=slews, loads=loads)
         one.step_fraction = share
         one.run()
-        found[share] = tables.read_timing(one.results, one.plan(), kit.conventions())
+        found[share] = tables.read_timing(one.results, one.plan(), kit.conventions(), cell.max_load)
     for edge in arcs.EDGES:
         point = arcs.Point(corner.name, "A", "-", edge, slews[-1], loads[0])
         share, key = study.excess(found[session.STEP_FRACTION][point], found[session.STEP_FRACTION / 4][point])
         assert share <= 1, (edge, key, share)
+
+
+# judging and the report, from hand-made results
+
+SLEWS, LOADS = (0.1, 0.5, 1.5), (0.001, 0.01)
+GRID = types.SimpleNamespace(slews=SLEWS, loads={"nokit_a": LOADS, "nokit_b": LOADS})
+AT_CORNER = arcs.Point("tt_095C_1v50", "A", "-", "rise", 0.1, 0.001)
+INSIDE = arcs.Point("tt_095C_1v50", "A", "-", "rise", 0.5, 0.001)
+
+
+def results(cell, corner_delay, inside_delay):
+    # 1/25 is off by the given delays from its quarter, and every other share sits at 1 ns
+    shares = {None, *study.CANDIDATES, *(candidate / 4 for candidate in study.CANDIDATES)}
+    found = []
+    for share in shares:
+        corner_value, inside_value = (corner_delay, inside_delay) if share == Fraction(1, 25) else (1.0, 1.0)
+        rows = {AT_CORNER: values(corner_value, 0.5), INSIDE: values(inside_value, 0.5)}
+        found.append(study.Result(cell, share, rows, 100, 1.0))
+    return found
+
+
+@pytest.mark.parametrize("worse", ["nokit_a", "nokit_b"])
+def test_judge_names_the_worst_cell_in_both_orders(worse):
+    better = "nokit_b" if worse == "nokit_a" else "nokit_a"
+    worst = study.judge(results(worse, 1.0003, 1.0004) + results(better, 1.0001, 1.0002), GRID)
+    at_corners, anywhere = worst[Fraction(1, 25)]
+    assert at_corners == (pytest.approx(0.6), "delay", worse, AT_CORNER)
+    assert anywhere == (pytest.approx(0.8), "delay", worse, INSIDE)
+
+
+def test_report_time_per_simulation_by_hand():
+    found = [study.Result("nokit_a", share, {}, simulations, seconds)
+             for share in (None, *study.CANDIDATES) for seconds, simulations in ((2.0, 100), (1.0, 100))]
+    worst = {candidate: corner(0.5) for candidate in study.CANDIDATES}
+    text = study.render(types.SimpleNamespace(key="nokit0123"), [config.Corner("tt_095C_1v50", "tt", 1.5, 95.0)],
+                        found, worst, Fraction(1, 25), True)
+    # 3 s over 200 simulations at every share
+    assert text.count(" | 15 ms |\n") == len(study.CANDIDATES)
+    assert f"window over {session.STEPS} took 15 ms a simulation" in text and "1/25 took 15 ms." in text
+
+
+# the command, on sessions that write their rows without ngspice
+
+class Instant(Quick):
+    """A session whose delays move by one ns times its step share, with a summary as a real session writes it."""
+
+    moves = 0.0
+
+    def run(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        super().run()
+        if self.moves:
+            with open(self.results, newline="") as file:
+                rows = list(csv.DictReader(file))
+            for row in rows:
+                row["delay"] = float(row["delay"]) + self.moves * (self.step_fraction or 0)
+            with open(self.results, "w", newline="") as file:
+                writer = csv.DictWriter(file, session.TIMING_FIELDS)
+                writer.writeheader()
+                writer.writerows(rows)
+        self.summary_path.write_text(json.dumps({"simulations": len(self.rows), "wall_seconds": 1.5,
+                                                 "load_seconds": 0.5}))
+        return self
+
+
+@pytest.fixture
+def instant(monkeypatch, tmp_path):
+    monkeypatch.setattr(session, "NldmSession", Instant)
+    return tmp_path / "build"
+
+
+def study_command(build, out, *extra):
+    return cli.main(["step-study", "--build", str(build), "--out", str(out), "--jobs", "2", *extra])
+
+
+def test_a_study_finishes_its_folder_and_reuse_reads_it_back(instant, tmp_path, capsys):
+    assert study_command(instant, tmp_path / "first.md") == 0
+    key = f"{runner.prepare(build=instant).key}-step-study"
+    summary = json.loads((instant / "runs" / key / "run.json").read_text())
+    assert summary["chosen"] == "1/25" and summary["met"] and summary["inputs"] == runner.prepare().inputs
+    assert not (instant / "runs" / f"{key}.work").exists()
+
+    assert study_command(instant, tmp_path / "again.md", "--reuse") == 0
+    assert (tmp_path / "again.md").read_text() == (tmp_path / "first.md").read_text()
+    assert "from the run of configuration" in (tmp_path / "first.md").read_text()
+
+
+def study_error(capsys):
+    out, error = capsys.readouterr()
+    assert len(error.splitlines()) == 1 and error.startswith("error: "), error
+    return error
+
+
+def test_a_study_without_a_run_to_reuse_fails(instant, tmp_path, capsys):
+    assert study_command(instant, tmp_path / "report.md", "--reuse") == 1
+    assert "error: no finished run reference-" in study_error(capsys)
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_a_study_whose_folder_is_held_fails(instant, tmp_path, capsys):
+    key = f"{runner.prepare(build=instant).key}-step-study"
+    with runs.RunFolder(instant, key).acquire("clvtbench step-study"):
+        assert study_command(instant, tmp_path / "report.md") == 1
+    assert f"is held by process {os.getpid()} (clvtbench step-study)" in study_error(capsys)
+
+
+def test_a_study_without_ngspice_fails(instant, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert study_command(instant, tmp_path / "report.md") == 1
+    assert study_error(capsys) == "error: ngspice not found on PATH\n"
+
+
+def test_a_study_of_a_garbled_summary_fails(instant, tmp_path, capsys, monkeypatch):
+    def run(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        Quick.run(self)
+        self.summary_path.write_text("{}")
+
+    monkeypatch.setattr(Instant, "run", run)
+    assert study_command(instant, tmp_path / "report.md") == 1
+    assert "cannot be read: KeyError('simulations')" in study_error(capsys)
+
+
+def test_a_study_of_a_garbled_row_fails(instant, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(Instant, "moves", float("nan"))
+    assert study_command(instant, tmp_path / "report.md") == 1
+    assert ": delay is nan" in study_error(capsys)
+
+
+def test_a_study_where_no_share_meets_the_bound_fails(instant, tmp_path, capsys, monkeypatch):
+    # one ns times the share moves a delay by 3.75 ps between 1/200 and its quarter
+    monkeypatch.setattr(Instant, "moves", 1.0)
+    assert study_command(instant, tmp_path / "report.md") == 1
+    assert study_error(capsys) == ("error: no candidate share met the bound at every table corner; the miss belongs "
+                                   "in signoff/pending\n")
+    assert "No candidate keeps every table corner within the bound" in (tmp_path / "report.md").read_text()

@@ -17,7 +17,8 @@ CONVENTIONS["slew_derate_from_library"] = 1.0
 def row(side, edge, slew, load, delay, **extra):
     values = {"kind": "timing", "corner": CORNER.name, "vdd": 1.8, "temp": 25.0, "pin": "B1", "side": side,
               "edge": edge, "slew": slew, "load": load, "delay": delay, "transition": delay / 2,
-              "supply_charge": -1e-14, "input_charge": -5e-15, "start_current": -1e-11, "window": 1.0, "step": 0.001,
+              "supply_charge": -1e-14, "input_charge": -5e-15 if edge == "rise" else 5e-15, "start_current": -1e-11,
+              "window": 1.0, "step": 0.001,
               "tries": 1, "rss_kb": 1000}
     return values | extra
 
@@ -87,7 +88,7 @@ def plan():
 
 
 def test_read_back_every_point(tmp_path):
-    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan(), CONVENTIONS)
+    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan(), CONVENTIONS, 0.01)
     assert len(found) == 16 and found[plan()[0]]["delay"] == 0.2
 
 
@@ -95,7 +96,7 @@ def test_missing_row_names_the_point(tmp_path):
     found = rows_with(0.2, 0.3)
     del found[plan()[5]]
     with pytest.raises(tables.ResultError, match="no row for tt_025C_1v80 B1 fall side A1=0 A2=0 slew 0.01 ns load 0.01 pF"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
 
 
 @pytest.mark.parametrize("value", ["", "nan", "1.2.3", "inf"])
@@ -103,7 +104,7 @@ def test_non_numeric_row_fails(tmp_path, value):
     found = rows_with(0.2, 0.3)
     found[plan()[3]]["delay"] = value
     with pytest.raises(tables.ResultError, match="line 5: delay"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
 
 
 def test_doubled_and_unplanned_rows_fail(tmp_path):
@@ -112,9 +113,9 @@ def test_doubled_and_unplanned_rows_fail(tmp_path):
     with open(path, "a") as file:
         file.write(",".join(str(value) for value in found[plan()[0]].values()) + "\n")
     with pytest.raises(tables.ResultError, match="appears twice"):
-        tables.read_timing(path, plan(), CONVENTIONS)
+        tables.read_timing(path, plan(), CONVENTIONS, 0.01)
     with pytest.raises(tables.ResultError, match="unplanned row"):
-        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:], CONVENTIONS)
+        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:], CONVENTIONS, 0.01)
 
 
 def test_truncated_row_fails(tmp_path):
@@ -122,12 +123,12 @@ def test_truncated_row_fails(tmp_path):
     text = path.read_text().rstrip("\n")
     path.write_text(text[: text.rfind(",")] + "\n")
     with pytest.raises(tables.ResultError, match="not a timing row"):
-        tables.read_timing(path, plan(), CONVENTIONS)
+        tables.read_timing(path, plan(), CONVENTIONS, 0.01)
 
 
 def test_missing_result_file(tmp_path):
     with pytest.raises(tables.ResultError, match="cannot read"):
-        tables.read_timing(tmp_path / "none.csv", plan(), CONVENTIONS)
+        tables.read_timing(tmp_path / "none.csv", plan(), CONVENTIONS, 0.01)
 
 
 def test_missing_leakage_state_fails(tmp_path):
@@ -205,7 +206,7 @@ def test_an_impossible_delay_in_a_result_file_names_its_line(tmp_path):
     found = rows_with(0.2, 0.3)
     found[plan()[6]]["delay"] = -5.0
     with pytest.raises(tables.ResultError, match="cell.csv line 8: delay -5 ns is earlier than the input ramp"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS)
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
 
 
 # a select arc: S rising makes Y rise with A0=1 A1=0 and fall with A0=0 A1=1
@@ -244,3 +245,101 @@ def test_each_table_keeps_its_own_worst_state(first, second):
     (arc,) = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
     assert arc.cell_fall.values == [[0.7, 0.7], [0.7, 0.7]]
     assert arc.fall_transition.values == [[0.15, 0.15], [0.15, 0.15]]
+
+
+@pytest.mark.parametrize("past, passes", [(5e-7, True), (2e-6, False)])
+def test_a_crossing_within_the_printed_digits(past, passes):
+    # the output crosses at 0.01 ns start + 0.25 ns + delay, here past the 2 ns window's end by half and twice 1e-6
+    delay = 2.0 * (1 + past) - 0.26
+    if passes:
+        tables.check_point(point(delay=delay, transition=0.1), CONVENTIONS, "here")
+    else:
+        with pytest.raises(tables.ResultError, match="past the window of 2 ns"):
+            tables.check_point(point(delay=delay, transition=0.1), CONVENTIONS, "here")
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"edge": "up"}, "here: edge is 'up', not rise or fall"),
+    ({"slew": 0.0}, "here: slew 0 is not positive"),
+    ({"load": -0.01}, "here: load -0.01 is not positive"),
+    ({"window": 0.0}, "here: window 0 is not positive"),
+    ({"step": -0.001}, "here: step -0.001 is not positive"),
+    ({"transition": 0.0}, "here: transition 0 is not positive"),
+    ({"delay": -0.3}, "here: delay -0.3 ns is earlier than the input ramp, which reaches its threshold 0.25 ns after it starts"),
+    ({"delay": 2.0}, "here: delay 2 ns puts the output crossing at 2.26 ns, past the window of 2 ns"),
+    ({"transition": 3.0}, "here: transition 3 ns is longer than the window of 2 ns"),
+])
+def test_the_whole_message_of_each_refused_point(values, message):
+    with pytest.raises(tables.ResultError) as caught:
+        tables.check_point(point(transition=0.1) | values, CONVENTIONS, "here")
+    assert str(caught.value) == message
+
+
+def test_pin_capacitance_at_the_middle_slew():
+    slews = (0.01, 0.03, 0.1, 0.3, 1.0)
+    found = {}
+    for side in ARC.side_names():
+        for position, slew in enumerate(slews):
+            # 1 fC more at every slew, and the second side state 0.5 fC more
+            charge = (5 + position + (0.5 if side == "A1=0 A2=1" else 0)) * 1e-15
+            found[arcs.Point(CORNER.name, "B1", side, "rise", slew, LOADS[0])] = {"input_charge": -charge}
+    # 7.5 fC at 0.1 ns over 1.8 V
+    assert tables.pin_capacitance(found, CORNER, ARC, "rise", slews, LOADS) == pytest.approx(7.5e-3 / 1.8)
+
+
+# charges held to the load plus max_load: 1.8 V x (0.001 + 0.01) pF is 19.8 fC, and the supply may draw -0.1 to 2
+# times that (-1.98 to 39.6 fC), the input more than 0 and up to 39.6 fC
+@pytest.mark.parametrize("supply, passes", [(-3.96e-14 * 0.999, True), (-3.96e-14 * 1.001, False),
+                                            (1.98e-15 * 0.999, True), (1.98e-15 * 1.001, False), (1e-9, False)])
+def test_supply_charge_within_its_shares(tmp_path, supply, passes):
+    found = rows_with(0.2, 0.3)
+    found[plan()[0]] |= {"supply_charge": supply, "start_current": 0.0}
+    path = write(tmp_path / "cell.csv", found)
+    if passes:
+        assert tables.read_timing(path, plan(), CONVENTIONS, 0.01)[plan()[0]]["supply_charge"] == supply
+    else:
+        with pytest.raises(tables.ResultError, match="line 2: the supply less leakage draws .* C, outside "
+                                                     "-1.98e-15 to 3.96e-14 C \\(-0.1 to 2 times 0.011 pF at 1.8 V\\)"):
+            tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+
+
+def test_supply_charge_less_its_leakage(tmp_path):
+    # 41 fC drawn in all, of which 2 uA over the 1 ns window is leakage, leaves 39 fC, within 39.6 fC
+    found = rows_with(0.2, 0.3)
+    found[plan()[0]] |= {"supply_charge": -4.1e-14, "start_current": -2e-6}
+    assert tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+    found[plan()[0]] |= {"supply_charge": -4.1e-14, "start_current": 0.0}
+    with pytest.raises(tables.ResultError, match="the supply less leakage draws 4.1e-14 C"):
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("drawn, message", [(1e-18, None), (0.0, "not a positive charge"), (-1e-18, "not a positive"),
+                                            (3.96e-14 * 0.999, None), (3.96e-14 * 1.001, "the input draws")])
+def test_input_charge_drawn_by_its_edge(tmp_path, edge, drawn, message):
+    found = rows_with(0.2, 0.3)
+    entry = next(point for point in plan() if point.edge == edge)
+    found[entry]["input_charge"] = -drawn if edge == "rise" else drawn
+    path = write(tmp_path / "cell.csv", found)
+    if message is None:
+        assert tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+    else:
+        with pytest.raises(tables.ResultError, match=message):
+            tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+
+
+@pytest.mark.parametrize("current, passes", [(-1e-18, True), (0.0, False), (1e-18, False)])
+def test_leakage_is_drawn_from_the_supply(tmp_path, current, passes):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    path = tmp_path / "leak.csv"
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
+        writer.writeheader()
+        for state, value in (("A=0", -1e-11), ("A=1", current)):
+            writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": state,
+                             "supply_current": value})
+    if passes:
+        assert tables.read_leakage(path, cell, [CORNER])[CORNER.name, "A=1"] == current
+    else:
+        with pytest.raises(tables.ResultError, match=f"line 3: supply_current {current:g} A is not drawn from the supply"):
+            tables.read_leakage(path, cell, [CORNER])

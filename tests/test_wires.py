@@ -50,9 +50,30 @@ def test_missing_model_file():
         wires.coefficients(layer("nokit_res_params", CASES / "nokit_missing.spice"))
 
 
+def test_a_missing_kit_file_is_named_with_its_key_and_expanded(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    found = wires.ladders()["l200"].layer
+    with pytest.raises(wires.WireError) as caught:
+        wires.coefficients(found)
+    path = found.file.replace("$PDK_ROOT", str(tmp_path))
+    assert str(caught.value) == (f"configs/ladders.toml: [layer.met1] file: cannot read {path}: "
+                                 "No such file or directory")
+
+
 def test_unset_variable_in_the_model_path():
-    with pytest.raises(wires.WireError, match="nokit_m1"):
+    with pytest.raises(wires.WireError, match=r"^configs/ladders.toml: \[layer.nokit_m1\] file: unset variable in "
+                                              r"path \$NOKIT_ROOT/models_resistors.spice$"):
         wires.coefficients(layer("nokit_res_params", "$NOKIT_ROOT/models_resistors.spice"))
+
+
+@pytest.mark.parametrize("name, found, message", [
+    ("nokit", {"l200": None, "l900": None}, "no ladder nokit in configs/ladders.toml (ladders: l200, l900)"),
+    ("nokit", {}, f"no ladder nokit in {wires.LADDERS} (ladders: none)")])
+def test_an_unknown_ladder_lists_the_ladders_there_are(name, found, message):
+    found = {key: wires.Ladder(key, 1, 1.0, 1.0, 0.0, wires.Layer("m1", "r", "f")) for key in found}
+    with pytest.raises(wires.WireError) as caught:
+        wires.ladder(found, name)
+    assert str(caught.value) == message
 
 
 # the kit's met1 model
@@ -207,3 +228,16 @@ def test_resistance_by_hand(temp, segment, total):
     found = wires.resistance(3.5, 3.179e-3, 3.094e-7, 30, temp)
     assert found == pytest.approx(segment, rel=1e-12)
     assert 200 * found == pytest.approx(total, abs=5e-4)
+
+
+def test_a_model_without_tc1_takes_it_as_zero(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text("* nokit\n.model nokit_res_square r tc2 = 4e-7 tref = 30\n")
+    assert wires.coefficients(layer("nokit_res_square", path)) == (0.0, pytest.approx(4e-7, rel=1e-12), 30.0)
+
+
+def test_a_model_after_a_subcircuit_is_found(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text("* nokit\n.subckt nokit_res_block a b\nr1 a b 1\n.ends nokit_res_block\n"
+                    ".model nokit_res_after r tc1 = 1e-3 tref = 30\n")
+    assert wires.coefficients(layer("nokit_res_after", path)) == pytest.approx((1e-3, 0.0, 30.0), rel=1e-12)

@@ -4,12 +4,14 @@ import dataclasses
 import itertools
 import re
 
+from .errors import BenchError
+
 EDGES = ("rise", "fall")
 START = 0.01  # ns before the input edge starts
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_]\w*)|(?P<constant>[01])|(?P<mark>[!'&*|+^()]))")
 
 
-class ArcError(ValueError):
+class ArcError(BenchError, ValueError):
     pass
 
 
@@ -73,9 +75,28 @@ def side_levels(name):
 
 # Liberty function: ! and ' negate, & * or a space is AND, ^ is XOR, | + is OR, in rising order of binding
 
-def _tokens(function):
+# Tokenizing and parsing a function take fewer than 3 x (length + 1) steps, so we stop a reader that no longer
+# advances at 8 x (length + 1) instead of letting it loop. The + 1 lets an empty function reach "ends too soon".
+STEPS_PER_CHARACTER = 8
+
+
+class _Steps:
+    def __init__(self, function):
+        self.function = function
+        self.limit = STEPS_PER_CHARACTER * (len(function) + 1)
+        self.taken = 0
+
+    def take(self):
+        self.taken += 1
+        if self.taken > self.limit:
+            raise ArcError(f"function {self.function!r}: not read within {self.limit} steps")
+
+
+def _tokens(steps):
+    function = steps.function
     tokens, position = [], 0
     while position < len(function.rstrip()):
+        steps.take()
         match = TOKEN.match(function, position)
         if not match:
             raise ArcError(f"function {function!r}: cannot read {function[position:].strip()!r}")
@@ -86,50 +107,59 @@ def _tokens(function):
 
 def evaluate(function, levels):
     """The value, 0 or 1, of a Liberty function at the given input levels."""
-    tokens = _tokens(function)
-    value, position = _either(tokens, 0, levels, function)
+    steps = _Steps(function)
+    tokens = _tokens(steps)
+    value, position = _either(tokens, 0, levels, steps)
     if position != len(tokens):
         raise ArcError(f"function {function!r}: unexpected {tokens[position][1]!r}")
     return int(value)
 
 
-def _next(tokens, position, function):
+def _next(tokens, position, steps):
     if position >= len(tokens):
-        raise ArcError(f"function {function!r} ends too soon")
+        raise ArcError(f"function {steps.function!r} ends too soon")
     return tokens[position]
 
 
-def _either(tokens, position, levels, function):
-    value, position = _exclusive(tokens, position, levels, function)
+def _either(tokens, position, levels, steps):
+    steps.take()
+    value, position = _exclusive(tokens, position, levels, steps)
     while position < len(tokens) and tokens[position][1] in ("|", "+"):
-        other, position = _exclusive(tokens, position + 1, levels, function)
+        steps.take()
+        other, position = _exclusive(tokens, position + 1, levels, steps)
         value = value or other
     return value, position
 
 
-def _exclusive(tokens, position, levels, function):
-    value, position = _both(tokens, position, levels, function)
+def _exclusive(tokens, position, levels, steps):
+    steps.take()
+    value, position = _both(tokens, position, levels, steps)
     while position < len(tokens) and tokens[position][1] == "^":
-        other, position = _both(tokens, position + 1, levels, function)
+        steps.take()
+        other, position = _both(tokens, position + 1, levels, steps)
         value = value != other
     return value, position
 
 
-def _both(tokens, position, levels, function):
-    value, position = _negated(tokens, position, levels, function)
+def _both(tokens, position, levels, steps):
+    steps.take()
+    value, position = _negated(tokens, position, levels, steps)
     while position < len(tokens) and (tokens[position][1] in ("&", "*") or tokens[position][0] != "mark"
                                       or tokens[position][1] in ("!", "(")):
+        steps.take()
         if tokens[position][1] in ("&", "*"):
             position += 1
-        other, position = _negated(tokens, position, levels, function)
+        other, position = _negated(tokens, position, levels, steps)
         value = value and other
     return value, position
 
 
-def _negated(tokens, position, levels, function):
-    kind, text = _next(tokens, position, function)
+def _negated(tokens, position, levels, steps):
+    steps.take()
+    function = steps.function
+    kind, text = _next(tokens, position, steps)
     if text == "!":
-        value, position = _negated(tokens, position + 1, levels, function)
+        value, position = _negated(tokens, position + 1, levels, steps)
         return not value, position
     if kind == "name":
         if text not in levels:
@@ -138,13 +168,14 @@ def _negated(tokens, position, levels, function):
     elif kind == "constant":
         value, position = text == "1", position + 1
     elif text == "(":
-        value, position = _either(tokens, position + 1, levels, function)
+        value, position = _either(tokens, position + 1, levels, steps)
         if position >= len(tokens) or tokens[position][1] != ")":
             raise ArcError(f"function {function!r}: a parenthesis is not closed")
         position += 1
     else:
         raise ArcError(f"function {function!r}: unexpected {text!r}")
     while position < len(tokens) and tokens[position][1] == "'":
+        steps.take()
         value, position = not value, position + 1
     return value, position
 

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import arcs
+from .errors import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGS = ROOT / "configs"
@@ -16,7 +17,7 @@ METHODS = ("trap", "gear")
 SENSES = ("negative_unate", "positive_unate", "non_unate")
 
 
-class ConfigError(ValueError):
+class ConfigError(BenchError, ValueError):
     pass
 
 

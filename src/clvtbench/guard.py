@@ -1,12 +1,12 @@
 """The ladder guard: each generated ladder's resistance and capacitance in ngspice against the hand values."""
 
-import argparse
 import math
 import sys
 import tempfile
 from pathlib import Path
 
 from . import ngspice, wires
+from .errors import BenchError
 
 TEMPERATURES = (-40.0, 125.0)
 TOLERANCE_PCT = 0.1
@@ -33,7 +33,7 @@ ANALYSES = {
 }
 
 
-class GuardError(RuntimeError):
+class GuardError(BenchError, RuntimeError):
     pass
 
 
@@ -79,35 +79,22 @@ def figures(name, ladder, coefficients, measured):
     return {f"resistance_error_pct_{name}": resistance, f"capacitance_error_pct_{name}": capacitance_error}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clvtbench ladder-guard")
-    parser.add_argument("ladders", nargs="*", help="ladder names (default: every configured ladder)")
-    parser.add_argument("--strict", action="store_true", help=f"exit 1 when a figure is past {TOLERANCE_PCT:g} %%")
-    arguments = parser.parse_args(argv)
+def command(arguments):
+    """Print each ladder's figures; with --strict, exit 1 when one is past the tolerance."""
     past = []
-    try:
-        ladders = wires.ladders()
-        with tempfile.TemporaryDirectory(prefix="clvtbench-guard-") as folder:
-            for name in arguments.ladders or list(ladders):
-                if name not in ladders:
-                    raise GuardError(f"no ladder {name}")
-                ladder = ladders[name]
-                coefficients = wires.coefficients(ladder.layer)
-                if coefficients is None:
-                    print(f"note: the {ladder.layer.name} model carries no temperature coefficient, so {name} is held "
-                          f"constant", file=sys.stderr)
-                measured = {temp: measure(name, ladder, coefficients, temp, folder) for temp in TEMPERATURES}
-                for figure, value in figures(name, ladder, coefficients, measured).items():
-                    print(f"{figure} = {value:.6g}", flush=True)
-                    if value > TOLERANCE_PCT:
-                        past.append(f"{figure} is {value:.4g} %, past {TOLERANCE_PCT:g} %")
-    except (GuardError, wires.WireError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    ladders = wires.ladders()
+    with tempfile.TemporaryDirectory(prefix="clvtbench-guard-") as folder:
+        for name in arguments.ladders or list(ladders):
+            ladder = wires.ladder(ladders, name)
+            coefficients = wires.coefficients(ladder.layer)
+            if coefficients is None:
+                print(f"note: the {ladder.layer.name} model carries no temperature coefficient, so {name} is held "
+                      f"constant", file=sys.stderr)
+            measured = {temp: measure(name, ladder, coefficients, temp, folder) for temp in TEMPERATURES}
+            for figure, value in figures(name, ladder, coefficients, measured).items():
+                print(f"{figure} = {value:.6g}", flush=True)
+                if value > TOLERANCE_PCT:
+                    past.append(f"{figure} is {value:.4g} %, past {TOLERANCE_PCT:g} %")
     for line in past:
         print(f"error: {line}", file=sys.stderr)
     return 1 if past and arguments.strict else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

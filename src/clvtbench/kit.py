@@ -6,6 +6,8 @@ import re
 import shlex
 from pathlib import Path
 
+from .errors import BenchError
+
 HD = "sky130A/libs.ref/sky130_fd_sc_hd"
 CONVENTION_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
 
@@ -20,7 +22,7 @@ THRESHOLDS = (
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 
 
-class KitError(RuntimeError):
+class KitError(BenchError, RuntimeError):
     pass
 
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .liberty import parse, read_number
+from .errors import BenchError
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
@@ -16,7 +17,7 @@ EDGES_PCT = tuple(range(-50, 51, 5))
 WORST = 10
 
 
-class KitCompareError(RuntimeError):
+class KitCompareError(BenchError, RuntimeError):
     pass
 
 
@@ -280,6 +281,20 @@ def worst(entries, liberty, count=WORST):
 
 # figure
 
+def panel(classes):
+    """Bars, limit lines, x range and ticks of one cell's histogram panel, in % of error.
+
+    Underflow and overflow sit in an extra slot past each end, and every slot holds a delay and a slew bar."""
+    width = EDGES_PCT[1] - EDGES_PCT[0]
+    centres = [EDGES_PCT[0] - width / 2] + [edge + width / 2 for edge in EDGES_PCT[:-1]] + [EDGES_PCT[-1] + width / 2]
+    bars = {}
+    for shift, name in ((-width / 4, "delay"), (width / 4, "slew")):
+        counts = classes[name]
+        bars[name] = ([centre + shift for centre in centres], [counts["under"], *counts["bins"], counts["over"]])
+    return {"bars": bars, "width": width / 2, "limits": (EDGES_PCT[0], EDGES_PCT[-1]),
+            "range": (EDGES_PCT[0] - width, EDGES_PCT[-1] + width), "ticks": [centres[0], -25, 0, 25, centres[-1]]}
+
+
 def plot(entries, path, corner):
     """Delay and slew histograms of every cell, one panel a cell, three panels a row.
 
@@ -295,19 +310,16 @@ def plot(entries, path, corner):
     figure = Figure(figsize=(4.5 * columns, 3.2 * rows + 0.5), dpi=100, layout="constrained")
     FigureCanvasAgg(figure)
 
-    # underflow and overflow sit in an extra slot past each end
-    width = EDGES_PCT[1] - EDGES_PCT[0]
-    centres = [EDGES_PCT[0] - width / 2] + [edge + width / 2 for edge in EDGES_PCT[:-1]] + [EDGES_PCT[-1] + width / 2]
     for number, (cell, classes) in enumerate(cells.items(), 1):
         axes = figure.add_subplot(rows, columns, number)
-        for shift, name, colour in ((-width / 4, "delay", "tab:blue"), (width / 4, "slew", "tab:orange")):
-            counts = classes[name]
-            heights = [counts["under"], *counts["bins"], counts["over"]]
-            axes.bar([centre + shift for centre in centres], heights, width=width / 2, color=colour, label=name)
-        for edge in (EDGES_PCT[0], EDGES_PCT[-1]):
+        shape = panel(classes)
+        for name, colour in (("delay", "tab:blue"), ("slew", "tab:orange")):
+            positions, heights = shape["bars"][name]
+            axes.bar(positions, heights, width=shape["width"], color=colour, label=name)
+        for edge in shape["limits"]:
             axes.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
-        axes.set_xlim(EDGES_PCT[0] - width, EDGES_PCT[-1] + width)
-        axes.set_xticks([centres[0], -25, 0, 25, centres[-1]], ["< -50", "-25", "0", "25", "≥ 50"])
+        axes.set_xlim(*shape["range"])
+        axes.set_xticks(shape["ticks"], ["< -50", "-25", "0", "25", "≥ 50"])
         axes.set_title(cell, fontsize=9)
         axes.set_xlabel("error (%)")
         axes.set_ylabel("entries")

@@ -1,6 +1,5 @@
 """max_load of a cell from its own load sweep at tt_025C_1v80 with a 1.5 ns input."""
 
-import argparse
 import concurrent.futures
 import dataclasses
 import decimal
@@ -9,7 +8,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import config, kit, ngspice, session
+from . import config, kit, ngspice, runner, session
+from .errors import BenchError
 
 CORNER = "tt_025C_1v80"
 SLEW = 1.5  # ns
@@ -18,10 +18,10 @@ LIMIT = 1.5  # ns, output transition
 # interpolation in log(load) lands low by up to (ln ratio)^2 / 8: about 0.1% here,
 # but 1% at 8 a decade, which is enough to round inv_4 down from 0.56 to 0.55.
 SWEEP = (0.005, 5.0, 73)  # pF, first and last load and points
-FOLDER = "maxload"
+FOLDER = "max-load"
 
 
-class MaxLoadError(ValueError):
+class MaxLoadError(BenchError, ValueError):
     pass
 
 
@@ -93,61 +93,62 @@ def pick(rows, limit=LIMIT):
     return Pick(round_down(crossing), crossing, (low, worst[low]), (high, worst[high]))
 
 
-def measure(cell, build, loads=None, configuration=None, conventions=None):
-    """Sweep cell's load at CORNER and SLEW in build/maxload and pick its max_load."""
+def measure(cell, folder, loads=None, configuration=None, conventions=None):
+    """Sweep cell's load at CORNER and SLEW in a session under folder and pick its max_load."""
     loads = tuple(loads or config.geometric(*SWEEP))
     corner = next((corner for corner in config.corners() if corner.name == CORNER), None)
     if corner is None:
         raise config.ConfigError(f"no corner {CORNER} in {config.CONFIGS / 'corners.toml'}")
     grid = config.Grid(slews=(SLEW,), loads={cell.name: loads}, first_window=config.grid([]).first_window)
     one = session.NldmSession(cell, configuration or config.configuration(), [corner], grid,
-                              conventions or kit.conventions(), Path(build) / FOLDER)
+                              conventions or kit.conventions(), Path(folder))
     one.run()
     return pick(one.rows)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clvtbench max-load",
-                                     description=f"measure max_load: the largest load with every output transition "
-                                                 f"within {LIMIT:g} ns for a {SLEW:g} ns input at {CORNER}")
-    parser.add_argument("cells", nargs="*", help="cell names (default: every configured cell)")
-    parser.add_argument("--build", default=config.ROOT / "build", help="build folder (default: build/ in this tree)")
-    parser.add_argument("--jobs", type=int, default=0, help="workers (default: one a core, at most one a cell)")
-    arguments = parser.parse_args(argv)
-    if arguments.jobs < 0:
-        parser.error("--jobs must be 0 (one a core) or more")
+def mismatch(cell, result):
+    """Why the configured max_load is not the measured one, or None when they are equal."""
+    if math.isclose(result.max_load, cell.max_load, rel_tol=1e-9):
+        return None
+    return (f"{cell.name}: max_load is {cell.max_load:g} pF in {config.CONFIGS.name}/cells.toml, but measures "
+            f"{result.max_load:g} pF")
 
-    try:
-        cells = config.cells(names=arguments.cells or None)
-        configuration, conventions = config.configuration(), kit.conventions()
-    except (config.ConfigError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    jobs = arguments.jobs or min(len(cells), len(os.sched_getaffinity(0)))
+
+def command(arguments):
+    """Measure every named cell in the run folder of max-load. Exits 1 when a cell fails or its configured max_load
+    is not the measured one."""
+    job = runner.prepare(cells=arguments.cells or None, build=arguments.build)
+    jobs = arguments.jobs or min(len(job.cells), len(os.sched_getaffinity(0)))
     first, last, points = SWEEP
-    print(f"max_load of {len(cells)} cells at {CORNER}, {SLEW:g} ns input, {LIMIT:g} ns limit, "
-          f"{points} loads from {first:g} to {last:g} pF, {jobs} workers", flush=True)
+    folder, work = runner.report_folder(job, FOLDER, False, "clvtbench max-load")
+    with folder:
+        print(f"max_load of {len(job.cells)} cells at {CORNER}, {SLEW:g} ns input, {LIMIT:g} ns limit, "
+              f"{points} loads from {first:g} to {last:g} pF, {jobs} workers", flush=True)
 
-    # one ngspice process per cell
-    failures = 0
-    with ngspice.worker_pool(jobs) as pool:
-        futures = {pool.submit(measure, cell, arguments.build, None, configuration, conventions): cell
-                   for cell in cells}
-        for future in concurrent.futures.as_completed(futures):
-            cell = futures[future]
-            try:
-                result = future.result()
-            except Exception as error:  # every failure is reported, and the command fails
-                print(f"{cell.name}: error: {error}", flush=True)
-                failures += 1
-                continue
-            difference = result.max_load - cell.max_load
-            print(f"{cell.name}: measured {result.max_load:g} pF, configured {cell.max_load:g} pF, "
-                  f"difference {difference:+.2g} pF (crossing {result.crossing:.4g} pF, worst transition "
-                  f"{result.below[1]:.4g} ns at {result.below[0]:g} pF, {result.above[1]:.4g} ns at "
-                  f"{result.above[0]:g} pF)", flush=True)
-    return 1 if failures else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        # one ngspice process per cell
+        failures, found = [], {}
+        with ngspice.worker_pool(jobs) as pool:
+            futures = {pool.submit(measure, cell, work, None, job.configuration, job.conventions): cell
+                       for cell in job.cells}
+            for future in concurrent.futures.as_completed(futures):
+                cell = futures[future]
+                try:
+                    result = future.result()
+                except Exception as error:  # every failure is reported, and the command fails
+                    failures.append(f"{cell.name}: {error}")
+                    continue
+                found[cell.name] = result
+                print(f"{cell.name}: measured {result.max_load:g} pF, configured {cell.max_load:g} pF, difference "
+                      f"{result.max_load - cell.max_load:+.2g} pF (crossing {result.crossing:.4g} pF, worst transition "
+                      f"{result.below[1]:.4g} ns at {result.below[0]:g} pF, {result.above[1]:.4g} ns at "
+                      f"{result.above[0]:g} pF)", flush=True)
+        if failures:
+            for failure in failures:
+                print(f"error: {failure}", file=sys.stderr)
+            print(f"error: max-load failed; its sessions' logs are in {os.path.relpath(work)}", file=sys.stderr)
+            return 1
+        folder.finish(job.summary() | {"max_load": {name: dataclasses.asdict(result) for name, result in found.items()}})
+    differences = [text for text in (mismatch(cell, found[cell.name]) for cell in job.cells) if text]
+    for text in differences:
+        print(f"error: {text}", file=sys.stderr)
+    return 1 if differences else 0

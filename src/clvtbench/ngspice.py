@@ -11,6 +11,8 @@ import threading
 import time
 from pathlib import Path
 
+from .errors import BenchError
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
@@ -19,7 +21,12 @@ ERROR = re.compile(r"^\s*(Error\b|error:|Fatal\b)|Timestep too small|simulation\
                    r"Unable to open|doAnalyses:", re.I)
 
 
-class SimulationError(RuntimeError):
+# A whole session's log is a few MB, and one reply far less.
+REPLY_READS = 100_000
+REPLY_BYTES = 16 << 20
+
+
+class SimulationError(BenchError, RuntimeError):
     pass
 
 
@@ -76,10 +83,13 @@ def worker_pool(jobs):
 
 
 def environment(folder):
-    """ngspice reads .spiceinit from SPICE_USERINIT_DIR, and runs on one thread."""
+    """ngspice reads .spiceinit from SPICE_USERINIT_DIR, and runs on one thread.
+
+    HOME is the run's own folder too, because ngspice writes every control line it is sent to
+    $HOME/.ngspice_history, and a session would otherwise replace the user's own history."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1", "HOME": str(folder)}
 
 
 def measures(text):
@@ -149,11 +159,19 @@ class Session:
         except BrokenPipeError:
             raise SimulationError(exit_message(self.process.wait(), self.buffer.decode(errors="replace"))) from None
         deadline = time.monotonic() + self.guard
+        reads = 0
         while (end := self.buffer.find(f"\n{marker}\n".encode())) < 0 and not self.buffer.startswith(f"{marker}\n".encode()):
             remaining = deadline - time.monotonic()
             if remaining <= 0:
                 self.close()
                 raise SimulationError(f"ngspice gave no answer within {self.guard} s")
+            reads += 1
+            if reads > REPLY_READS or len(self.buffer) > REPLY_BYTES:
+                self.process.kill()
+                self.process.wait()
+                self.close()
+                raise SimulationError(f"ngspice printed {len(self.buffer)} bytes in {reads - 1} reads without the "
+                                      f"end of its reply ({REPLY_READS} reads or {REPLY_BYTES} bytes at most)")
             ready, _, _ = select.select([self.process.stdout], [], [], remaining)
             if ready:
                 chunk = os.read(self.process.stdout.fileno(), 1 << 16)
@@ -204,6 +222,11 @@ def batch(deck, folder, guard_seconds=900):
         process.kill()
         process.wait()
         raise SimulationError(f"{deck} gave no answer within {guard_seconds} s") from None
+    except BaseException:
+        # an interrupt in this thread: the process leaves the registry here, so it is ended here
+        process.kill()
+        process.wait()
+        raise
     finally:
         PROCESSES.done(process)
     log.write_text(text)

@@ -5,9 +5,10 @@ import os
 from pathlib import Path
 
 from . import kitcompare
+from .errors import BenchError
 
 
-class ReportError(ValueError):
+class ReportError(BenchError, ValueError):
     pass
 
 

@@ -11,8 +11,10 @@ import threading
 import time
 from pathlib import Path
 
+from .errors import BenchError
 
-class RunError(RuntimeError):
+
+class RunError(BenchError, RuntimeError):
     pass
 
 

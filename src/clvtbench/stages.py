@@ -51,6 +51,19 @@ def sweep(path=SWEEP):
     return Sweep(supplies, temperatures, slew, receiver)
 
 
+def receiver(sweep, path=SWEEP, cell_list=None):
+    """The receiver cell that the sweep names, which must be a configured cell with one input."""
+    cell_list = config.cells() if cell_list is None else cell_list
+    found = next((cell for cell in cell_list if cell.name == sweep.receiver), None)
+    if found is None:
+        raise ConfigError(f"{path}: receiver {sweep.receiver} is not a cell of {config.CONFIGS.name}/cells.toml "
+                          f"(cells: {', '.join(cell.name for cell in cell_list)})")
+    if len(found.inputs) != 1:
+        raise ConfigError(f"{path}: receiver {found.name} has inputs {', '.join(found.inputs)}; a receiver must have "
+                          "one input")
+    return found
+
+
 def corner_name(section, vdd, temp):
     """A corner's name in the kit's style, for example tt_n40C_0v90 or tt_025C_1v80."""
     temp += 0.0  # -0.0 from TOML is 0 C
@@ -158,6 +171,12 @@ class StageSession(PointSession):
 
     def saved(self, arc):
         return [f"v({arc.pin.lower()})", f"v({FAR})", "vdd#branch"]
+
+    def capacitance(self):
+        """pF that the stage's supply charge is held to: the ladder with its neighbour, and the max_load of the cell
+        and of the receiver, which stand for their own capacitance."""
+        wire = self.ladder.segments * (self.ladder.c_segment + self.ladder.coupling) * 1e-3
+        return wire + self.cell.max_load + self.receiver.max_load
 
     def neighbours(self, corner, arc, point):
         """(the point whose delay and slew set the window, the same where it is of the point's own arc, side state and

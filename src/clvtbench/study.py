@@ -1,6 +1,5 @@
 """The step study: the largest maximum step whose delay and transition stay close to a run at a quarter of it."""
 
-import argparse
 import dataclasses
 import datetime
 import json
@@ -9,7 +8,8 @@ import sys
 from fractions import Fraction
 from pathlib import Path
 
-from . import cli, config, ngspice, runs, session, tables
+from . import config, ngspice, runner, session, tables
+from .errors import BenchError
 
 CANDIDATES = (Fraction(1, 25), Fraction(1, 50), Fraction(1, 100), Fraction(1, 200))
 RELATIVE = 5e-4  # 0.05 %
@@ -17,14 +17,18 @@ ABSOLUTE = 1e-4  # ns, 0.1 ps
 REPORT = config.ROOT / "reports" / "step-study.md"
 
 
-class StudyError(RuntimeError):
+class StudyError(BenchError, RuntimeError):
     pass
 
 
-def study_corners(corners):
-    """The corners of the lowest and the highest supply, the first of each where two share it."""
-    lowest = min(corners, key=lambda corner: corner.vdd)
-    highest = max(corners, key=lambda corner: corner.vdd)
+def study_corners(corners, section):
+    """The corners of the lowest and the highest supply in the configuration's model section, the first of each where
+    two share it. One session serves one section, and the step follows the same rule in every section."""
+    own = [corner for corner in corners if corner.section == section]
+    if not own:
+        raise StudyError(f"no corner in model section {section}")
+    lowest = min(own, key=lambda corner: corner.vdd)
+    highest = max(own, key=lambda corner: corner.vdd)
     return [lowest] if lowest == highest else [lowest, highest]
 
 
@@ -80,14 +84,27 @@ class Result:
     seconds: float
 
 
-def measure(job, folder, cell, fraction, corners, reuse=False):
-    """The session of one cell at one share, run afresh or, with reuse, read back from an earlier run's folder."""
+def study_session(job, folder, cell, fraction, corners):
+    """The session of one cell at one share, or at the window over STEPS where fraction is None."""
     name = "window" if fraction is None else f"{fraction.numerator}-{fraction.denominator}"
     one = session.NldmSession(cell, job.configuration, corners, job.grid, job.conventions, folder / name)
     one.step_fraction = None if fraction is None else float(fraction)
+    return one
+
+
+def plan(job, folder):
+    """(corners, [(cell, share, session)]): every cell at every candidate, its quarter and the window over STEPS."""
+    corners = study_corners(job.corners, job.configuration.section)
+    fractions = sorted(set(CANDIDATES) | {fraction / 4 for fraction in CANDIDATES}, reverse=True)
+    return corners, [(cell, fraction, study_session(job, folder, cell, fraction, corners))
+                     for cell in job.cells for fraction in [None, *fractions]]
+
+
+def measure(job, cell, fraction, one, reuse=False):
+    """The result of one session, run afresh or, with reuse, read back from an earlier run's folder."""
     if not reuse:
         one.run()
-    rows = tables.read_timing(one.results, one.plan(), job.conventions)
+    rows = tables.read_timing(one.results, one.plan(), job.conventions, cell.max_load)
     try:
         summary = json.loads(one.summary_path.read_text())
         simulations, seconds = summary["simulations"], summary["wall_seconds"] - summary["load_seconds"]
@@ -97,12 +114,11 @@ def measure(job, folder, cell, fraction, corners, reuse=False):
 
 
 def run(job, folder, jobs, reuse=False):
-    """Every cell at every candidate, its quarter and the window over STEPS, on a pool of sessions."""
-    corners = study_corners(job.corners)
-    fractions = sorted(set(CANDIDATES) | {fraction / 4 for fraction in CANDIDATES}, reverse=True)
-    tasks = [(cell, fraction) for cell in job.cells for fraction in [None, *fractions]]
+    """Every session of the plan on a pool of workers, the longest first."""
+    corners, tasks = plan(job, folder)
     with ngspice.worker_pool(jobs) as pool:
-        futures = [pool.submit(measure, job, folder, cell, fraction, corners, reuse) for cell, fraction in tasks]
+        futures = [pool.submit(measure, job, cell, fraction, one, reuse)
+                   for cell, fraction, one in sorted(tasks, key=lambda task: -task[2].planned())]
         results = [future.result() for future in futures]
     return corners, results
 
@@ -194,38 +210,19 @@ def chosen_in_report(path=REPORT):
     raise StudyError(f"{path} names no chosen share")
 
 
-def report_parser(prog, out, reuse):
-    """Arguments of a command that runs sessions and writes a report."""
-    parser = argparse.ArgumentParser(prog=prog)
-    parser.add_argument("--build", help="build folder (default: build/ in this tree)")
-    parser.add_argument("--jobs", type=int, default=0, help="sessions side by side (default: one a core)")
-    parser.add_argument("--out", default=out)
-    parser.add_argument("--reuse", action="store_true", help=reuse)
-    return parser
-
-
-def main(argv=None):
-    parser = report_parser("clvtbench step-study", REPORT,
-                           "judge the sessions of the last study again, from its folder, instead of running them")
-    arguments = parser.parse_args(argv)
-    job = cli.prepare(argparse.Namespace(config=config.CONFIGS / "reference.toml", cells=None, build=arguments.build))
+def command(arguments):
+    """Run or, with --reuse, read back the study, write its report, and exit 1 when no share met the bound."""
+    job = runner.prepare(build=arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
-    try:
-        with runs.RunFolder(job.build, f"{job.key}-step-study").acquire("clvtbench step-study") as folder:
-            if arguments.reuse:
-                work = folder.work if folder.work.is_dir() else runs.finished(job.build, folder.key)[0]
-            else:
-                work = folder.start()
-            corners, results = run(job, work, jobs, arguments.reuse)
-            worst = judge(results, job.grid)
-            chosen, met = choose(worst)
-            text = render(job, corners, results, worst, chosen, met)
-            if work == folder.work:
-                folder.finish({"chosen": str(chosen), "met": met,
-                               "worst": {str(fraction): corner[0] for fraction, (corner, _) in worst.items()}})
-    except (StudyError, session.SimulationError, tables.ResultError, runs.RunError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    folder, work = runner.report_folder(job, "step-study", arguments.reuse, "clvtbench step-study")
+    with folder:
+        corners, results = run(job, work, jobs, arguments.reuse)
+        worst = judge(results, job.grid)
+        chosen, met = choose(worst)
+        text = render(job, corners, results, worst, chosen, met)
+        if work == folder.work:
+            folder.finish(job.summary() | {"chosen": str(chosen), "met": met,
+                                           "worst": {str(fraction): corner[0] for fraction, (corner, _) in worst.items()}})
     Path(arguments.out).write_text(text)
     print(text, end="")
     if chosen != Fraction(session.STEP_FRACTION).limit_denominator(1000):
@@ -235,7 +232,3 @@ def main(argv=None):
               file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import arcs
 from .arcs import START, Point, StagePoint, ramp
 from .model import CellModel, InputPin, Table, TimingArc
+from .errors import BenchError
 
 NUMERIC = ("vdd", "temp", "slew", "load", "delay", "transition", "supply_charge", "input_charge", "start_current", "window",
            "step")
@@ -14,7 +15,7 @@ STAGE_NUMERIC = ("vdd", "temp", "slew", "delay", "transition", "supply_charge", 
                  "seconds", "rss_kb", "peak_rss_kb")
 
 
-class ResultError(ValueError):
+class ResultError(BenchError, ValueError):
     pass
 
 
@@ -71,8 +72,35 @@ def check_point(row, conventions, where):
         raise ResultError(f"{where}: transition {row['transition']:g} ns is longer than the window of {row['window']:g} ns")
 
 
-def read_points(path, plan, conventions, kind, numeric, point_of):
-    """{point: row} for every planned point of one kind, from a result file; point_of makes a row's point.
+# What a point draws, as a charge over its supply, must lie within these shares of its load plus the cell's
+# max_load (for a stage, the ladder and receivers in place of the load). The six cells at five corners drew -0.01 to
+# 0.56 of it from the supply and 0.006 to 0.062 through an input, so the limits catch a sign or a unit slip and no
+# value that a point can produce.
+CHARGE_SHARES = (-0.1, 2.0)
+
+
+def check_charge(name, drawn, vdd, capacitance, where, least=CHARGE_SHARES[0]):
+    """A charge drawn (C, positive when the source delivers it) within CHARGE_SHARES of capacitance (pF) times vdd."""
+    low, high = least * capacitance * vdd * 1e-12, CHARGE_SHARES[1] * capacitance * vdd * 1e-12
+    if not low <= drawn <= high:
+        raise ResultError(f"{where}: {name} draws {drawn:.4g} C, outside {low:.4g} to {high:.4g} C "
+                          f"({least:g} to {CHARGE_SHARES[1]:g} times {capacitance:.4g} pF at {vdd:g} V)")
+
+
+def check_timing_charges(row, max_load, where):
+    """The supply's charge less its leakage over the window, and the input's charge, which must be drawn."""
+    capacitance = row["load"] + max_load
+    supply = -(row["supply_charge"] - row["start_current"] * row["window"] * 1e-9)
+    check_charge("the supply less leakage", supply, row["vdd"], capacitance, where)
+    drawn = -row["input_charge"] if row["edge"] == "rise" else row["input_charge"]
+    if not drawn > 0:
+        raise ResultError(f"{where}: the input draws {drawn:.4g} C on its {row['edge']}, not a positive charge")
+    check_charge("the input", drawn, row["vdd"], capacitance, where)
+
+
+def read_points(path, plan, conventions, kind, numeric, point_of, charges):
+    """{point: row} for every planned point of one kind, from a result file; point_of makes a row's point, and
+    charges(row, where) checks its charges.
 
     A missing, doubled or non-numeric row fails, and so does a value that its point cannot produce."""
     path = Path(path)
@@ -80,6 +108,7 @@ def read_points(path, plan, conventions, kind, numeric, point_of):
     for where, row in _rows(path, kind):
         values = {key: _number(row, key, where) for key in numeric}
         check_point(row | values, conventions, where)
+        charges(row | values, where)
         point = point_of(row | values)
         if point in found:
             raise ResultError(f"{where}: {point} appears twice")
@@ -92,17 +121,21 @@ def read_points(path, plan, conventions, kind, numeric, point_of):
     return found
 
 
-def read_timing(path, plan, conventions):
-    """{Point: row} for every planned NLDM point, from a cell's result file."""
+def read_timing(path, plan, conventions, max_load):
+    """{Point: row} for every planned NLDM point, from the result file of a cell of the given max_load (pF)."""
     return read_points(path, plan, conventions, "timing", NUMERIC,
-                       lambda row: Point(row["corner"], row["pin"], row["side"], row["edge"], row["slew"], row["load"]))
+                       lambda row: Point(row["corner"], row["pin"], row["side"], row["edge"], row["slew"], row["load"]),
+                       lambda row, where: check_timing_charges(row, max_load, where))
 
 
-def read_stage(path, plan, conventions):
-    """{StagePoint: row} for every planned stage point, from a stage session's result file."""
+def read_stage(path, plan, conventions, capacitance):
+    """{StagePoint: row} for every planned stage point, from a stage session's result file. capacitance (pF) is the
+    ladder's and the receivers' with the cell's max_load, and the whole stage's supply charge is held to it."""
     return read_points(path, plan, conventions, "stage", STAGE_NUMERIC,
                        lambda row: StagePoint(row["corner"], row["ladder"], row["pin"], row["side"], row["edge"],
-                                              row["slew"]))
+                                              row["slew"]),
+                       lambda row, where: check_charge("the stage's supply", -row["supply_charge"], row["vdd"],
+                                                       capacitance, where))
 
 
 def read_leakage(path, cell, corners):
@@ -112,7 +145,11 @@ def read_leakage(path, cell, corners):
     for where, row in _rows(path, "leakage"):
         if (row["corner"], row["state"]) in found:
             raise ResultError(f"{where}: leakage of {row['corner']} {row['state']} appears twice")
-        found[row["corner"], row["state"]] = _number(row, "supply_current", where)
+        current = _number(row, "supply_current", where)
+        # the supply delivers leakage, so its branch current is negative
+        if not current < 0:
+            raise ResultError(f"{where}: supply_current {current:g} A is not drawn from the supply")
+        found[row["corner"], row["state"]] = current
     for corner in corners:
         for levels in arcs.input_states(cell.inputs):
             state = arcs.state_name(levels)

@@ -1,17 +1,16 @@
 """reports/wires.md: the layer's coefficients, each ladder in ngspice, the timed slowest stage point, the step check on
 l900 and the budget of the stage sweep that these measurements give."""
 
-import argparse
 import dataclasses
 import datetime
 import json
 import os
 import statistics
-import sys
 from fractions import Fraction
 from pathlib import Path
 
-from . import cli, config, guard, ngspice, runs, session, stages, study, tables, wires
+from . import config, guard, ngspice, runner, runs, session, stages, study, tables, wires
+from .errors import BenchError
 
 REPORT = config.ROOT / "reports" / "wires.md"
 TIMED_CELL = "sky130_fd_sc_hd__a21oi_1"
@@ -23,7 +22,7 @@ REPORT_TEMPERATURES = (-40.0, 25.0, 125.0)
 BUDGET_WORKERS = (8, 2)
 
 
-class WireReportError(RuntimeError):
+class WireReportError(BenchError, RuntimeError):
     pass
 
 
@@ -119,7 +118,7 @@ def measure(job, folder, jobs, reuse=False):
         raise WireReportError(f"the ladders are drawn in {', '.join(layers)}; the report covers one layer")
     layer = next(iter(layers.values()))
     coefficients = wires.coefficients(layer)
-    receiver = config.cells(names=[sweep.receiver])[0]
+    receiver = stages.receiver(sweep)
     planned = sessions(job, sweep, ladder_map, coefficients, receiver, folder)
 
     # each ladder alone at the report's temperatures
@@ -142,7 +141,7 @@ def measure(job, folder, jobs, reuse=False):
 
     rows, summaries = {}, {}
     for name, one in planned.items():
-        rows[name] = tables.read_stage(one.results, one.plan(), job.conventions)
+        rows[name] = tables.read_stage(one.results, one.plan(), job.conventions, one.capacitance())
         try:
             summaries[name] = json.loads(one.summary_path.read_text())
         except (OSError, ValueError) as error:
@@ -300,34 +299,23 @@ def render(job, key, measured, cores, jobs):
     return "\n".join([*lines, "", closing, ""])
 
 
-def main(argv=None):
-    parser = study.report_parser("clvtbench wires-report", REPORT,
-                                 "write the report again from the last run's folder, instead of running it")
-    arguments = parser.parse_args(argv)
-    try:
-        job = cli.prepare(argparse.Namespace(config=config.CONFIGS / "reference.toml", cells=None, build=arguments.build))
-        jobs = arguments.jobs or len(os.sched_getaffinity(0))
-        cores = len(os.sched_getaffinity(0))
-        key = f"{job.key}-wires"
-        with runs.RunFolder(job.build, key).acquire("clvtbench wires-report") as folder:
-            if arguments.reuse:
-                work = folder.work if folder.work.is_dir() else runs.finished(job.build, key)[0]
-            else:
-                work = folder.start()
-                (work / "machine.json").write_text(json.dumps({"cores": cores, "workers": jobs}) + "\n")
+def command(arguments):
+    """Run or, with --reuse, read back the report's sessions and write the report."""
+    job = runner.prepare(build=arguments.build)
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    cores = len(os.sched_getaffinity(0))
+    folder, work = runner.report_folder(job, "wires", arguments.reuse, "clvtbench wires-report")
+    with folder:
+        if not arguments.reuse:
+            (work / "machine.json").write_text(json.dumps({"cores": cores, "workers": jobs}) + "\n")
+        try:
             machine = json.loads((work / "machine.json").read_text())
-            measured = measure(job, work, jobs, arguments.reuse)
-            text = render(job, key, measured, machine["cores"], machine["workers"])
-            if work == folder.work:
-                folder.finish({"key": key, "date": datetime.date.today().isoformat()} | machine)
-    except (WireReportError, wires.WireError, guard.GuardError, config.ConfigError, session.SimulationError,
-            tables.ResultError, runs.RunError, study.StudyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        except (OSError, ValueError) as error:
+            raise WireReportError(f"{work / 'machine.json'} cannot be read: {error}") from None
+        measured = measure(job, work, jobs, arguments.reuse)
+        text = render(job, folder.key, measured, machine["cores"], machine["workers"])
+        if work == folder.work:
+            folder.finish(job.summary() | {"key": folder.key, "date": datetime.date.today().isoformat()} | machine)
     Path(arguments.out).write_text(text)
     print(text, end="")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import kit
+from .errors import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
 LADDERS = ROOT / "configs" / "ladders.toml"
@@ -17,7 +18,7 @@ SETTING = re.compile(r"\s*(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s(){}=]+)
 PARAM_NAME = re.compile(r"[a-z_]\w*", re.I)
 
 
-class WireError(ValueError):
+class WireError(BenchError, ValueError):
     pass
 
 
@@ -26,6 +27,7 @@ class Layer:
     name: str
     model: str
     file: str
+    source: str = "configs/ladders.toml"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,15 +95,14 @@ def ladders(path=LADDERS):
         if not isinstance(document.get(group), dict) or not document[group]:
             raise WireError(f"{path}: no [{group}.NAME] table")
 
-    layers = {}
-    for name, entry in document["layer"].items():
-        entry = _table(path, f"layer.{name}", entry, ("model", "file"))
-        layers[name] = Layer(name, entry["model"], entry["file"])
-
     try:
         source = path.resolve().relative_to(ROOT).as_posix()
     except ValueError:
         source = str(path)
+    layers = {}
+    for name, entry in document["layer"].items():
+        entry = _table(path, f"layer.{name}", entry, ("model", "file"))
+        layers[name] = Layer(name, entry["model"], entry["file"], source)
     found = {}
     for name, entry in document["ladder"].items():
         entry = _table(path, f"ladder.{name}", entry, ("segments", "r_segment", "c_segment", "coupling", "layer"))
@@ -110,6 +111,14 @@ def ladders(path=LADDERS):
         found[name] = Ladder(name, entry["segments"], float(entry["r_segment"]), float(entry["c_segment"]),
                              float(entry["coupling"]), layers[entry["layer"]], source)
     return found
+
+
+def ladder(found, name):
+    """found[name], or an error that lists the ladders there are."""
+    if name not in found:
+        raise WireError(f"no ladder {name} in {next(iter(found.values())).source if found else LADDERS} "
+                        f"(ladders: {', '.join(found) or 'none'})")
+    return found[name]
 
 
 # kit resistor models
@@ -174,13 +183,15 @@ def _value(text, params, depth=0):
 
 def coefficients(layer):
     """(tc1, tc2, tref) of the layer's kit resistor model, or None if it has neither tc1 nor tc2."""
+    where = f"{layer.source}: [layer.{layer.name}] file"
     try:
         path = kit.expand(layer.file)
-        text = path.read_text(encoding="latin-1")
     except kit.KitError as error:
-        raise WireError(f"layer {layer.name}: {error}") from None
+        raise WireError(f"{where}: {error}") from None
+    try:
+        text = path.read_text(encoding="latin-1")
     except OSError as error:
-        raise WireError(f"layer {layer.name}: cannot read {layer.file}: {error.strerror}") from None
+        raise WireError(f"{where}: cannot read {path}: {error.strerror}") from None
 
     # top-level params and the model card
     params = {}

@@ -24,16 +24,27 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
 | `clvtbench report` | writes `reports/cells.md` from the last finished run and signoff's report of it, with the ss_100C_1v40 tables compared with the kit's entry by entry |
 | `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there |
-| `clvtbench max-load` | measures each cell's max_load from a load sweep and compares it with `configs/cells.toml` |
+| `clvtbench max-load` | measures each cell's max_load from a load sweep, and fails when `configs/cells.toml` holds another value |
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
 | `clvtbench ladder-guard` | measures each RC ladder's resistance and capacitance in ngspice at -40 and 125 C against the hand values |
 | `clvtbench wires-report` | runs a21oi_1 B1 on every ladder in stage sessions, checks the step on l900 and writes `reports/wires.md` with the budget of the stage sweep |
 
-`run`, `liberty` and `report` take `--config FILE` (default `configs/reference.toml`) and `--build FOLDER` (default `build/`). `run` and `liberty` also take `--cells NAME ...` to work on some of the configured cells, and `run` takes `--jobs N`, the number of sessions run side by side (default one a core, each session on one thread). `report` reads signoff's report, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run.
+Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `build/`). The other options are these.
+
+| command | options |
+|---|---|
+| `run` | `--config FILE` (default `configs/reference.toml`), `--cells NAME ...` to work on some of the configured cells, `--jobs N` sessions side by side (default one a core, each session on one thread) |
+| `liberty` | `--config FILE`, `--cells NAME ...` |
+| `report` | `--config FILE`, `--out FILE` (default `reports/cells.md`); the ss_100C_1v40 histogram is written beside it as `cells-ss_100C_1v40.png` |
+| `max-load` | cell names (default every configured cell), `--jobs N` (default one a core, at most one a cell) |
+| `step-study`, `wires-report` | `--jobs N`, `--out FILE` (default the report under `reports/`), `--reuse` to write the report again from the last run's folder instead of running its sessions |
+| `ladder-guard` | ladder names (default every configured ladder), `--strict` to exit 1 when a figure is past 0.1 % |
+
+`report` reads signoff's report, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads.
 
 ### Where results land
 
-A run is named by its configuration's name and hash and by the first twelve digits of a SHA-256 digest over the model file and every file it includes, for example `reference-23ac21e1e68b-d66d8b563af8`. A new release of the models at the same path therefore gets a run of its own. `run.json` in the run folder holds both hashes, the full digest and the number of model files, and every report and Liberty file names the run.
+A run is named by its configuration's name and hash, by the first twelve digits of a SHA-256 digest over the model file and every file it includes, and by the first twelve digits of a digest over every other input that shapes a row, for example `reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580`. The second digest covers `cells/`, `decks/`, `configs/cells.toml`, `corners.toml`, `ladders.toml` and `stages.toml`, the package's source, the maximum step's share and the thresholds read from the kit's Liberty. A new release of the models at the same path, or a changed netlist, deck, ladder or line of the bench, therefore gets a run of its own. `run.json` in the run folder holds both hashes and both full digests, and `liberty`, `report` and `--reuse` read a run only when its digests are those of the tree. Every report and Liberty file names the run.
 
 | path | contents |
 |---|---|
@@ -46,6 +57,8 @@ A run is named by its configuration's name and hash and by the first twelve digi
 | `build/runs/<run>/liberty/` | the Liberty of that run |
 | `build/liberty/clvtbench__<corner>.lib` | the Liberty that signoff reads, one file per corner, from the last finished run of every cell |
 | `build/runs/<run>-wires/` | the last run of `wires-report`: its stage sessions under `share/` and `quarter/`, and each ladder alone under `ladders/` |
+| `build/runs/<run>-step-study/` | the last run of `step-study`: one folder per share, with each cell's session |
+| `build/runs/<run>-max-load/` | the last run of `max-load`: each cell's load sweep, and the picks in `run.json` |
 
 | column | unit | meaning |
 |---|---|---|
@@ -61,13 +74,15 @@ A run is named by its configuration's name and hash and by the first twelve digi
 
 A stage session's rows (kind `stage`) name the ladder instead of a load. Their delay runs from the input's 50 % point to the far end's, their transition is the far end's 20 to 80 % time, and their supply_charge is drawn by the whole stage, receivers included. They also give the transient's accepted time points (timepoints), the point's wall time with its doublings (seconds, s) and ngspice's high-water memory after it (peak_rss_kb, kB).
 
-Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line.
+Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line. So does a charge that the point cannot draw. The supply's charge less its leakage over the window must lie between -0.1 and 2 times the load plus the cell's max_load times the supply, and an input's charge must be drawn on its edge and stay under the same bound. A stage's supply charge is held to its ladder and the max_load of its cell and receiver in the same way. The six cells at five corners drew -0.01 to 0.56 of that from the supply (run reference-23ac21e1e68b-d66d8b563af8), so the bound catches a sign or a unit and no value a point can produce. A leakage current must be drawn from the supply, that is negative.
 
 ### Runs that stop
 
-A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`. A second `run` or `liberty` of the same configuration refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name ends in `-cells-` and a hash of the names. SIGINT or SIGTERM ends every ngspice process of the run at once, and the last finished run is left as it was. A failed run keeps its work folder, with every session's log, until the next run of that configuration starts.
+A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`. A second `run` or `liberty` of the same configuration refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name ends in `-cells-` and a hash of the names. A failed run keeps its work folder, with every session's log, until the next run of that configuration starts. `max-load`, `step-study` and `wires-report` keep the same rules in their own run folders, and `ladder-guard` works in a temporary folder.
 
-Each session prints a line when it starts and whenever it has done another tenth of its points.
+SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file or a bad configuration is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
+
+Sessions are started in order of points planned, most first, so that the longest (mux2i_1 in tt) does not set the tail. Each session prints a line when it starts and whenever it has done another tenth of its points.
 
 ## Sign-off
 
