@@ -144,7 +144,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
    * - 19
      - The run key held the configuration hash and the model-file digest only. A change of the ladder coupling from 1.0 to 0.5 fF (l900c falls from 2.70 to 2.25 pF) would keep the key, and a comparison would read the old sweep as the reference and blame about -17 % drift on the candidate. ``wires-report --reuse`` after a change of ``configs/ladders.toml`` set old measurements against new hand values and exited 0.
      - high
-     - The key also carries a digest of every input that shapes a row: ``cells/``, ``decks/``, ``configs/cells.toml``, ``corners.toml``, ``ladders.toml`` and ``stages.toml``, the package's source, the step share and the kit's thresholds. ``run.json`` holds it, and a run is read again only when it is equal.
+     - The key also carries a digest of every input that shapes a row: ``cells/``, ``decks/``, ``configs/cells.toml``, ``corners.toml``, ``ladders.toml`` and ``stages.toml``, the package's source but for the modules that only read rows back and write Liberty and reports, the step share and the kit's thresholds. ``run.json`` holds it, and a run is read again only when it is equal.
      - tests/test_runner.py, which changes one byte of each input in a copy of the tree and requires a new key, and refuses a finished run whose digests differ
    * - 20
      - A cell left out of a use-case Liberty and listed as a known omission still fails signoff, which judges every cell of the library at every corner, so CI could never pass with a listed omission. The adder mapped with another corner's Liberty then cannot link.

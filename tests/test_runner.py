@@ -48,6 +48,19 @@ def test_one_byte_of_any_input_gives_a_new_key(tree, tmp_path):
     assert runner.input_digest(CONVENTIONS, tree)[0] == digest
 
 
+def test_the_readers_and_writers_of_rows_leave_the_key_alone(tree):
+    digest, files = runner.input_digest(CONVENTIONS, tree)
+    for name in runner.READERS:
+        path = tree / "src" / "clvtbench" / name
+        assert path.is_file() and f"src/clvtbench/{name}" not in files
+        data = path.read_bytes()
+        path.write_bytes(data + b"# nokit\n")
+        try:
+            assert runner.input_digest(CONVENTIONS, tree)[0] == digest
+        finally:
+            path.write_bytes(data)
+
+
 def test_a_new_file_among_the_inputs_gives_a_new_digest(tree):
     digest, _ = runner.input_digest(CONVENTIONS, tree)
     extra = tree / "cells" / "nokit_extra.spice"

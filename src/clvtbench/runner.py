@@ -27,6 +27,9 @@ COMPARED = ("ss_100C_1v40",)
 # every file that shapes a row, from the project's root
 INPUTS = ("cells", "decks", "configs/cells.toml", "configs/corners.toml", "configs/ladders.toml", "configs/stages.toml",
           "src/clvtbench")
+# Modules that only read rows back and write Liberty, reports or the command line are left out, so that
+# `clvtbench liberty` can write again from a finished run after its writer has changed.
+READERS = ("cli.py", "kitcompare.py", "liberty.py", "model.py", "pending.py", "report.py", "tables.py")
 
 
 class Interrupted(Exception):
@@ -66,14 +69,15 @@ def require_tools():
 
 
 def input_digest(conventions, root=config.ROOT):
-    """(SHA-256, files) over every input that shapes a row: the files of INPUTS under their paths from root, the
-    maximum step's share and the kit's Liberty conventions."""
+    """(SHA-256, files) over every input that shapes a row: the files of INPUTS but READERS under their paths from
+    root, the maximum step's share and the kit's Liberty conventions."""
     root = Path(root)
     files = []
     for name in INPUTS:
         path = root / name
         if path.is_dir():
-            files += [file for file in path.rglob("*") if file.is_file() and "__pycache__" not in file.parts]
+            files += [file for file in path.rglob("*") if file.is_file() and "__pycache__" not in file.parts
+                      and not (name == "src/clvtbench" and file.name in READERS)]
         elif path.is_file():
             files.append(path)
         else:

@@ -42,9 +42,24 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 
 `report` reads signoff's report, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads.
 
+### Run times
+
+Each figure is the whole command's wall time on this machine. The eight-core column ran with nothing else on the machine, and the one-core column ran pinned to one core beside other jobs on other cores.
+
+| command | one core | eight cores |
+|---|---|---|
+| `clvtbench run` | 26 min 20 s | 7 min 18 s |
+| `python3 -m pytest -q` (609 tests) | 4 min 04 s | 3 min 47 s |
+| `clvtbench step-study` | not measured | 13 min 22 s |
+| `clvtbench wires-report` | 7 min 48 s | 2 min 48 s |
+| `clvtbench max-load` | 4 min 10 s | 1 min 11 s |
+| `clvtbench ladder-guard` | 1.0 s | not measured |
+
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. CI runs the tests, the main job and signoff on two cores.
+
 ### Where results land
 
-A run is named by its configuration's name and hash, by the first twelve digits of a SHA-256 digest over the model file and every file it includes, and by the first twelve digits of a digest over every other input that shapes a row, for example `reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580`. The second digest covers `cells/`, `decks/`, `configs/cells.toml`, `corners.toml`, `ladders.toml` and `stages.toml`, the package's source, the maximum step's share and the thresholds read from the kit's Liberty. A new release of the models at the same path, or a changed netlist, deck, ladder or line of the bench, therefore gets a run of its own. `run.json` in the run folder holds both hashes and both full digests, and `liberty`, `report` and `--reuse` read a run only when its digests are those of the tree. Every report and Liberty file names the run.
+A run is named by its configuration's name and hash, by the first twelve digits of a SHA-256 digest over the model file and every file it includes, and by the first twelve digits of a digest over every other input that shapes a row, for example `reference-23ac21e1e68b-d66d8b563af8-7d34efeef248`. The second digest covers `cells/`, `decks/`, `configs/cells.toml`, `corners.toml`, `ladders.toml` and `stages.toml`, the package's source, the maximum step's share and the thresholds read from the kit's Liberty. The modules that only read rows back and write Liberty, reports or the command line (`tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. A new release of the models at the same path, or a changed netlist, deck, ladder or line of the simulation code, therefore gets a run of its own. `run.json` in the run folder holds both hashes and both full digests, and `liberty`, `report` and `--reuse` read a run only when its digests are those of the tree. Every report and Liberty file names the run.
 
 | path | contents |
 |---|---|
