@@ -74,7 +74,7 @@ def check_point(row, conventions, where):
 
 # What a point draws, as a charge over its supply, must lie within these shares of its load plus the cell's
 # max_load (for a stage, the ladder and receivers in place of the load). The six cells at five corners drew -0.01 to
-# 0.56 of it from the supply and 0.006 to 0.062 through an input, so the limits catch a sign or a unit slip and no
+# 0.56 of it from the supply and 0.003 to 0.061 through an input, so the limits catch a sign or a unit slip and no
 # value that a point can produce.
 CHARGE_SHARES = (-0.1, 2.0)
 

@@ -35,7 +35,7 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 |---|---|
 | `run` | `--config FILE` (default `configs/reference.toml`), `--cells NAME ...` to work on some of the configured cells, `--jobs N` sessions side by side (default one a core, each session on one thread) |
 | `liberty` | `--config FILE`, `--cells NAME ...` |
-| `report` | `--config FILE`, `--out FILE` (default `reports/cells.md`); the ss_100C_1v40 histogram is written beside it as `cells-ss_100C_1v40.png` |
+| `report` | `--config FILE`, `--out FILE` (default `reports/cells.md`), with the ss_100C_1v40 histogram written beside it as `cells-ss_100C_1v40.png` |
 | `max-load` | cell names (default every configured cell), `--jobs N` (default one a core, at most one a cell) |
 | `step-study`, `wires-report` | `--jobs N`, `--out FILE` (default the report under `reports/`), `--reuse` to write the report again from the last run's folder instead of running its sessions |
 | `ladder-guard` | ladder names (default every configured ladder), `--strict` to exit 1 when a figure is past 0.1 % |
@@ -89,7 +89,7 @@ A run is named by its configuration's name and hash, by the first twelve digits 
 
 A stage session's rows (kind `stage`) name the ladder instead of a load. Their delay runs from the input's 50 % point to the far end's, their transition is the far end's 20 to 80 % time, and their supply_charge is drawn by the whole stage, receivers included. They also give the transient's accepted time points (timepoints), the point's wall time with its doublings (seconds, s) and ngspice's high-water memory after it (peak_rss_kb, kB).
 
-Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line. So does a charge that the point cannot draw. The supply's charge less its leakage over the window must lie between -0.1 and 2 times the load plus the cell's max_load times the supply, and an input's charge must be drawn on its edge and stay under the same bound. A stage's supply charge is held to its ladder and the max_load of its cell and receiver in the same way. The six cells at five corners drew -0.01 to 0.56 of that from the supply (run reference-23ac21e1e68b-d66d8b563af8), so the bound catches a sign or a unit and no value a point can produce. A leakage current must be drawn from the supply, that is negative.
+Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line. So does a charge that the point cannot draw. The supply's charge less its leakage over the window must lie between -0.1 and 2 times the load plus the cell's max_load times the supply, and an input's charge must be drawn on its edge and stay under the same bound. A stage's supply charge is held to its ladder and the max_load of its cell and receiver in the same way. The six cells at five corners drew -0.01 to 0.56 of that from the supply and 0.003 to 0.061 through an input (run reference-23ac21e1e68b-d66d8b563af8-7d34efeef248), so the bound catches a sign or a unit and no value a point can produce. A leakage current must be drawn from the supply, that is negative.
 
 ### Runs that stop
 
