@@ -1,13 +1,12 @@
 import math
-import types
 
 import pytest
 
-from clvtbench import guard
+from clvtbench import guard, wires
 
 # 200 segments of 3.5 ohm and 2 fF, with the met1 coefficients of the kit (3.179e-3, 3.094e-7 at 30 C)
-LADDER = types.SimpleNamespace(segments=200, r_segment=3.5, c_segment=2.0, coupling=0.0, layer="met1")
-COUPLED = types.SimpleNamespace(segments=200, r_segment=3.5, c_segment=2.0, coupling=1.0, layer="met1")
+LADDER = wires.Ladder("nokit_l200", 200, 3.5, 2.0, 0.0, wires.Layer("met1", "nokit_res", "nokit.spice"))
+COUPLED = wires.Ladder("nokit_l200c", 200, 3.5, 2.0, 1.0, wires.Layer("met1", "nokit_res", "nokit.spice"))
 COEFFICIENTS = (3.179e-3, 3.094e-7, 30.0)
 # 700 ohm x (1 - 0.22253 + 0.00151606) at -40 C and 700 ohm x (1 + 0.302005 + 0.002792335) at 125 C
 HAND = {-40.0: 545.290242, 125.0: 913.358135}

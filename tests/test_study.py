@@ -97,13 +97,13 @@ def test_a_section_without_corners_fails():
 
 def test_the_study_plans_its_sessions_on_the_committed_corners(tmp_path):
     job = runner.prepare(build=tmp_path)
-    corners, tasks = study.plan(job, tmp_path)
+    corners, planned = study.plan(job, tmp_path)
     assert {corner.section for corner in corners} == {job.configuration.section}
     assert [corner.name for corner in corners] == ["tt_095C_1v50", "tt_025C_1v80"]
-    shares = {fraction for _, fraction, _ in tasks}
+    shares = {one.share for one in planned}
     assert shares == {None, *study.CANDIDATES, *(fraction / 4 for fraction in study.CANDIDATES)}
-    assert len(tasks) == len(job.cells) * len(shares)
-    assert all(one.corners == corners for _, _, one in tasks)
+    assert len(planned) == len(job.cells) * len(shares)
+    assert all(one.corners == corners for one in planned)
 
 
 def test_the_session_uses_the_chosen_share():

@@ -92,6 +92,8 @@ def test_reference_ladders():
     assert [ladder.segments for ladder in ladders.values()] == [200, 200, 900, 900]
     assert [ladder.coupled for ladder in ladders.values()] == [False, True, False, True]
     assert {(ladder.r_segment, ladder.c_segment) for ladder in ladders.values()} == {(3.5, 2.0)}
+    # 200 x 2 fF, and 200 x (2 + 1) fF with the neighbour grounded
+    assert [ladder.capacitance for ladder in ladders.values()] == pytest.approx([0.4, 0.6, 1.8, 2.7], rel=1e-12)
 
 
 GOOD = """

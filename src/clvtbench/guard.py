@@ -68,7 +68,7 @@ def figures(name, ladder, coefficients, measured):
 
     measured is {temp: (resistance, capacitance)}. The capacitance must equal N times the segment's ground and
     coupling capacitance at every temperature."""
-    capacitance = ladder.segments * (ladder.c_segment + ladder.coupling) * 1e-15
+    capacitance = ladder.capacitance * 1e-12
     resistance, capacitance_error = 0.0, 0.0
     for temp in TEMPERATURES:
         if temp not in measured:

@@ -175,8 +175,7 @@ class StageSession(PointSession):
     def capacitance(self):
         """pF that the stage's supply charge is held to: the ladder with its neighbour, and the max_load of the cell
         and of the receiver, which stand for their own capacitance."""
-        wire = self.ladder.segments * (self.ladder.c_segment + self.ladder.coupling) * 1e-3
-        return wire + self.cell.max_load + self.receiver.max_load
+        return self.ladder.capacitance + self.cell.max_load + self.receiver.max_load
 
     def neighbours(self, corner, arc, point):
         """(the point whose delay and slew set the window, the same where it is of the point's own arc, side state and

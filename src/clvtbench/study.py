@@ -88,37 +88,37 @@ def study_session(job, folder, cell, fraction, corners):
     """The session of one cell at one share, or at the window over STEPS where fraction is None."""
     name = "window" if fraction is None else f"{fraction.numerator}-{fraction.denominator}"
     one = session.NldmSession(cell, job.configuration, corners, job.grid, job.conventions, folder / name)
+    one.share = fraction
     one.step_fraction = None if fraction is None else float(fraction)
     return one
 
 
 def plan(job, folder):
-    """(corners, [(cell, share, session)]): every cell at every candidate, its quarter and the window over STEPS."""
+    """(corners, sessions): every cell at every candidate, its quarter and the window over STEPS."""
     corners = study_corners(job.corners, job.configuration.section)
     fractions = sorted(set(CANDIDATES) | {fraction / 4 for fraction in CANDIDATES}, reverse=True)
-    return corners, [(cell, fraction, study_session(job, folder, cell, fraction, corners))
+    return corners, [study_session(job, folder, cell, fraction, corners)
                      for cell in job.cells for fraction in [None, *fractions]]
 
 
-def measure(job, cell, fraction, one, reuse=False):
+def measure(job, one, reuse=False):
     """The result of one session, run afresh or, with reuse, read back from an earlier run's folder."""
     if not reuse:
         one.run()
-    rows = tables.read_timing(one.results, one.plan(), job.conventions, cell.max_load)
+    rows = tables.read_timing(one.results, one.plan(), job.conventions, one.cell.max_load)
     try:
         summary = json.loads(one.summary_path.read_text())
         simulations, seconds = summary["simulations"], summary["wall_seconds"] - summary["load_seconds"]
     except (OSError, ValueError, KeyError) as error:
         raise StudyError(f"{one.summary_path} cannot be read: {error!r}") from None
-    return Result(cell.name, fraction, rows, simulations, seconds)
+    return Result(one.cell.name, one.share, rows, simulations, seconds)
 
 
 def run(job, folder, jobs, reuse=False):
     """Every session of the plan on a pool of workers, the longest first."""
-    corners, tasks = plan(job, folder)
+    corners, planned = plan(job, folder)
     with ngspice.worker_pool(jobs) as pool:
-        futures = [pool.submit(measure, job, cell, fraction, one, reuse)
-                   for cell, fraction, one in sorted(tasks, key=lambda task: -task[2].planned())]
+        futures = [pool.submit(measure, job, one, reuse) for one in runner.longest_first(planned)]
         results = [future.result() for future in futures]
     return corners, results
 

@@ -87,11 +87,15 @@ def check_charge(name, drawn, vdd, capacitance, where, least=CHARGE_SHARES[0]):
                           f"({least:g} to {CHARGE_SHARES[1]:g} times {capacitance:.4g} pF at {vdd:g} V)")
 
 
+def switching_charge(row):
+    """Charge in C that the supply delivers over the window, less its leakage at the start."""
+    return -(row["supply_charge"] - row["start_current"] * row["window"] * 1e-9)
+
+
 def check_timing_charges(row, max_load, where):
     """The supply's charge less its leakage over the window, and the input's charge, which must be drawn."""
     capacitance = row["load"] + max_load
-    supply = -(row["supply_charge"] - row["start_current"] * row["window"] * 1e-9)
-    check_charge("the supply less leakage", supply, row["vdd"], capacitance, where)
+    check_charge("the supply less leakage", switching_charge(row), row["vdd"], capacitance, where)
     drawn = -row["input_charge"] if row["edge"] == "rise" else row["input_charge"]
     if not drawn > 0:
         raise ResultError(f"{where}: the input draws {drawn:.4g} C on its {row['edge']}, not a positive charge")
@@ -172,8 +176,7 @@ def slowest(rows, corner, arc, transitions, slew, load, measure=lambda row: row[
 def internal_energy(row, output_edge):
     """Energy from the supply in pJ, less leakage over the window and the load's C V^2 when the supply charges it."""
     vdd = row["vdd"]
-    charge = -(row["supply_charge"] - row["start_current"] * row["window"] * 1e-9)
-    energy = vdd * charge * 1e12
+    energy = vdd * switching_charge(row) * 1e12
     if output_edge == "rise":
         energy -= row["load"] * vdd ** 2
     return energy

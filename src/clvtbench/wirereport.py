@@ -197,10 +197,9 @@ def render(job, key, measured, cores, jobs):
         values = measured.ladder_values[name]
         figures = guard.figures(name, ladder, coefficients, values)
         hand = " / ".join(f"{hand_resistance(ladder, coefficients, temp):.2f}" for temp in REPORT_TEMPERATURES)
-        capacitance = ladder.segments * (ladder.c_segment + ladder.coupling) * 1e-3
         lines.append(f"| {name} | {ladder.segments} | "
                      + " | ".join(f"{values[temp][0]:.2f} ohm" for temp in REPORT_TEMPERATURES)
-                     + f" | {values[25.0][1] * 1e12:.4f} pF | {hand} ohm | {capacitance:.4f} pF | "
+                     + f" | {values[25.0][1] * 1e12:.4f} pF | {hand} ohm | {ladder.capacitance:.4f} pF | "
                      f"{figures[f'resistance_error_pct_{name}']:.2g} % | {figures[f'capacitance_error_pct_{name}']:.2g} % |")
 
     # timed points

@@ -44,6 +44,11 @@ class Ladder:
     def coupled(self):
         return self.coupling > 0
 
+    @property
+    def capacitance(self):
+        """pF to ground, with a coupled neighbour's taken to ground."""
+        return self.segments * (self.c_segment + self.coupling) * 1e-3
+
 
 # configuration
 

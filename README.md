@@ -59,7 +59,7 @@ The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34ef
 
 ### Where results land
 
-A run is named by its configuration's name and hash, by the first twelve digits of a SHA-256 digest over the model file and every file it includes, and by the first twelve digits of a digest over every other input that shapes a row, for example `reference-23ac21e1e68b-d66d8b563af8-7d34efeef248`. The second digest covers `cells/`, `decks/`, `configs/cells.toml`, `corners.toml`, `ladders.toml` and `stages.toml`, the package's source, the maximum step's share and the thresholds read from the kit's Liberty. The modules that only read rows back and write Liberty, reports or the command line (`tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. A new release of the models at the same path, or a changed netlist, deck, ladder or line of the simulation code, therefore gets a run of its own. `run.json` in the run folder holds both hashes and both full digests, and `liberty`, `report` and `--reuse` read a run only when its digests are those of the tree. Every report and Liberty file names the run.
+A run is named by its configuration's name and hash, by the first twelve digits of a SHA-256 digest over the model file and every file it includes, and by the first twelve digits of a digest over every other input that shapes a row, for example `reference-23ac21e1e68b-d66d8b563af8-f600759c0acf`. The second digest covers `cells/`, `decks/`, `configs/cells.toml`, `corners.toml`, `ladders.toml` and `stages.toml`, the package's source, the maximum step's share and the thresholds read from the kit's Liberty. The modules that only read rows back and write Liberty, reports or the command line (`tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. A new release of the models at the same path, or a changed netlist, deck, ladder or line of the simulation code, therefore gets a run of its own. `run.json` in the run folder holds both hashes and both full digests, and `liberty`, `report` and `--reuse` read a run only when its digests are those of the tree. Every report and Liberty file names the run.
 
 | path | contents |
 |---|---|
