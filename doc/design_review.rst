@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the twenty-three findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
+This file keeps the twenty-eight findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Findings 24 to 28 come from a review of the plan to give each kind of run its own key, read against the code of 59dce08. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
 
 Findings
 --------
@@ -144,8 +144,8 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
    * - 19
      - The run key held the configuration hash and the model-file digest only. A change of the ladder coupling from 1.0 to 0.5 fF (l900c falls from 2.70 to 2.25 pF) would keep the key, and a comparison would read the old sweep as the reference and blame about -17 % drift on the candidate. ``wires-report --reuse`` after a change of ``configs/ladders.toml`` set old measurements against new hand values and exited 0.
      - high
-     - The key also carries a digest of every input that shapes a row: ``cells/``, ``decks/``, ``configs/cells.toml``, ``corners.toml``, ``ladders.toml`` and ``stages.toml``, the package's source but for the modules that only read rows back and write Liberty and reports, the step share and the kit's thresholds. ``run.json`` holds it, and a run is read again only when it is equal.
-     - tests/test_runner.py, which changes one byte of each input in a copy of the tree and requires a new key, and refuses a finished run whose digests differ
+     - The key also carries a digest of every input that shapes a row. Since finding 24 each kind of run (NLDM, max-load, step study, wires) keys only what it reads: the package's source but for the modules that only read rows back and write files, the cell netlists, the step share, the kit's conventions, the ngspice release, and its own decks and configuration files. ``run.json`` holds the digest and the digest of every input, and a run is reused only when the digest is equal.
+     - tests/test_keys.py, which changes every keyed file of each kind in a copy of the tree and requires a new key (``test_every_keyed_file_moves_the_key``) and leaves the key alone for another kind's files (``test_a_file_of_another_kind_leaves_the_key_alone``), and tests/test_runner.py, which refuses a finished run whose digests differ (``test_a_run_of_other_inputs_is_not_reused``)
    * - 20
      - A cell left out of a use-case Liberty and listed as a known omission still fails signoff, which judges every cell of the library at every corner, so CI could never pass with a listed omission. The adder mapped with another corner's Liberty then cannot link.
      - high
@@ -166,3 +166,43 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - low
      - Each unseen point takes half of its own side's clipped half-width, and a test at 24 C requires every unseen point inside the window and inside -40 to 125 C.
      - pending row ``unbuilt:use_case:k_factors``
+
+Review of the run key for each kind of run
+------------------------------------------
+
+The plan was changed so that each kind of run keys only the inputs it reads, with configuration files keyed by their parsed content and a dry run that says what would be reused. The findings below were raised against that plan and the code of 59dce08.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A reference stage sweep is finished under one ngspice release and another release is installed. No key names the simulator, so a comparison reuses the old reference while the candidate runs on the new release, and a simulator change as large as gear's (0.86 %) is charged to the candidate.
+     - high
+     - Every kind keys the line of ``ngspice --version`` that names the release. The banner opens with a row of asterisks, so the first line that names a release is taken, and a banner without one fails the command.
+     - tests/test_keys.py: ``test_the_simulator_conventions_and_step_share_move_the_key``, ``test_the_version_is_the_line_that_names_the_release``, ``test_a_version_that_cannot_be_read_fails`` and ``test_no_ngspice_fails``
+   * - 25
+     - The stage rows take tc1, tc2 and tref from the resistor file that ``configs/ladders.toml`` names. The combined model file includes that file and the older discrete one does not, so a kit whose resistor file alone changed would rerun the reference and reuse a discrete candidate.
+     - medium
+     - Every kind that builds a ladder keys the model name, tc1, tc2 and tref it read for each layer.
+     - tests/test_keys.py: ``test_a_resistor_coefficient_moves_the_wires_key_alone`` and ``test_layers_read_the_coefficients_of_each_layer``
+   * - 26
+     - The per-kind list of the plan dropped the kit's Liberty conventions. A kit with the same model files and another slew derate in its header would share the key, and rows measured under the old thresholds would be written under the new header.
+     - medium
+     - The conventions go into every kind's key.
+     - tests/test_keys.py: ``test_the_simulator_conventions_and_step_share_move_the_key``
+   * - 27
+     - Keying a reordered table as equal would merge files that give other rows. The order of corners picks the step study's corner of highest supply, the order of arcs and side states picks each corner's seed point, and the order of temperatures sets the stage run's chain of neighbours.
+     - medium
+     - A configuration file is keyed by its parsed content with table keys sorted and every array kept in file order. A comment or a moved table leaves the key alone.
+     - tests/test_keys.py: ``test_a_reversed_temperature_list_needs_a_new_stage_key``, ``test_a_reversed_corner_order_needs_a_new_nldm_key``, ``test_a_comment_leaves_every_key_alone`` and ``test_a_moved_table_leaves_the_key_alone``
+   * - 28
+     - The reader modules, left out of every key, hold the read-back checks that decide whether a run is finished. A new check (a row's supply against its corner) left every key alone, so ``report`` and ``--reuse`` kept a run that the new check would refuse, and the exemption matched a reader's file name anywhere in the package.
+     - medium
+     - Readers are named by path. Their digest is stored in ``run.json``, and a run read back by other readers is read back through today's checks before any reuse, by ``report`` too. The dry run says which of the two applies.
+     - tests/test_keys.py: ``test_readers_are_named_by_path`` and ``test_the_readers_leave_every_key_alone``; tests/test_runner.py: ``test_a_run_read_by_other_readers_is_checked_again_before_reuse``; tests/test_cli.py: ``test_a_run_of_other_readers_is_checked_again_before_reuse``

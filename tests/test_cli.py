@@ -20,10 +20,13 @@ class Quick(session.NldmSession):
         with open(self.results, "w", newline="") as file:
             writer = csv.DictWriter(file, session.TIMING_FIELDS)
             writer.writeheader()
+            corners = {corner.name: corner for corner in self.corners}
             for point in self.plan():
                 self.rows.append(point)
+                corner = corners[point.corner]
                 writer.writerow(dataclasses.asdict(point) | {
-                    "kind": "timing", "vdd": 1.8, "temp": 25, "delay": 0.02 + point.slew / 4 + point.load * 3,
+                    "kind": "timing", "section": corner.section, "vdd": corner.vdd, "temp": corner.temp,
+                    "delay": 0.02 + point.slew / 4 + point.load * 3,
                     "transition": 0.01 + point.load * 4, "supply_charge": -1e-14,
                     "input_charge": -2e-15 if point.edge == "rise" else 2e-15,
                     "start_current": -1e-11, "window": 10.0, "step": 0.005, "tries": 1, "rss_kb": 1000})
@@ -33,8 +36,9 @@ class Quick(session.NldmSession):
             writer.writeheader()
             for corner in self.corners:
                 for levels in self.states():
-                    writer.writerow({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                                     "state": arcs.state_name(levels), "supply_current": -1e-12})
+                    writer.writerow({"kind": "leakage", "corner": corner.name, "section": corner.section,
+                                     "vdd": corner.vdd, "temp": corner.temp, "state": arcs.state_name(levels),
+                                     "supply_current": -1e-12})
                     self.leakage.append(levels)
                     self.point_done()
         self.simulations, self.wall_seconds = len(self.rows), 0.0
@@ -241,3 +245,132 @@ def test_an_unknown_ladder_is_one_line(capsys):
     assert cli.main(["ladder-guard", "nokit"]) == 1
     assert capsys.readouterr().err == ("error: no ladder nokit in configs/ladders.toml "
                                        "(ladders: l200, l200c, l900, l900c)\n")
+
+
+def test_a_dry_run_plans_without_touching_anything(quick, capsys):
+    assert run(quick, "--dry-run") == 0
+    out = capsys.readouterr().out.splitlines()
+    name = key(quick)
+    assert out[0] == f"run key {name} (nldm)"
+    assert out[1] == (f"{os.path.relpath(quick / 'runs' / name)}: the sessions below would run in "
+                      f"{os.path.relpath(quick / 'runs' / name)}.work on 2 workers and replace it when done; no "
+                      "finished run is there yet")
+    assert out[2] == "12 sessions planned, 17,440 points:"
+    assert out[3] == "  sky130_fd_sc_hd__mux2i_1 tt: 4,640 points"
+    assert f"  {INV} ss: 194 points" in out and len(out) == 15
+    assert not quick.exists()
+
+
+def test_a_second_run_reuses_the_first(quick, capsys, monkeypatch):
+    assert run(quick) == 0
+    capsys.readouterr()
+    assert run(quick, "--dry-run") == 0
+    out = capsys.readouterr().out.splitlines()
+    finished = json.loads((quick / "runs" / key(quick) / "run.json").read_text())["finished"]
+    assert out[1] == f"{os.path.relpath(quick / 'runs' / key(quick))}: finished {finished}, would be reused"
+    assert out[2] == "no session would run"
+
+    library = (quick / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text()
+    monkeypatch.setattr(Quick, "run", lambda self: pytest.fail("a session ran"))
+    assert run(quick) == 0
+    assert f"Liberty from run {key(quick)}, finished {finished}; no session runs" in capsys.readouterr().out
+    assert (quick / "liberty" / "clvtbench__tt_025C_1v80.lib").read_text() == library
+    assert sorted(path.name for path in (quick / "runs").iterdir()) == [key(quick)]
+
+
+def other_readers(build):
+    """The finished run of build as if it had been read back by other readers."""
+    path = build / "runs" / key(build) / "run.json"
+    path.write_text(json.dumps(json.loads(path.read_text()) | {"readers": "0" * 64}))
+
+
+def garble_first_row(build):
+    """The first row of a21oi_1's result file with a delay that no point can produce."""
+    results = build / "runs" / key(build) / f"{A21OI}.csv"
+    lines = results.read_text().split("\n")
+    fields = lines[1].split(",")
+    fields[session.TIMING_FIELDS.index("delay")] = "-5"
+    results.write_text("\n".join([lines[0], ",".join(fields), *lines[2:]]))
+
+
+def test_a_run_of_other_readers_is_checked_again_before_reuse(quick, capsys, tmp_path):
+    assert run(quick) == 0
+    other_readers(quick)
+    capsys.readouterr()
+    assert run(quick, "--dry-run") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[1].endswith(f", would be reused once its rows pass today's checks, because it was read back by other "
+                           f"readers (digest 000000000000, now {runner.prepare(build=quick).readers[:12]})")
+
+    # rows that pass today's checks are reused, by report as by run
+    report = ["report", "--build", str(quick), "--out", str(tmp_path / "cells.md")]
+    assert cli.main(report) == 1
+    assert "no signoff report" in capsys.readouterr().err
+
+    # a row that fails them stops both before anything is written
+    garble_first_row(quick)
+    for arguments in (report, ["run", "--build", str(quick)], ["liberty", "--build", str(quick)]):
+        assert cli.main(arguments) == 1
+        assert f"{A21OI}.csv line 2: delay -5 ns is earlier than the input ramp" in capsys.readouterr().err
+    assert not (tmp_path / "cells.md").exists()
+
+
+def test_report_reads_no_row_of_a_run_of_todays_readers(quick, capsys, tmp_path):
+    assert run(quick) == 0
+    garble_first_row(quick)
+    assert cli.main(["report", "--build", str(quick), "--out", str(tmp_path / "cells.md")]) == 1
+    assert "no signoff report" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", [["liberty"], ["report"], ["run", "--dry-run"]])
+def test_a_missing_run_names_the_newest_of_other_inputs(quick, capsys, command, monkeypatch):
+    assert run(quick) == 0
+    capsys.readouterr()
+    old = key(quick)
+    summary = json.loads((quick / "runs" / old / "run.json").read_text())
+    summary["input_items"]["configs/corners.toml"] = "0" * 64
+    (quick / "runs" / old / "run.json").write_text(json.dumps(summary))
+    (quick / "runs" / old).rename(quick / "runs" / "reference-nokit")
+    monkeypatch.setattr(Quick, "run", lambda self: pytest.fail("a session ran"))
+    status = cli.main([*command, "--build", str(quick)])
+    error = capsys.readouterr().err
+    if command == ["run", "--dry-run"]:
+        # a dry run of a key without a finished run plans a run
+        assert status == 0 and error == "" and not (quick / "runs" / old).exists()
+        return
+    assert status == 1
+    assert error == (f"error: no finished run {old} in {os.path.relpath(quick / 'runs')}; `clvtbench run` makes one. "
+                     f"The newest finished run of reference-23ac21e1e68b is reference-nokit (finished "
+                     f"{summary['finished']}), made from other inputs: configs/corners.toml\n")
+
+
+@pytest.mark.parametrize("command", [["run"], ["liberty"], ["run", "--cells", INV]])
+def test_a_build_folder_that_is_a_file_fails_in_one_line(quick, capsys, tmp_path, command):
+    (tmp_path / "file").write_text("nokit\n")
+    assert cli.main([*command, "--build", str(tmp_path / "file")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"error: cannot write the build folder {tmp_path / 'file'}: Not a directory")
+    assert len(error.splitlines()) == 1
+
+
+def test_a_fresh_run_runs_every_session_again(quick, capsys):
+    assert run(quick) == 0
+    first = json.loads((quick / "runs" / key(quick) / "run.json").read_text())
+    assert run(quick, "--fresh", "--dry-run") == 0
+    assert "the sessions below would run in" in capsys.readouterr().out
+    assert run(quick, "--fresh") == 0
+    out = capsys.readouterr().out
+    assert f"{INV} tt: started, 776 points planned" in out and "no session runs" not in out
+    assert json.loads((quick / "runs" / key(quick) / "run.json").read_text())["finished"] >= first["finished"]
+
+
+def test_a_bad_left_out_list_stops_the_run_before_its_first_session(quick, capsys, monkeypatch):
+    def bad():
+        raise config.ConfigError("configs/left_out.toml: each [[left_out]] has cell, corner and error, and no other key")
+
+    monkeypatch.setattr(runner, "left_out", bad)
+    monkeypatch.setattr(Quick, "run", lambda self: pytest.fail("a session ran"))
+    assert run(quick) == 1
+    assert capsys.readouterr().err == ("error: configs/left_out.toml: each [[left_out]] has cell, corner and error, "
+                                       "and no other key\n")
+    assert not quick.exists()

@@ -85,6 +85,15 @@ def test_side_state_must_set_each_other_input(tmp_path, sides):
         config.cells(write(tmp_path, CELL.replace("SIDES", sides)))
 
 
+def test_a_sense_the_function_contradicts_fails(tmp_path):
+    text = CELL.replace("SIDES", "{B = 1}").replace('sense = "negative_unate"', 'sense = "positive_unate"', 1)
+    path = write(tmp_path, text, "cells.toml")
+    with pytest.raises(config.ConfigError) as caught:
+        config.cells(path)
+    assert str(caught.value) == (f"{path}: cell nokit_nand2 arc A is negative_unate by its function and side states, "
+                                 "not positive_unate")
+
+
 def test_good_side_state(tmp_path):
     (cell,) = config.cells(write(tmp_path, CELL.replace("SIDES", "{B = 1}")))
     assert cell.arcs[0].sides == ((("B", 1),),)

@@ -17,6 +17,13 @@ from test_cli import INV, Quick, key, snapshot
 pytestmark = pytest.mark.ngspice
 
 
+def child_environment():
+    """Our environment for a command run as a child, with PYTHONUNBUFFERED dropped so that a line reaches the pipe
+    only where the command flushes it."""
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
+    return environment | {"PYTHONPATH": str(config.ROOT / "src")}
+
+
 def session_members(leader):
     """Processes still in the session that leader started."""
     found = []
@@ -42,8 +49,8 @@ def test_a_signal_ends_the_run_and_leaves_the_finished_one(number, monkeypatch, 
     before = snapshot(finished)
 
     process = subprocess.Popen([sys.executable, "-m", "clvtbench.cli", "run", "--build", str(build), "--cells", INV,
-                                "--jobs", "1"], cwd=config.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True, start_new_session=True, env=os.environ | {"PYTHONPATH": str(config.ROOT / "src")})
+                                "--jobs", "1", "--fresh"], cwd=config.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, start_new_session=True, env=child_environment())
     shown = []
     for line in process.stdout:
         shown.append(line)
@@ -62,7 +69,7 @@ def test_a_signal_ends_the_run_and_leaves_the_finished_one(number, monkeypatch, 
 
     done = subprocess.run([sys.executable, "-m", "clvtbench.cli", "liberty", "--build", str(build), "--cells", INV],
                           cwd=config.ROOT, capture_output=True, text=True,
-                          env=os.environ | {"PYTHONPATH": str(config.ROOT / "src")})
+                          env=child_environment())
     assert done.returncode == 0, done.stderr
     assert f"Liberty from run {key(build, [INV])}, finished" in done.stdout
 
@@ -109,7 +116,7 @@ def test_a_signal_ends_every_command_and_its_ngspice(name, arguments, number, tm
         arguments += ["--out", str(tmp_path / "report.md")]
     process = subprocess.Popen([sys.executable, "-m", "clvtbench.cli", name, *arguments], cwd=config.ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
-                               env=os.environ | {"PYTHONPATH": str(config.ROOT / "src")})
+                               env=child_environment())
 
     # wait for an ngspice process, by count of looks
     seen = []

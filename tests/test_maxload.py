@@ -4,7 +4,8 @@ import os
 
 import pytest
 
-from clvtbench import cli, config, maxload, runner, runs
+from clvtbench import cli, config, maxload, runner, runs, session, tables
+from test_cli import Quick
 
 
 def row(load, transition, pin="A", side="-", edge="rise"):
@@ -99,7 +100,7 @@ A21OI = "sky130_fd_sc_hd__a21oi_1"
 def measured(values, failing=()):
     """A stand-in for maxload.measure whose sweep crosses 1.5 ns half a percent above the given load."""
 
-    def measure(cell, folder, loads, configuration, conventions):
+    def measure(cell, folder, loads, configuration, conventions, progress):
         if cell.name in failing:
             raise maxload.MaxLoadError("the heaviest load 5 pF has a worst transition of 1.2 ns")
         load = values[cell.name]
@@ -115,6 +116,14 @@ def test_command_fails_when_one_cell_fails(monkeypatch, capsys, tmp_path):
     assert f"error: {A21OI}: the heaviest load 5 pF" in error
     assert f"{INV}: measured 0.56 pF, configured 0.56 pF, difference +0 pF" in out
     assert not list((tmp_path / "runs").glob("*/run.json"))
+
+
+def test_summary_line_of_a_cell():
+    cell = config.cells(names=[INV])[0]
+    result = maxload.Pick(max_load=0.28, crossing=0.28284, below=(0.2, 1.25), above=(0.4, 1.75))
+    assert maxload.summary_line(cell, result) == (
+        f"{INV}: measured 0.28 pF, configured 0.56 pF, difference -0.28 pF (crossing 0.2828 pF, worst transition "
+        "1.25 ns at 0.2 pF, 1.75 ns at 0.4 pF)")
 
 
 def test_command_unknown_cell(capsys, tmp_path):
@@ -158,11 +167,11 @@ def test_workers_are_one_a_core_and_at_most_one_a_cell(monkeypatch, tmp_path, co
 
 def test_a_second_max_load_is_refused_while_the_first_holds_the_folder(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(maxload, "measure", measured({INV: 0.56}))
-    job = runner.prepare(cells=[INV], build=tmp_path)
-    with runs.RunFolder(tmp_path, f"{job.key}-max-load").acquire("clvtbench max-load"):
+    job = runner.prepare("max-load", cells=[INV], build=tmp_path)
+    with runs.RunFolder(tmp_path, job.key).acquire("clvtbench max-load"):
         assert cli.main(["max-load", INV, "--build", str(tmp_path)]) == 1
     assert f"is held by process {os.getpid()} (clvtbench max-load)" in capsys.readouterr().err
-    assert not (tmp_path / "runs" / f"{job.key}-max-load").exists()
+    assert not job.folder.exists()
 
 
 def test_max_load_without_ngspice_leaves_the_last_run(monkeypatch, capsys, tmp_path):
@@ -175,9 +184,62 @@ def test_max_load_without_ngspice_leaves_the_last_run(monkeypatch, capsys, tmp_p
     assert {path: path.read_bytes() for path in tmp_path.rglob("*") if path.is_file()} == before
 
 
+class OffSupply(Quick):
+    """Quick's rows, the first of them at 1.5 V."""
+
+    def run(self):
+        super().run()
+        lines = self.results.read_text().split("\n")
+        lines[1] = lines[1].replace(",1.8,", ",1.5,", 1)
+        self.results.write_text("\n".join(lines))
+        return self
+
+
+def test_measure_picks_from_the_rows_read_back(monkeypatch, tmp_path):
+    # Quick's transition is 0.01 ns plus 4 ns a pF, and it keeps no rows of its own in memory
+    cell = config.cells(names=[INV])[0]
+    monkeypatch.setattr(session, "NldmSession", Quick)
+    pick = maxload.measure(cell, tmp_path, (0.2, 0.3, 0.4, 0.5))
+    assert pick.below == (0.3, pytest.approx(1.21)) and pick.above == (0.4, pytest.approx(1.61))
+
+    monkeypatch.setattr(session, "NldmSession", OffSupply)
+    with pytest.raises(tables.ResultError) as caught:
+        maxload.measure(cell, tmp_path, (0.2, 0.3, 0.4, 0.5))
+    assert str(caught.value) == f"{INV}.tt.csv line 2: vdd is 1.5 V, not the 1.8 V of tt_025C_1v80"
+
+
 @pytest.mark.ngspice
 def test_inv_4_measures_its_configured_max_load(tmp_path):
     cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
     loads = [load for load in config.geometric(*maxload.SWEEP) if 0.45 < load < 0.62]
     pick = maxload.measure(cell, tmp_path, loads)
     assert pick.max_load == cell.max_load == 0.56, pick
+
+
+def test_a_dry_run_lists_each_cell_sweep_and_runs_none(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(maxload, "measure", lambda *arguments: pytest.fail("a sweep ran"))
+    assert cli.main(["max-load", INV, A21OI, "--build", str(tmp_path / "build"), "--dry-run"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    job = runner.prepare("max-load", cells=[INV, A21OI], build=tmp_path / "build")
+    assert out[0] == f"run key {job.key} (max-load)" and job.key.endswith("-max-load")
+    # inv_4: two edges at 73 loads and two leakage states; a21oi_1: five arcs and side states, and eight states
+    assert out[2:] == ["2 sessions planned, 886 points:", f"  {INV} at tt_025C_1v80: 148 points",
+                       f"  {A21OI} at tt_025C_1v80: 738 points"]
+    assert not (tmp_path / "build").exists()
+
+
+def test_each_sweep_prints_its_progress(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(session, "NldmSession", Quick)
+    assert cli.main(["max-load", INV, "--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert f"  {INV} at tt_025C_1v80: started, 148 points planned" in out
+    assert f"  {INV} at tt_025C_1v80: 148 of 148 points" in out
+
+
+def test_a_build_folder_that_is_a_file_fails_in_one_line(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(maxload, "measure", measured({INV: 0.56}))
+    (tmp_path / "file").write_text("nokit\n")
+    assert cli.main(["max-load", INV, "--build", str(tmp_path / "file")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"error: cannot write the build folder {tmp_path / 'file'}: Not a directory")
+    assert len(error.splitlines()) == 1

@@ -68,7 +68,7 @@ def second(folder, what, **fields):
 def test_liberty_figures_against_second_simulations(fifty, tmp_path):
     one, cell, corner, slews, loads = fifty
     assert one.error is None, str(one.error)
-    rows = tables.read_timing(one.results, one.plan(), kit.conventions(), cell.max_load)
+    rows = tables.read_timing(one.results, one.plan(), kit.conventions(), cell.max_load, [corner])
     leakage = tables.read_leakage(one.leakage_results, cell, [corner])
     model = tables.cell_model(cell, corner, rows, leakage, slews, loads, 6.256, "test")
     library = LibraryModel("clvtbench__test", corner.name, "tt", corner.vdd, corner.temp, kit.conventions(), "test", [model])
@@ -126,7 +126,7 @@ def test_two_sections_of_one_cell_side_by_side(tmp_path):
 
     session.gather(sessions, tmp_path)
     rows = tables.read_timing(tmp_path / f"{CELL}.csv", [*sessions[0].plan(), *sessions[1].plan()], kit.conventions(),
-                              sessions[0].cell.max_load)
+                              sessions[0].cell.max_load, corners)
     typical = [point for point in rows if point.corner == "tt_same"]
     assert len(typical) == 8 and len(rows) == 16
     for point in typical:

@@ -27,6 +27,12 @@ def test_report_of_each_corner(tmp_path):
     assert "digest 111111111111aaaa" in text and "the 194 files it includes" in text
 
 
+def test_the_report_makes_its_folders(tmp_path):
+    out = tmp_path / "signoff" / "cells" / "report.md"
+    text = report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, out)
+    assert out.read_text() == text
+
+
 def test_a_summary_without_its_model_digest_fails():
     run = load("run_summary.json")
     del run["models"]

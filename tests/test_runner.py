@@ -1,102 +1,115 @@
-import dataclasses
 import json
-import shutil
+import os
 import subprocess
 import sys
 
 import pytest
 
-from clvtbench import config, runner, runs, session
-
-CONVENTIONS = {"input_threshold_pct_rise": 50.0, "slew_derate_from_library": 1.0}
+from clvtbench import config, keys, runner, runs, tables
 
 
-@pytest.fixture(scope="module")
-def tree(tmp_path_factory):
-    """A copy of every input of the run key."""
-    root = tmp_path_factory.mktemp("tree")
-    for name in runner.INPUTS:
-        source = config.ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, root / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            (root / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(source, root / name)
-    return root
+def finish(job, summary=None):
+    """A finished run of the job's key, holding only its run.json."""
+    folder = runs.RunFolder(job.build, job.key).acquire("test")
+    folder.start()
+    folder.finish(job.summary() if summary is None else summary)
+    folder.release()
+    return job.folder
 
 
-def test_the_digest_of_a_copy_is_the_tree_own(tree):
-    assert runner.input_digest(CONVENTIONS, tree) == runner.input_digest(CONVENTIONS, config.ROOT)
-
-
-def test_one_byte_of_any_input_gives_a_new_key(tree, tmp_path):
-    job = runner.prepare(build=tmp_path)
-    digest, files = runner.input_digest(CONVENTIONS, tree)
-    assert {"cells/sky130_fd_sc_hd__inv_4.spice", "decks/stage.sp", "configs/cells.toml", "configs/ladders.toml",
-            "configs/stages.toml", "configs/corners.toml", "src/clvtbench/session.py"} <= set(files)
-    keys = {dataclasses.replace(job, inputs=digest).key}
-    for name in files:
-        path = tree / name
-        data = path.read_bytes()
-        path.write_bytes(data[:-1] + bytes([data[-1] ^ 1]))
-        try:
-            changed, _ = runner.input_digest(CONVENTIONS, tree)
-        finally:
-            path.write_bytes(data)
-        keys.add(dataclasses.replace(job, inputs=changed).key)
-    assert len(keys) == len(files) + 1
-    assert runner.input_digest(CONVENTIONS, tree)[0] == digest
-
-
-def test_the_readers_and_writers_of_rows_leave_the_key_alone(tree):
-    digest, files = runner.input_digest(CONVENTIONS, tree)
-    for name in runner.READERS:
-        path = tree / "src" / "clvtbench" / name
-        assert path.is_file() and f"src/clvtbench/{name}" not in files
-        data = path.read_bytes()
-        path.write_bytes(data + b"# nokit\n")
-        try:
-            assert runner.input_digest(CONVENTIONS, tree)[0] == digest
-        finally:
-            path.write_bytes(data)
-
-
-def test_a_new_file_among_the_inputs_gives_a_new_digest(tree):
-    digest, _ = runner.input_digest(CONVENTIONS, tree)
-    extra = tree / "cells" / "nokit_extra.spice"
-    extra.write_text("* nokit\n")
-    try:
-        assert runner.input_digest(CONVENTIONS, tree)[0] != digest
-    finally:
-        extra.unlink()
-
-
-def test_the_step_share_and_the_conventions_are_inputs(tree, monkeypatch):
-    digest, _ = runner.input_digest(CONVENTIONS, tree)
-    assert runner.input_digest(CONVENTIONS | {"slew_derate_from_library": 0.5}, tree)[0] != digest
-    monkeypatch.setattr(session, "STEP_FRACTION", session.STEP_FRACTION / 2)
-    assert runner.input_digest(CONVENTIONS, tree)[0] != digest
-
-
-def test_a_missing_input_fails(tree, tmp_path):
-    shutil.copytree(tree, tmp_path / "tree")
-    (tmp_path / "tree" / "configs" / "stages.toml").unlink()
-    with pytest.raises(config.ConfigError, match="input .*configs/stages.toml of the run key is missing"):
-        runner.input_digest(CONVENTIONS, tmp_path / "tree")
+@pytest.mark.parametrize("kind, suffix", [("nldm", ""), ("max-load", "-max-load"), ("step-study", "-step-study"),
+                                          ("wires", "-wires")])
+def test_each_kind_keys_its_own_inputs(tmp_path, kind, suffix):
+    job = runner.prepare(kind, build=tmp_path)
+    nldm = runner.prepare("nldm", build=tmp_path)
+    assert job.key.startswith("reference-23ac21e1e68b-") and job.key.endswith(suffix)
+    assert [len(part) for part in job.key.removesuffix(suffix).split("-")[2:]] == [12, 12]
+    assert job.items["ngspice"] == keys.ngspice_version() and "configs/cells.toml" in job.items
+    assert ("configs/stages.toml" in job.items) == (kind == "wires")
+    assert ("configs/corners.toml" in job.items) == (kind != "wires")
+    assert ("layer met1" in job.items) == (kind == "wires")
+    assert (job.inputs == nldm.inputs) == (kind in ("nldm", "max-load", "step-study"))
 
 
 @pytest.mark.parametrize("field", ["inputs", "models"])
 def test_a_run_of_other_inputs_is_not_reused(tmp_path, field):
     job = runner.prepare(build=tmp_path)
-    folder = runs.RunFolder(tmp_path, job.key).acquire("test")
-    folder.start()
-    folder.finish(job.summary())
-    folder.release()
+    finish(job)
     assert job.finished()[1]["inputs"] == job.inputs
-    summary = json.loads((tmp_path / "runs" / job.key / "run.json").read_text())
+    summary = json.loads((job.folder / "run.json").read_text())
     summary[field] = "0" * 64
-    (tmp_path / "runs" / job.key / "run.json").write_text(json.dumps(summary))
+    (job.folder / "run.json").write_text(json.dumps(summary))
     with pytest.raises(runs.RunError, match=f"was made from other inputs \\({field} digest 000000000000"):
+        job.finished()
+
+
+def test_a_run_read_by_other_readers_is_checked_again_before_reuse(tmp_path):
+    job = runner.prepare(build=tmp_path)
+    finish(job)
+    checked = []
+    assert job.state()[0] == "reused"
+    job.finished(recheck=checked.append)
+    assert checked == []
+
+    summary = json.loads((job.folder / "run.json").read_text())
+    (job.folder / "run.json").write_text(json.dumps(summary | {"readers": "0" * 64}))
+    assert job.state()[0] == "checked"
+    job.finished(recheck=checked.append)
+    assert checked == [job.folder]
+
+    def refuse(folder):
+        raise tables.ResultError("nokit.csv line 2: delay is nan")
+
+    with pytest.raises(tables.ResultError, match="delay is nan"):
+        job.finished(recheck=refuse)
+
+
+def other_run(job, name, finished, **changes):
+    """A finished run of the job's configuration under another key, with some of its summary changed."""
+    path = job.build / "runs" / name
+    path.mkdir(parents=True)
+    (path / "run.json").write_text(json.dumps(job.summary() | {"key": name, "finished": finished} | changes))
+
+
+@pytest.mark.parametrize("kind, command", [("nldm", "clvtbench run"), ("wires", "clvtbench wires-report"),
+                                           ("step-study", "clvtbench step-study"), ("max-load", "clvtbench max-load")])
+def test_a_missing_run_names_the_command_that_makes_it(tmp_path, kind, command):
+    job = runner.prepare(kind, build=tmp_path)
+    with pytest.raises(runs.RunError) as error:
+        job.finished()
+    assert str(error.value) == f"no finished run {job.key} in {os.path.relpath(tmp_path / 'runs')}; `{command}` makes one"
+
+
+@pytest.mark.parametrize("first, second, newest", [("2026-12-20T10:00:00", "2026-12-20T11:00:00", "nokit-b"),
+                                                   ("2026-12-20T11:00:00", "2026-12-20T10:00:00", "nokit-a")])
+def test_a_missing_run_names_the_newest_of_other_inputs(tmp_path, first, second, newest):
+    job = runner.prepare("wires", build=tmp_path)
+    items = dict(job.items)
+    items["configs/stages.toml"] = "0" * 64
+    other_run(job, "nokit-a", first, input_items=items)
+    other_run(job, "nokit-b", second, input_items=items | {"src/clvtbench/stages.py": "1" * 64}, models="2" * 64)
+    # another kind, another configuration and a garbled summary are passed over
+    other_run(job, "nokit-c", "2026-12-21T00:00:00", kind="nldm")
+    other_run(job, "nokit-d", "2026-12-21T00:00:00", configuration="nokit-000000000000")
+    (tmp_path / "runs" / "nokit-e").mkdir()
+    (tmp_path / "runs" / "nokit-e" / "run.json").write_text("{")
+    with pytest.raises(runs.RunError) as error:
+        job.finished()
+    text = str(error.value)
+    assert text.startswith(f"no finished run {job.key} in ")
+    assert f"`clvtbench wires-report` makes one. The newest finished run of {job.configuration.run_name} is {newest}" in text
+    if newest == "nokit-a":
+        assert text.endswith(f"(finished {first}), made from other inputs: configs/stages.toml")
+    else:
+        assert text.endswith(f"(finished {second}), made from other inputs: the model file, configs/stages.toml, "
+                             "src/clvtbench/stages.py")
+
+
+def test_a_run_that_lists_no_inputs_says_so(tmp_path):
+    job = runner.prepare(build=tmp_path)
+    other_run(job, "nokit-a", "2026-12-20T10:00:00", input_items=None)
+    with pytest.raises(runs.RunError, match="is nokit-a \\(finished 2026-12-20T10:00:00\\), whose run.json does not "
+                                            "list its inputs$"):
         job.finished()
 
 

@@ -1,10 +1,13 @@
 import io
 import json
 import os
+import select
+import subprocess
+import sys
 
 import pytest
 
-from clvtbench import runs
+from clvtbench import config, runs
 
 
 def test_a_held_run_folder_names_its_holder(tmp_path):
@@ -37,9 +40,9 @@ def test_a_finished_run_replaces_the_last_one_whole(tmp_path):
         (work / "new.csv").write_text("new\n")
         path = folder.finish({"cells": ["nokit_inv"]})
     assert sorted(file.name for file in path.iterdir()) == ["new.csv", "run.json"]
-    assert sorted(file.name for file in (tmp_path / "runs").iterdir()) == ["nokit-run", "nokit-run.lock"]
-    folder, summary = runs.finished(tmp_path, "nokit-run")
-    assert folder == path and summary["cells"] == ["nokit_inv"] and summary["finished"]
+    assert sorted(file.name for file in (tmp_path / "runs").iterdir()) == ["nokit-run"]
+    summary = runs.summary(path)
+    assert summary["cells"] == ["nokit_inv"] and summary["finished"]
 
 
 def test_a_started_run_leaves_the_finished_one_alone(tmp_path):
@@ -59,19 +62,82 @@ def test_work_needs_the_lock(tmp_path):
 
 
 def test_no_finished_run(tmp_path):
-    with pytest.raises(runs.RunError, match="no finished run nokit-run .* `clvtbench run` makes one"):
-        runs.finished(tmp_path, "nokit-run")
+    assert runs.summary(tmp_path / "runs" / "nokit-run") is None
     with runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench run") as folder:
         folder.start()
-    with pytest.raises(runs.RunError, match="no finished run"):
-        runs.finished(tmp_path, "nokit-run")
+    assert runs.summary(tmp_path / "runs" / "nokit-run") is None
 
 
-def test_a_garbled_summary_fails(tmp_path):
+@pytest.mark.parametrize("text", ['{"cells": ', '["nokit"]'])
+def test_a_garbled_summary_fails(tmp_path, text):
     (tmp_path / "runs" / "nokit-run").mkdir(parents=True)
-    (tmp_path / "runs" / "nokit-run" / "run.json").write_text('{"cells": ')
+    (tmp_path / "runs" / "nokit-run" / "run.json").write_text(text)
     with pytest.raises(runs.RunError, match="run.json cannot be read"):
-        runs.finished(tmp_path, "nokit-run")
+        runs.summary(tmp_path / "runs" / "nokit-run")
+
+
+def test_a_released_lock_leaves_no_file(tmp_path):
+    with runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench run"):
+        assert (tmp_path / "runs" / "nokit-run.lock").is_file()
+    assert list((tmp_path / "runs").iterdir()) == []
+    runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench run").release()
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+def test_a_lock_on_a_removed_file_is_taken_again(tmp_path, monkeypatch):
+    # Another process releases and removes the lock file between our open and our flock: the lock we then take is on
+    # a file nobody else can see, so it is dropped and the lock taken on the new file.
+    folder = runs.RunFolder(tmp_path, "nokit-run")
+    opened = []
+    real_open = open
+
+    def racing_open(path, *arguments):
+        handle = real_open(path, *arguments)
+        if not opened:
+            os.unlink(path)
+            real_open(path, "a").close()
+        opened.append(handle)
+        return handle
+
+    monkeypatch.setattr("builtins.open", racing_open)
+    folder.acquire("clvtbench run")
+    monkeypatch.undo()
+    assert len(opened) == 2 and opened[0].closed and not opened[1].closed
+    assert os.fstat(folder.handle.fileno()).st_ino == os.stat(folder.lock_path).st_ino
+    with pytest.raises(runs.RunError, match="is held by process"):
+        runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench liberty")
+    folder.release()
+
+
+def test_a_lock_removed_every_time_fails(tmp_path, monkeypatch):
+    real_open = open
+
+    def removing_open(path, *arguments):
+        handle = real_open(path, *arguments)
+        os.unlink(path)
+        return handle
+
+    monkeypatch.setattr("builtins.open", removing_open)
+    with pytest.raises(runs.RunError, match=f"was removed under this process {runs.LOCK_TRIES} times in a row"):
+        runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench run")
+
+
+@pytest.mark.parametrize("build", ["a file", "under a file"])
+def test_a_build_folder_that_cannot_be_written_fails(tmp_path, build):
+    (tmp_path / "file").write_text("nokit\n")
+    path = tmp_path / "file" if build == "a file" else tmp_path / "file" / "build"
+    with pytest.raises(runs.RunError, match=f"^cannot write the build folder {path}: Not a directory"):
+        runs.RunFolder(path, "nokit-run").acquire("clvtbench run")
+
+
+def test_a_read_only_build_folder_fails(tmp_path, monkeypatch):
+    def read_only(self, *arguments, **options):
+        raise OSError(30, "Read-only file system", str(self))
+
+    monkeypatch.setattr(runs.Path, "mkdir", read_only)
+    with pytest.raises(runs.RunError, match=f"^cannot write the build folder {tmp_path}: Read-only file system "
+                                            f"\\({tmp_path / 'runs'}\\)$"):
+        runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench run")
 
 
 @pytest.mark.parametrize("planned, lines", [(20, 10), (7, 7), (3, 3)])
@@ -84,6 +150,29 @@ def test_progress_every_tenth(planned, lines):
     assert shown[0] == f"  nokit_inv: started, {planned} points planned"
     assert len(shown) == 1 + lines
     assert shown[-1].startswith(f"  nokit_inv: {planned} of {planned} points, ")
+
+
+def test_progress_reaches_a_pipe_while_the_process_runs():
+    # The child blocks after its first line, so the line comes through only if Progress flushes it. We drop
+    # PYTHONUNBUFFERED from its environment because it would flush every print for us.
+    child = "import sys\nfrom clvtbench import runs\nruns.Progress('nokit_inv', 4)(0)\nsys.stdin.read()\n"
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
+    environment["PYTHONPATH"] = str(config.ROOT / "src")
+    process = subprocess.Popen([sys.executable, "-c", child], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, env=environment)
+
+    # wait for the line, by count of looks
+    try:
+        ready = []
+        for _ in range(100):
+            ready = select.select([process.stdout], [], [], 0.1)[0]
+            if ready or process.poll() is not None:
+                break
+        line = os.read(process.stdout.fileno(), 4096).decode() if ready else ""
+    finally:
+        process.kill()
+        _, error = process.communicate()
+    assert line == "  nokit_inv: started, 4 points planned\n", error.decode()
 
 
 def test_progress_of_nothing_planned_fails():

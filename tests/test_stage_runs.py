@@ -43,7 +43,7 @@ def test_stage_fresh_deck_agrees(fifty):
 
 def test_stage_rows_read_back(fifty):
     assert fifty.error is None, str(fifty.error)
-    rows = tables.read_stage(fifty.results, fifty.plan(), kit.conventions(), fifty.capacitance())
+    rows = tables.read_stage(fifty.results, fifty.plan(), kit.conventions(), fifty.capacitance(), fifty.corners)
     assert len(rows) == 50
     # every supply below the top one is slower than the one above it at 25 C
     for edge in arcs.EDGES:

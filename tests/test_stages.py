@@ -5,6 +5,7 @@ import pytest
 
 from clvtbench import arcs, config, session, stages, tables, wires
 from clvtbench.ngspice import SimulationError
+from test_tables import CORNER_FAULTS
 
 CONVENTIONS = {f"{kind}_{edge}": value for edge in ("rise", "fall")
                for kind, value in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
@@ -324,9 +325,9 @@ def test_a_point_that_never_crosses(tmp_path):
 # result files
 
 def stage_row(point, **changes):
-    row = {"kind": "stage", "corner": point.corner, "vdd": 1.8, "temp": 25, "ladder": point.ladder, "pin": point.pin,
-           "side": point.side, "edge": point.edge, "slew": point.slew, "delay": 0.05, "transition": 0.03,
-           "supply_charge": -1e-14, "window": 1.0, "step": 0.001, "tries": 1, "timepoints": 1234, "seconds": 0.2,
+    row = {"kind": "stage", "corner": point.corner, "section": "tt", "vdd": 1.8, "temp": 25, "ladder": point.ladder,
+           "pin": point.pin, "side": point.side, "edge": point.edge, "slew": point.slew, "delay": 0.05,
+           "transition": 0.03, "supply_charge": -1e-14, "window": 1.0, "step": 0.001, "tries": 1, "timepoints": 1234, "seconds": 0.2,
            "rss_kb": 1000, "peak_rss_kb": 1200}
     return row | changes
 
@@ -344,7 +345,7 @@ def test_read_stage(tmp_path):
     plan = list(one.plan())
     assert len(plan) == 2
     path = write_rows(tmp_path / "stage.csv", [stage_row(point) for point in plan])
-    found = tables.read_stage(path, plan, CONVENTIONS, 0.5)
+    found = tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)
     assert set(found) == set(plan) and found[plan[1]]["delay"] == 0.05
 
 
@@ -359,10 +360,10 @@ def test_read_stage_rejects(tmp_path, rows, message):
     plan = list(one.plan())
     path = write_rows(tmp_path / "stage.csv", rows(plan))
     with pytest.raises(tables.ResultError, match=message):
-        tables.read_stage(path, plan, CONVENTIONS, 0.5)
+        tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)
 
 
-# 0.5 pF at 1.8 V is 0.9 pC, so the stage's supply may draw -0.09 to 1.8 pC
+# 0.5 pF at 1.8 V is 0.9 pC, so the stage's supply may deliver -0.09 to 1.8 pC, and supply_charge is -1.8 to 0.09 pC
 @pytest.mark.parametrize("charge, passes", [(-1.8e-12 * 0.999, True), (-1.8e-12 * 1.001, False),
                                             (9e-14 * 0.999, True), (9e-14 * 1.001, False), (1e-9, False)])
 def test_read_stage_holds_the_supply_charge(tmp_path, charge, passes):
@@ -370,10 +371,46 @@ def test_read_stage_holds_the_supply_charge(tmp_path, charge, passes):
     plan = list(one.plan())
     path = write_rows(tmp_path / "stage.csv", [stage_row(plan[0], supply_charge=charge), stage_row(plan[1])])
     if passes:
-        assert tables.read_stage(path, plan, CONVENTIONS, 0.5)[plan[0]]["supply_charge"] == charge
+        assert tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)[plan[0]]["supply_charge"] == charge
     else:
-        with pytest.raises(tables.ResultError, match="line 2: the stage's supply draws .* C, outside -9e-14 to 1.8e-12 C"):
-            tables.read_stage(path, plan, CONVENTIONS, 0.5)
+        with pytest.raises(tables.ResultError, match="line 2: supply_charge is .* C, outside -1.8e-12 to 9e-14 C"):
+            tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)
+
+
+@pytest.mark.parametrize("charge", [-1e-9, 1e-9])
+def test_the_whole_message_of_a_stage_supply_charge(tmp_path, charge):
+    one = stage(tmp_path, cell=INV_4, corner_list=stages.stage_corners("tt", [1.8], [25.0]))
+    plan = list(one.plan())
+    path = write_rows(tmp_path / "stage.csv", [stage_row(plan[0]), stage_row(plan[1], supply_charge=charge)])
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)
+    assert str(caught.value) == (f"stage.csv line 3: supply_charge is {charge:g} C, outside -1.8e-12 to 9e-14 C "
+                                 "(-2 to 0.1 times 0.5 pF at 1.8 V)")
+
+
+@pytest.mark.parametrize("changes, message", CORNER_FAULTS)
+def test_a_stage_row_off_its_corner_fails(tmp_path, changes, message):
+    one = stage(tmp_path, cell=INV_4, corner_list=stages.stage_corners("tt", [1.8], [25.0]))
+    plan = list(one.plan())
+    path = write_rows(tmp_path / "stage.csv", [stage_row(plan[0]), stage_row(plan[1], **changes)])
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)
+    assert str(caught.value) == f"stage.csv line 3: {message}"
+
+
+def test_stage_rows_at_two_supplies(tmp_path):
+    # the stage's own corners, each row at its own supply
+    one = stage(tmp_path, cell=INV_4)
+    plan = list(one.plan())
+    supplies = {corner.name: corner.vdd for corner in one.corners}
+    path = write_rows(tmp_path / "stage.csv", [stage_row(point, vdd=supplies[point.corner]) for point in plan])
+    assert set(tables.read_stage(path, plan, CONVENTIONS, 0.5, one.corners)) == set(plan)
+
+    swapped = [stage_row(point, vdd=supplies[point.corner]) for point in plan]
+    swapped[-1]["vdd"] = 1.8
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_stage(write_rows(tmp_path / "stage.csv", swapped), plan, CONVENTIONS, 0.5, one.corners)
+    assert str(caught.value) == "stage.csv line 5: vdd is 1.8 V, not the 0.9 V of tt_025C_0v90"
 
 
 def test_stage_capacitance_by_hand(tmp_path):

@@ -1,13 +1,14 @@
 import csv
 import json
 import os
+import shutil
 import types
 from fractions import Fraction
 
 import pytest
 
 from clvtbench import arcs, cli, config, kit, runner, runs, session, study, tables
-from test_cli import Quick
+from test_cli import A21OI, Quick
 
 POINT = arcs.Point("tt_095C_1v50", "A", "-", "rise", 1.5, 0.0005)
 
@@ -129,7 +130,7 @@ def test_the_chosen_step_holds_at_a_slow_light_point(tmp_path):
                                   tmp_path / f"{share:g}", slews=slews, loads=loads)
         one.step_fraction = share
         one.run()
-        found[share] = tables.read_timing(one.results, one.plan(), kit.conventions(), cell.max_load)
+        found[share] = tables.read_timing(one.results, one.plan(), kit.conventions(), cell.max_load, [corner])
     for edge in arcs.EDGES:
         point = arcs.Point(corner.name, "A", "-", edge, slews[-1], loads[0])
         share, key = study.excess(found[session.STEP_FRACTION][point], found[session.STEP_FRACTION / 4][point])
@@ -211,14 +212,52 @@ def study_command(build, out, *extra):
 
 def test_a_study_finishes_its_folder_and_reuse_reads_it_back(instant, tmp_path, capsys):
     assert study_command(instant, tmp_path / "first.md") == 0
-    key = f"{runner.prepare(build=instant).key}-step-study"
-    summary = json.loads((instant / "runs" / key / "run.json").read_text())
-    assert summary["chosen"] == "1/25" and summary["met"] and summary["inputs"] == runner.prepare().inputs
-    assert not (instant / "runs" / f"{key}.work").exists()
+    job = runner.prepare("step-study", build=instant)
+    summary = json.loads((job.folder / "run.json").read_text())
+    assert summary["chosen"] == "1/25" and summary["met"] and summary["inputs"] == job.inputs
+    assert summary["kind"] == "step-study" and job.key.endswith("-step-study")
+    assert not (instant / "runs" / f"{job.key}.work").exists()
+    assert sorted(path.name for path in (instant / "runs").iterdir()) == [job.key]
+
+    # each session's start and every tenth of its points
+    out = capsys.readouterr().out
+    assert f"{A21OI} 1/200: started, 1936 points planned" in out and f"{A21OI} window: 1936 of 1936 points" in out
 
     assert study_command(instant, tmp_path / "again.md", "--reuse") == 0
     assert (tmp_path / "again.md").read_text() == (tmp_path / "first.md").read_text()
-    assert "from the run of configuration" in (tmp_path / "first.md").read_text()
+    assert f"from run {job.key} (build/runs/{job.key})" in (tmp_path / "first.md").read_text()
+
+
+def stale_work(job):
+    """The work folder that an interrupted run of the job's key left, a copy of its finished run whose rows cannot
+    be read."""
+    stale = job.folder.with_name(f"{job.key}.work")
+    shutil.copytree(job.folder, stale)
+    for path in stale.rglob("*.csv"):
+        path.write_text("garbled\n")
+    return stale
+
+
+def test_reuse_reads_the_finished_run_and_not_a_stale_work_folder(instant, tmp_path, capsys, monkeypatch):
+    assert study_command(instant, tmp_path / "first.md") == 0
+    job = runner.prepare("step-study", build=instant)
+
+    stale = stale_work(job)
+    assert study_command(instant, tmp_path / "again.md", "--reuse") == 0
+    assert (tmp_path / "again.md").read_text() == (tmp_path / "first.md").read_text()
+
+    # a fresh run of the same key clears it before its first session
+    started = []
+    real_run = Instant.run
+
+    def run(self):
+        started.append(sorted(path.name for path in stale.iterdir()))
+        return real_run(self)
+
+    monkeypatch.setattr(Instant, "run", run)
+    assert study_command(instant, tmp_path / "third.md") == 0
+    assert started[0] == []
+    assert not stale.exists() and not list(job.folder.rglob("garbled*"))
 
 
 def study_error(capsys):
@@ -234,7 +273,7 @@ def test_a_study_without_a_run_to_reuse_fails(instant, tmp_path, capsys):
 
 
 def test_a_study_whose_folder_is_held_fails(instant, tmp_path, capsys):
-    key = f"{runner.prepare(build=instant).key}-step-study"
+    key = runner.prepare("step-study", build=instant).key
     with runs.RunFolder(instant, key).acquire("clvtbench step-study"):
         assert study_command(instant, tmp_path / "report.md") == 1
     assert f"is held by process {os.getpid()} (clvtbench step-study)" in study_error(capsys)
@@ -270,3 +309,20 @@ def test_a_study_where_no_share_meets_the_bound_fails(instant, tmp_path, capsys,
     assert study_error(capsys) == ("error: no candidate share met the bound at every table corner; the miss belongs "
                                    "in signoff/pending\n")
     assert "No candidate keeps every table corner within the bound" in (tmp_path / "report.md").read_text()
+
+
+def test_a_dry_run_lists_the_study_sessions_and_runs_none(instant, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(Instant, "run", lambda self: pytest.fail("a session ran"))
+    assert study_command(instant, tmp_path / "report.md", "--dry-run") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == f"run key {runner.prepare('step-study', build=instant).key} (step-study)"
+    # six cells at the window over 2000 and six distinct shares, the longest first: 6,976 points a share at two
+    # corners (inv_4 388, a21oi_1 1,936, nand3_1 1,168, nor2_2 776, mux2i_1 2,320 and buf_8 388)
+    assert out[2] == "42 sessions planned, 48,832 points:"
+    assert out[3] == "  sky130_fd_sc_hd__mux2i_1 window: 2,320 points"
+    assert f"  {A21OI} 1/800: 1,936 points" in out
+    assert not instant.exists()
+
+    assert study_command(instant, tmp_path / "report.md", "--dry-run", "--reuse") == 1
+    assert "`clvtbench step-study` makes one" in study_error(capsys)
+    assert not instant.exists()

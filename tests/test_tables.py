@@ -1,10 +1,13 @@
 import csv
+import dataclasses
+import math
 
 import pytest
 
 from clvtbench import arcs, config, session, tables
 
 CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+HOT = config.Corner("tt_100C_1v80", "tt", 1.8, 100.0)
 ARC = config.Arc("B1", "negative_unate", ((("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1))))
 SLEWS, LOADS = (0.01, 0.1), (0.001, 0.01)
 RISES = [(dict(side), "rise") for side in ARC.sides]
@@ -15,8 +18,8 @@ CONVENTIONS["slew_derate_from_library"] = 1.0
 
 
 def row(side, edge, slew, load, delay, **extra):
-    values = {"kind": "timing", "corner": CORNER.name, "vdd": 1.8, "temp": 25.0, "pin": "B1", "side": side,
-              "edge": edge, "slew": slew, "load": load, "delay": delay, "transition": delay / 2,
+    values = {"kind": "timing", "corner": CORNER.name, "section": "tt", "vdd": 1.8, "temp": 25.0, "pin": "B1",
+              "side": side, "edge": edge, "slew": slew, "load": load, "delay": delay, "transition": delay / 2,
               "supply_charge": -1e-14, "input_charge": -5e-15 if edge == "rise" else 5e-15, "start_current": -1e-11,
               "window": 1.0, "step": 0.001,
               "tries": 1, "rss_kb": 1000}
@@ -88,7 +91,7 @@ def plan():
 
 
 def test_read_back_every_point(tmp_path):
-    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan(), CONVENTIONS, 0.01)
+    found = tables.read_timing(write(tmp_path / "cell.csv", rows_with(0.2, 0.3)), plan(), CONVENTIONS, 0.01, [CORNER])
     assert len(found) == 16 and found[plan()[0]]["delay"] == 0.2
 
 
@@ -96,7 +99,17 @@ def test_missing_row_names_the_point(tmp_path):
     found = rows_with(0.2, 0.3)
     del found[plan()[5]]
     with pytest.raises(tables.ResultError, match="no row for tt_025C_1v80 B1 fall side A1=0 A2=0 slew 0.01 ns load 0.01 pF"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
+
+
+@pytest.mark.parametrize("gone, after", [((5,), ""), ((5, 9, 14), " and 2 more")])
+def test_the_whole_message_of_missing_rows(tmp_path, gone, after):
+    found = rows_with(0.2, 0.3)
+    for index in gone:
+        del found[plan()[index]]
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
+    assert str(caught.value) == f"cell.csv: no row for {plan()[5]}{after}"
 
 
 @pytest.mark.parametrize("value", ["", "nan", "1.2.3", "inf"])
@@ -104,7 +117,7 @@ def test_non_numeric_row_fails(tmp_path, value):
     found = rows_with(0.2, 0.3)
     found[plan()[3]]["delay"] = value
     with pytest.raises(tables.ResultError, match="line 5: delay"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
 
 
 def test_doubled_and_unplanned_rows_fail(tmp_path):
@@ -113,9 +126,9 @@ def test_doubled_and_unplanned_rows_fail(tmp_path):
     with open(path, "a") as file:
         file.write(",".join(str(value) for value in found[plan()[0]].values()) + "\n")
     with pytest.raises(tables.ResultError, match="appears twice"):
-        tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+        tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])
     with pytest.raises(tables.ResultError, match="unplanned row"):
-        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:], CONVENTIONS, 0.01)
+        tables.read_timing(write(tmp_path / "other.csv", found), plan()[1:], CONVENTIONS, 0.01, [CORNER])
 
 
 def test_truncated_row_fails(tmp_path):
@@ -123,12 +136,66 @@ def test_truncated_row_fails(tmp_path):
     text = path.read_text().rstrip("\n")
     path.write_text(text[: text.rfind(",")] + "\n")
     with pytest.raises(tables.ResultError, match="not a timing row"):
-        tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+        tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])
 
 
 def test_missing_result_file(tmp_path):
     with pytest.raises(tables.ResultError, match="cannot read"):
-        tables.read_timing(tmp_path / "none.csv", plan(), CONVENTIONS, 0.01)
+        tables.read_timing(tmp_path / "none.csv", plan(), CONVENTIONS, 0.01, [CORNER])
+
+
+# rows off the corner they name, and the message after the file and line
+CORNER_FAULTS = [
+    ({"vdd": 1.5}, "vdd is 1.5 V, not the 1.8 V of tt_025C_1v80"),
+    ({"vdd": math.nextafter(1.8, 2)}, "vdd is 1.8000000000000003 V, not the 1.8 V of tt_025C_1v80"),
+    ({"vdd": math.nextafter(1.8, 0)}, "vdd is 1.7999999999999998 V, not the 1.8 V of tt_025C_1v80"),
+    ({"temp": math.nextafter(25, 26)}, "temp is 25.000000000000004 C, not the 25.0 C of tt_025C_1v80"),
+    ({"temp": 100.0}, "temp is 100.0 C, not the 25.0 C of tt_025C_1v80"),
+    ({"section": "ss"}, "section is 'ss', not the 'tt' of tt_025C_1v80"),
+    ({"section": ""}, "section is '', not the 'tt' of tt_025C_1v80"),
+    ({"corner": "tt_100C_1v80", "temp": 100.0}, "corner 'tt_100C_1v80' is not one of the corners given (tt_025C_1v80)"),
+]
+
+
+@pytest.mark.parametrize("changes, message", CORNER_FAULTS)
+def test_a_timing_row_off_its_corner_fails(tmp_path, changes, message):
+    found = rows_with(0.2, 0.3)
+    found[plan()[2]] |= changes
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
+    assert str(caught.value) == f"cell.csv line 4: {message}"
+
+
+@pytest.mark.parametrize("corners", [[CORNER, HOT], [HOT, CORNER]])
+def test_each_row_is_held_to_the_corner_it_names(tmp_path, corners):
+    # both corners are at 1.8 V, so a row is told from the other corner's by its temperature alone
+    found = rows_with(0.2, 0.3)
+    found |= {dataclasses.replace(point, corner=HOT.name): values | {"corner": HOT.name, "temp": 100.0}
+              for point, values in rows_with(0.2, 0.3).items()}
+    assert len(tables.read_timing(write(tmp_path / "cell.csv", found), list(found), CONVENTIONS, 0.01, corners)) == 32
+
+    hot = dataclasses.replace(plan()[0], corner=HOT.name)
+    found[hot] |= {"temp": 25.0}
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_timing(write(tmp_path / "cell.csv", found), list(found), CONVENTIONS, 0.01, corners)
+    assert str(caught.value) == "cell.csv line 18: temp is 25.0 C, not the 100.0 C of tt_100C_1v80"
+
+
+def test_a_result_file_without_sections_fails(tmp_path):
+    path = tmp_path / "cell.csv"
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, [field for field in session.TIMING_FIELDS if field != "section"],
+                                extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows_with(0.2, 0.3).values())
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])
+    assert str(caught.value) == "cell.csv line 2: section is None, not the 'tt' of tt_025C_1v80"
+
+
+def leakage_row(state, current, **changes):
+    return {"kind": "leakage", "corner": CORNER.name, "section": "tt", "vdd": 1.8, "temp": 25, "state": state,
+            "supply_current": current} | changes
 
 
 def test_missing_leakage_state_fails(tmp_path):
@@ -137,9 +204,34 @@ def test_missing_leakage_state_fails(tmp_path):
     with open(path, "w", newline="") as file:
         writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
         writer.writeheader()
-        writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": "A=0", "supply_current": -1e-11})
+        writer.writerow(leakage_row("A=0", -1e-11))
     with pytest.raises(tables.ResultError, match="no leakage row for tt_025C_1v80 A=1"):
         tables.read_leakage(path, cell, [CORNER])
+
+
+def write_leakage(path, rows):
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+@pytest.mark.parametrize("changes, message", CORNER_FAULTS + [({"vdd": "1.8x"}, "vdd is '1.8x', not a number")])
+def test_a_leakage_row_off_its_corner_fails(tmp_path, changes, message):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    path = write_leakage(tmp_path / "leak.csv", [leakage_row("A=0", -1e-11), leakage_row("A=1", -2e-11, **changes)])
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_leakage(path, cell, [CORNER])
+    assert str(caught.value) == f"leak.csv line 3: {message}"
+
+
+def test_leakage_rows_at_the_exact_corner(tmp_path):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    path = write_leakage(tmp_path / "leak.csv", [leakage_row(state, -1e-11, corner=corner.name, vdd=corner.vdd,
+                                                             temp=corner.temp)
+                                                 for corner in (CORNER, HOT) for state in ("A=0", "A=1")])
+    assert len(tables.read_leakage(path, cell, [HOT, CORNER])) == 4
 
 
 def test_doubled_leakage_row_fails(tmp_path):
@@ -149,8 +241,7 @@ def test_doubled_leakage_row_fails(tmp_path):
         writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
         writer.writeheader()
         for state, current in (("A=0", -1e-11), ("A=1", -2e-11), ("A=0", -3e-11)):
-            writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": state,
-                             "supply_current": current})
+            writer.writerow(leakage_row(state, current))
     with pytest.raises(tables.ResultError, match="line 4: leakage of tt_025C_1v80 A=0 appears twice"):
         tables.read_leakage(path, cell, [CORNER])
 
@@ -206,7 +297,7 @@ def test_an_impossible_delay_in_a_result_file_names_its_line(tmp_path):
     found = rows_with(0.2, 0.3)
     found[plan()[6]]["delay"] = -5.0
     with pytest.raises(tables.ResultError, match="cell.csv line 8: delay -5 ns is earlier than the input ramp"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
 
 
 # a select arc: S rising makes Y rise with A0=1 A1=0 and fall with A0=0 A1=1
@@ -287,8 +378,9 @@ def test_pin_capacitance_at_the_middle_slew():
     assert tables.pin_capacitance(found, CORNER, ARC, "rise", slews, LOADS) == pytest.approx(7.5e-3 / 1.8)
 
 
-# charges held to the load plus max_load: 1.8 V x (0.001 + 0.01) pF is 19.8 fC, and the supply may draw -0.1 to 2
-# times that (-1.98 to 39.6 fC), the input more than 0 and up to 39.6 fC
+# charges held to the load plus max_load: 1.8 V x (0.001 + 0.01) pF is 19.8 fC. The supply delivers -0.1 to 2 times
+# that, so supply_charge less its leakage is -39.6 to 1.98 fC in the file, and an input delivers more than 0 and up to
+# 39.6 fC, negative on a rise and positive on a fall
 @pytest.mark.parametrize("supply, passes", [(-3.96e-14 * 0.999, True), (-3.96e-14 * 1.001, False),
                                             (1.98e-15 * 0.999, True), (1.98e-15 * 1.001, False), (1e-9, False)])
 def test_supply_charge_within_its_shares(tmp_path, supply, passes):
@@ -296,36 +388,71 @@ def test_supply_charge_within_its_shares(tmp_path, supply, passes):
     found[plan()[0]] |= {"supply_charge": supply, "start_current": 0.0}
     path = write(tmp_path / "cell.csv", found)
     if passes:
-        assert tables.read_timing(path, plan(), CONVENTIONS, 0.01)[plan()[0]]["supply_charge"] == supply
+        assert tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])[plan()[0]]["supply_charge"] == supply
     else:
-        with pytest.raises(tables.ResultError, match="line 2: the supply less leakage draws .* C, outside "
-                                                     "-1.98e-15 to 3.96e-14 C \\(-0.1 to 2 times 0.011 pF at 1.8 V\\)"):
-            tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+        with pytest.raises(tables.ResultError, match="line 2: supply_charge less start_current times window is .* C, "
+                                                     "outside -3.96e-14 to 1.98e-15 C \\(-2 to 0.1 times 0.011 pF at "
+                                                     "1.8 V\\)"):
+            tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])
 
 
 def test_supply_charge_less_its_leakage(tmp_path):
     # 41 fC drawn in all, of which 2 uA over the 1 ns window is leakage, leaves 39 fC, within 39.6 fC
     found = rows_with(0.2, 0.3)
     found[plan()[0]] |= {"supply_charge": -4.1e-14, "start_current": -2e-6}
-    assert tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+    assert tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
     found[plan()[0]] |= {"supply_charge": -4.1e-14, "start_current": 0.0}
-    with pytest.raises(tables.ResultError, match="the supply less leakage draws 4.1e-14 C"):
-        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01)
+    with pytest.raises(tables.ResultError, match="supply_charge less start_current times window is -4.1e-14 C"):
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("drawn, message", [(1e-18, None), (0.0, "not a positive charge"), (-1e-18, "not a positive"),
-                                            (3.96e-14 * 0.999, None), (3.96e-14 * 1.001, "the input draws")])
+@pytest.mark.parametrize("drawn, message", [(1e-18, None), (0.0, "is -?0 C on a"), (-1e-18, "which must be"),
+                                            (3.96e-14 * 0.999, None), (3.96e-14 * 1.001, "outside")])
 def test_input_charge_drawn_by_its_edge(tmp_path, edge, drawn, message):
     found = rows_with(0.2, 0.3)
     entry = next(point for point in plan() if point.edge == edge)
     found[entry]["input_charge"] = -drawn if edge == "rise" else drawn
     path = write(tmp_path / "cell.csv", found)
     if message is None:
-        assert tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+        assert tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])
     else:
         with pytest.raises(tables.ResultError, match=message):
-            tables.read_timing(path, plan(), CONVENTIONS, 0.01)
+            tables.read_timing(path, plan(), CONVENTIONS, 0.01, [CORNER])
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"supply_charge": -1e-9}, "supply_charge less start_current times window is -1e-09 C, outside -3.96e-14 to "
+                               "1.98e-15 C (-2 to 0.1 times 0.011 pF at 1.8 V)"),
+    ({"supply_charge": 1e-9}, "supply_charge less start_current times window is 1e-09 C, outside -3.96e-14 to "
+                              "1.98e-15 C (-2 to 0.1 times 0.011 pF at 1.8 V)"),
+    # a start_current of the wrong sign adds 2 uA over the 1 ns window to the 39 fC written
+    ({"supply_charge": -3.9e-14, "start_current": 2e-6}, "supply_charge less start_current times window is -4.1e-14 C, "
+                                                         "outside -3.96e-14 to 1.98e-15 C (-2 to 0.1 times 0.011 pF "
+                                                         "at 1.8 V)"),
+], ids=["delivered", "returned", "leakage"])
+def test_the_whole_message_of_a_supply_charge(tmp_path, changes, message):
+    found = rows_with(0.2, 0.3)
+    found[plan()[0]] |= {"start_current": 0.0} | changes
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
+    assert str(caught.value) == f"cell.csv line 2: {message}"
+
+
+@pytest.mark.parametrize("edge, charge, message", [
+    ("rise", 1e-18, "line 2: input_charge is 1e-18 C on a rise of the input, which must be below 0 C"),
+    ("fall", -1e-18, "line 6: input_charge is -1e-18 C on a fall of the input, which must be above 0 C"),
+    ("rise", -4e-14, "line 2: input_charge on a rise of the input is -4e-14 C, outside -3.96e-14 to 0 C "
+                     "(-2 to 0 times 0.011 pF at 1.8 V)"),
+    ("fall", 4e-14, "line 6: input_charge on a fall of the input is 4e-14 C, outside 0 to 3.96e-14 C "
+                    "(0 to 2 times 0.011 pF at 1.8 V)"),
+])
+def test_the_whole_message_of_an_input_charge(tmp_path, edge, charge, message):
+    found = rows_with(0.2, 0.3)
+    found[next(point for point in plan() if point.edge == edge)]["input_charge"] = charge
+    with pytest.raises(tables.ResultError) as caught:
+        tables.read_timing(write(tmp_path / "cell.csv", found), plan(), CONVENTIONS, 0.01, [CORNER])
+    assert str(caught.value) == f"cell.csv {message}"
 
 
 @pytest.mark.parametrize("current, passes", [(-1e-18, True), (0.0, False), (1e-18, False)])
@@ -336,8 +463,7 @@ def test_leakage_is_drawn_from_the_supply(tmp_path, current, passes):
         writer = csv.DictWriter(file, session.LEAKAGE_FIELDS)
         writer.writeheader()
         for state, value in (("A=0", -1e-11), ("A=1", current)):
-            writer.writerow({"kind": "leakage", "corner": CORNER.name, "vdd": 1.8, "temp": 25, "state": state,
-                             "supply_current": value})
+            writer.writerow(leakage_row(state, value))
     if passes:
         assert tables.read_leakage(path, cell, [CORNER])[CORNER.name, "A=1"] == current
     else:

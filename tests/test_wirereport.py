@@ -1,7 +1,12 @@
+import dataclasses
+import os
+import types
+
 import pytest
 
-from clvtbench import config, stages, study, wirereport
+from clvtbench import cli, config, runner, stages, study, wirereport, wires
 from clvtbench.arcs import StagePoint
+from test_study import stale_work
 
 
 def test_schedule_by_hand():
@@ -91,3 +96,109 @@ def test_timed_corners_reach_the_slowest_point_through_the_chain():
     assert names[-3:] == ["tt_025C_1v95", "tt_025C_1v90", "tt_025C_1v80"]
     chain = stages.faster_corners(corners)
     assert chain["tt_n40C_0v90"] == "tt_n40C_0v95" and chain["tt_025C_1v95"] == "tt_n40C_1v95"
+
+
+class QuickStage(stages.StageSession):
+    """Writes a stage result file whose delays grow as the supply falls, for every planned point, without ngspice."""
+
+    def run(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.point_done()
+        corners = {corner.name: corner for corner in self.corners}
+        for point in self.plan():
+            corner = corners[point.corner]
+            delay = 0.05 + 0.2 * (1.95 - corner.vdd) + 1e-4 * (corner.temp + 40)
+            row = dataclasses.asdict(point) | {
+                "kind": "stage", "section": corner.section, "vdd": corner.vdd, "temp": corner.temp, "delay": delay,
+                "transition": delay / 2, "supply_charge": -0.5e-12 * self.capacitance() * corner.vdd, "window": 4.0,
+                "step": 0.005, "tries": 1, "timepoints": 800, "seconds": 0.1, "rss_kb": 1000, "peak_rss_kb": 2000}
+            self.rows.append(row)
+            self.measured[point] = row
+            self.point_done()
+        self.write()
+        self.session, self.wall_seconds, self.fresh = types.SimpleNamespace(load_seconds=0.5), 1.0, {}
+        self.write_summary()
+        return self
+
+
+@pytest.fixture
+def quick_wires(monkeypatch, tmp_path):
+    monkeypatch.setattr(stages, "StageSession", QuickStage)
+    monkeypatch.setattr(wirereport.guard, "measure", lambda name, ladder, coefficients, temp, folder: (
+        wirereport.hand_resistance(ladder, coefficients, temp), ladder.capacitance * 1e-12))
+    return tmp_path / "build"
+
+
+def wires_report(build, out, *extra):
+    return cli.main(["wires-report", "--build", str(build), "--out", str(out), "--jobs", "2", *extra])
+
+
+def test_the_report_command_exits_0_with_its_report_written(quick_wires, tmp_path, capsys):
+    assert wires_report(quick_wires, tmp_path / "wires.md") == 0
+    job = runner.prepare("wires", build=quick_wires)
+    text = (tmp_path / "wires.md").read_text()
+    assert text.startswith("# Wire loads") and f"from run {job.key} (build/runs/{job.key})" in text
+    assert sorted(path.name for path in (quick_wires / "runs").iterdir()) == [job.key]
+    out = capsys.readouterr().out
+    assert f"  {wirereport.TIMED_CELL}.l900c: started, " in out and f"{wirereport.TIMED_CELL}.l900 (quarter): " in out
+
+    assert wires_report(quick_wires, tmp_path / "again.md", "--reuse") == 0
+    assert (tmp_path / "again.md").read_text() == text
+
+
+def test_reuse_reads_the_finished_run_and_not_a_stale_work_folder(quick_wires, tmp_path, capsys):
+    assert wires_report(quick_wires, tmp_path / "wires.md") == 0
+    job = runner.prepare("wires", build=quick_wires)
+    stale_work(job)
+    assert wires_report(quick_wires, tmp_path / "again.md", "--reuse") == 0
+    assert (tmp_path / "again.md").read_text() == (tmp_path / "wires.md").read_text()
+
+
+def test_reuse_without_a_finished_run_names_the_command_that_makes_one(quick_wires, tmp_path, capsys):
+    assert wires_report(quick_wires, tmp_path / "wires.md", "--reuse") == 1
+    job = runner.prepare("wires", build=quick_wires)
+    assert capsys.readouterr().err == (f"error: no finished run {job.key} in {os.path.relpath(quick_wires / 'runs')}; "
+                                       "`clvtbench wires-report` makes one\n")
+    assert not (tmp_path / "wires.md").exists() and not list((quick_wires / "runs").iterdir())
+
+
+def test_a_dry_run_lists_the_sessions_and_runs_none(quick_wires, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(QuickStage, "run", lambda self: pytest.fail("a session ran"))
+    assert wires_report(quick_wires, tmp_path / "wires.md", "--dry-run") == 0
+    out = capsys.readouterr().out.splitlines()
+    job = runner.prepare("wires", build=quick_wires)
+    assert out[0] == f"run key {job.key} (wires)"
+    # three side states of B1, two edges, 16 supplies at -40 C and 3 at 25 C
+    assert out[2] == "5 sessions planned, 570 points:"
+    assert out[3:] == [f"  {wirereport.TIMED_CELL}.{name}: 114 points" for name in ("l200", "l200c", "l900", "l900c")] + [
+        f"  {wirereport.TIMED_CELL}.l900 (quarter): 114 points"]
+    assert not quick_wires.exists() and not (tmp_path / "wires.md").exists()
+
+
+def test_a_configuration_error_leaves_nothing_behind(quick_wires, tmp_path, capsys, monkeypatch):
+    sweep = stages.sweep()
+    monkeypatch.setattr(stages, "sweep", lambda: dataclasses.replace(sweep, receiver="sky130_fd_sc_hd__a21oi_1"))
+    assert wires_report(quick_wires, tmp_path / "wires.md") == 1
+    error = capsys.readouterr().err
+    assert "receiver sky130_fd_sc_hd__a21oi_1 has inputs A1, A2, B1; a receiver must have one input" in error
+    assert not quick_wires.exists()
+
+
+def test_an_absent_resistor_file_leaves_nothing_behind(quick_wires, tmp_path, capsys, monkeypatch):
+    ladders = tmp_path / "ladders.toml"
+    ladders.write_text((config.CONFIGS / "ladders.toml").read_text().replace(
+        "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice", str(tmp_path / "nokit.spice")))
+    real = wires.ladders
+    monkeypatch.setattr(wires, "ladders", lambda path=None: real(ladders))
+    assert wires_report(quick_wires, tmp_path / "wires.md") == 1
+    assert capsys.readouterr().err == (f"error: {ladders}: [layer.met1] file: cannot read {tmp_path / 'nokit.spice'}: "
+                                       "No such file or directory\n")
+    assert not quick_wires.exists()
+
+
+def test_a_build_folder_that_is_a_file_fails_in_one_line(quick_wires, tmp_path, capsys):
+    (tmp_path / "file").write_text("nokit\n")
+    assert wires_report(tmp_path / "file", tmp_path / "wires.md") == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"error: cannot write the build folder {tmp_path / 'file'}: Not a directory")
+    assert len(error.splitlines()) == 1

@@ -60,6 +60,17 @@ def test_a_missing_kit_file_is_named_with_its_key_and_expanded(monkeypatch, tmp_
                                  "No such file or directory")
 
 
+def test_a_missing_kit_model_is_named_with_its_key_and_expanded(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    found = wires.ladders()["l200"].layer
+    path = Path(found.file.replace("$PDK_ROOT", str(tmp_path)))
+    path.parent.mkdir(parents=True)
+    path.write_text("* nokit\n.model nokit_res_other r tc1 = 1e-3 tref = 30\n")
+    with pytest.raises(wires.WireError) as caught:
+        wires.coefficients(found)
+    assert str(caught.value) == f"configs/ladders.toml: [layer.met1] model: {path} has no .model {found.model}"
+
+
 def test_unset_variable_in_the_model_path():
     with pytest.raises(wires.WireError, match=r"^configs/ladders.toml: \[layer.nokit_m1\] file: unset variable in "
                                               r"path \$NOKIT_ROOT/models_resistors.spice$"):

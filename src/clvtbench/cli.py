@@ -29,8 +29,13 @@ def parser():
     def jobs(command, default="one a core"):
         command.add_argument("--jobs", type=workers, default=0, help=f"sessions side by side (default: {default})")
 
+    def dry_run(command):
+        command.add_argument("--dry-run", action="store_true",
+                             help="print the run key, the folder it would read and the sessions planned, and run "
+                                  "nothing")
+
     # characterisation
-    for name, help_text in (("run", "characterise the cells and write Liberty"),
+    for name, help_text in (("run", "characterise the cells and write Liberty, or reuse the finished run of its key"),
                             ("liberty", "write Liberty again from the last finished run"),
                             ("report", "write the cells report from the last finished run and signoff's report")):
         command = add(name, help_text)
@@ -42,6 +47,9 @@ def parser():
             command.add_argument("--cells", nargs="+", help="cell names (default: every configured cell)")
         if name == "run":
             jobs(command)
+            dry_run(command)
+            command.add_argument("--fresh", action="store_true",
+                                 help="run every session again although a finished run of the same key is there")
 
     listing = add("pending", "print signoff/pending and fail on an accuracy gate there")
     listing.add_argument("path", nargs="?")
@@ -52,6 +60,7 @@ def parser():
     command.add_argument("cells", nargs="*", help="cell names (default: every configured cell)")
     build(command)
     jobs(command, "one a core, at most one a cell")
+    dry_run(command)
 
     command = add("ladder-guard", "check each ladder's resistance and capacitance in ngspice by hand values")
     command.add_argument("ladders", nargs="*", help="ladder names (default: every configured ladder)")
@@ -68,6 +77,7 @@ def parser():
         jobs(command)
         command.add_argument("--out", default=out)
         command.add_argument("--reuse", action="store_true", help=reuse)
+        dry_run(command)
     return top
 
 

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import config, kit, ngspice, runner, session
+from . import config, kit, ngspice, runner, runs, session, tables
 from .errors import BenchError
 
 CORNER = "tt_025C_1v80"
@@ -18,7 +18,6 @@ LIMIT = 1.5  # ns, output transition
 # interpolation in log(load) lands low by up to (ln ratio)^2 / 8: about 0.1% here,
 # but 1% at 8 a decade, which is enough to round inv_4 down from 0.56 to 0.55.
 SWEEP = (0.005, 5.0, 73)  # pF, first and last load and points
-FOLDER = "max-load"
 
 
 class MaxLoadError(BenchError, ValueError):
@@ -93,17 +92,24 @@ def pick(rows, limit=LIMIT):
     return Pick(round_down(crossing), crossing, (low, worst[low]), (high, worst[high]))
 
 
-def measure(cell, folder, loads=None, configuration=None, conventions=None):
-    """Sweep cell's load at CORNER and SLEW in a session under folder and pick its max_load."""
+def sweep_session(cell, folder, loads=None, configuration=None, conventions=None):
+    """The session of cell's load sweep at CORNER and SLEW, under folder."""
     loads = tuple(loads or config.geometric(*SWEEP))
     corner = next((corner for corner in config.corners() if corner.name == CORNER), None)
     if corner is None:
         raise config.ConfigError(f"no corner {CORNER} in {config.CONFIGS / 'corners.toml'}")
     grid = config.Grid(slews=(SLEW,), loads={cell.name: loads}, first_window=config.grid([]).first_window)
-    one = session.NldmSession(cell, configuration or config.configuration(), [corner], grid,
-                              conventions or kit.conventions(), Path(folder))
+    return session.NldmSession(cell, configuration or config.configuration(), [corner], grid,
+                               conventions or kit.conventions(), Path(folder))
+
+
+def measure(cell, folder, loads=None, configuration=None, conventions=None, progress=None):
+    """Sweep cell's load in a session under folder and pick its max_load from the rows read back."""
+    one = sweep_session(cell, folder, loads, configuration, conventions)
+    one.progress = progress
     one.run()
-    return pick(one.rows)
+    rows = tables.read_timing(one.results, one.plan(), one.conventions, cell.max_load, one.corners)
+    return pick(list(rows.values()))
 
 
 def mismatch(cell, result):
@@ -114,13 +120,24 @@ def mismatch(cell, result):
             f"{result.max_load:g} pF")
 
 
+def summary_line(cell, result):
+    """The measured and configured max_load of cell, with the two loads that bracket its crossing."""
+    return (f"{cell.name}: measured {result.max_load:g} pF, configured {cell.max_load:g} pF, difference "
+            f"{result.max_load - cell.max_load:+.2g} pF (crossing {result.crossing:.4g} pF, worst transition "
+            f"{result.below[1]:.4g} ns at {result.below[0]:g} pF, {result.above[1]:.4g} ns at {result.above[0]:g} pF)")
+
+
 def command(arguments):
     """Measure every named cell in the run folder of max-load. Exits 1 when a cell fails or its configured max_load
     is not the measured one."""
-    job = runner.prepare(cells=arguments.cells or None, build=arguments.build)
+    job = runner.prepare("max-load", cells=arguments.cells or None, build=arguments.build)
     jobs = arguments.jobs or min(len(job.cells), len(os.sched_getaffinity(0)))
     first, last, points = SWEEP
-    folder, work = runner.report_folder(job, FOLDER, False, "clvtbench max-load")
+    planned = {cell.name: sweep_session(cell, runs.RunFolder(job.build, job.key).work, None, job.configuration,
+                                        job.conventions).planned() for cell in job.cells}
+    if arguments.dry_run:
+        return runner.dry_run(job, [(f"{name} at {CORNER}", count) for name, count in planned.items()], False, jobs)
+    folder, work = runner.report_folder(job, False, "clvtbench max-load")
     with folder:
         print(f"max_load of {len(job.cells)} cells at {CORNER}, {SLEW:g} ns input, {LIMIT:g} ns limit, "
               f"{points} loads from {first:g} to {last:g} pF, {jobs} workers", flush=True)
@@ -128,7 +145,8 @@ def command(arguments):
         # one ngspice process per cell
         failures, found = [], {}
         with ngspice.worker_pool(jobs) as pool:
-            futures = {pool.submit(measure, cell, work, None, job.configuration, job.conventions): cell
+            futures = {pool.submit(measure, cell, work, None, job.configuration, job.conventions,
+                                   runs.Progress(f"{cell.name} at {CORNER}", planned[cell.name])): cell
                        for cell in job.cells}
             for future in concurrent.futures.as_completed(futures):
                 cell = futures[future]
@@ -138,10 +156,7 @@ def command(arguments):
                     failures.append(f"{cell.name}: {error}")
                     continue
                 found[cell.name] = result
-                print(f"{cell.name}: measured {result.max_load:g} pF, configured {cell.max_load:g} pF, difference "
-                      f"{result.max_load - cell.max_load:+.2g} pF (crossing {result.crossing:.4g} pF, worst transition "
-                      f"{result.below[1]:.4g} ns at {result.below[0]:g} pF, {result.above[1]:.4g} ns at "
-                      f"{result.above[0]:g} pF)", flush=True)
+                print(summary_line(cell, result), flush=True)
         if failures:
             for failure in failures:
                 print(f"error: {failure}", file=sys.stderr)

@@ -14,7 +14,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import config, kit, liberty, ngspice, report, runs, session, tables
+from . import config, keys, kit, liberty, ngspice, report, runs, session, tables
 from .errors import BenchError
 from .model import LibraryModel
 
@@ -23,14 +23,6 @@ AREA_SOURCE = "width times height of the cell's SIZE in the kit's hd LEF"
 SIGNOFF_REPORT = Path("signoff") / "stages" / "report.json"
 # the hot low-supply anchor, which the report compares with the kit entry by entry
 COMPARED = ("ss_100C_1v40",)
-
-# every file that shapes a row, from the project's root
-INPUTS = ("cells", "decks", "configs/cells.toml", "configs/corners.toml", "configs/ladders.toml", "configs/stages.toml",
-          "src/clvtbench")
-# Modules that only read rows back and write Liberty, reports or the command line are left out, so that
-# `clvtbench liberty` can write again from a finished run after its writer has changed.
-READERS = ("cli.py", "kitcompare.py", "liberty.py", "model.py", "pending.py", "report.py", "tables.py")
-
 
 class Interrupted(Exception):
     def __init__(self, number):
@@ -54,7 +46,7 @@ def command(name, action, arguments, folder_kept=True):
         kept = ", and the last finished run is as it was" if folder_kept else ""
         print(f"clvtbench {name}: interrupted by {stop}; every ngspice process was ended{kept}", file=sys.stderr)
         return 128 + stop.number
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
@@ -68,35 +60,11 @@ def require_tools():
             raise ngspice.SimulationError(f"{tool} not found on PATH")
 
 
-def input_digest(conventions, root=config.ROOT):
-    """(SHA-256, files) over every input that shapes a row: the files of INPUTS but READERS under their paths from
-    root, the maximum step's share and the kit's Liberty conventions."""
-    root = Path(root)
-    files = []
-    for name in INPUTS:
-        path = root / name
-        if path.is_dir():
-            files += [file for file in path.rglob("*") if file.is_file() and "__pycache__" not in file.parts
-                      and not (name == "src/clvtbench" and file.name in READERS)]
-        elif path.is_file():
-            files.append(path)
-        else:
-            raise config.ConfigError(f"input {path} of the run key is missing")
-    digest = hashlib.sha256()
-    keyed = sorted((file.relative_to(root).as_posix(), file) for file in files)
-    for key, file in keyed:
-        data = file.read_bytes()
-        digest.update(f"{key}\0{len(data)}\0".encode())
-        digest.update(data)
-    digest.update(f"step_fraction\0{session.STEP_FRACTION!r}\0".encode())
-    digest.update(json.dumps(conventions, sort_keys=True).encode())
-    return digest.hexdigest(), [key for key, _ in keyed]
-
-
 @dataclasses.dataclass
 class Job:
-    """What a command works on: the configuration, the cells and the run folder they key."""
+    """What a command works on: the kind of run, the configuration, the cells and the run folder they key."""
 
+    kind: keys.Kind
     configuration: config.Configuration
     cells: list
     subset: bool
@@ -105,8 +73,14 @@ class Job:
     conventions: dict
     models: str  # digest of the model file and every file it includes
     model_files: int
-    inputs: str  # digest of every other input that shapes a row
+    items: dict  # {input: digest} of every other input that shapes a row of the kind
+    readers: str  # digest of the modules that read rows back
     build: Path
+    layers: dict = dataclasses.field(default_factory=dict)  # {layer: (model, tc1, tc2, tref)} where the kind keys them
+
+    @property
+    def inputs(self):
+        return keys.digest(self.items)
 
     @property
     def key(self):
@@ -114,7 +88,11 @@ class Job:
         if self.subset:
             names = " ".join(sorted(cell.name for cell in self.cells))
             key += "-cells-" + hashlib.sha256(names.encode()).hexdigest()[:8]
-        return key
+        return key + self.kind.suffix
+
+    @property
+    def folder(self):
+        return self.build / "runs" / self.key
 
     @property
     def library_folder(self):
@@ -123,30 +101,86 @@ class Job:
 
     def summary(self):
         """What names the run in run.json, so that a run is reused only with every input equal."""
-        return {"configuration": self.configuration.run_name, "hash": self.configuration.hash, "models": self.models,
-                "model_files": self.model_files, "inputs": self.inputs, "key": self.key}
+        return {"kind": self.kind.name, "configuration": self.configuration.run_name, "hash": self.configuration.hash,
+                "models": self.models, "model_files": self.model_files, "inputs": self.inputs,
+                "input_items": self.items, "readers": self.readers, "key": self.key,
+                "cells": [cell.name for cell in self.cells]}
 
-    def finished(self, key=None):
-        """(folder, summary) of the last finished run of key (the job's own by default), whose inputs must be the
-        job's."""
-        path, summary = runs.finished(self.build, key or self.key)
+    def finished(self, recheck=None):
+        """(folder, summary) of the finished run of the job's key. Where that run was read back by other readers
+        than today's, recheck(folder) reads its rows through today's checks first."""
+        summary = runs.summary(self.folder)
+        if summary is None:
+            raise runs.RunError(self.missing())
         for name in ("models", "inputs"):
             if summary.get(name) != getattr(self, name):
-                raise runs.RunError(f"run {key or self.key} was made from other inputs ({name} digest "
+                raise runs.RunError(f"run {self.key} was made from other inputs ({name} digest "
                                     f"{str(summary.get(name))[:12]}, now {getattr(self, name)[:12]}); run it again")
-        return path, summary
+        if recheck and summary.get("readers") != self.readers:
+            recheck(self.folder)
+        return self.folder, summary
+
+    def state(self):
+        """How a finished run of the key would be used: 'none' where there is none, 'reused' where its readers are
+        today's, and 'checked' where its rows must be read back through today's checks first."""
+        summary = runs.summary(self.folder)
+        if summary is None:
+            return "none", None
+        return ("reused" if summary.get("readers") == self.readers else "checked"), summary
+
+    def missing(self):
+        """Why there is no run to reuse: the command that makes one, and the newest finished run of the same
+        configuration, kind and cells with another key, with the inputs that differ."""
+        text = (f"no finished run {self.key} in {os.path.relpath(self.folder.parent)}; "
+                f"`{self.kind.command}` makes one")
+        other = self.newest_other()
+        if other is None:
+            return text
+        name, summary = other
+        text += (f". The newest finished run of {self.configuration.run_name} is {name} "
+                 f"(finished {summary.get('finished', '?')})")
+        changed = (["the model file"] if summary.get("models") != self.models else []) + (
+            keys.differences(self.items, summary["input_items"]) if isinstance(summary.get("input_items"), dict)
+            else [])
+        if changed:
+            return text + f", made from other inputs: {', '.join(changed)}"
+        return text + ", whose run.json does not list its inputs"
+
+    def newest_other(self):
+        """(name, summary) of the newest finished run of the same configuration, kind and cells, or None."""
+        found = []
+        for path in self.folder.parent.glob("*/run.json"):
+            try:
+                summary = json.loads(path.read_text())
+            except (OSError, ValueError):
+                continue
+            if (isinstance(summary, dict) and summary.get("kind") == self.kind.name
+                    and summary.get("configuration") == self.configuration.run_name
+                    and summary.get("cells") == [cell.name for cell in self.cells]
+                    and path.parent.name != self.key):
+                found.append((str(summary.get("finished", "")), path.parent.name, summary))
+        if not found:
+            return None
+        _, name, summary = max(found)
+        return name, summary
 
 
-def prepare(config_path=config.CONFIGS / "reference.toml", cells=None, build=None):
+def prepare(kind="nldm", config_path=config.CONFIGS / "reference.toml", cells=None, build=None):
+    """The job of one kind of run. Every configuration file the kind reads is read here, before any folder is
+    touched, so that a bad one stops the command with nothing left behind."""
+    kind = keys.KINDS[kind]
     configuration = config.configuration(config_path)
     every = config.cells()
     chosen = config.cells(names=cells) if cells else every
     models, files = kit.model_digest(kit.expand(configuration.model_file))
     conventions = kit.conventions()
-    inputs, _ = input_digest(conventions)
-    return Job(configuration, chosen, {cell.name for cell in chosen} != {cell.name for cell in every},
-               config.corners(), config.grid(chosen), conventions, models, len(files), inputs,
-               Path(build) if build else BUILD)
+    version = keys.ngspice_version()
+    layers = keys.layers() if kind.ladders else {}
+    items = keys.inputs(kind, conventions, version, layers)
+    corners = config.corners() if "configs/corners.toml" in kind.configs else []
+    return Job(kind, configuration, chosen, {cell.name for cell in chosen} != {cell.name for cell in every}, corners,
+               config.grid(chosen), conventions, models, len(files), items, keys.readers(),
+               Path(build) if build else BUILD, layers)
 
 
 def left_out(path=config.CONFIGS / "left_out.toml"):
@@ -196,12 +230,21 @@ def run_sessions(planned, jobs):
 
 
 def characterise(arguments):
-    job = prepare(arguments.config, arguments.cells, arguments.build)
-    require_tools()
+    """Run every session of the job, or reuse the finished run of its key and write its Liberty again. With fresh,
+    the sessions run again and replace that run only when every one has finished."""
+    job = prepare("nldm", arguments.config, arguments.cells, arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
-    with runs.RunFolder(job.build, job.key).acquire("clvtbench run") as folder:
+    folder = runs.RunFolder(job.build, job.key)
+    planned = longest_first(sessions(job, folder.work))
+    reuse = job.state()[0] != "none" and not arguments.fresh
+    if arguments.dry_run:
+        return dry_run(job, [(f"{one.cell.name} {one.section}", one.planned()) for one in planned], reuse, jobs)
+    if reuse:
+        return write_again(job, "clvtbench run")
+    inputs = library_inputs(job)
+    require_tools()
+    with folder.acquire("clvtbench run"):
         work = folder.start()
-        planned = longest_first(sessions(job, work))
         for one in planned:
             one.progress = runs.Progress(f"{one.cell.name} {one.section}", one.planned())
         scope = f"{len(job.cells)} of the configured cells" if job.subset else "every configured cell"
@@ -215,28 +258,67 @@ def characterise(arguments):
                   f"and the last finished run is as it was", file=sys.stderr)
             return 1
         summary = job.summary() | {
-            "cells": [cell.name for cell in job.cells], "subset": job.subset, "date": datetime.date.today().isoformat(),
+            "subset": job.subset, "date": datetime.date.today().isoformat(),
             "cores": len(os.sched_getaffinity(0)), "workers": jobs, "wall_seconds": round(time.monotonic() - started, 1),
             "sessions": [json.loads(one.summary_path.read_text()) for one in planned]}
         session.gather(sessions(job, work), work)
 
         # every result is read back and checked before the run replaces the last finished one
-        write_liberty(job, work, work / "liberty")
+        write_liberty(job, work, work / "liberty", inputs)
         path = folder.finish(summary)
         install(job, path)
     return 0
 
 
-def write_liberty(job, folder, out):
-    """Liberty of every corner from the results in folder, written to out."""
-    omitted = left_out()
+def dry_run(job, planned, reuse, jobs):
+    """Print what a command would do, and start and write nothing: the run key, the folder it would read, whether
+    that run is reused or its rows are checked again first, and the sessions planned with their points."""
+    state, summary = job.state()
+    where = os.path.relpath(job.folder)
+    print(f"run key {job.key} ({job.kind.name})")
+    if reuse:
+        if state == "none":
+            raise runs.RunError(job.missing())
+        finished = f"{where}: finished {summary.get('finished', '?')}"
+        if state == "reused":
+            print(f"{finished}, would be reused")
+        else:
+            print(f"{finished}, would be reused once its rows pass today's checks, because it was read back by other "
+                  f"readers (digest {str(summary.get('readers'))[:12]}, now {job.readers[:12]})")
+        print("no session would run")
+    else:
+        there = ("no finished run is there yet" if state == "none"
+                 else f"it holds a run finished {summary.get('finished', '?')}")
+        print(f"{where}: the sessions below would run in {where}.work on {jobs} workers and replace it when done; "
+              f"{there}")
+    print(f"{len(planned)} sessions planned, {sum(count for _, count in planned):,} points:")
+    for name, count in planned:
+        print(f"  {name}: {count:,} points")
+    return 0
+
+
+def read_results(job, folder):
+    """{cell: (timing rows, leakage rows)} of every cell of the job, read back through today's checks."""
     results = {}
     planned = sessions(job, folder)
     for cell in job.cells:
         plan = itertools.chain.from_iterable(one.plan() for one in planned if one.cell == cell)
-        results[cell.name] = (tables.read_timing(folder / f"{cell.name}.csv", plan, job.conventions, cell.max_load),
+        results[cell.name] = (tables.read_timing(folder / f"{cell.name}.csv", plan, job.conventions, cell.max_load,
+                                                 job.corners),
                               tables.read_leakage(folder / f"{cell.name}.leakage.csv", cell, job.corners))
-    areas = {cell.name: kit.cell_area(cell.name) for cell in job.cells}
+    return results
+
+
+def library_inputs(job):
+    """(cells left out, areas) that the Liberty takes besides the rows, read before a run's first session so that a
+    bad file stops it early."""
+    return left_out(), {cell.name: kit.cell_area(cell.name) for cell in job.cells}
+
+
+def write_liberty(job, folder, out, inputs=None):
+    """Liberty of every corner from the results in folder, written to out."""
+    omitted, areas = inputs or library_inputs(job)
+    results = read_results(job, folder)
     out.mkdir(parents=True, exist_ok=True)
     generator = f"Generated by clvtbench from run {job.key}; do not edit"
     if job.subset:
@@ -273,10 +355,15 @@ def install(job, path):
 
 
 def rewrite(arguments):
-    job = prepare(arguments.config, arguments.cells, arguments.build)
-    with runs.RunFolder(job.build, job.key).acquire("clvtbench liberty"):
+    return write_again(prepare("nldm", arguments.config, arguments.cells, arguments.build), "clvtbench liberty")
+
+
+def write_again(job, command_name):
+    """Write the Liberty again from the finished run of the job's key, its rows read back through today's checks,
+    and install it."""
+    with runs.RunFolder(job.build, job.key).acquire(command_name):
         path, summary = job.finished()
-        print(f"Liberty from run {job.key}, finished {summary.get('finished', '?')}")
+        print(f"Liberty from run {job.key}, finished {summary.get('finished', '?')}; no session runs", flush=True)
         staged = write_liberty(job, path, path / "liberty.new")
         runs.swap(staged, path / "liberty")
         install(job, path)
@@ -284,8 +371,8 @@ def rewrite(arguments):
 
 
 def write_report(arguments):
-    job = prepare(arguments.config, None, arguments.build)
-    path, summary = job.finished()
+    job = prepare("nldm", arguments.config, None, arguments.build)
+    path, summary = job.finished(recheck=lambda folder: read_results(job, folder))
     signoff_report = job.build / SIGNOFF_REPORT
     if not signoff_report.is_file():
         raise report.ReportError(f"no signoff report {os.path.relpath(signoff_report)}: "
@@ -303,16 +390,14 @@ def write_report(arguments):
     return 0
 
 
-def report_folder(job, name, reuse, command_name):
-    """The run folder of a command that runs sessions for a report: (folder, work), the lock held. With reuse, work is
-    the last run's folder, unfinished or finished, and nothing is run."""
-    folder = runs.RunFolder(job.build, f"{job.key}-{name}").acquire(command_name)
+def report_folder(job, reuse, command_name):
+    """(folder, work) of a command that runs sessions for a report, the lock held. With reuse, work is the finished run
+    of the job's key and nothing is run. Otherwise work is a new, empty work folder."""
+    if not reuse:
+        require_tools()
+    folder = runs.RunFolder(job.build, job.key).acquire(command_name)
     try:
-        if reuse:
-            work = folder.work if folder.work.is_dir() else job.finished(folder.key)[0]
-        else:
-            require_tools()
-            work = folder.start()
+        work = job.finished()[0] if reuse else folder.start()
     except BaseException:
         folder.release()
         raise

@@ -1,5 +1,6 @@
 """Run folders: one writer at a time, and results put in place only when a run has finished."""
 
+import contextlib
 import datetime
 import fcntl
 import json
@@ -12,6 +13,8 @@ import time
 from pathlib import Path
 
 from .errors import BenchError
+
+LOCK_TRIES = 10
 
 
 class RunError(BenchError, RuntimeError):
@@ -31,28 +34,41 @@ class RunFolder:
         self.handle = None
 
     def acquire(self, command):
-        """Take the lock, or fail naming the process that holds it."""
-        self.runs.mkdir(parents=True, exist_ok=True)
-        handle = open(self.lock_path, "a+")
+        """Take the lock, or fail naming the process that holds it. A lock file is removed when it is released, so
+        a lock taken on a file that another process has removed since is dropped and taken again."""
         try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
+            self.runs.mkdir(parents=True, exist_ok=True)
+            for _ in range(LOCK_TRIES):
+                handle = open(self.lock_path, "a+")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.seek(0)
+                    holder = handle.read().strip() or "a process that has not written its name yet"
+                    handle.close()
+                    raise RunError(f"{self.path} is held by {holder}") from None
+                if _same_file(handle, self.lock_path):
+                    break
+                handle.close()
+            else:
+                raise RunError(f"{self.lock_path} was removed under this process {LOCK_TRIES} times in a row")
             handle.seek(0)
-            holder = handle.read().strip() or "a process that has not written its name yet"
-            handle.close()
-            raise RunError(f"{self.path} is held by {holder}") from None
-        handle.seek(0)
-        handle.truncate()
-        started = datetime.datetime.now().isoformat(timespec="seconds")
-        handle.write(f"process {os.getpid()} ({command}) since {started}\n")
-        handle.flush()
+            handle.truncate()
+            started = datetime.datetime.now().isoformat(timespec="seconds")
+            handle.write(f"process {os.getpid()} ({command}) since {started}\n")
+            handle.flush()
+        except OSError as error:
+            raise RunError(f"cannot write the build folder {self.runs.parent}: "
+                           f"{error.strerror or error} ({error.filename or self.runs})") from None
         self.handle = handle
         return self
 
     def release(self):
         if self.handle:
-            self.handle.seek(0)
-            self.handle.truncate()
+            # the file goes while the lock is held, so no other process can take it in between
+            with contextlib.suppress(FileNotFoundError):
+                if _same_file(self.handle, self.lock_path):
+                    self.lock_path.unlink()
             fcntl.flock(self.handle, fcntl.LOCK_UN)
             self.handle.close()
             self.handle = None
@@ -101,16 +117,25 @@ def swap(new, old):
             signal.pthread_sigmask(signal.SIG_SETMASK, previous)
 
 
-def finished(build, key):
-    """(folder, summary) of the last finished run of key."""
-    path = Path(build) / "runs" / key
-    summary = path / "run.json"
-    if not summary.is_file():
-        raise RunError(f"no finished run {key} in {path.parent}; `clvtbench run` makes one")
+def _same_file(handle, path):
     try:
-        return path, json.loads(summary.read_text())
+        return os.fstat(handle.fileno()).st_ino == os.stat(path).st_ino
+    except FileNotFoundError:
+        return False
+
+
+def summary(path):
+    """run.json of the finished run in path, or None where there is none."""
+    summary_path = Path(path) / "run.json"
+    if not summary_path.is_file():
+        return None
+    try:
+        found = json.loads(summary_path.read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise RunError(f"{summary} cannot be read: {error}") from None
+        raise RunError(f"{summary_path} cannot be read: {error}") from None
+    if not isinstance(found, dict):
+        raise RunError(f"{summary_path} cannot be read: it holds no table")
+    return found
 
 
 class Progress:

@@ -23,9 +23,9 @@ FRESH_TOLERANCE = 0.005
 DEFAULT_GMIN = 1e-12
 LEAKAGE_GMIN = 1e-15
 
-TIMING_FIELDS = ("kind", "corner", "vdd", "temp", "pin", "side", "edge", "slew", "load", "delay", "transition",
-                 "supply_charge", "input_charge", "start_current", "window", "step", "tries", "rss_kb")
-LEAKAGE_FIELDS = ("kind", "corner", "vdd", "temp", "state", "supply_current")
+TIMING_FIELDS = ("kind", "corner", "section", "vdd", "temp", "pin", "side", "edge", "slew", "load", "delay",
+                 "transition", "supply_charge", "input_charge", "start_current", "window", "step", "tries", "rss_kb")
+LEAKAGE_FIELDS = ("kind", "corner", "section", "vdd", "temp", "state", "supply_current")
 
 
 class PointError(SimulationError):
@@ -309,8 +309,9 @@ class NldmSession(PointSession):
             values, _ = measures(reply)
             if "supply_current" not in values:
                 raise PointError(f"{self.name} at {corner.name} leakage {name}: no supply current printed")
-            self.leakage.append({"kind": "leakage", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-                                 "state": name, "supply_current": values["supply_current"]})
+            self.leakage.append({"kind": "leakage", "corner": corner.name, "section": corner.section,
+                                 "vdd": corner.vdd, "temp": corner.temp, "state": name,
+                                 "supply_current": values["supply_current"]})
             self.point_done()
 
     def measure_point(self, corner, arc, side, point, neighbour, own=None):
@@ -322,8 +323,8 @@ class NldmSession(PointSession):
             point, setup, lambda stop: measure_lines(pin, out, point.edge, out_edge, corner.vdd, self.conventions, stop),
             stop, self.max_step(stop, own), ("supply_charge", "input_charge", "start_current"))
         scale = self.conventions["slew_derate_from_library"]
-        return {"kind": "timing", **dataclasses.asdict(point), "vdd": corner.vdd, "temp": corner.temp,
-                "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
+        return {"kind": "timing", **dataclasses.asdict(point), "section": corner.section, "vdd": corner.vdd,
+                "temp": corner.temp, "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
                 "supply_charge": values["supply_charge"], "input_charge": values["input_charge"],
                 "start_current": values["start_current"], "window": stop, "step": float(f"{step:.6g}"),
                 "tries": tries, "rss_kb": self.session.rss_kb()}

@@ -14,8 +14,9 @@ SWEEP = config.CONFIGS / "stages.toml"
 FAR = "far"
 SCOUT_STEPS = 200  # the scout only finds the time scale of the first point
 SCOUT_DOUBLINGS = 10
-STAGE_FIELDS = ("kind", "corner", "vdd", "temp", "ladder", "pin", "side", "edge", "slew", "delay", "transition",
-                "supply_charge", "window", "step", "tries", "timepoints", "seconds", "rss_kb", "peak_rss_kb")
+STAGE_FIELDS = ("kind", "corner", "section", "vdd", "temp", "ladder", "pin", "side", "edge", "slew", "delay",
+                "transition", "supply_charge", "window", "step", "tries", "timepoints", "seconds", "rss_kb",
+                "peak_rss_kb")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -222,8 +223,8 @@ class StageSession(PointSession):
             lambda stop: self.stage_lines(arc, point, out_edge, corner.vdd, stop), stop, self.max_step(stop, own),
             ("supply_charge", "timepoints"))
         scale = self.conventions["slew_derate_from_library"]
-        return {"kind": "stage", **dataclasses.asdict(point), "vdd": corner.vdd, "temp": corner.temp,
-                "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
+        return {"kind": "stage", **dataclasses.asdict(point), "section": corner.section, "vdd": corner.vdd,
+                "temp": corner.temp, "delay": values["delay"] * 1e9, "transition": values["transition"] * 1e9 * scale,
                 "supply_charge": values["supply_charge"], "window": stop, "step": float(f"{step:.6g}"), "tries": tries,
                 "timepoints": int(values["timepoints"]), "seconds": round(time.monotonic() - started, 3),
                 "rss_kb": self.session.rss_kb(), "peak_rss_kb": self.session.rss_kb("VmHWM")}

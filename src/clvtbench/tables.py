@@ -72,19 +72,39 @@ def check_point(row, conventions, where):
         raise ResultError(f"{where}: transition {row['transition']:g} ns is longer than the window of {row['window']:g} ns")
 
 
+def check_corner(row, corners, where):
+    """The vdd, temp and section of a row are exactly those of the corner it names, which is one of corners.
+
+    The bench writes them from the corner's own floats, so any difference at all is a row of another point."""
+    corner = next((corner for corner in corners if corner.name == row["corner"]), None)
+    if corner is None:
+        raise ResultError(f"{where}: corner {row['corner']!r} is not one of the corners given "
+                          f"({', '.join(corner.name for corner in corners) or 'none'})")
+    for key, unit in (("vdd", " V"), ("temp", " C"), ("section", "")):
+        if row.get(key) != getattr(corner, key):
+            raise ResultError(f"{where}: {key} is {row.get(key)!r}{unit}, not the {getattr(corner, key)!r}{unit} of "
+                              f"{corner.name}")
+
+
 # What a point draws, as a charge over its supply, must lie within these shares of its load plus the cell's
 # max_load (for a stage, the ladder and receivers in place of the load). The six cells at five corners drew -0.01 to
 # 0.56 of it from the supply and 0.003 to 0.061 through an input, so the limits catch a sign or a unit slip and no
 # value that a point can produce.
 CHARGE_SHARES = (-0.1, 2.0)
 
+# A source's branch current in ngspice is positive into its + terminal, so the charge that a source delivers is
+# negative in the file for the supply and a rising input, and positive for a falling input.
+DELIVERED = {"supply": -1, "rise": -1, "fall": 1}
 
-def check_charge(name, drawn, vdd, capacitance, where, least=CHARGE_SHARES[0]):
-    """A charge drawn (C, positive when the source delivers it) within CHARGE_SHARES of capacitance (pF) times vdd."""
-    low, high = least * capacitance * vdd * 1e-12, CHARGE_SHARES[1] * capacitance * vdd * 1e-12
-    if not low <= drawn <= high:
-        raise ResultError(f"{where}: {name} draws {drawn:.4g} C, outside {low:.4g} to {high:.4g} C "
-                          f"({least:g} to {CHARGE_SHARES[1]:g} times {capacitance:.4g} pF at {vdd:g} V)")
+
+def check_charge(name, value, sign, vdd, capacitance, where, least=CHARGE_SHARES[0]):
+    """A charge as the file gives it (C), within CHARGE_SHARES of capacitance (pF) times vdd in the direction of a
+    delivered charge, whose sign is sign. The bounds are stated in the file's sign too."""
+    shares = sorted((sign * least + 0.0, sign * CHARGE_SHARES[1] + 0.0))
+    low, high = (share * capacitance * vdd * 1e-12 for share in shares)
+    if not low <= value <= high:
+        raise ResultError(f"{where}: {name} is {value:.4g} C, outside {low:.4g} to {high:.4g} C "
+                          f"({shares[0]:g} to {shares[1]:g} times {capacitance:.4g} pF at {vdd:g} V)")
 
 
 def switching_charge(row):
@@ -95,22 +115,28 @@ def switching_charge(row):
 def check_timing_charges(row, max_load, where):
     """The supply's charge less its leakage over the window, and the input's charge, which must be drawn."""
     capacitance = row["load"] + max_load
-    check_charge("the supply less leakage", switching_charge(row), row["vdd"], capacitance, where)
-    drawn = -row["input_charge"] if row["edge"] == "rise" else row["input_charge"]
-    if not drawn > 0:
-        raise ResultError(f"{where}: the input draws {drawn:.4g} C on its {row['edge']}, not a positive charge")
-    check_charge("the input", drawn, row["vdd"], capacitance, where)
+    check_charge("supply_charge less start_current times window", -switching_charge(row), DELIVERED["supply"],
+                 row["vdd"], capacitance, where)
+
+    # the input source must deliver some charge on its edge
+    edge, charge = row["edge"], row["input_charge"]
+    sign = DELIVERED[edge]
+    if not sign * charge > 0:
+        raise ResultError(f"{where}: input_charge is {charge:.4g} C on a {edge} of the input, which must be "
+                          f"{'below' if sign < 0 else 'above'} 0 C")
+    check_charge(f"input_charge on a {edge} of the input", charge, sign, row["vdd"], capacitance, where, least=0.0)
 
 
-def read_points(path, plan, conventions, kind, numeric, point_of, charges):
+def read_points(path, plan, conventions, kind, numeric, point_of, charges, corners):
     """{point: row} for every planned point of one kind, from a result file; point_of makes a row's point, and
-    charges(row, where) checks its charges.
+    charges(row, where) checks its charges. Every row must be of one of corners.
 
     A missing, doubled or non-numeric row fails, and so does a value that its point cannot produce."""
     path = Path(path)
     found = {}
     for where, row in _rows(path, kind):
         values = {key: _number(row, key, where) for key in numeric}
+        check_corner(row | values, corners, where)
         check_point(row | values, conventions, where)
         charges(row | values, where)
         point = point_of(row | values)
@@ -125,28 +151,32 @@ def read_points(path, plan, conventions, kind, numeric, point_of, charges):
     return found
 
 
-def read_timing(path, plan, conventions, max_load):
-    """{Point: row} for every planned NLDM point, from the result file of a cell of the given max_load (pF)."""
+def read_timing(path, plan, conventions, max_load, corners):
+    """{Point: row} for every planned NLDM point, from the result file of a cell of the given max_load (pF), whose
+    rows are of the given corners."""
     return read_points(path, plan, conventions, "timing", NUMERIC,
                        lambda row: Point(row["corner"], row["pin"], row["side"], row["edge"], row["slew"], row["load"]),
-                       lambda row, where: check_timing_charges(row, max_load, where))
+                       lambda row, where: check_timing_charges(row, max_load, where), corners)
 
 
-def read_stage(path, plan, conventions, capacitance):
-    """{StagePoint: row} for every planned stage point, from a stage session's result file. capacitance (pF) is the
-    ladder's and the receivers' with the cell's max_load, and the whole stage's supply charge is held to it."""
+def read_stage(path, plan, conventions, capacitance, corners):
+    """{StagePoint: row} for every planned stage point, from a stage session's result file, whose rows are of the
+    given corners. capacitance (pF) is the ladder's and the receivers' with the cell's max_load, and the whole stage's
+    supply charge is held to it."""
     return read_points(path, plan, conventions, "stage", STAGE_NUMERIC,
                        lambda row: StagePoint(row["corner"], row["ladder"], row["pin"], row["side"], row["edge"],
                                               row["slew"]),
-                       lambda row, where: check_charge("the stage's supply", -row["supply_charge"], row["vdd"],
-                                                       capacitance, where))
+                       lambda row, where: check_charge("supply_charge", row["supply_charge"], DELIVERED["supply"],
+                                                       row["vdd"], capacitance, where),
+                       corners)
 
 
 def read_leakage(path, cell, corners):
-    """{(corner, state): supply current in A} for every input state at every corner."""
+    """{(corner, state): supply current in A} for every input state at every corner, from rows of those corners."""
     path = Path(path)
     found = {}
     for where, row in _rows(path, "leakage"):
+        check_corner(row | {key: _number(row, key, where) for key in ("vdd", "temp")}, corners, where)
         if (row["corner"], row["state"]) in found:
             raise ResultError(f"{where}: leakage of {row['corner']} {row['state']} appears twice")
         current = _number(row, "supply_current", where)

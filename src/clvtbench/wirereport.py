@@ -110,16 +110,34 @@ def sessions(job, sweep, ladder_map, coefficients, receiver, folder):
     return found
 
 
-def measure(job, folder, jobs, reuse=False):
+@dataclasses.dataclass
+class Plan:
+    sweep: stages.Sweep
+    layer: wires.Layer
+    coefficients: tuple
+    ladders: dict
+    sessions: dict  # ladder name or "quarter": StageSession
+
+
+def plan(job, folder):
+    """The report's sessions in folder, from the configuration files that the job keyed. Nothing is written."""
     sweep = stages.sweep()
     ladder_map = wires.ladders()
     layers = {ladder.layer.name: ladder.layer for ladder in ladder_map.values()}
     if len(layers) != 1:
         raise WireReportError(f"the ladders are drawn in {', '.join(layers)}; the report covers one layer")
     layer = next(iter(layers.values()))
-    coefficients = wires.coefficients(layer)
+    model, *values = job.layers[layer.name]
+    coefficients = None if values[0] is None else tuple(values)
     receiver = stages.receiver(sweep)
-    planned = sessions(job, sweep, ladder_map, coefficients, receiver, folder)
+    return Plan(sweep, layer, coefficients, ladder_map,
+                sessions(job, sweep, ladder_map, coefficients, receiver, folder))
+
+
+def measure(job, found, folder, jobs, reuse=False):
+    """Run the plan's sessions in folder or, with reuse, read back those of the finished run there."""
+    sweep, ladder_map, layer, coefficients, planned = (found.sweep, found.ladders, found.layer, found.coefficients,
+                                                       found.sessions)
 
     # each ladder alone at the report's temperatures
     values_path = folder / "ladders.json"
@@ -141,7 +159,7 @@ def measure(job, folder, jobs, reuse=False):
 
     rows, summaries = {}, {}
     for name, one in planned.items():
-        rows[name] = tables.read_stage(one.results, one.plan(), job.conventions, one.capacitance())
+        rows[name] = tables.read_stage(one.results, one.plan(), job.conventions, one.capacitance(), one.corners)
         try:
             summaries[name] = json.loads(one.summary_path.read_text())
         except (OSError, ValueError) as error:
@@ -300,10 +318,14 @@ def render(job, key, measured, cores, jobs):
 
 def command(arguments):
     """Run or, with --reuse, read back the report's sessions and write the report."""
-    job = runner.prepare(build=arguments.build)
+    job = runner.prepare("wires", build=arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
     cores = len(os.sched_getaffinity(0))
-    folder, work = runner.report_folder(job, "wires", arguments.reuse, "clvtbench wires-report")
+    found = plan(job, job.folder if arguments.reuse else runs.RunFolder(job.build, job.key).work)
+    if arguments.dry_run:
+        return runner.dry_run(job, [(f"{one.name} ({name})" if name == "quarter" else one.name, one.planned())
+                                    for name, one in found.sessions.items()], arguments.reuse, jobs)
+    folder, work = runner.report_folder(job, arguments.reuse, "clvtbench wires-report")
     with folder:
         if not arguments.reuse:
             (work / "machine.json").write_text(json.dumps({"cores": cores, "workers": jobs}) + "\n")
@@ -311,10 +333,10 @@ def command(arguments):
             machine = json.loads((work / "machine.json").read_text())
         except (OSError, ValueError) as error:
             raise WireReportError(f"{work / 'machine.json'} cannot be read: {error}") from None
-        measured = measure(job, work, jobs, arguments.reuse)
+        measured = measure(job, found, work, jobs, arguments.reuse)
         text = render(job, folder.key, measured, machine["cores"], machine["workers"])
         if work == folder.work:
-            folder.finish(job.summary() | {"key": folder.key, "date": datetime.date.today().isoformat()} | machine)
+            folder.finish(job.summary() | {"date": datetime.date.today().isoformat()} | machine)
     Path(arguments.out).write_text(text)
     print(text, end="")
     return 0

@@ -212,7 +212,7 @@ def coefficients(layer):
         elif directive == ".model" and len(words) > 1 and words[1].lower() == layer.model.lower():
             cards.append((number, card))
     if not cards:
-        raise WireError(f"{path} has no .model {layer.model} (layer {layer.name})")
+        raise WireError(f"{layer.source}: [layer.{layer.name}] model: {path} has no .model {layer.model}")
     if len(cards) > 1:
         raise WireError(f"{path} defines .model {layer.model} twice, on lines {cards[0][0]} and {cards[1][0]}")
 

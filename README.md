@@ -1,8 +1,8 @@
 # clvtbench
 
-clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read. For a change of model file, corner section or ngspice option, the bench will report how far stage delays moved and whether the temperature-inversion picture changed.
+clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether the temperature-inversion picture changed. That comparison is not built yet.
 
-This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Everything not built yet is listed in `signoff/pending`.
+This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values and times the slowest stage point on each ladder. The stage sweep over supply and temperature, the inversion voltages, the use-case Liberty with k factors, the adder's timed paths and the drift bench are not built, and each of them stands as a row of `signoff/pending` with the rest of the plan.
 
 ## Set-up and use
 
@@ -20,7 +20,7 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 
 | command | what it does |
 |---|---|
-| `clvtbench run` | characterises the cells in ngspice, one session per cell and model section, and writes the Liberty |
+| `clvtbench run` | characterises the cells in ngspice, one session per cell and model section, and writes the Liberty, or reuses the finished run of the same key and writes its Liberty again |
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
 | `clvtbench report` | writes `reports/cells.md` from the last finished run and signoff's report of it, with the ss_100C_1v40 tables compared with the kit's entry by entry |
 | `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there |
@@ -33,14 +33,14 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 
 | command | options |
 |---|---|
-| `run` | `--config FILE` (default `configs/reference.toml`), `--cells NAME ...` to work on some of the configured cells, `--jobs N` sessions side by side (default one a core, each session on one thread) |
+| `run` | `--config FILE` (default `configs/reference.toml`), `--cells NAME ...` to work on some of the configured cells, `--jobs N` sessions side by side (default one a core, each session on one thread), `--fresh` to run every session again although a finished run of the same key is there, `--dry-run` |
 | `liberty` | `--config FILE`, `--cells NAME ...` |
 | `report` | `--config FILE`, `--out FILE` (default `reports/cells.md`), with the ss_100C_1v40 histogram written beside it as `cells-ss_100C_1v40.png` |
-| `max-load` | cell names (default every configured cell), `--jobs N` (default one a core, at most one a cell) |
-| `step-study`, `wires-report` | `--jobs N`, `--out FILE` (default the report under `reports/`), `--reuse` to write the report again from the last run's folder instead of running its sessions |
+| `max-load` | cell names (default every configured cell), `--jobs N` (default one a core, at most one a cell), `--dry-run` |
+| `step-study`, `wires-report` | `--jobs N`, `--out FILE` (default the report under `reports/`), `--reuse` to write the report again from the last finished run instead of running its sessions, `--dry-run` |
 | `ladder-guard` | ladder names (default every configured ladder), `--strict` to exit 1 when a figure is past 0.1 % |
 
-`report` reads signoff's report, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads.
+`report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads.
 
 ### Run times
 
@@ -59,7 +59,26 @@ The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34ef
 
 ### Where results land
 
-A run is named by its configuration's name and hash, by the first twelve digits of a SHA-256 digest over the model file and every file it includes, and by the first twelve digits of a digest over every other input that shapes a row, for example `reference-23ac21e1e68b-d66d8b563af8-f600759c0acf`. The second digest covers `cells/`, `decks/`, `configs/cells.toml`, `corners.toml`, `ladders.toml` and `stages.toml`, the package's source, the maximum step's share and the thresholds read from the kit's Liberty. The modules that only read rows back and write Liberty, reports or the command line (`tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. A new release of the models at the same path, or a changed netlist, deck, ladder or line of the simulation code, therefore gets a run of its own. `run.json` in the run folder holds both hashes and both full digests, and `liberty`, `report` and `--reuse` read a run only when its digests are those of the tree. Every report and Liberty file names the run.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-a39bb350b804` for the NLDM run. The other kinds add their name (`-wires`, `-step-study` and `-max-load`).
+
+Each kind keys the package's source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
+
+| kind | made by | decks | configuration files |
+|---|---|---|---|
+| NLDM | `run` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml` |
+| max-load | `max-load` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml` |
+| step study | `step-study` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml` |
+| wires | `wires-report` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
+
+A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is.
+
+The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
+
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study` and `wires-report` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After a comment was edited in `configs/stages.toml`, for example, the NLDM run is still reused:
+
+DRY_RUN_EXAMPLE
+
+Every report and Liberty file names the run that made it.
 
 | path | contents |
 |---|---|
@@ -71,33 +90,40 @@ A run is named by its configuration's name and hash, by the first twelve digits 
 | `build/runs/<run>/run.json` | the run's summary, with every session's simulations, wall time, model file load and peak memory |
 | `build/runs/<run>/liberty/` | the Liberty of that run |
 | `build/liberty/clvtbench__<corner>.lib` | the Liberty that signoff reads, one file per corner, from the last finished run of every cell |
-| `build/runs/<run>-wires/` | the last run of `wires-report`: its stage sessions under `share/` and `quarter/`, and each ladder alone under `ladders/` |
-| `build/runs/<run>-step-study/` | the last run of `step-study`: one folder per share, with each cell's session |
-| `build/runs/<run>-max-load/` | the last run of `max-load`: each cell's load sweep, and the picks in `run.json` |
+| `build/runs/<run>-wires/` | the last finished run of `wires-report`: its stage sessions under `share/` and `quarter/`, and each ladder alone under `ladders/` |
+| `build/runs/<run>-step-study/` | the last finished run of `step-study`: one folder per share, with each cell's session |
+| `build/runs/<run>-max-load/` | the last finished run of `max-load`: each cell's load sweep, and the picks in `run.json` |
+| `build/signoff/stages/report.json` | signoff's report of the last `signoff run signoff/stages.toml`, which `report` reads |
+
+Here `<run>-wires` stands for the wires key, whose input digest is its own. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
 
 | column | unit | meaning |
 |---|---|---|
-| corner, vdd, temp | name, V, C | the PVT point |
+| corner, section, vdd, temp | name, name, V, C | the PVT point and its model section |
 | pin, side, edge | | the arc's input, the levels of the other inputs, the input's edge |
 | slew, load | ns, pF | input_net_transition and total_output_net_capacitance index |
 | delay, transition | ns | 50 % input to 50 % output, and the output's 20 to 80 % time, by the kit's thresholds |
-| supply_charge, input_charge | C | integral of the supply's and the input source's current over the window |
-| start_current | A | supply current at the start of the window |
-| window, tries | ns, count | the transient's length, and 1 plus the doublings it needed |
+| supply_charge | C | integral of the supply's branch current over the window, negative when the supply delivers charge |
+| input_charge | C | integral of the input source's branch current over the window, negative on a rising input and positive on a falling one |
+| start_current | A | supply branch current at the start of the window, negative |
+| window, step, tries | ns, ns, count | the transient's length, its maximum step, and 1 plus the doublings it needed |
 | rss_kb | kB | ngspice's resident memory after the point |
-| supply_current (leakage) | A | supply current at the operating point |
+| state (leakage) | | the level of every input |
+| supply_current (leakage) | A | supply branch current at the operating point, negative |
+
+ngspice gives a voltage source's branch current as positive into its + terminal, so a source that delivers charge has a negative branch current.
 
 A stage session's rows (kind `stage`) name the ladder instead of a load. Their delay runs from the input's 50 % point to the far end's, their transition is the far end's 20 to 80 % time, and their supply_charge is drawn by the whole stage, receivers included. They also give the transient's accepted time points (timepoints), the point's wall time with its doublings (seconds, s) and ngspice's high-water memory after it (peak_rss_kb, kB).
 
-Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line. So does a charge that the point cannot draw. The supply's charge less its leakage over the window must lie between -0.1 and 2 times the load plus the cell's max_load times the supply, and an input's charge must be drawn on its edge and stay under the same bound. A stage's supply charge is held to its ladder and the max_load of its cell and receiver in the same way. The six cells at five corners drew -0.01 to 0.56 of that from the supply and 0.003 to 0.061 through an input (run reference-23ac21e1e68b-d66d8b563af8-7d34efeef248), so the bound catches a sign or a unit and no value a point can produce. A leakage current must be drawn from the supply, that is negative.
+Every result is read back before a run counts as finished. A missing or doubled row, a value that is not a number, a supply, temperature or section other than its corner's, a delay earlier than the input ramp allows, a crossing past the end of the window or a transition that is not positive stops the run and names the file and line. So does a charge that the point cannot draw. The charge the supply delivers, less its leakage over the window, must lie between -0.1 and 2 times the load plus the cell's max_load times the supply, and an input's source must deliver charge on its edge and stay under the same bound. The message gives the charge as the file has it, with its bounds in the same sign. A stage's supply charge is held to its ladder and the max_load of its cell and receiver in the same way. The six cells at five corners drew -0.01 to 0.56 of that from the supply and 0.003 to 0.061 through an input (run reference-23ac21e1e68b-d66d8b563af8-7d34efeef248), so the bound catches a sign or a unit and no value a point can produce. A leakage current must be drawn from the supply, that is negative.
 
 ### Runs that stop
 
-A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`. A second `run` or `liberty` of the same configuration refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name ends in `-cells-` and a hash of the names. A failed run keeps its work folder, with every session's log, until the next run of that configuration starts. `max-load`, `step-study` and `wires-report` keep the same rules in their own run folders, and `ladder-guard` works in a temporary folder.
+A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study` and `wires-report` keep the same rules in their own run folders, and `ladder-guard` works in a temporary folder.
 
-SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file or a bad configuration is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
+SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file, a bad configuration or a build folder that cannot be written is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
 
-Sessions are started in order of points planned, most first, so that the longest (mux2i_1 in tt) does not set the tail. Each session prints a line when it starts and whenever it has done another tenth of its points.
+Sessions are started in order of points planned, most first, so that the longest (mux2i_1 in tt) does not set the tail. Each session of every command prints a line when it starts and whenever it has done another tenth of its points.
 
 ## Sign-off
 
