@@ -253,7 +253,7 @@ def test_a_dry_run_plans_without_touching_anything(quick, capsys):
     name = key(quick)
     assert out[0] == f"run key {name} (nldm)"
     assert out[1] == (f"{os.path.relpath(quick / 'runs' / name)}: the sessions below would run in "
-                      f"{os.path.relpath(quick / 'runs' / name)}.work on 2 workers and replace it when done; no "
+                      f"{os.path.relpath(quick / 'runs' / name)}.work, 2 side by side, and replace it when done; no "
                       "finished run is there yet")
     assert out[2] == "12 sessions planned, 17,440 points:"
     assert out[3] == "  sky130_fd_sc_hd__mux2i_1 tt: 4,640 points"

@@ -274,11 +274,11 @@ def dry_run(job, planned, reuse, jobs):
     """Print what a command would do, and start and write nothing: the run key, the folder it would read, whether
     that run is reused or its rows are checked again first, and the sessions planned with their points."""
     state, summary = job.state()
+    if reuse and state == "none":
+        raise runs.RunError(job.missing())
     where = os.path.relpath(job.folder)
     print(f"run key {job.key} ({job.kind.name})")
     if reuse:
-        if state == "none":
-            raise runs.RunError(job.missing())
         finished = f"{where}: finished {summary.get('finished', '?')}"
         if state == "reused":
             print(f"{finished}, would be reused")
@@ -289,7 +289,7 @@ def dry_run(job, planned, reuse, jobs):
     else:
         there = ("no finished run is there yet" if state == "none"
                  else f"it holds a run finished {summary.get('finished', '?')}")
-        print(f"{where}: the sessions below would run in {where}.work on {jobs} workers and replace it when done; "
+        print(f"{where}: the sessions below would run in {where}.work, {jobs} side by side, and replace it when done; "
               f"{there}")
     print(f"{len(planned)} sessions planned, {sum(count for _, count in planned):,} points:")
     for name, count in planned:
