@@ -243,8 +243,10 @@ def test_reuse_reads_the_finished_run_and_not_a_stale_work_folder(instant, tmp_p
     job = runner.prepare("step-study", build=instant)
 
     stale = stale_work(job)
+    finished = {path: path.read_bytes() for path in job.folder.rglob("*") if path.is_file()}
     assert study_command(instant, tmp_path / "again.md", "--reuse") == 0
     assert (tmp_path / "again.md").read_text() == (tmp_path / "first.md").read_text()
+    assert {path: path.read_bytes() for path in job.folder.rglob("*") if path.is_file()} == finished
 
     # a fresh run of the same key clears it before its first session
     started = []

@@ -202,3 +202,10 @@ def test_a_build_folder_that_is_a_file_fails_in_one_line(quick_wires, tmp_path, 
     error = capsys.readouterr().err
     assert error.startswith(f"error: cannot write the build folder {tmp_path / 'file'}: Not a directory")
     assert len(error.splitlines()) == 1
+
+
+def test_a_report_that_cannot_be_written_fails_in_one_line(quick_wires, tmp_path, capsys):
+    (tmp_path / "file").write_text("nokit\n")
+    assert wires_report(quick_wires, tmp_path / "file" / "wires.md") == 1
+    error = capsys.readouterr().err
+    assert error == f"error: [Errno 20] Not a directory: '{tmp_path / 'file' / 'wires.md'}'\n"
