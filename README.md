@@ -74,9 +74,16 @@ A configuration file is keyed by its parsed content, so a comment or a moved tab
 
 The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
-`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study` and `wires-report` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After a comment was edited in `configs/stages.toml`, for example, the NLDM run is still reused:
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study` and `wires-report` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After a comment was edited in `configs/stages.toml`, for example, the NLDM run of this release was still reused (the list of sessions is cut short here):
 
-DRY_RUN_EXAMPLE
+    $ clvtbench run --dry-run
+    run key reference-23ac21e1e68b-d66d8b563af8-2041d59d59dc (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-2041d59d59dc: finished 2026-12-20T16:59:40, would be reused
+    no session would run
+    12 sessions planned, 17,440 points:
+      sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
+      ...
+      sky130_fd_sc_hd__buf_8 ss: 194 points
 
 Every report and Liberty file names the run that made it.
 
