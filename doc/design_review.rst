@@ -145,7 +145,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - The run key held the configuration hash and the model-file digest only. A change of the ladder coupling from 1.0 to 0.5 fF (l900c falls from 2.70 to 2.25 pF) would keep the key, and a comparison would read the old sweep as the reference and blame about -17 % drift on the candidate. ``wires-report --reuse`` after a change of ``configs/ladders.toml`` set old measurements against new hand values and exited 0.
      - high
      - The key also carries a digest of every input that shapes a row. Since finding 24 each kind of run (NLDM, max-load, step study, wires) keys only what it reads: the package's source but for the modules that only read rows back and write files, the cell netlists, the step share, the kit's conventions, the ngspice release, and its own decks and configuration files. ``run.json`` holds the digest and the digest of every input, and a run is reused only when the digest is equal.
-     - tests/test_keys.py, which changes every keyed file of each kind in a copy of the tree and requires a new key (``test_every_keyed_file_moves_the_key``) and leaves the key alone for another kind's files (``test_a_file_of_another_kind_leaves_the_key_alone``), and tests/test_runner.py, which refuses a finished run whose digests differ (``test_a_run_of_other_inputs_is_not_reused``)
+     - tests/test_keys.py, which changes every keyed file of each kind in a copy of the tree and requires a new key (``test_every_keyed_file_moves_the_key``) and leaves the key alone for another kind's files (``test_a_file_of_another_kind_leaves_the_key_alone``) and for files beside the package's Python source, such as a patch's ``.orig`` (``test_only_python_source_is_keyed``), and tests/test_runner.py, which refuses a finished run whose digests differ (``test_a_run_of_other_inputs_is_not_reused``)
    * - 20
      - A cell left out of a use-case Liberty and listed as a known omission still fails signoff, which judges every cell of the library at every corner, so CI could never pass with a listed omission. The adder mapped with another corner's Liberty then cannot link.
      - high

@@ -149,6 +149,17 @@ def test_readers_are_named_by_path(tree):
         shutil.rmtree(extra.parent)
 
 
+@pytest.mark.parametrize("name, moves", [("tables.py.orig", False), ("session.py~", False), ("nokit.py", True)])
+def test_only_python_source_is_keyed(tree, name, moves):
+    before = digest("nldm", tree)
+    extra = tree / keys.SOURCE / name
+    extra.write_text("# nokit\n")
+    try:
+        assert (digest("nldm", tree) != before) == moves
+    finally:
+        extra.unlink()
+
+
 def test_a_reversed_temperature_list_needs_a_new_stage_key(tree):
     def reversed_temperatures(text):
         return text.replace("temperatures = [-40, 0, 25, 85, 125]", "temperatures = [125, 85, 25, 0, -40]")

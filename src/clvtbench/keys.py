@@ -84,8 +84,8 @@ def content_digest(path):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def _files(folder, root):
-    return sorted(file for file in folder.rglob("*") if file.is_file() and "__pycache__" not in file.parts
+def _files(folder, root, pattern="*"):
+    return sorted(file for file in folder.rglob(pattern) if file.is_file() and "__pycache__" not in file.parts
                   and file.relative_to(root).as_posix() not in READERS)
 
 
@@ -105,10 +105,11 @@ def inputs(kind, conventions, version, layer_coefficients=None, root=config.ROOT
     root = Path(root)
     found = {"ngspice": version, "conventions": json.dumps(conventions, sort_keys=True),
              "step_fraction": repr(session.STEP_FRACTION)}
-    for folder in (SOURCE, "cells"):
+    # the package's Python source only, so that a patch's .orig or an editor's backup leaves the key alone
+    for folder, pattern in ((SOURCE, "*.py"), ("cells", "*")):
         if not (root / folder).is_dir():
             raise config.ConfigError(f"input {root / folder} of the run key is missing")
-        for file in _files(root / folder, root):
+        for file in _files(root / folder, root, pattern):
             found[file.relative_to(root).as_posix()] = file_digest(file)
     for name in kind.decks + kind.configs:
         path = root / name
