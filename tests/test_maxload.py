@@ -100,10 +100,10 @@ A21OI = "sky130_fd_sc_hd__a21oi_1"
 def measured(values, failing=()):
     """A stand-in for maxload.measure whose sweep crosses 1.5 ns half a percent above the given load."""
 
-    def measure(cell, folder, loads, configuration, conventions, progress):
-        if cell.name in failing:
+    def measure(one):
+        if one.cell.name in failing:
             raise maxload.MaxLoadError("the heaviest load 5 pF has a worst transition of 1.2 ns")
-        load = values[cell.name]
+        load = values[one.cell.name]
         return maxload.pick(sweep([(load, 1.4), (load * 1.01, 1.6)]))
 
     return measure
@@ -199,12 +199,12 @@ def test_measure_picks_from_the_rows_read_back(monkeypatch, tmp_path):
     # Quick's transition is 0.01 ns plus 4 ns a pF, and it keeps no rows of its own in memory
     cell = config.cells(names=[INV])[0]
     monkeypatch.setattr(session, "NldmSession", Quick)
-    pick = maxload.measure(cell, tmp_path, (0.2, 0.3, 0.4, 0.5))
+    pick = maxload.measure(maxload.sweep_session(cell, tmp_path, (0.2, 0.3, 0.4, 0.5)))
     assert pick.below == (0.3, pytest.approx(1.21)) and pick.above == (0.4, pytest.approx(1.61))
 
     monkeypatch.setattr(session, "NldmSession", OffSupply)
     with pytest.raises(tables.ResultError) as caught:
-        maxload.measure(cell, tmp_path, (0.2, 0.3, 0.4, 0.5))
+        maxload.measure(maxload.sweep_session(cell, tmp_path, (0.2, 0.3, 0.4, 0.5)))
     assert str(caught.value) == f"{INV}.tt.csv line 2: vdd is 1.5 V, not the 1.8 V of tt_025C_1v80"
 
 
@@ -212,7 +212,7 @@ def test_measure_picks_from_the_rows_read_back(monkeypatch, tmp_path):
 def test_inv_4_measures_its_configured_max_load(tmp_path):
     cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
     loads = [load for load in config.geometric(*maxload.SWEEP) if 0.45 < load < 0.62]
-    pick = maxload.measure(cell, tmp_path, loads)
+    pick = maxload.measure(maxload.sweep_session(cell, tmp_path, loads))
     assert pick.max_load == cell.max_load == 0.56, pick
 
 

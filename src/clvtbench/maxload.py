@@ -103,12 +103,10 @@ def sweep_session(cell, folder, loads=None, configuration=None, conventions=None
                                conventions or kit.conventions(), Path(folder))
 
 
-def measure(cell, folder, loads=None, configuration=None, conventions=None, progress=None):
-    """Sweep cell's load in a session under folder and pick its max_load from the rows read back."""
-    one = sweep_session(cell, folder, loads, configuration, conventions)
-    one.progress = progress
+def measure(one):
+    """Run one cell's load sweep and pick its max_load from the rows read back."""
     one.run()
-    rows = tables.read_timing(one.results, one.plan(), one.conventions, cell.max_load, one.corners)
+    rows = tables.read_timing(one.results, one.plan(), one.conventions, one.cell.max_load, one.corners)
     return pick(list(rows.values()))
 
 
@@ -133,10 +131,9 @@ def command(arguments):
     job = runner.prepare("max-load", cells=arguments.cells or None, build=arguments.build)
     jobs = arguments.jobs or min(len(job.cells), len(os.sched_getaffinity(0)))
     first, last, points = SWEEP
-    planned = {cell.name: sweep_session(cell, runs.RunFolder(job.build, job.key).work, None, job.configuration,
-                                        job.conventions).planned() for cell in job.cells}
+    planned = [sweep_session(cell, job.work, None, job.configuration, job.conventions) for cell in job.cells]
     if arguments.dry_run:
-        return runner.dry_run(job, [(f"{name} at {CORNER}", count) for name, count in planned.items()], False, jobs)
+        return runner.dry_run(job, [(f"{one.cell.name} at {CORNER}", one.planned()) for one in planned], False, jobs)
     folder, work = runner.report_folder(job, False, "clvtbench max-load")
     with folder:
         print(f"max_load of {len(job.cells)} cells at {CORNER}, {SLEW:g} ns input, {LIMIT:g} ns limit, "
@@ -145,9 +142,9 @@ def command(arguments):
         # one ngspice process per cell
         failures, found = [], {}
         with ngspice.worker_pool(jobs) as pool:
-            futures = {pool.submit(measure, cell, work, None, job.configuration, job.conventions,
-                                   runs.Progress(f"{cell.name} at {CORNER}", planned[cell.name])): cell
-                       for cell in job.cells}
+            for one in planned:
+                one.progress = runs.Progress(f"{one.cell.name} at {CORNER}", one.planned())
+            futures = {pool.submit(measure, one): one.cell for one in planned}
             for future in concurrent.futures.as_completed(futures):
                 cell = futures[future]
                 try:

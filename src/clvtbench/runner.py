@@ -95,6 +95,10 @@ class Job:
         return self.build / "runs" / self.key
 
     @property
+    def work(self):
+        return runs.RunFolder(self.build, self.key).work
+
+    @property
     def library_folder(self):
         """Where signoff reads the Liberty: only a run of every cell writes there."""
         return self.build / "liberty"

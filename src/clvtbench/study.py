@@ -219,7 +219,7 @@ def command(arguments):
     """Run or, with --reuse, read back the study, write its report, and exit 1 when no share met the bound."""
     job = runner.prepare("step-study", build=arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
-    corners, planned = plan(job, job.folder if arguments.reuse else runs.RunFolder(job.build, job.key).work)
+    corners, planned = plan(job, job.folder if arguments.reuse else job.work)
     if arguments.dry_run:
         return runner.dry_run(job, [(label(one), one.planned()) for one in runner.longest_first(planned)],
                               arguments.reuse, jobs)

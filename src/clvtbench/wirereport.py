@@ -321,7 +321,7 @@ def command(arguments):
     job = runner.prepare("wires", build=arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
     cores = len(os.sched_getaffinity(0))
-    found = plan(job, job.folder if arguments.reuse else runs.RunFolder(job.build, job.key).work)
+    found = plan(job, job.folder if arguments.reuse else job.work)
     if arguments.dry_run:
         return runner.dry_run(job, [(f"{one.name} ({name})" if name == "quarter" else one.name, one.planned())
                                     for name, one in found.sessions.items()], arguments.reuse, jobs)

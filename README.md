@@ -59,7 +59,7 @@ The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34ef
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-0d738b7bd1fa` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study` and `-max-load`).
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-aa9f4425a2ba` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study` and `-max-load`).
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -77,8 +77,8 @@ The modules that only read rows back and write Liberty, reports or the command l
 `clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study` and `wires-report` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After a comment was edited in `configs/stages.toml`, for example, the NLDM run of this release was still reused (the list of sessions is cut short here):
 
     $ clvtbench run --dry-run
-    run key reference-23ac21e1e68b-d66d8b563af8-0d738b7bd1fa (nldm)
-    build/runs/reference-23ac21e1e68b-d66d8b563af8-0d738b7bd1fa: finished 2026-12-20T17:40:56, would be reused
+    run key reference-23ac21e1e68b-d66d8b563af8-aa9f4425a2ba (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-aa9f4425a2ba: finished 2026-12-20T18:26:39, would be reused
     no session would run
     12 sessions planned, 17,440 points:
       sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
