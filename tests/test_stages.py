@@ -430,3 +430,52 @@ def test_the_receiver_is_a_configured_cell_of_one_input(tmp_path, name, message)
 
 def test_the_committed_receiver():
     assert stages.receiver(stages.sweep()).name == INV_4
+
+
+# temperature limits and the CI sample
+
+@pytest.mark.parametrize("value", ["-40.001", "-41", "125.001", "126"])
+def test_sweep_refuses_a_temperature_past_the_models(tmp_path, value):
+    path = write_sweep(tmp_path / "stages.toml", temperatures=f"[25, {value}]")
+    with pytest.raises(config.ConfigError) as caught:
+        stages.sweep(path)
+    assert str(caught.value).startswith(f"{path}: temperatures must be a list of distinct values from -40 to 125 C")
+    assert value in str(caught.value)
+
+
+def test_sweep_takes_both_temperature_limits(tmp_path):
+    assert stages.sweep(write_sweep(tmp_path / "stages.toml", temperatures="[-40, 125]")).temperatures == (-40, 125)
+
+
+def write_sample(path, *entries):
+    """A sweep file with one [[sample]] table per entry, each a dict of TOML values."""
+    tables_text = "".join("\n[[sample]]\n" + "".join(f"{key} = {value}\n" for key, value in entry.items())
+                          for entry in entries)
+    write_sweep(path)
+    path.write_text(path.read_text() + tables_text)
+    return path
+
+
+def test_sweep_without_a_sample(tmp_path):
+    assert stages.sweep(write_sweep(tmp_path / "stages.toml")).sample == ()
+
+
+def test_sample_stages_in_file_order(tmp_path):
+    path = write_sample(tmp_path / "stages.toml", {"cell": f'"{INV_4}"', "ladders": '["l900", "l200"]'},
+                        {"cell": f'"{A21OI_1}"', "ladders": '["l200"]'})
+    assert stages.sweep(path).sample == ((INV_4, "l900"), (INV_4, "l200"), (A21OI_1, "l200"))
+
+
+@pytest.mark.parametrize("entries, message", [
+    ([{"cell": f'"{INV_4}"', "ladders": '["l200"]', "ladder": '"l900"'}], "sample number 1 has an unknown key ladder"),
+    ([{"cell": f'"{INV_4}"', "ladders": "[]"}], "sample number 1 ladders must be a non-empty list"),
+    ([{"cell": f'"{INV_4}"'}], "sample number 1 has no ladders"),
+    ([{"cell": f'"{INV_4}"', "ladders": '["l200", "l200"]'}], f"the sample names {INV_4} on l200 twice"),
+    ([{"cell": f'"{INV_4}"', "ladders": '["l200"]'}, {"cell": f'"{A21OI_1}"', "ladders": '["l200"]'},
+      {"cell": f'"{INV_4}"', "ladders": '["l900", "l200"]'}], f"the sample names {INV_4} on l200 twice"),
+], ids=["unknown-key", "no-ladders", "missing-ladders", "doubled-in-one", "doubled-across"])
+def test_a_bad_sample_fails(tmp_path, entries, message):
+    path = write_sample(tmp_path / "stages.toml", *entries)
+    with pytest.raises(config.ConfigError) as caught:
+        stages.sweep(path)
+    assert str(caught.value).startswith(f"{path}: {message}")

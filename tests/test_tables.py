@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from clvtbench import arcs, config, session, tables
+from clvtbench import arcs, config, session, stages, tables
 
 CORNER = config.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 HOT = config.Corner("tt_100C_1v80", "tt", 1.8, 100.0)
@@ -469,3 +469,94 @@ def test_leakage_is_drawn_from_the_supply(tmp_path, current, passes):
     else:
         with pytest.raises(tables.ResultError, match=f"line 3: supply_current {current:g} A is not drawn from the supply"):
             tables.read_leakage(path, cell, [CORNER])
+
+
+# stage tables of a gathered cell file
+
+STAGE_LADDERS = ("l200", "l900")
+STAGE_CORNERS = stages.stage_corners("tt", [0.9, 1.0, 1.8], [-40, 25, 125])
+STAGE_CAPACITANCE = {"l200": 1.0, "l900": 2.0}
+
+
+def stage_delay(vdd, temp, ladder, edge):
+    """A delay of its own at every point: slower at low supply, on l900 and on a falling input."""
+    ladder_part = 0.5 if ladder == "l900" else 0
+    edge_part = 0.01 if edge == "fall" else 0
+    return 0.1 + 0.3 * (1.8 - vdd) + 1e-4 * (temp + 40) + ladder_part + edge_part
+
+
+def stage_rows():
+    """Rows of inv_4 in the order a sweep gathers them: ladder by ladder, each in its session's loop order."""
+    found = []
+    for ladder in STAGE_LADDERS:
+        for corner in STAGE_CORNERS:
+            for edge in arcs.EDGES:
+                delay = stage_delay(corner.vdd, corner.temp, ladder, edge)
+                found.append({"kind": "stage", "corner": corner.name, "section": "tt", "vdd": corner.vdd,
+                              "temp": corner.temp, "ladder": ladder, "pin": "A", "side": "-", "edge": edge,
+                              "slew": 0.1, "delay": delay, "transition": delay / 2,
+                              "supply_charge": -0.5e-12 * corner.vdd, "window": 4.0, "step": 0.005, "tries": 1,
+                              "timepoints": 800, "seconds": 0.1, "rss_kb": 1000, "peak_rss_kb": 2000})
+    return found
+
+
+def write_stage_rows(path, rows):
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, stages.STAGE_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def read_stage_tables(path, capacitance=None):
+    cell = config.cells(names=["sky130_fd_sc_hd__inv_4"])[0]
+    return tables.stage_tables(path, cell, STAGE_LADDERS, STAGE_CORNERS, 0.1, CONVENTIONS,
+                               capacitance or STAGE_CAPACITANCE)
+
+
+def test_stage_tables_by_supply_then_temperature(tmp_path):
+    found = read_stage_tables(write_stage_rows(tmp_path / "inv_4.stages.csv", stage_rows()))
+    assert set(found) == {("A", "-", edge, ladder) for edge in arcs.EDGES for ladder in STAGE_LADDERS}
+    for (_, _, edge, ladder), table in found.items():
+        assert table.supplies == (0.9, 1.0, 1.8) and table.temperatures == (-40, 25, 125)
+        expected = tuple(tuple(stage_delay(vdd, temp, ladder, edge) for temp in table.temperatures)
+                         for vdd in table.supplies)
+        assert table.delay == expected
+        assert table.transition == tuple(tuple(value / 2 for value in row) for row in expected)
+        # inv_4 inverts
+        assert table.output_edge == {"rise": "fall", "fall": "rise"}[edge]
+        assert (table.edge, table.ladder) == (edge, ladder)
+
+
+def test_stage_tables_need_every_point(tmp_path):
+    rows = stage_rows()
+    gone = rows.pop(7)
+    with pytest.raises(tables.ResultError) as caught:
+        read_stage_tables(write_stage_rows(tmp_path / "inv_4.stages.csv", rows))
+    assert str(caught.value) == (f"inv_4.stages.csv: no row for {gone['corner']} {gone['ladder']} A {gone['edge']} "
+                                 "side - slew 0.1 ns")
+
+
+def test_stage_tables_refuse_a_doubled_point(tmp_path):
+    rows = stage_rows()
+    rows.append(rows[3])
+    with pytest.raises(tables.ResultError, match=f"^inv_4.stages.csv line {len(rows) + 1}: .* appears twice$"):
+        read_stage_tables(write_stage_rows(tmp_path / "inv_4.stages.csv", rows))
+
+
+def test_stage_tables_refuse_a_garbled_number(tmp_path):
+    rows = stage_rows()
+    rows[5]["delay"] = "0.2.1"
+    with pytest.raises(tables.ResultError) as caught:
+        read_stage_tables(write_stage_rows(tmp_path / "inv_4.stages.csv", rows))
+    assert str(caught.value) == "inv_4.stages.csv line 7: delay is '0.2.1', not a number"
+
+
+@pytest.mark.parametrize("capacitance, refused", [({"l200": 0.5, "l900": 2.0}, "l200"),
+                                                  ({"l200": 2.0, "l900": 0.5}, "l900")])
+def test_stage_tables_hold_each_ladder_to_its_own_capacitance(tmp_path, capacitance, refused):
+    # 1.5 pF times vdd is 0.75 of a 2 pF ladder's share, and 3 times a 0.5 pF one's, past the limit of 2
+    rows = [row | {"supply_charge": -1.5e-12 * row["vdd"]} for row in stage_rows()]
+    first = next(number for number, row in enumerate(rows, 2) if row["ladder"] == refused)
+    with pytest.raises(tables.ResultError, match=f"^inv_4.stages.csv line {first}: supply_charge is "):
+        read_stage_tables(write_stage_rows(tmp_path / "inv_4.stages.csv", rows), capacitance)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import config, guard, maxload, pending, runner, study, wirereport
+from . import config, guard, maxload, pending, runner, stagereport, study, sweep, wirereport
 
 
 def workers(text):
@@ -78,12 +78,42 @@ def parser():
         command.add_argument("--out", default=out)
         command.add_argument("--reuse", action="store_true", help=reuse)
         dry_run(command)
+
+    # stage sweep and inversion
+    def stage_choice(command):
+        command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+        build(command)
+        command.add_argument("--cells", nargs="+", help="cell names (default: every configured cell)")
+        command.add_argument("--ladders", nargs="+", help="ladder names (default: every configured ladder)")
+        command.add_argument("--sample", action="store_true",
+                             help="the CI sample that configs/stages.toml names, in place of --cells and --ladders")
+
+    command = add("sweep", "run every stage over the supplies and temperatures of configs/stages.toml, or reuse the "
+                           "finished run of its key")
+    stage_choice(command)
+    jobs(command)
+    dry_run(command)
+    command.add_argument("--fresh", action="store_true",
+                         help="run every session again although a finished run of the same key is there")
+    command.add_argument("--check-inversions", action="store_true",
+                         help="check every inversion voltage of the run by fresh decks either side of it")
+
+    command = add("inversion-check", f"check one inversion of each output edge on {sweep.CI_LADDER} in the finished "
+                                     "sample run by fresh decks, and print the figures that signoff reads")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    jobs(command)
+
+    command = add("stages-report", "write reports/stages.md from a finished sweep run")
+    stage_choice(command)
+    command.add_argument("--out", default=stagereport.REPORT)
     return top
 
 
 ACTIONS = {"run": runner.characterise, "liberty": runner.rewrite, "report": runner.write_report,
            "max-load": maxload.command, "ladder-guard": guard.command, "step-study": study.command,
-           "wires-report": wirereport.command}
+           "wires-report": wirereport.command, "sweep": sweep.command, "inversion-check": sweep.check_command,
+           "stages-report": stagereport.command}
 
 
 def main(argv=None):

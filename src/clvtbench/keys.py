@@ -16,8 +16,8 @@ SOURCE = "src/clvtbench"
 # Modules that only read rows back and write Liberty, reports or the command line. They are left out of every key,
 # so that `clvtbench liberty` can write again from a finished run after a writer has changed, and a run made with
 # other readers is read back through today's checks before it is reused.
-READERS = tuple(f"{SOURCE}/{name}" for name in ("cli.py", "kitcompare.py", "liberty.py", "model.py", "pending.py",
-                                                 "report.py", "tables.py"))
+READERS = tuple(f"{SOURCE}/{name}" for name in ("cli.py", "inversion.py", "kitcompare.py", "liberty.py", "model.py",
+                                                 "pending.py", "report.py", "stagereport.py", "tables.py"))
 VERSION = re.compile(r"\bngspice-\S+")
 
 
@@ -40,12 +40,13 @@ class Kind:
 
 NLDM_DECKS = ("decks/nldm.sp", "decks/point.sp")
 NLDM_CONFIGS = ("configs/cells.toml", "configs/corners.toml")
+STAGE_CONFIGS = ("configs/cells.toml", "configs/ladders.toml", "configs/stages.toml")
 KINDS = {kind.name: kind for kind in (
     Kind("nldm", "", "clvtbench run", NLDM_DECKS, NLDM_CONFIGS),
     Kind("max-load", "-max-load", "clvtbench max-load", NLDM_DECKS, NLDM_CONFIGS),
     Kind("step-study", "-step-study", "clvtbench step-study", NLDM_DECKS, NLDM_CONFIGS),
-    Kind("wires", "-wires", "clvtbench wires-report", ("decks/stage.sp",),
-         ("configs/cells.toml", "configs/ladders.toml", "configs/stages.toml"), ladders=True),
+    Kind("wires", "-wires", "clvtbench wires-report", ("decks/stage.sp",), STAGE_CONFIGS, ladders=True),
+    Kind("sweep", "-sweep", "clvtbench sweep", ("decks/stage.sp",), STAGE_CONFIGS, ladders=True),
 )}
 
 

@@ -77,6 +77,7 @@ class Job:
     readers: str  # digest of the modules that read rows back
     build: Path
     layers: dict = dataclasses.field(default_factory=dict)  # {layer: (model, tc1, tc2, tref)} where the kind keys them
+    stages: tuple = ()  # (cell, ladder) names of every stage of a sweep
 
     @property
     def inputs(self):
@@ -85,7 +86,10 @@ class Job:
     @property
     def key(self):
         key = f"{self.configuration.run_name}-{self.models[:12]}-{self.inputs[:12]}"
-        if self.subset:
+        if self.subset and self.stages:
+            names = " ".join(sorted(f"{cell}.{ladder}" for cell, ladder in self.stages))
+            key += "-stages-" + hashlib.sha256(names.encode()).hexdigest()[:8]
+        elif self.subset:
             names = " ".join(sorted(cell.name for cell in self.cells))
             key += "-cells-" + hashlib.sha256(names.encode()).hexdigest()[:8]
         return key + self.kind.suffix
@@ -108,7 +112,8 @@ class Job:
         return {"kind": self.kind.name, "configuration": self.configuration.run_name, "hash": self.configuration.hash,
                 "models": self.models, "model_files": self.model_files, "inputs": self.inputs,
                 "input_items": self.items, "readers": self.readers, "key": self.key,
-                "cells": [cell.name for cell in self.cells]}
+                "cells": [cell.name for cell in self.cells]} | (
+                    {"stages": [f"{cell}.{ladder}" for cell, ladder in self.stages]} if self.stages else {})
 
     def finished(self, recheck=None):
         """(folder, summary) of the finished run of the job's key. Where that run was read back by other readers
@@ -161,6 +166,7 @@ class Job:
             if (isinstance(summary, dict) and summary.get("kind") == self.kind.name
                     and summary.get("configuration") == self.configuration.run_name
                     and summary.get("cells") == [cell.name for cell in self.cells]
+                    and summary.get("stages", []) == [f"{cell}.{ladder}" for cell, ladder in self.stages]
                     and path.parent.name != self.key):
                 found.append((str(summary.get("finished", "")), path.parent.name, summary))
         if not found:

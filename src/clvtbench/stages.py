@@ -14,6 +14,8 @@ SWEEP = config.CONFIGS / "stages.toml"
 FAR = "far"
 SCOUT_STEPS = 200  # the scout only finds the time scale of the first point
 SCOUT_DOUBLINGS = 10
+# the temperatures that the kit's models are qualified over, in C
+TEMPERATURE_LIMITS = (-40, 125)
 STAGE_FIELDS = ("kind", "corner", "section", "vdd", "temp", "ladder", "pin", "side", "edge", "slew", "delay",
                 "transition", "supply_charge", "window", "step", "tries", "timepoints", "seconds", "rss_kb",
                 "peak_rss_kb")
@@ -25,6 +27,7 @@ class Sweep:
     temperatures: tuple  # C, in loop order
     slew: float  # ns
     receiver: str
+    sample: tuple = ()  # (cell, ladder) of every stage of the CI sample, as configured
 
 
 def sweep(path=SWEEP):
@@ -41,7 +44,7 @@ def sweep(path=SWEEP):
         return tuple(float(value) for value in values)
 
     supplies = numbers("supplies", " V", 0.5, 2.5)
-    temperatures = numbers("temperatures", " C", -60, 175)
+    temperatures = numbers("temperatures", " C", *TEMPERATURE_LIMITS)
 
     # points are named to 10 mV and 1 C
     for key, values, scale, unit in (("supplies", supplies, 100, "10 mV"), ("temperatures", temperatures, 1, "1 C")):
@@ -49,7 +52,19 @@ def sweep(path=SWEEP):
             raise ConfigError(f"{path}: {key} must be whole multiples of {unit}, not {off[0]:g}")
     slew = float(_get(path, table, "", "slew", "a number", " of ns", ("above 0 ns", lambda value: value > 0)))
     receiver = _get(path, table, "", "receiver", "a string")
-    return Sweep(supplies, temperatures, slew, receiver)
+
+    # the CI sample
+    sample = []
+    for number, entry in enumerate(_get(path, table, "", "sample", "a list of tables", default=[]), 1):
+        where = f"sample number {number}"
+        if unknown := sorted(set(entry) - {"cell", "ladders"}):
+            raise ConfigError(f"{path}: {where} has an unknown key {unknown[0]}")
+        cell = _get(path, entry, where, "cell", "a string")
+        ladders = _get(path, entry, where, "ladders", "a list of strings", rule=("a non-empty list", bool))
+        sample += [(cell, ladder) for ladder in ladders]
+    if twice := sorted({stage for stage in sample if sample.count(stage) > 1}):
+        raise ConfigError(f"{path}: the sample names {twice[0][0]} on {twice[0][1]} twice")
+    return Sweep(supplies, temperatures, slew, receiver, tuple(sample))
 
 
 def receiver(sweep, path=SWEEP, cell_list=None):

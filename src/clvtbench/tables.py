@@ -1,6 +1,7 @@
 """Result files read back and checked, and turned into NLDM tables with the slowest side state."""
 
 import csv
+import dataclasses
 import math
 from pathlib import Path
 
@@ -160,15 +161,73 @@ def read_timing(path, plan, conventions, max_load, corners):
 
 
 def read_stage(path, plan, conventions, capacitance, corners):
-    """{StagePoint: row} for every planned stage point, from a stage session's result file, whose rows are of the
-    given corners. capacitance (pF) is the ladder's and the receivers' with the cell's max_load, and the whole stage's
-    supply charge is held to it."""
+    """{StagePoint: row} for every planned stage point, from a stage result file, whose rows are of the given corners.
+    capacitance (pF) is the ladder's and the receivers' with the cell's max_load, or {ladder: that} for a file of
+    several ladders, and the whole stage's supply charge is held to it."""
+
+    def charges(row, where):
+        if isinstance(capacitance, dict):
+            if row["ladder"] not in capacitance:
+                raise ResultError(f"{where}: ladder {row['ladder']!r} is not one of {', '.join(capacitance)}")
+            held = capacitance[row["ladder"]]
+        else:
+            held = capacitance
+        check_charge("supply_charge", row["supply_charge"], DELIVERED["supply"], row["vdd"], held, where)
+
     return read_points(path, plan, conventions, "stage", STAGE_NUMERIC,
                        lambda row: StagePoint(row["corner"], row["ladder"], row["pin"], row["side"], row["edge"],
                                               row["slew"]),
-                       lambda row, where: check_charge("supply_charge", row["supply_charge"], DELIVERED["supply"],
-                                                       row["vdd"], capacitance, where),
-                       corners)
+                       charges, corners)
+
+
+@dataclasses.dataclass(frozen=True)
+class StageTable:
+    """Delay and far-end slew of one arc, side state, input edge and ladder over supply and temperature, in ns, each
+    indexed [supply][temperature] with both axes ascending."""
+
+    cell: str
+    pin: str
+    side: str
+    edge: str  # of the input
+    output_edge: str
+    ladder: str
+    supplies: tuple  # V
+    temperatures: tuple  # C
+    delay: tuple
+    transition: tuple
+
+    @property
+    def name(self):
+        side = f" side {self.side}" if self.side != "-" else ""
+        return f"{self.cell} {self.pin} {self.edge}{side} on {self.ladder}"
+
+
+def stage_tables(path, cell, ladders, corners, slew, conventions, capacitance):
+    """{(pin, side, input edge, ladder): StageTable} of one cell, from its gathered result file, whose rows must be
+    exactly every arc, side state and edge of the cell on each of ladders at every one of corners, with input slew
+    slew. The report, the inversion and the drift bench all read stage rows through this."""
+    plan = [StagePoint(corner.name, ladder, arc.pin, side, edge, slew)
+            for ladder in ladders for corner in corners for arc in cell.arcs for side in arc.side_names()
+            for edge in arcs.EDGES]
+    rows = read_stage(path, plan, conventions, capacitance, corners)
+    supplies = tuple(sorted({corner.vdd for corner in corners}))
+    temperatures = tuple(sorted({corner.temp for corner in corners}))
+    by_point = {(corner.vdd, corner.temp): corner.name for corner in corners}
+    if len(by_point) != len(supplies) * len(temperatures):
+        raise ResultError(f"{Path(path).name}: the corners do not make a grid of every supply at every temperature")
+    found = {}
+    for ladder in ladders:
+        for arc in cell.arcs:
+            for side in arc.side_names():
+                for edge in arcs.EDGES:
+                    def grid(key):
+                        return tuple(tuple(rows[StagePoint(by_point[vdd, temp], ladder, arc.pin, side, edge, slew)][key]
+                                           for temp in temperatures) for vdd in supplies)
+                    out = arcs.output_edge(cell.function, arc.pin, arcs.side_levels(side), edge)
+                    found[arc.pin, side, edge, ladder] = StageTable(cell.name, arc.pin, side, edge, out, ladder,
+                                                                    supplies, temperatures, grid("delay"),
+                                                                    grid("transition"))
+    return found
 
 
 def read_leakage(path, cell, corners):

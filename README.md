@@ -1,8 +1,8 @@
 # clvtbench
 
-clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether the temperature-inversion picture changed. That comparison is not built yet.
+clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read. It sweeps every cell driving four RC ladders over supply and temperature and finds the supply at which each arc's temperature slope changes sign. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether that temperature-inversion picture changed. That comparison is not built yet.
 
-This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values and times the slowest stage point on each ladder. The stage sweep over supply and temperature, the inversion voltages, the use-case Liberty with k factors, the adder's timed paths and the drift bench are not built, and each of them stands as a row of `signoff/pending` with the rest of the plan.
+This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. The use-case Liberty with k factors, the adder's timed paths and the drift bench are not built, and each of them stands as a row of `signoff/pending` with the rest of the plan.
 
 ## Set-up and use
 
@@ -28,6 +28,9 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
 | `clvtbench ladder-guard` | measures each RC ladder's resistance and capacitance in ngspice at -40 and 125 C against the hand values |
 | `clvtbench wires-report` | runs a21oi_1 B1 on every ladder in stage sessions, checks the step on l900 and writes `reports/wires.md` with the budget of the stage sweep |
+| `clvtbench sweep` | runs every stage (a cell driving a ladder) over the supplies and temperatures of `configs/stages.toml`, one session per stage, and gathers each cell's rows into one result file, or reuses the finished run of the same key |
+| `clvtbench inversion-check` | reruns one inversion voltage of each output edge on l200 in the finished sample sweep from fresh decks, and prints the figures that signoff reads |
+| `clvtbench stages-report` | writes `reports/stages.md` from a finished sweep, with the inversion table, a plot of the temperature slope for each ladder and two stage tables |
 
 Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `build/`). The other options are these.
 
@@ -39,8 +42,11 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 | `max-load` | cell names (default every configured cell), `--jobs N` (default one a core, at most one a cell), `--dry-run` |
 | `step-study`, `wires-report` | `--jobs N`, `--out FILE` (default the report under `reports/`), `--reuse` to write the report again from the last finished run instead of running its sessions, `--dry-run` |
 | `ladder-guard` | ladder names (default every configured ladder), `--strict` to exit 1 when a figure is past 0.1 % |
+| `sweep` | `--config FILE`, `--cells NAME ...`, `--ladders NAME ...`, `--sample` for the CI sample that `configs/stages.toml` names in place of `--cells` and `--ladders`, `--jobs N`, `--fresh`, `--check-inversions` to rerun every inversion of the run from fresh decks, `--dry-run` |
+| `inversion-check` | `--config FILE`, `--jobs N` |
+| `stages-report` | `--config FILE`, `--cells`, `--ladders` or `--sample` to name the run as for `sweep` (default the full sweep), `--out FILE` (default `reports/stages.md`), with the plots written beside it as `stages-<ladder>.png` |
 
-`report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads.
+`report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads, and so does `inversion-check` (`sign_mismatches = N` and `checked = N`), which reads the finished sample sweep. `sweep --check-inversions` prints every inversion with the slopes of its fresh decks, and exits 1 when any slope has another sign than its bracket end.
 
 ### Run times
 
@@ -54,12 +60,13 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench wires-report` | 7 min 48 s | 2 min 48 s |
 | `clvtbench max-load` | 4 min 10 s | 1 min 11 s |
 | `clvtbench ladder-guard` | 1.0 s | not measured |
+| `clvtbench sweep` | not measured | 33 min 28 s, and 16 min 44 s more with `--check-inversions` |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. CI runs the tests, the main job and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-5adbacfb811c-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (33 min 19 s). With eight sessions side by side a point cost 1.5 to 2 times what `reports/wires.md` measured, so the sweep took twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample`) took 5 min 52 s on two cores, while the full sweep's last session ran beside it. CI runs the tests, the main job, the sample and signoff on two cores.
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-aa9f4425a2ba` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study` and `-max-load`).
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-538f93a61b61` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load` and `-sweep`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-5adbacfb811c-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -69,16 +76,17 @@ Each kind keys the package's Python source, the cell netlists, the maximum step'
 | max-load | `max-load` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml` |
 | step study | `step-study` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml` |
 | wires | `wires-report` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
+| sweep | `sweep` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
 
 A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is.
 
 The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
-`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study` and `wires-report` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After a comment was edited in `configs/stages.toml`, for example, the NLDM run of this release was still reused (the list of sessions is cut short here):
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report` and `sweep` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the stage report's writer was edited, for example, the NLDM run of this release would still be reused, once its rows had been read back through today's checks (the list of sessions is cut short here):
 
     $ clvtbench run --dry-run
-    run key reference-23ac21e1e68b-d66d8b563af8-aa9f4425a2ba (nldm)
-    build/runs/reference-23ac21e1e68b-d66d8b563af8-aa9f4425a2ba: finished 2026-12-20T18:26:39, would be reused
+    run key reference-23ac21e1e68b-d66d8b563af8-538f93a61b61 (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-538f93a61b61: finished 2026-12-20T20:30:22, would be reused once its rows pass today's checks, because it was read back by other readers (digest cd7873056f4e, now 596a499b1073)
     no session would run
     12 sessions planned, 17,440 points:
       sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
@@ -100,9 +108,12 @@ Every report and Liberty file names the run that made it.
 | `build/runs/<run>-wires/` | the last finished run of `wires-report`: its stage sessions under `share/` and `quarter/`, and each ladder alone under `ladders/` |
 | `build/runs/<run>-step-study/` | the last finished run of `step-study`: one folder per share, with each cell's session |
 | `build/runs/<run>-max-load/` | the last finished run of `max-load`: each cell's load sweep, and the picks in `run.json` |
+| `build/runs/<run>-sweep/<cell>.<ladder>/`, `.csv`, `.json` | one stage session's folder, rows and summary |
+| `build/runs/<run>-sweep/<cell>.stages.csv` | every row of the cell's stages, gathered once all of them had finished and been read back |
+| `build/runs/<run>-sweep/inversions.json`, `inversions/` | the check of every inversion by fresh decks, written by `sweep --check-inversions`, and its decks |
 | `build/signoff/stages/report.json` | signoff's report of the last `signoff run signoff/stages.toml`, which `report` reads |
 
-Here `<run>-wires` stands for the wires key, whose input digest is its own. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
+Here `<run>-wires` and `<run>-sweep` stand for the wires and sweep keys, whose input digests are their own. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
 
 | column | unit | meaning |
 |---|---|---|
@@ -126,15 +137,15 @@ Every result is read back before a run counts as finished. A missing or doubled 
 
 ### Runs that stop
 
-A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study` and `wires-report` keep the same rules in their own run folders, and `ladder-guard` works in a temporary folder.
+A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study`, `wires-report` and `sweep` keep the same rules in their own run folders. `ladder-guard` and `inversion-check` work in a temporary folder. `sweep --check-inversions` on a finished run writes its check into that run under its lock, and leaves the rows as they were.
 
 SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file, a bad configuration or a build folder that cannot be written is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
 
-Sessions are started in order of points planned, most first, so that the longest (mux2i_1 in tt) does not set the tail. Each session of every command prints a line when it starts and whenever it has done another tenth of its points.
+Sessions are started in order of points planned, most first, so that the longest (mux2i_1 in tt) does not set the tail. A sweep orders its sessions by their points times the time per point that `reports/wires.md` measured on their ladder, so that mux2i_1 on l900c starts first. Each session of every command prints a line when it starts and whenever it has done another tenth of its points.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, runs the tests, the main job, the pending list and `signoff run` whole.
+`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, runs the tests, the main job, the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
 
 ## Method
 
@@ -146,6 +157,14 @@ The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm a
 
 A stage is a cell driving a ladder whose far end feeds our inv_4 (`decks/stage.sp`). On l200c and l900c the quiet neighbour line is held low at its near end by an inv_4 with its input tied high, and its far end feeds another inv_4. A stage session shares the NLDM session's loop: it loads the model file once and runs every supply and temperature of `configs/stages.toml` with `alter` and `option temp`, each temperature from its highest supply down, so that every point's window and step come from the same arc, side state and edge at the next higher supply. The highest supply of a temperature takes the highest supply of the temperature before. The first point of a session has no faster point, so a coarse scout run finds its time scale, starting from four times the ladder's own Elmore delay and doubling until the far end crosses. Only the input, the far end and the supply are saved. The stage input is a straight ramp of 0.1 ns (20 to 80 %) at every supply and temperature, so that a move of the stage delay comes from the cell and the wire and not from the edge that reaches it. `reports/wires.md` gives the slowest stage point timed, the step checked on l900 at its slowest and fastest points, and the budget of the full sweep.
 
+The stage sweep (`clvtbench sweep`) runs every arc, side state and input edge of the six cells on each of the four ladders, at the 16 supplies and five temperatures of `configs/stages.toml` (0.90 to 1.30 V in 50 mV steps, 1.40 to 1.90 V in 100 mV steps and 1.95 V, at -40, 0, 25, 85 and 125 C). The file refuses a temperature outside the models' -40 to 125 C. Each stage runs in a session of its own, which departs from one session per cell: a deck holding all four ladders would pay for all of them on every `tran`, and one `tran` stepped finely enough for l200 would cost about 6.7 times the four stages run apart. Every supply and temperature of a stage still runs in one session, so no comparison across supply or temperature crosses sessions. Once every stage of a cell has finished and been read back, its rows are gathered into `<cell>.stages.csv`. The report, the inversion and the drift bench read that file through one function, which checks every row and arranges the delay and the far-end slew as a table of 16 supplies by 5 temperatures for each arc, side state, edge and ladder.
+
+The temperature slope S(V) of a table at one supply is the least-squares slope of its delay against the five temperatures. Where S changes sign between neighbouring grid supplies V_i and V_i+1, the inversion voltage is V_i + (V_i+1 - V_i) S(V_i) / (S(V_i) - S(V_i+1)), reported with its bracket and both slopes. A slope of exactly zero at a grid supply is a crossing at that supply, bracketed by its neighbours on the grid. A table that never changes sign is reported as slower when hot or slower when cold, and one with several changes lists each. Every side state keeps its own table and inversion, so a side state whose slope differs is never hidden behind the slowest one.
+
+Each inversion voltage is checked by a second simulation. Fresh decks, each its own ngspice process with `.temp` and plain sources and no `alter`, run the stage a quarter of the bracket below and above the voltage at the five temperatures, and the least-squares slopes there must have the signs of the bracket's lower and upper ends. A fresh point takes the window of the slower bracket end at its temperature and the step of the faster one, by the session's own rule. Ten decks cost about 100 s of core time, so `sweep --check-inversions` checks every inversion of a full sweep, while CI checks only the first inversion of each output edge on l200 in its sample (inv_4 on all four ladders and a21oi_1 on l200). In that sample only falling outputs invert on l200, so CI checks one inversion.
+
+In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-5adbacfb811c-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
+
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
 | path | contents |
@@ -153,7 +172,7 @@ Thresholds, slew derate and units are read at run time from the header of the ki
 | `cells/` | our transistor netlists |
 | `decks/` | SPICE deck templates |
 | `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out, ladders and the stage sweep |
-| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, report, pending list |
+| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, the stage sweep, inversion, reports, pending list |
 | `signoff/` | the signoff configuration and the pending list |
 | `liberty/` | committed copies of the Liberty of the last run, held equal to the built ones by signoff |
 | `reports/` | short reports, each naming the run that made it |
