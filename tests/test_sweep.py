@@ -196,3 +196,13 @@ def test_the_sample_takes_no_cells(tmp_path):
 def test_an_unknown_ladder_is_named(tmp_path):
     with pytest.raises(config.ConfigError, match="no ladder l300 in ladders.toml"):
         sweep.prepare(ladders=["l200", "l300"], build=tmp_path)
+
+
+@pytest.mark.parametrize("choice, command", [
+    ({}, "clvtbench sweep"),
+    ({"sample": True}, "clvtbench sweep --sample"),
+    ({"cells": [INV_4], "ladders": ["l200", "l900"]}, f"clvtbench sweep --cells {INV_4} --ladders l200 l900"),
+])
+def test_a_missing_run_names_the_command_that_makes_it(tmp_path, choice, command):
+    job, _ = sweep.prepare(build=tmp_path, **choice)
+    assert f"`{command}` makes one" in job.missing()

@@ -187,6 +187,24 @@ def test_checked_inversions_that_agree(build, capsys, monkeypatch):
     assert "\n10 inversions checked by fresh decks, 0 with a slope sign that disagrees\n" in capsys.readouterr().out
 
 
+def test_a_check_that_cannot_run_fails_and_keeps_the_finished_sweep(build, capsys, monkeypatch):
+    def broken(job, plan, point, folder):
+        raise ngspice.SimulationError(f"fresh deck at {point.vdd:.4f} V: ngspice exited with code 1")
+
+    monkeypatch.setattr(sweep, "fresh_delay", broken)
+    assert sample_sweep(build, "--check-inversions") == 1
+    job, _ = sample_job(build)
+    assert (job.folder / "run.json").is_file() and not (job.folder / sweep.CHECKS).exists()
+    assert capsys.readouterr().err.startswith("error: fresh deck at ")
+
+    # the rows are reused and only the check runs again
+    monkeypatch.setattr(sweep, "fresh_delay", fresh())
+    assert sample_sweep(build, "--check-inversions") == 0
+    assert FakeStage.ran.count(f"{INV_4}.l200") == 1
+    stored = json.loads((job.folder / sweep.CHECKS).read_text())
+    assert len(stored["checked"]) == CROSSINGS and stored["workers"] == 2 and stored["seconds"] >= 0
+
+
 def test_checked_inversions_that_disagree_fail_the_sweep(build, capsys, monkeypatch):
     monkeypatch.setattr(sweep, "fresh_delay", fresh(wrong=lambda table: table.cell == A21OI_1))
     assert sample_sweep(build, "--check-inversions") == 1
@@ -225,11 +243,11 @@ def test_the_ci_check_counts_one_crossing_of_each_output_edge(build, capsys, mon
     assert sum(line.endswith("SIGNS DISAGREE") for line in described) == mismatches
 
 
-def test_the_ci_check_without_a_sample_run_names_the_sweep(build, capsys):
+def test_the_ci_check_without_a_sample_run_names_the_sample_sweep(build, capsys):
     assert inversion_check(build) == 1
     job, _ = sample_job(build)
     assert capsys.readouterr().err == (f"error: no finished run {job.key} in {os.path.relpath(build / 'runs')}; "
-                                       "`clvtbench sweep` makes one\n")
+                                       "`clvtbench sweep --sample` makes one\n")
 
 
 def test_the_ci_check_with_nothing_inverting_on_l200(build, capsys, monkeypatch):

@@ -222,20 +222,23 @@ def sessions(job, folder):
             for cell in job.cells for group in sections.values()]
 
 
-def run_sessions(planned, jobs):
-    """Run the sessions on a pool of workers in the order given; returns the failures. An interrupt ends every
-    ngspice process at once."""
+def run_sessions(planned, jobs, name=lambda one: f"{one.cell.name} {one.section}", finished=None):
+    """Run the sessions on a pool of workers in the order given; returns the failures. finished(one, failed) is called
+    in this thread as each session ends. An interrupt ends every ngspice process at once."""
     failures = []
     with ngspice.worker_pool(jobs) as pool:
         futures = {pool.submit(one.run): one for one in planned}
         for future in concurrent.futures.as_completed(futures):
-            one = futures[future]
+            one, failed = futures[future], False
             try:
                 future.result()
-                print(f"  {one.cell.name} {one.section}: {one.simulations} simulations in {one.wall_seconds:.1f} s "
+                print(f"  {name(one)}: {one.simulations} simulations in {one.wall_seconds:.1f} s "
                       f"(model file {one.session.load_seconds:.1f} s)", flush=True)
             except Exception as error:  # every failure is reported, and the run fails
-                failures.append(f"{one.cell.name} {one.section}: {error}")
+                failures.append(f"{name(one)}: {error}")
+                failed = True
+            if finished:
+                failures += finished(one, failed)
     return failures
 
 

@@ -36,7 +36,7 @@ def checks_of(path):
         for result in stored["checked"]:
             key = tuple(result[name] for name in ("cell", "pin", "side", "edge", "ladder"))
             found.setdefault(key, []).append(result)
-        return stored.get("date", "?"), found
+        return stored, found
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise StageReportError(f"{path} cannot be read: {error}") from None
 
@@ -125,7 +125,7 @@ def render(job, key, summary, found_tables, checks, pictures):
     inverted = [inversion.inversion(table) for cell in found_tables.values() for table in cell.values()]
     ladders = list(dict.fromkeys(ladder for _, ladder in job.stages))
     by_ladder = {ladder: [item for item in inverted if item.table.ladder == ladder] for ladder in ladders}
-    date_checked, checked = checks if checks else (None, None)
+    stored, checked = checks if checks else (None, None)
     sessions = summary.get("sessions", [])
 
     lines = [
@@ -179,7 +179,7 @@ def render(job, key, summary, found_tables, checks, pictures):
         results = [result for group in checked.values() for result in group]
         disagree = [result for result in results if not result["agrees"]]
         lines += [
-            f"Every crossing was run again from fresh decks on {date_checked}, each its own ngspice process with "
+            f"Every crossing was run again from fresh decks on {stored.get('date', '?')}, each its own ngspice process with "
             "`.temp` and plain sources, a quarter of its bracket below and above the inversion voltage at the five "
             "temperatures. The least-squares slope below must have the sign of the bracket's lower end, and the one "
             f"above the sign of its upper end. {len(results)} crossings were checked and {len(disagree)} disagree.",
@@ -226,8 +226,8 @@ def render(job, key, summary, found_tables, checks, pictures):
               f"The sweep ran {len(sessions)} sessions on {summary.get('workers', '?')} workers with "
               f"{summary.get('cores', '?')} cores, longest first by the time per point that reports/wires.md "
               f"measured on each ladder, and took {summary.get('wall_seconds', 0) / 60:.1f} min."
-              + (f" The check by fresh decks took {summary['check_seconds'] / 60:.1f} min more."
-                 if "check_seconds" in summary else ""),
+              + (f" The check by fresh decks took {stored['seconds'] / 60:.1f} min on {stored.get('workers', '?')} "
+                 "workers." if stored and "seconds" in stored else ""),
               "", "The last column gives the time per point that reports/wires.md measured on a21oi_1 B1, by which the "
                   "sessions were ordered.",
               "", "| ladder | sessions | points | time per point | in reports/wires.md |", "|---|---|---|---|---|"]

@@ -14,8 +14,7 @@ SWEEP = config.CONFIGS / "stages.toml"
 FAR = "far"
 SCOUT_STEPS = 200  # the scout only finds the time scale of the first point
 SCOUT_DOUBLINGS = 10
-# the temperatures that the kit's models are qualified over, in C
-TEMPERATURE_LIMITS = (-40, 125)
+TEMPERATURE_LIMITS = (-40, 125)  # C
 STAGE_FIELDS = ("kind", "corner", "section", "vdd", "temp", "ladder", "pin", "side", "edge", "slew", "delay",
                 "transition", "supply_charge", "window", "step", "tries", "timepoints", "seconds", "rss_kb",
                 "peak_rss_kb")

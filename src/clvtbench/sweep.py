@@ -129,8 +129,13 @@ def prepare(config_path=config.CONFIGS / "reference.toml", cells=None, ladders=N
     _, *values = job.layers[layer_names.pop()]
     coefficients = None if values[0] is None else tuple(values)
     cell_names = [cell for cell, _ in chosen]
+
+    # the command that makes this run, for the message when there is none
+    command = " ".join(["clvtbench sweep", *(["--sample"] if sample else []),
+                        *(["--cells", *cells] if cells else []), *(["--ladders", *ladders] if ladders else [])])
     job = dataclasses.replace(
-        job, cells=[cell for cell in every if cell.name in cell_names], stages=tuple(chosen),
+        job, kind=dataclasses.replace(job.kind, command=command),
+        cells=[cell for cell in every if cell.name in cell_names], stages=tuple(chosen),
         subset=set(chosen) != {(cell.name, ladder) for cell in every for ladder in ladder_map})
     corners = stages.stage_corners(job.configuration.section, sweep.supplies, sweep.temperatures)
     return job, Plan(sweep, ladder_map, coefficients, receiver, corners)
@@ -178,29 +183,25 @@ def gather(cell, group, folder):
 def run_sessions(job, plan, planned, folder, jobs):
     """Run the sessions in the order given and, as the last session of a cell finishes, gather and read back the
     cell's rows. Returns the failures."""
-    failures, left = [], {cell.name: len(ladders_of(job, cell)) for cell in job.cells}
+    left = {cell.name: len(ladders_of(job, cell)) for cell in job.cells}
     failed_cells = set()
-    with ngspice.worker_pool(jobs) as pool:
-        futures = {pool.submit(one.run): one for one in planned}
-        for future in concurrent.futures.as_completed(futures):
-            one = futures[future]
-            try:
-                future.result()
-                print(f"  {one.name}: {one.simulations} simulations in {one.wall_seconds:.1f} s "
-                      f"(model file {one.session.load_seconds:.1f} s)", flush=True)
-            except Exception as error:  # every failure is reported, and the run fails
-                failures.append(f"{one.name}: {error}")
-                failed_cells.add(one.cell.name)
-            left[one.cell.name] -= 1
-            if left[one.cell.name] == 0 and one.cell.name not in failed_cells:
-                group = [other for other in sessions_in_order(job, planned) if other.cell.name == one.cell.name]
-                try:
-                    read_cell(job, plan, gather(one.cell, group, folder).parent, one.cell)
-                    print(f"  {one.cell.name}: rows of {', '.join(other.ladder.name for other in group)} gathered in "
-                          f"{one.cell.name}.stages.csv", flush=True)
-                except BenchError as error:
-                    failures.append(f"{one.cell.name}: {error}")
-    return failures
+
+    def finished(one, failed):
+        if failed:
+            failed_cells.add(one.cell.name)
+        left[one.cell.name] -= 1
+        if left[one.cell.name] or one.cell.name in failed_cells:
+            return []
+        group = [other for other in sessions_in_order(job, planned) if other.cell.name == one.cell.name]
+        try:
+            read_cell(job, plan, gather(one.cell, group, folder).parent, one.cell)
+        except BenchError as error:
+            return [f"{one.cell.name}: {error}"]
+        print(f"  {one.cell.name}: rows of {', '.join(other.ladder.name for other in group)} gathered in "
+              f"{one.cell.name}.stages.csv", flush=True)
+        return []
+
+    return runner.run_sessions(planned, jobs, name=lambda one: one.name, finished=finished)
 
 
 def sessions_in_order(job, planned):
@@ -338,12 +339,15 @@ def describe(result):
 
 def checked(job, plan, folder, chosen, jobs):
     """Check the chosen crossings in a folder of their own under folder, and write the results beside it."""
+    started = time.monotonic()
     work = Path(folder) / "inversions"
     if work.exists():
         shutil.rmtree(work)
     results = check(job, plan, chosen, work, jobs)
     staged = Path(folder) / (CHECKS + ".new")
-    staged.write_text(json.dumps({"date": datetime.date.today().isoformat(), "checked": results}, indent=1) + "\n")
+    staged.write_text(json.dumps({"date": datetime.date.today().isoformat(), "cores": len(os.sched_getaffinity(0)),
+                                  "workers": jobs, "seconds": round(time.monotonic() - started, 1),
+                                  "checked": results}, indent=1) + "\n")
     staged.replace(Path(folder) / CHECKS)
     for result in results:
         print(f"  {describe(result)}", flush=True)
@@ -392,13 +396,14 @@ def command(arguments):
             "subset": job.subset, "date": datetime.date.today().isoformat(), "cores": len(os.sched_getaffinity(0)),
             "workers": jobs, "wall_seconds": wall, "ladder_seconds": seconds,
             "sessions": [json.loads(one.summary_path.read_text()) for one in planned]}
-        results = None
-        if arguments.check_inversions:
-            results = checked(job, plan, work, every_crossing(job, plan, read_run(job, plan, work)), jobs)
-            summary["check_seconds"] = round(time.monotonic() - started - wall, 1)
-        folder.finish(summary)
+        path = folder.finish(summary)
         print(f"sweep {job.key}: {len(planned)} sessions in {wall:.0f} s", flush=True)
-    return report_checks(results) if results is not None else 0
+
+        # the finished run is kept whatever its check finds
+        if arguments.check_inversions:
+            results = checked(job, plan, path, every_crossing(job, plan, read_run(job, plan, path)), jobs)
+            return report_checks(results)
+    return 0
 
 
 def report_checks(results):

@@ -157,7 +157,7 @@ The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm a
 
 A stage is a cell driving a ladder whose far end feeds our inv_4 (`decks/stage.sp`). On l200c and l900c the quiet neighbour line is held low at its near end by an inv_4 with its input tied high, and its far end feeds another inv_4. A stage session shares the NLDM session's loop: it loads the model file once and runs every supply and temperature of `configs/stages.toml` with `alter` and `option temp`, each temperature from its highest supply down, so that every point's window and step come from the same arc, side state and edge at the next higher supply. The highest supply of a temperature takes the highest supply of the temperature before. The first point of a session has no faster point, so a coarse scout run finds its time scale, starting from four times the ladder's own Elmore delay and doubling until the far end crosses. Only the input, the far end and the supply are saved. The stage input is a straight ramp of 0.1 ns (20 to 80 %) at every supply and temperature, so that a move of the stage delay comes from the cell and the wire and not from the edge that reaches it. `reports/wires.md` gives the slowest stage point timed, the step checked on l900 at its slowest and fastest points, and the budget of the full sweep.
 
-The stage sweep (`clvtbench sweep`) runs every arc, side state and input edge of the six cells on each of the four ladders, at the 16 supplies and five temperatures of `configs/stages.toml` (0.90 to 1.30 V in 50 mV steps, 1.40 to 1.90 V in 100 mV steps and 1.95 V, at -40, 0, 25, 85 and 125 C). The file refuses a temperature outside the models' -40 to 125 C. Each stage runs in a session of its own, which departs from one session per cell: a deck holding all four ladders would pay for all of them on every `tran`, and one `tran` stepped finely enough for l200 would cost about 6.7 times the four stages run apart. Every supply and temperature of a stage still runs in one session, so no comparison across supply or temperature crosses sessions. Once every stage of a cell has finished and been read back, its rows are gathered into `<cell>.stages.csv`. The report, the inversion and the drift bench read that file through one function, which checks every row and arranges the delay and the far-end slew as a table of 16 supplies by 5 temperatures for each arc, side state, edge and ladder.
+The stage sweep (`clvtbench sweep`) runs every arc, side state and input edge of the six cells on each of the four ladders, at the 16 supplies and five temperatures of `configs/stages.toml` (0.90 to 1.30 V in 50 mV steps, 1.40 to 1.90 V in 100 mV steps and 1.95 V, at -40, 0, 25, 85 and 125 C). The file refuses a temperature below -40 C or above 125 C, the ends of this grid. Each stage runs in a session of its own, which departs from one session per cell: a deck holding all four ladders would pay for all of them on every `tran`, and one `tran` stepped finely enough for l200 would cost about 6.7 times the four stages run apart. Every supply and temperature of a stage still runs in one session, so no comparison across supply or temperature crosses sessions. Once every stage of a cell has finished and been read back, its rows are gathered into `<cell>.stages.csv`. The report, the inversion and the drift bench read that file through one function, which checks every row and arranges the delay and the far-end slew as a table of 16 supplies by 5 temperatures for each arc, side state, edge and ladder.
 
 The temperature slope S(V) of a table at one supply is the least-squares slope of its delay against the five temperatures. Where S changes sign between neighbouring grid supplies V_i and V_i+1, the inversion voltage is V_i + (V_i+1 - V_i) S(V_i) / (S(V_i) - S(V_i+1)), reported with its bracket and both slopes. A slope of exactly zero at a grid supply is a crossing at that supply, bracketed by its neighbours on the grid. A table that never changes sign is reported as slower when hot or slower when cold, and one with several changes lists each. Every side state keeps its own table and inversion, so a side state whose slope differs is never hidden behind the slowest one.
 
