@@ -60,13 +60,13 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench wires-report` | 7 min 48 s | 2 min 48 s |
 | `clvtbench max-load` | 4 min 10 s | 1 min 11 s |
 | `clvtbench ladder-guard` | 1.0 s | not measured |
-| `clvtbench sweep` | not measured | 33 min 28 s, and 16 min 44 s more with `--check-inversions` |
+| `clvtbench sweep` | not measured | 32 min 7 s, and 14 min 46 s more with `--check-inversions` |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-5adbacfb811c-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (33 min 19 s). With eight sessions side by side a point cost 1.5 to 2 times what `reports/wires.md` measured, so the sweep took twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample`) took 5 min 52 s on two cores, while the full sweep's last session ran beside it. CI runs the tests, the main job, the sample and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. CI runs the tests, the main job, the sample and signoff on two cores.
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-538f93a61b61` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load` and `-sweep`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-5adbacfb811c-stages-9255feb0-sweep`.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load` and `-sweep`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -82,11 +82,11 @@ A configuration file is keyed by its parsed content, so a comment or a moved tab
 
 The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
-`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report` and `sweep` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the stage report's writer was edited, for example, the NLDM run of this release would still be reused, once its rows had been read back through today's checks (the list of sessions is cut short here):
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report` and `sweep` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, for example, a dry run found it and would start no session (the list of sessions is cut short here):
 
     $ clvtbench run --dry-run
-    run key reference-23ac21e1e68b-d66d8b563af8-538f93a61b61 (nldm)
-    build/runs/reference-23ac21e1e68b-d66d8b563af8-538f93a61b61: finished 2026-12-20T20:30:22, would be reused once its rows pass today's checks, because it was read back by other readers (digest cd7873056f4e, now 596a499b1073)
+    run key reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d: finished 2026-12-20T21:49:46, would be reused
     no session would run
     12 sessions planned, 17,440 points:
       sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
@@ -163,7 +163,7 @@ The temperature slope S(V) of a table at one supply is the least-squares slope o
 
 Each inversion voltage is checked by a second simulation. Fresh decks, each its own ngspice process with `.temp` and plain sources and no `alter`, run the stage a quarter of the bracket below and above the voltage at the five temperatures, and the least-squares slopes there must have the signs of the bracket's lower and upper ends. A fresh point takes the window of the slower bracket end at its temperature and the step of the faster one, by the session's own rule. Ten decks cost about 100 s of core time, so `sweep --check-inversions` checks every inversion of a full sweep, while CI checks only the first inversion of each output edge on l200 in its sample (inv_4 on all four ladders and a21oi_1 on l200). In that sample only falling outputs invert on l200, so CI checks one inversion.
 
-In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-5adbacfb811c-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
+In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
 
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
