@@ -1,12 +1,11 @@
 import csv
-import dataclasses
 import json
 import os
-import types
 
 import pytest
 
 from clvtbench import cli, inversion, ngspice, runner, stages, sweep, tables
+from test_wirereport import QuickStage
 
 INV_4, A21OI_1 = "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__a21oi_1"
 TURN = 1.12  # V where the slope of an inverting table changes sign, between the grid supplies 1.10 and 1.15 V
@@ -30,31 +29,18 @@ def delay(cell, side, edge, ladder, vdd, temp, quiet=()):
     return 0.05 + 0.2 * (1.95 - vdd) + slope(cell, side, edge, ladder, vdd, quiet) * temp
 
 
-class FakeStage(stages.StageSession):
-    """Writes every planned row of its stage at once from delay(), without ngspice."""
+class FakeStage(QuickStage):
+    """Writes every planned row of its stage at once from delay(), without ngspice, and notes that it ran."""
 
     ran = []
     quiet = ()
 
+    def delay(self, point, corner):
+        return delay(self.cell.name, point.side, point.edge, point.ladder, corner.vdd, corner.temp, self.quiet)
+
     def run(self):
         self.ran.append(self.name)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.point_done()
-        corners = {corner.name: corner for corner in self.corners}
-        for point in self.plan():
-            corner = corners[point.corner]
-            value = delay(self.cell.name, point.side, point.edge, point.ladder, corner.vdd, corner.temp, self.quiet)
-            row = dataclasses.asdict(point) | {
-                "kind": "stage", "section": corner.section, "vdd": corner.vdd, "temp": corner.temp, "delay": value,
-                "transition": value / 2, "supply_charge": -0.5e-12 * self.capacitance() * corner.vdd, "window": 4.0,
-                "step": 0.005, "tries": 1, "timepoints": 800, "seconds": 0.1, "rss_kb": 1000, "peak_rss_kb": 2000}
-            self.rows.append(row)
-            self.measured[point] = row
-            self.point_done()
-        self.write()
-        self.session, self.wall_seconds, self.fresh = types.SimpleNamespace(load_seconds=0.5), 1.0, {}
-        self.write_summary()
-        return self
+        return super().run()
 
 
 def fresh(wrong=lambda table: False):

@@ -101,13 +101,16 @@ def test_timed_corners_reach_the_slowest_point_through_the_chain():
 class QuickStage(stages.StageSession):
     """Writes a stage result file whose delays grow as the supply falls, for every planned point, without ngspice."""
 
+    def delay(self, point, corner):
+        return 0.05 + 0.2 * (1.95 - corner.vdd) + 1e-4 * (corner.temp + 40)
+
     def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         self.point_done()
         corners = {corner.name: corner for corner in self.corners}
         for point in self.plan():
             corner = corners[point.corner]
-            delay = 0.05 + 0.2 * (1.95 - corner.vdd) + 1e-4 * (corner.temp + 40)
+            delay = self.delay(point, corner)
             row = dataclasses.asdict(point) | {
                 "kind": "stage", "section": corner.section, "vdd": corner.vdd, "temp": corner.temp, "delay": delay,
                 "transition": delay / 2, "supply_charge": -0.5e-12 * self.capacitance() * corner.vdd, "window": 4.0,
