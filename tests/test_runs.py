@@ -185,3 +185,56 @@ def test_summary_is_json(tmp_path):
         folder.start()
         path = folder.finish({"wall_seconds": 1.5})
     assert json.loads((path / "run.json").read_text())["wall_seconds"] == 1.5
+
+
+def test_readers_read_side_by_side_and_the_last_removes_the_lock(tmp_path):
+    lock = tmp_path / "runs" / "nokit-run.lock"
+    first = runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench inversion-check", shared=True)
+    second = runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench stages-report", shared=True)
+    held = lock.read_text()
+    assert "(clvtbench inversion-check)" in held and "(clvtbench stages-report)" in held
+    first.release()
+    assert lock.exists()
+    second.release()
+    assert not lock.exists()
+
+
+def test_a_writer_waits_for_no_reader_and_names_them(tmp_path):
+    reader = runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench inversion-check", shared=True)
+    with pytest.raises(runs.RunError, match=rf"held by process {os.getpid()} \(clvtbench inversion-check\) since"):
+        runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench sweep")
+    reader.release()
+    runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench sweep").release()
+
+
+def test_a_reader_is_refused_beside_a_writer(tmp_path):
+    writer = runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench sweep")
+    with pytest.raises(runs.RunError, match=rf"held by process {os.getpid()} \(clvtbench sweep\) since"):
+        runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench inversion-check", shared=True)
+    writer.release()
+    runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench inversion-check", shared=True).release()
+
+
+def test_a_reader_cannot_start_or_finish_a_run(tmp_path):
+    with runs.RunFolder(tmp_path, "nokit-run").acquire("clvtbench stages-report", shared=True) as folder:
+        with pytest.raises(runs.RunError, match="held for reading only"):
+            folder.start()
+        with pytest.raises(runs.RunError, match="held for reading only"):
+            folder.finish({})
+
+
+def test_five_readers_in_five_processes_at_once(tmp_path):
+    """signoff runs a command that simulates no corner once per corner, all at once: none may refuse another."""
+    script = ("import sys, time; from clvtbench import runs; "
+              "folder = runs.RunFolder(sys.argv[1], 'nokit-run').acquire('clvtbench inversion-check', shared=True); "
+              "print('held', flush=True); sys.stdin.readline(); folder.release()")
+    readers = [subprocess.Popen([sys.executable, "-c", script, str(tmp_path)], stdin=subprocess.PIPE,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(5)]
+    for reader in readers:
+        assert reader.stdout.readline().strip() == "held", reader.stderr.read()
+    held = (tmp_path / "runs" / "nokit-run.lock").read_text().splitlines()
+    assert len(held) == 5
+    for reader in readers:
+        reader.communicate("\n")
+        assert reader.returncode == 0
+    assert not (tmp_path / "runs" / "nokit-run.lock").exists()

@@ -32,46 +32,70 @@ class RunFolder:
         self.work = self.runs / f"{key}.work"
         self.lock_path = self.runs / f"{key}.lock"
         self.handle = None
+        self.shared = False
 
-    def acquire(self, command):
-        """Take the lock, or fail naming the process that holds it. A lock file is removed when it is released, so
-        a lock taken on a file that another process has removed since is dropped and taken again."""
+    def acquire(self, command, shared=False):
+        """Take the lock, or fail naming the process that holds it. A writer takes it alone; a reader of the finished
+        run (shared) takes it beside other readers but never beside a writer. A lock file is removed by its last
+        holder as it is released, so a lock taken on a file that another process has removed since is dropped and
+        taken again, and so is a lock refused on such a file."""
         try:
             self.runs.mkdir(parents=True, exist_ok=True)
             for _ in range(LOCK_TRIES):
                 handle = open(self.lock_path, "a+")
                 try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    fcntl.flock(handle, (fcntl.LOCK_SH if shared else fcntl.LOCK_EX) | fcntl.LOCK_NB)
                 except BlockingIOError:
+                    if not _same_file(handle, self.lock_path):
+                        handle.close()
+                        continue
                     handle.seek(0)
-                    holder = handle.read().strip() or "a process that has not written its name yet"
+                    holders = [line.strip() for line in handle.read().splitlines() if line.strip()]
                     handle.close()
+                    holder = "; ".join(holders) or "a process that has not written its name yet"
                     raise RunError(f"{self.path} is held by {holder}") from None
                 if _same_file(handle, self.lock_path):
                     break
                 handle.close()
             else:
                 raise RunError(f"{self.lock_path} was removed under this process {LOCK_TRIES} times in a row")
-            handle.seek(0)
-            handle.truncate()
             started = datetime.datetime.now().isoformat(timespec="seconds")
+            if not shared:
+                handle.seek(0)
+                handle.truncate()
+            # a reader adds its line to those of the readers beside it; the file is opened for appending
             handle.write(f"process {os.getpid()} ({command}) since {started}\n")
             handle.flush()
         except OSError as error:
             raise RunError(f"cannot write the build folder {self.runs.parent}: "
                            f"{error.strerror or error} ({error.filename or self.runs})") from None
         self.handle = handle
+        self.shared = shared
         return self
 
     def release(self):
         if self.handle:
-            # the file goes while the lock is held, so no other process can take it in between
-            with contextlib.suppress(FileNotFoundError):
-                if _same_file(self.handle, self.lock_path):
-                    self.lock_path.unlink()
+            alone = True
+            if self.shared:
+                # the last reader removes the file; a reader with others beside it leaves it to them
+                try:
+                    fcntl.flock(self.handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    alone = False
+            # the file goes while the lock is held alone, so no other process can take it in between
+            if alone:
+                with contextlib.suppress(FileNotFoundError):
+                    if _same_file(self.handle, self.lock_path):
+                        self.lock_path.unlink()
             fcntl.flock(self.handle, fcntl.LOCK_UN)
             self.handle.close()
             self.handle = None
+
+    def _writing(self):
+        if not self.handle:
+            raise RunError(f"{self.work}: the lock is not held")
+        if self.shared:
+            raise RunError(f"{self.work}: the lock is held for reading only")
 
     def __enter__(self):
         return self
@@ -81,8 +105,7 @@ class RunFolder:
 
     def start(self):
         """A new, empty work folder. What an interrupted or failed run left there goes."""
-        if not self.handle:
-            raise RunError(f"{self.work}: the lock is not held")
+        self._writing()
         if self.work.exists():
             shutil.rmtree(self.work)
         self.work.mkdir(parents=True)
@@ -90,8 +113,7 @@ class RunFolder:
 
     def finish(self, summary):
         """Write run.json into the work folder and put the folder in place of the last finished run."""
-        if not self.handle:
-            raise RunError(f"{self.work}: the lock is not held")
+        self._writing()
         summary = summary | {"finished": datetime.datetime.now().isoformat(timespec="seconds")}
         (self.work / "run.json").write_text(json.dumps(summary, indent=1) + "\n")
         swap(self.work, self.path)

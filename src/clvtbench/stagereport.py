@@ -247,7 +247,7 @@ def render(job, key, summary, found_tables, checks, pictures):
 def command(arguments):
     job, plan = sweep.prepare(arguments.config, arguments.cells, arguments.ladders, arguments.sample,
                               arguments.build)
-    with runs.RunFolder(job.build, job.key).acquire("clvtbench stages-report"):
+    with runs.RunFolder(job.build, job.key).acquire("clvtbench stages-report", shared=True):
         path, summary = job.finished()
         found_tables = sweep.read_run(job, plan, path)
         checks = checks_of(path / sweep.CHECKS)

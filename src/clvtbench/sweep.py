@@ -421,7 +421,7 @@ def check_command(arguments):
     job, plan = prepare(arguments.config, sample=True, build=arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
     runner.require_tools()
-    with runs.RunFolder(job.build, job.key).acquire("clvtbench inversion-check"):
+    with runs.RunFolder(job.build, job.key).acquire("clvtbench inversion-check", shared=True):
         path, _ = job.finished()
         found_tables = read_run(job, plan, path)
     chosen = ci_selection(every_crossing(job, plan, found_tables))
