@@ -29,12 +29,12 @@ Findings
      - One k_temp and k_volt pair per table over 1.40 to 1.60 V and 65 to 125 C misses by 2.5 times the bound on a21oi_1. At 1.42 V and 70 C its cell_fall entry at 1.5 ns and 0.5 fF is 259.1 ps in ngspice but 226.8 ps scaled.
      - high
      - The window is measured, not chosen. It starts at about 20 mV and 8 C around the base and is widened only as far as every entry allows. The window reached is reported, and finding 18 adds the search per slew cap.
-     - pending row ``unbuilt:use_case:k_factors`` (unseen-point gate and report of the window)
+     - reports/use-case-windows.md, which gives the window reached per use case and cap from window study run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, and the ``unseen`` bench of signoff/stages.toml at the written window
    * - 4
      - On the hand-written copy of inv_4, the cell_fall entry at 1.5 ns and 0.5 fF is -13.0 ps at the hot_low_supply base, +38.8 ps at 1.40 V and -50.3 ps at 1.60 V. No factor can scale an entry that changes sign inside the window.
      - high
      - Every entry must keep its sign with margin over the window. Where one does not, the slew index is capped and the cap is written as max_transition. The entry is kept as a test case.
-     - pending row ``unbuilt:use_case:k_factors`` (fit precondition test and the case in tests/cases/)
+     - tests/test_kfit.py with the case tests/cases/inv_4_slow_fall_entry.toml, our own inv_4 entry from window study run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, which falls by about 5 ps every 10 mV, turns negative at 1.56 V and 71 C, and alone holds only ±20 mV and ±8 C. There is no separate sign test: an entry that a window cannot scale within the bound fails that window at that cap in the window study, which is what caps the slew index.
    * - 5
      - l900 reduced with resistors stamped as branches and one nominal Krylov basis has its DC transfer admittance off by +93 % at p = 0.65 and -53 % at 1.35, and its order-8 playback delay off by -56 % at 110 C and p = 0.65. A higher order does not help, and the moment test at the nominal point still passes to 1e-15.
      - high
@@ -77,13 +77,13 @@ A second look at the plan turned up two cases where a gate that drops its misses
 
    * - Case
      - Rule adopted
-     - Pending row
+     - Where it stands
    * - A Liberty written without one missed arc still carries the cell. OpenSTA builds delay edges only from timing groups, so every path through that pin drops out of the timing report without a warning.
      - When any arc of a cell misses its accuracy gate, the whole cell is left out of that file, so a netlist using it fails to link. The missed arc is still listed by name with its measured error.
-     - ``unbuilt:review:whole_cell_out``
+     - Built for the use cases (``clvtbench use-cases``, tests/test_use_case_command.py). The playback gate of Release 2 waits under ``unbuilt:review:whole_model_out``.
    * - If every miss is simply dropped and listed, the gate can never fail. Playback at order 2 on l900 is an expected miss, and a planted fault would only add another listed row.
      - Misses are judged against a committed list of known omissions, each a model or arc with its measured error. Every model is judged before anything is dropped, and CI fails on any miss that is not on the list. Planted-fault runs use the same list unchanged.
-     - ``unbuilt:review:known_omissions``
+     - Built for the use cases (configs/known_omissions.toml, which the planted fault ``k_temp_rise_on_fall`` uses unchanged). The playback gate of Release 2 waits under ``unbuilt:review:known_omissions``.
 
 Review of the changes after the first landing
 ---------------------------------------------
@@ -140,7 +140,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - Findings 3 and 4 measured again on our own inv_4 and a21oi_1 at hot_low_supply, with slews up to 1.5 ns. At ±20 mV and ±8 C the best pair misses at 279 % of the bound on inv_4 (cell_fall at 1.5 ns and 0.56 pF, 1270.4 ps simulated against 1092.9 ps scaled) and at 141 % on a21oi_1, far from three quarters. The inv_4 cell_fall entry at 1.5 ns and 0.5 fF is +26.8 ps at the base, not -13.0 ps. With max_transition capped at 0.175 ns, both cells hold ±20 mV with ±16 C at both base points (92 % of the bound at worst) and ±40 mV with ±8 C at hot_low_supply. Writing the rise k_temp of a21oi_1 onto its fall table reaches 137 % of the bound at ±16 C but only 68 % at ±8 C.
      - high
      - The window is searched for each slew cap with the cells judged together, and the widest window that passes is written with its cap stated as max_transition. The unseen points sit on the window's temperature edges, where the planted k_temp fault shows once the window reaches ±16 C.
-     - pending rows ``unbuilt:use_case:k_factors`` (unseen-point gate and the window table of the use-case report) and ``unbuilt:faults:k_temp_rise_on_fall``
+     - reports/use-case-windows.md, whose window table for each use case and cap comes from window study run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, the ``unseen`` bench of signoff/stages.toml, and the planted fault ``k_temp_rise_on_fall``
    * - 19
      - The run key held the configuration hash and the model-file digest only. A change of the ladder coupling from 1.0 to 0.5 fF (l900c falls from 2.70 to 2.25 pF) would keep the key, and a comparison would read the old sweep as the reference and blame about -17 % drift on the candidate. ``wires-report --reuse`` after a change of ``configs/ladders.toml`` set old measurements against new hand values and exited 0.
      - high
@@ -150,7 +150,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - A cell left out of a use-case Liberty and listed as a known omission still fails signoff, which judges every cell of the library at every corner, so CI could never pass with a listed omission. The adder mapped with another corner's Liberty then cannot link.
      - high
      - CI accepts SIGNOFF OPEN only when every open item is a presence row of a cell and corner that matches a known omission one for one, checked by ``clvtbench pending``. Each corner's paths are timed on a netlist mapped with that corner's own Liberty.
-     - pending rows ``unbuilt:review:known_omissions`` and ``unbuilt:yosys:adder``
+     - ``clvtbench pending --signoff``, which .ci/run calls on an OPEN verdict, and tests/test_pending.py (a matching row, a row without an omission, an omission without a row, and OPEN reports with and without other items). The adder's part stands in pending row ``unbuilt:yosys:adder``.
    * - 21
      - Ten fresh decks per inversion, each its own ngspice process with a 9 s model load, cost about 100 s of core time each. If all 18 sampled tables invert, CI on two cores reaches 60 to 64 minutes.
      - high
@@ -160,12 +160,12 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - With ``when`` groups present, an unseen-point gate that simulates only the slowest side state reads a21oi_1 B1's A1=A2=0 group about 30 % fast (0.2137 against 0.3054 ns at tt_025C_1v80), so a correct cell would be left out.
      - medium
      - The gate judges every timing group in its own side state, and a cell's k pair is fitted on its default and conditional groups together.
-     - pending rows ``unbuilt:liberty:when_groups`` and ``unbuilt:use_case:k_factors``
+     - The gate judges every timing group our Liberty holds today, the default groups, each table in the side state that the NLDM tables take at that point, and fits a cell's pair on all its groups together (src/clvtbench/windows.py). The ``when`` groups and their own side states wait for pending row ``unbuilt:liberty:when_groups``.
    * - 23
      - cold_nominal clipped to -40 to -6 C at a temperature half-width of 24 C puts an unseen point at -42 C, outside the window and the range of the kit.
      - low
      - Each unseen point takes half of its own side's clipped half-width, and a test at 24 C requires every unseen point inside the window and inside -40 to 125 C.
-     - pending row ``unbuilt:use_case:k_factors``
+     - tests/test_usecase.py: at a temperature half-width of 24 C every unseen point of cold_nominal lies inside the window and inside -40 to 125 C, (V0 + dV, T0 - dT/2) falls at -35 C, no unseen point is a fit point of any candidate window, and a base whose clipped side would be odd is refused
 
 Review of the run key for each kind of run
 ------------------------------------------

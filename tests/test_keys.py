@@ -42,7 +42,8 @@ class Edited:
 def changed_content(name):
     """A change that every reader of the file sees: a new key in a configuration file, another last byte elsewhere."""
     if name.endswith(".toml"):
-        return lambda text: text + "\nnokit_added = 1\n"
+        # at the top, where it is a key of the file and not of its last table
+        return lambda text: "nokit_added = 1\n" + text
     return lambda text: text[:-1] + chr(ord(text[-1]) ^ 1)
 
 
@@ -253,3 +254,16 @@ def test_the_kinds_read_their_own_files():
     for name, kind in keys.KINDS.items():
         for path in kind.decks + kind.configs:
             assert (config.ROOT / path).is_file(), (name, path)
+
+
+WRITTEN = '\n[written.hot_low_supply]\nsupply_half_width_mv = 20\ntemperature_half_width_c = 8\nslew_cap_ns = 0.175\nchosen_by = "nokit-window-study"\n'
+
+
+def test_the_written_window_moves_the_use_case_key_and_not_the_study_key(tree):
+    before = {kind: digest(kind, tree) for kind in ("window-study", "use-cases")}
+    # another written window in place of the committed one, if there is one
+    with Edited(tree / "configs" / "use_cases.toml", lambda text: text.split("\n[written.")[0] + WRITTEN):
+        assert digest("window-study", tree) == before["window-study"]
+        assert digest("use-cases", tree) != before["use-cases"]
+    with Edited(tree / "configs" / "use_cases.toml", lambda text: text.replace("[20, 40, 60]", "[20, 40]")):
+        assert digest("window-study", tree) != before["window-study"]

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import config, guard, maxload, pending, runner, stagereport, study, sweep, wirereport
+from . import config, guard, maxload, pending, runner, stagereport, study, sweep, windows, wirereport
 
 
 def workers(text):
@@ -51,8 +51,11 @@ def parser():
             command.add_argument("--fresh", action="store_true",
                                  help="run every session again although a finished run of the same key is there")
 
-    listing = add("pending", "print signoff/pending and fail on an accuracy gate there")
+    listing = add("pending", "print signoff/pending and fail on an accuracy gate there, or on a left-out cell and its "
+                             "known omission without each other")
     listing.add_argument("path", nargs="?")
+    listing.add_argument("--omissions", help="known omissions (default: configs/known_omissions.toml)")
+    listing.add_argument("--signoff", help="a signoff report.json whose OPEN verdict must rest on known omissions only")
 
     # studies and checks
     command = add("max-load", f"measure each cell's max_load: the largest load with every output transition within "
@@ -107,19 +110,56 @@ def parser():
     command = add("stages-report", "write reports/stages.md from a finished sweep run")
     stage_choice(command)
     command.add_argument("--out", default=stagereport.REPORT)
+
+    # use cases
+    command = add("window-study", "run every candidate window and slew cap of every use case, or reuse the finished "
+                                  "run of its key, and write reports/use-case-windows.md")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    jobs(command)
+    dry_run(command)
+    command.add_argument("--fresh", action="store_true",
+                         help="run every session again although a finished run of the same key is there")
+    command.add_argument("--out", default=windows.STUDY_REPORT)
+
+    command = add("use-cases", "run the fit and unseen points of every use case at its written window, or reuse the "
+                               "finished run of its key, and write, judge and install each use-case Liberty")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    jobs(command)
+    dry_run(command)
+    command.add_argument("--fresh", action="store_true",
+                         help="run every session again although a finished run of the same key is there")
+
+    command = add("use-cases-report", "write reports/use-cases.md from the finished use-case run")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    command.add_argument("--out", default=windows.USE_CASE_REPORT)
+    command.add_argument("--fault-gate", help="gate.json of the same run made in a copy with the planted k_temp fault, "
+                                              "whose figures the report gives beside the clean ones")
+
+    command = add("unseen-check", "judge each installed use-case Liberty in OpenSTA at the unseen points of the "
+                                  "finished use-case run, and print the figures that signoff reads")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    jobs(command)
     return top
 
 
 ACTIONS = {"run": runner.characterise, "liberty": runner.rewrite, "report": runner.write_report,
            "max-load": maxload.command, "ladder-guard": guard.command, "step-study": study.command,
            "wires-report": wirereport.command, "sweep": sweep.command, "inversion-check": sweep.check_command,
-           "stages-report": stagereport.command}
+           "stages-report": stagereport.command, "window-study": windows.study_command,
+           "use-cases": windows.use_cases_command, "unseen-check": windows.check_command,
+           "use-cases-report": windows.report_command}
 
 
 def main(argv=None):
     arguments = parser().parse_args(sys.argv[1:] if argv is None else list(argv))
     if arguments.command == "pending":
-        return pending.main([arguments.path] if arguments.path else [])
+        return pending.main(([arguments.path] if arguments.path else [])
+                            + (["--omissions", arguments.omissions] if arguments.omissions else [])
+                            + (["--signoff", arguments.signoff] if arguments.signoff else []))
     return runner.command(arguments.command, ACTIONS[arguments.command], arguments,
                           folder_kept=arguments.command != "ladder-guard")
 

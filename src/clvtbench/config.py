@@ -46,6 +46,7 @@ _KINDS = {
     "a list of numbers": lambda value: isinstance(value, list) and all(_is_number(item) for item in value),
     "a list of strings": lambda value: isinstance(value, list) and all(isinstance(item, str) for item in value),
     "a list of tables": lambda value: isinstance(value, list) and all(isinstance(item, dict) for item in value),
+    "a list": lambda value: isinstance(value, list) and bool(value),
 }
 _POSITIVE = ("positive", lambda value: 0 < value < math.inf)
 _MISSING = object()
@@ -68,7 +69,7 @@ def _get(path, table, where, key, kind, unit="", rule=None, default=_MISSING):
     """table[key], which must be of a kind in _KINDS and pass rule, a (wording, test) pair."""
     if key not in table:
         if default is _MISSING:
-            raise ConfigError(f"{path}: {where} has no {key} ({kind}{unit})")
+            raise ConfigError(f"{path}: " + (f"{where} " if where else "") + f"has no {key} ({kind}{unit})")
         return default
     value = table[key]
     if not _KINDS[kind](value):

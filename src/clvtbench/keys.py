@@ -16,8 +16,9 @@ SOURCE = "src/clvtbench"
 # Modules that only read rows back and write Liberty, reports or the command line. They are left out of every key,
 # so that `clvtbench liberty` can write again from a finished run after a writer has changed, and a run made with
 # other readers is read back through today's checks before it is reused.
-READERS = tuple(f"{SOURCE}/{name}" for name in ("cli.py", "inversion.py", "kitcompare.py", "liberty.py", "model.py",
-                                                 "pending.py", "report.py", "stagereport.py", "tables.py"))
+READERS = tuple(f"{SOURCE}/{name}" for name in ("cli.py", "inversion.py", "kfit.py", "kitcompare.py", "liberty.py",
+                                                 "model.py", "pending.py", "report.py", "stagereport.py", "tables.py",
+                                                 "windows.py"))
 VERSION = re.compile(r"\bngspice-\S+")
 
 
@@ -36,10 +37,12 @@ class Kind:
     decks: tuple
     configs: tuple
     ladders: bool = False
+    unkeyed: tuple = ()  # (configuration file, top-level table) pairs left out of the kind's key
 
 
 NLDM_DECKS = ("decks/nldm.sp", "decks/point.sp")
 NLDM_CONFIGS = ("configs/cells.toml", "configs/corners.toml")
+USE_CASE_CONFIGS = NLDM_CONFIGS + ("configs/use_cases.toml",)
 STAGE_CONFIGS = ("configs/cells.toml", "configs/ladders.toml", "configs/stages.toml")
 KINDS = {kind.name: kind for kind in (
     Kind("nldm", "", "clvtbench run", NLDM_DECKS, NLDM_CONFIGS),
@@ -47,6 +50,10 @@ KINDS = {kind.name: kind for kind in (
     Kind("step-study", "-step-study", "clvtbench step-study", NLDM_DECKS, NLDM_CONFIGS),
     Kind("wires", "-wires", "clvtbench wires-report", ("decks/stage.sp",), STAGE_CONFIGS, ladders=True),
     Kind("sweep", "-sweep", "clvtbench sweep", ("decks/stage.sp",), STAGE_CONFIGS, ladders=True),
+    # the window study chooses the written window, so the table it fills is left out of its own key
+    Kind("window-study", "-window-study", "clvtbench window-study", NLDM_DECKS, USE_CASE_CONFIGS,
+         unkeyed=(("configs/use_cases.toml", "written"),)),
+    Kind("use-cases", "-use-cases", "clvtbench use-cases", NLDM_DECKS, USE_CASE_CONFIGS),
 )}
 
 
@@ -78,10 +85,12 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def content_digest(path):
+def content_digest(path, unkeyed=()):
     """A configuration file by its parsed content: table keys sorted and every array in file order, so that a comment
-    or a moved table leaves it alone while the order of corners, arcs, side states and temperatures counts."""
-    text = json.dumps(config._load(path), sort_keys=True, separators=(",", ":"), default=str)
+    or a moved table leaves it alone while the order of corners, arcs, side states and temperatures counts. The
+    top-level tables named in unkeyed are left out."""
+    content = {key: value for key, value in config._load(path).items() if key not in unkeyed}
+    text = json.dumps(content, sort_keys=True, separators=(",", ":"), default=str)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
@@ -116,7 +125,8 @@ def inputs(kind, conventions, version, layer_coefficients=None, root=config.ROOT
         path = root / name
         if not path.is_file():
             raise config.ConfigError(f"input {path} of the run key is missing")
-        found[name] = content_digest(path) if name in kind.configs else file_digest(path)
+        unkeyed = tuple(table for file, table in kind.unkeyed if file == name)
+        found[name] = content_digest(path, unkeyed) if name in kind.configs else file_digest(path)
     if kind.ladders:
         if layer_coefficients is None:
             raise RunKeyError(f"the {kind.name} key needs the coefficients of every layer")

@@ -9,8 +9,10 @@ from . import kit
 INDENT = "    "
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+# the attributes of a cell's scaling_factors group, as OpenSTA reads them
+SCALING = tuple(f"k_{pvt}_{kind}" for kind in DELAY_TABLES for pvt in ("volt", "temp"))
 PG_PINS = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell"))
-NUMERIC = {"area", "cell_leakage_power", "value", "capacitance", "rise_capacitance", "fall_capacitance",
+NUMERIC = {"area", "cell_leakage_power", "value", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
            "max_capacitance"}
 
 
@@ -98,11 +100,25 @@ def _arc(arc):
     return _group("timing ()", timing) + _group("internal_power ()", power)
 
 
-def _cell(cell):
+def scaling_name(cell):
+    return f"{cell.name}_k"
+
+
+def _scaling(cell):
+    """The cell's scaling_factors group, which the library holds and the cell names."""
+    if set(cell.scaling) != set(SCALING):
+        raise ValueError(f"{cell.name}: scaling factors {sorted(cell.scaling)} are not {', '.join(SCALING)}")
+    return _group(f"scaling_factors ({scaling_name(cell)})",
+                  [f"{key} : {number(cell.scaling[key])};" for key in SCALING])
+
+
+def _cell(cell, max_transition=None):
     if not cell.leakage:
         raise ValueError(f"{cell.name} has no leakage states")
     body = [_comment(cell.area_source), f"area : {number(cell.area)};",
             f"cell_leakage_power : {number(cell.cell_leakage_power)};"]
+    if cell.scaling is not None:
+        body.append(f"scaling_factors : {scaling_name(cell)};")
     for when, value in cell.leakage:
         body += _group("leakage_power ()", [f'when : "{when}";', f"value : {number(value)};"])
     for name, kind in PG_PINS:
@@ -116,6 +132,7 @@ def _cell(cell):
             f"capacitance : {number(pin.capacitance)};",
             f"rise_capacitance : {number(pin.rise_capacitance)};",
             f"fall_capacitance : {number(pin.fall_capacitance)};",
+            *([f"max_transition : {number(max_transition)};"] if max_transition is not None else []),
         ])
 
     output = ["direction : output;", f'function : "{cell.function}";',
@@ -152,12 +169,16 @@ def text(library):
         f"voltage_map (VPB, {number(library.voltage)});",
         "voltage_map (VGND, 0);",
         "voltage_map (VNB, 0);",
-        f"default_max_transition : {number(max(slews))};",
+        f"default_max_transition : "
+        f"{number(max(slews) if library.max_transition is None else library.max_transition)};",
     ]
 
     body += _templates(library)
     for cell in library.cells:
-        body += _cell(cell)
+        if cell.scaling is not None:
+            body += _scaling(cell)
+    for cell in library.cells:
+        body += _cell(cell, library.max_transition)
     lines = [_comment(library.generator), *_group(f"library ({library.name})", body)]
     return "\n".join(lines) + "\n"
 
@@ -328,9 +349,25 @@ def _read_table(group, templates, where):
     return {"index_1": indices[0], "index_2": indices[1], "values": values}
 
 
-def _read_cell(group, templates):
+def _read_scaling(group, factors):
+    """{attribute: value} of the scaling_factors group that the cell names, or None where it names none."""
+    name = _label(group)
+    if "scaling_factors" not in group["simple"]:
+        return None
+    label = group["simple"]["scaling_factors"]
+    if label not in factors:
+        raise ValueError(f"{name}: scaling_factors {label} names no scaling_factors group of the library")
+    found = factors[label]
+    if set(found["simple"]) != set(SCALING) or found["complex"] or found["groups"]:
+        raise ValueError(f"{name}: scaling_factors group {label} holds {sorted(found['simple'])}, not "
+                         f"{', '.join(SCALING)}")
+    return {key: read_number(value, f"{label} {key}") for key, value in found["simple"].items()}
+
+
+def _read_cell(group, templates, factors=None):
     name = _label(group)
     cell = {
+        "scaling": _read_scaling(group, factors or {}),
         "area": _simple(group, "area", name),
         "cell_leakage_power": _simple(group, "cell_leakage_power", name),
         "leakage": [(_simple(state, "when", name), _simple(state, "value", name))
@@ -381,12 +418,17 @@ def parse(source):
     library = root["groups"][0]
     templates = {_label(group): group for group in library["groups"]
                  if group["name"] in ("lu_table_template", "power_lut_template")}
+    factors = {}
+    for group in _subgroups(library, "scaling_factors"):
+        if _label(group) in factors:
+            raise ValueError(f"scaling_factors group {_label(group)} given twice")
+        factors[_label(group)] = group
 
     cells = {}
     for group in _subgroups(library, "cell"):
         if _label(group) in cells:
             raise ValueError(f"cell {_label(group)} given twice")
-        cells[_label(group)] = _read_cell(group, templates)
+        cells[_label(group)] = _read_cell(group, templates, factors)
     if not cells:
         raise ValueError(f"library {_label(library)} has no cells")
     return cells

@@ -53,6 +53,7 @@ class CellModel:
     max_capacitance: float  # pF
     arcs: list  # TimingArc
     leakage: list  # (when, nW), one per input state
+    scaling: dict = None  # {k_volt_cell_rise: 1/V, k_temp_cell_rise: 1/C, ...} of the cell's scaling_factors group
 
     @property
     def cell_leakage_power(self):
@@ -71,3 +72,4 @@ class LibraryModel:
     conventions: dict  # from kit.conventions()
     generator: str  # what wrote the file and from which run (configuration hash)
     cells: list  # CellModel
+    max_transition: float = None  # ns, the slew cap of a use case: default_max_transition and each input's

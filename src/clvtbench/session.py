@@ -249,11 +249,11 @@ class NldmSession(PointSession):
     """Runs every point of one cell under one configuration and model section, in a folder of its own, and writes
     the session's result files beside that folder."""
 
-    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, slews=None, loads=None):
+    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, slews=None, loads=None, name=None):
         if len({corner.section for corner in corner_list}) != 1:
             raise SimulationError("one session serves one model section")
         self.section = corner_list[0].section
-        super().__init__(cell, configuration, corner_list, conventions, folder, f"{cell.name}.{self.section}",
+        super().__init__(cell, configuration, corner_list, conventions, folder, name or f"{cell.name}.{self.section}",
                          slews or grid.slews)
         self.loads = tuple(loads or grid.loads[cell.name])
         self.first_window = grid.first_window

@@ -1,8 +1,8 @@
 # clvtbench
 
-clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read. It sweeps every cell driving four RC ladders over supply and temperature and finds the supply at which each arc's temperature slope changes sign. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether that temperature-inversion picture changed. That comparison is not built yet.
+clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read, with one Liberty per use case whose k_volt and k_temp scale the tables around its base point. It sweeps every cell driving four RC ladders over supply and temperature and finds the supply at which each arc's temperature slope changes sign. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether that temperature-inversion picture changed. That comparison is not built yet.
 
-This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. The use-case Liberty with k factors, the adder's timed paths and the drift bench are not built, and each of them stands as a row of `signoff/pending` with the rest of the plan.
+This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. It writes the use-case Liberty of hot_low_supply and cold_nominal, whose k factors are fitted over a window that a window study measured, and judges each in OpenSTA against ngspice at points the fit never saw. The adder's timed paths, the `when` groups and the drift bench are not built, and each of them stands as a row of `signoff/pending` with the rest of the plan.
 
 ## Set-up and use
 
@@ -14,7 +14,7 @@ and one runs the tests:
 
     pip install -e '.[test]' && python3 -m pytest -q
 
-The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, which reads the Liberty we write.
+The bench runs ngspice itself, and OpenSTA for the unseen-point gate of the use cases (`tcl/unseen.tcl`). Yosys is run only by `signoff`, which reads the Liberty we write.
 
 ### Commands
 
@@ -23,7 +23,7 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 | `clvtbench run` | characterises the cells in ngspice, one session per cell and model section, and writes the Liberty, or reuses the finished run of the same key and writes its Liberty again |
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
 | `clvtbench report` | writes `reports/cells.md` from the last finished run and signoff's report of it, with the ss_100C_1v40 tables compared with the kit's entry by entry |
-| `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there |
+| `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there, or if a left-out cell's row and its known omission are not matched one for one |
 | `clvtbench max-load` | measures each cell's max_load from a load sweep, and fails when `configs/cells.toml` holds another value |
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
 | `clvtbench ladder-guard` | measures each RC ladder's resistance and capacitance in ngspice at -40 and 125 C against the hand values |
@@ -31,6 +31,10 @@ The bench runs ngspice itself. OpenSTA and Yosys are run only by `signoff`, whic
 | `clvtbench sweep` | runs every stage (a cell driving a ladder) over the supplies and temperatures of `configs/stages.toml`, one session per stage, and gathers each cell's rows into one result file, or reuses the finished run of the same key |
 | `clvtbench inversion-check` | reruns one inversion voltage of each output edge on l200 in the finished sample sweep from fresh decks, and prints the figures that signoff reads |
 | `clvtbench stages-report` | writes `reports/stages.md` from a finished sweep, with the inversion table, a plot of the temperature slope for each ladder and two stage tables |
+| `clvtbench window-study` | runs every candidate window and slew cap of both use cases, one NLDM session per cell and use case, judges the k fit of each, and writes `reports/use-case-windows.md`, or reuses the finished run of the same key |
+| `clvtbench use-cases` | runs the fit and unseen points of every use case at its written window, fits the k factors, writes each use-case Liberty, judges it in OpenSTA at the unseen points, leaves out every cell that misses and installs the files, or reuses the finished run of the same key |
+| `clvtbench unseen-check` | judges each installed use-case Liberty in OpenSTA at the unseen points of the finished use-case run, and prints the figures that signoff reads |
+| `clvtbench use-cases-report` | writes `reports/use-cases.md` from the finished use-case run, with a plot of the unseen-point errors of each use case |
 
 Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `build/`). The other options are these.
 
@@ -45,6 +49,11 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 | `sweep` | `--config FILE`, `--cells NAME ...`, `--ladders NAME ...`, `--sample` for the CI sample that `configs/stages.toml` names in place of `--cells` and `--ladders`, `--jobs N`, `--fresh`, `--check-inversions` to rerun every inversion of the run from fresh decks, `--dry-run` |
 | `inversion-check` | `--config FILE`, `--jobs N` |
 | `stages-report` | `--config FILE`, `--cells`, `--ladders` or `--sample` to name the run as for `sweep` (default the full sweep), `--out FILE` (default `reports/stages.md`), with the plots written beside it as `stages-<ladder>.png` |
+| `window-study` | `--config FILE`, `--jobs N`, `--fresh`, `--dry-run`, `--out FILE` (default `reports/use-case-windows.md`) |
+| `use-cases` | `--config FILE`, `--jobs N`, `--fresh`, `--dry-run` |
+| `unseen-check` | `--config FILE`, `--jobs N` (OpenSTA processes side by side) |
+| `use-cases-report` | `--config FILE`, `--out FILE` (default `reports/use-cases.md`), with the plots written beside it as `use-cases-<use case>.png` |
+| `pending` | the pending list (default `signoff/pending`), `--omissions FILE` (default `configs/known_omissions.toml`), `--signoff REPORT` to accept a signoff report.json whose verdict is OPEN only when every open item is a left-out cell that matches a known omission |
 
 `report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads, and so does `inversion-check` (`sign_mismatches = N` and `checked = N`), which reads the finished sample sweep. `sweep --check-inversions` prints every inversion with the slopes of its fresh decks, and exits 1 when any slope has another sign than its bracket end.
 
@@ -61,12 +70,14 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench max-load` | 4 min 10 s | 1 min 11 s |
 | `clvtbench ladder-guard` | 1.0 s | not measured |
 | `clvtbench sweep` | not measured | 32 min 7 s, and 14 min 46 s more with `--check-inversions` |
+| `clvtbench window-study` | not measured | 47 min 25 s, and about 2 min more to judge the windows |
+| `clvtbench use-cases` | not measured | 8 min 17 s on four workers, and about 1 min more to fit, write and judge |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. CI runs the tests, the main job, the sample and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. CI runs the tests, the main job, the sample, the use cases and signoff on two cores.
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load` and `-sweep`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep`.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study` and `-use-cases`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -77,10 +88,12 @@ Each kind keys the package's Python source, the cell netlists, the maximum step'
 | step study | `step-study` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml` |
 | wires | `wires-report` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
 | sweep | `sweep` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
+| window study | `window-study` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml` without its table `written` |
+| use cases | `use-cases` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml` |
 
-A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is.
+A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is. The window study's key leaves out the table `written` of `use_cases.toml`, because the study itself chooses what goes there, so writing its result in does not make the study run again.
 
-The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
+The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
 `clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report` and `sweep` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, for example, a dry run found it and would start no session (the list of sessions is cut short here):
 
@@ -111,9 +124,14 @@ Every report and Liberty file names the run that made it.
 | `build/runs/<run>-sweep/<cell>.<ladder>/`, `.csv`, `.json` | one stage session's folder, rows and summary |
 | `build/runs/<run>-sweep/<cell>.stages.csv` | every row of the cell's stages, gathered once all of them had finished and been read back |
 | `build/runs/<run>-sweep/inversions.json`, `inversions/` | the check of every inversion by fresh decks, written by `sweep --check-inversions`, and its decks |
+| `build/runs/<run>-window-study/<cell>.<use case>/`, `.csv`, `.json` | one session of the window study: a cell at every fit point of every candidate window of a use case, over the slews that any cap's subset uses |
+| `build/runs/<run>-use-cases/<cell>.<use case>/`, `.csv`, `.json` | one session of the use-case run: a cell at the written window's eight fit points and four unseen points |
+| `build/runs/<run>-use-cases/gate.json` | per use case the fitted factors, the worst error at the fit points, every value judged at the unseen points with OpenSTA's and ngspice's values, and the cells left out |
+| `build/runs/<run>-use-cases/liberty/` | the use-case Liberty of that run |
+| `build/liberty/clvtbench__<use case>.lib` | the use-case Liberty that signoff reads, installed by `use-cases` beside the NLDM files; a later `clvtbench run` or `liberty` replaces the folder and leaves it out until `use-cases` runs again |
 | `build/signoff/stages/report.json` | signoff's report of the last `signoff run signoff/stages.toml`, which `report` reads |
 
-Here `<run>-wires` and `<run>-sweep` stand for the wires and sweep keys, whose input digests are their own. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
+Here `<run>-wires`, `<run>-sweep`, `<run>-window-study` and `<run>-use-cases` stand for those kinds' keys, whose input digests are their own. A session of the window study or the use-case run measures no leakage, so its `.leakage.csv` holds only the header. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
 
 | column | unit | meaning |
 |---|---|---|
@@ -137,7 +155,7 @@ Every result is read back before a run counts as finished. A missing or doubled 
 
 ### Runs that stop
 
-A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study`, `wires-report` and `sweep` keep the same rules in their own run folders. `ladder-guard` and `inversion-check` work in a temporary folder. `sweep --check-inversions` on a finished run writes its check into that run under its lock, and leaves the rows as they were.
+A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` keep the same rules in their own run folders. `ladder-guard`, `inversion-check` and `unseen-check` work in a temporary folder. `sweep --check-inversions` on a finished run writes its check into that run under its lock, and so does `use-cases` with its Liberty and `gate.json`, leaving the rows as they were. A command that only reads a finished run (`inversion-check`, `stages-report`, `unseen-check` and `use-cases-report`) takes the lock as a reader, beside any other reader but never beside a run of the key, because signoff starts a bench that simulates no corner once per corner, all at once.
 
 SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file, a bad configuration or a build folder that cannot be written is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
 
@@ -146,6 +164,10 @@ Sessions are started in order of points planned, most first, so that the longest
 ## Sign-off
 
 `signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, runs the tests, the main job, the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
+
+After the sample, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
+
+A cell left out of a use-case Liberty is still a cell of signoff's `[library]`, so signoff lists it as `stages:liberty:CELL/CORNER/present` and ends SIGNOFF OPEN. CI accepts OPEN only when `clvtbench pending --signoff build/signoff/stages/report.json` finds that every open item is such a row and that each matches an entry of `configs/known_omissions.toml` one for one. `clvtbench pending` alone checks the same match between the rows of `signoff/pending` and that file.
 
 ## Method
 
@@ -165,16 +187,27 @@ Each inversion voltage is checked by a second simulation. Fresh decks, each its 
 
 In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
 
+Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner with a `scaling_factors` group per cell, named by the cell's `scaling_factors` attribute, that holds k_volt and k_temp for cell_rise, cell_fall, rise_transition and fall_transition. OpenSTA scales a table value by (1 + k_temp (T - T0)) (1 + k_volt (V - V0)) from the library's nom_temperature and nom_voltage when `set_pvt` gives an instance another point, so the factors are fitted in exactly that form. A cell's pair for one table kind is fitted to all its arcs together at a window's 3 x 3 grid (both ends and the base in supply and in temperature) over a 4 x 4 subset of each table, four slews spread over the slew index up to the cap and four loads spread over the cell's load index. A delay table holds the slowest side state and a transition table its own worst, as in the NLDM tables. The fit minimises the worst error, where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. A linear programme with the product k_temp k_volt as a free third unknown gives the start, and trust-region steps of the linearised minimax problem go on from there. One entry can set the worst error alone and leave a factor free over a range, so the objective adds a thousandth of the mean error, which picks the pair that fits the other entries best.
+
+The window is measured. `clvtbench window-study` runs supply half-widths of 20, 40 and 60 mV by temperature half-widths of 8, 16 and 24 C under slew caps of none, 0.733, 0.358 and 0.175 ns (points of the slew index), one NLDM session per cell and use case with the model file loaded once and `alter` over every fit point of every window. Temperatures stay within -40 to 125 C, so cold_nominal's window reaches at most 10 C below its base. A window holds when every entry of every cell is within the bound at its fit points. The written window of a use case is the widest that holds at the largest cap that holds ±20 mV and ±8 C, where the widest is the one of largest area (supply half-width times temperature half-width) and, of equal areas, of wider supply. It is kept in the table `written` of `configs/use_cases.toml` with the run that chose it, and the cap is written as the library's default_max_transition and as every input's max_transition, so that STA flags a slower input edge instead of scaling it. A use case where no cap holds ±20 mV and ±8 C writes no Liberty, and stands in `signoff/pending` with its measured worst error.
+
+The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every arc at the sixteen fit entries (`tcl/unseen.tcl`). OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side state that the NLDM tables take, and every value must agree within 5 % or 2 ps. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
+
+The window study of run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.8 %). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. In use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound, at worst 79 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 90 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C), so no cell is left out and `configs/known_omissions.toml` is empty.
+
+The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply only from 58 % to 75 %, because that window spans ±8 C. At cold_nominal, whose window reaches 24 C above the base, it reaches 182 % at -6 C (A1 cell_fall), and `use-cases` leaves a21oi_1 out and fails, which is how signoff's faults check catches it. A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
+
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
 | path | contents |
 |---|---|
 | `cells/` | our transistor netlists |
 | `decks/` | SPICE deck templates |
-| `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out, ladders and the stage sweep |
-| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, the stage sweep, inversion, reports, pending list |
+| `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out, ladders, the stage sweep, the use cases with their written windows, and the known omissions of the unseen-point gate |
+| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, the stage sweep, inversion, use cases and the k fit, reports, pending list |
+| `tcl/` | the OpenSTA script of the unseen-point gate |
 | `signoff/` | the signoff configuration and the pending list |
 | `liberty/` | committed copies of the Liberty of the last run, held equal to the built ones by signoff |
 | `reports/` | short reports, each naming the run that made it |
-| `tests/` | unit tests and short ngspice runs, with `tests/cases/` for inputs we write |
+| `tests/` | unit tests and short ngspice runs, with `tests/cases/` for inputs we write, `tests/fixtures/` for files from elsewhere (an OpenSTA output) and `tests/faults/` for the planted faults |
 | `doc/` | the design review table |
