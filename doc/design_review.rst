@@ -19,7 +19,7 @@ Findings
      - A B1 rise of a21oi_1 into l900c at 0.90 V and -40 C reaches its 80 % point after 16.5 us, against 39 ns at 1.80 V and 25 C. With a fixed 50 ps step that point alone takes about 10 min and the session about 4 h, and two window doublings cannot span a 427x range.
      - high
      - Every point gets its own window from the neighbouring faster point. Its maximum step was first the window over 2000 and is now a share of the neighbour's delay plus slew (finding 11). Points run from fast to slow, and the supply grid has 16 points. The first timed run at the slow corner replaces the budget estimates.
-     - reports/wires.md, which times the slowest stage point (a21oi_1 B1 into l900c at 0.90 V and -40 C) and checks its step on l900, and reports/stages.md, whose full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep ran all 11,520 points with no window doubled in 32.1 min on 8 cores, at most 78 MB a session
+     - reports/wires.md, which times the slowest stage point (a21oi_1 B1 into l900c at 0.90 V and -40 C) and checks its step on l900, and the full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, which ran all 11,520 points with no window doubled in 32.1 min on 8 cores, at most 78 MB a session. reports/stages.md is written from run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep, whose rows equal it to the last digit
    * - 2
      - Two l900c transients of 20,016 points in one session peak at 654 MB, because ngspice keeps every node of every plot inside a control loop. A single slow point would need 7.2 GB.
      - high
@@ -64,7 +64,7 @@ Findings
      - The budget priced a coupled ladder like a plain one, but l900c took 2.43 s for the 2,016 steps that l900 ran in 1.04 s. Loading the model file took 7.5 s on one run.
      - medium
      - The budget is kept per ladder kind and allows 6 to 10 s a session for the model load.
-     - reports/cells.md for the NLDM sessions, reports/wires.md for the time per stage point on each ladder and the budget of the stage sweep, and reports/stages.md for the time per point of the full sweep on each ladder (run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep)
+     - reports/cells.md for the NLDM sessions, reports/wires.md for the time per stage point on each ladder and the budget of the stage sweep, and reports/stages.md for the time per point of the full sweep on each ladder (run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep)
 
 Second review of the plan
 -------------------------
@@ -120,7 +120,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - The fallback for a slow sweep raised the supply floor of l900 and l900c. These two ladders take 84 % of the sweep and every supply point costs about the same on them, so dropping the supplies from 0.90 to 1.00 V saves only 16 %. A higher floor would also lose the inversion brackets near 1.05 V.
      - medium
      - Points are cut instead at supplies where the l200 sweep finds no bracket, and the report names the cut.
-     - reports/stages.md, whose full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep took 32.1 min on 8 cores with every point run, so no point was cut
+     - the full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, which took 32.1 min on 8 cores with every point run, so no point was cut, and reports/stages.md, written from run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep with the same rows
    * - 15
      - Running one session per stage departs from a single session per cell with one result file per cell, but the plan described it as if it met that.
      - medium
@@ -155,7 +155,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - Ten fresh decks per inversion, each its own ngspice process with a 9 s model load, cost about 100 s of core time each. If all 18 sampled tables invert, CI on two cores reaches 60 to 64 minutes.
      - high
      - CI checks one inversion per output edge on l200 with fresh decks, and the sweep on demand checks every inversion. The CI budget is restated with the measured time per simulation.
-     - the ``inversions`` bench of signoff/stages.toml, which checks the first inversion of each output edge on l200 in the CI sample (one, a falling output), reports/stages.md, where every one of the 76 inversions of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep was checked, and CI wall time on two cores in every closing note
+     - the ``inversions`` bench of signoff/stages.toml, which checks the first inversion of each output edge on l200 in the CI sample (one, a falling output), reports/stages.md, where every one of the 76 inversions of run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep was checked, and CI wall time on two cores in every closing note
    * - 22
      - With ``when`` groups present, an unseen-point gate that simulates only the slowest side state reads a21oi_1 B1's A1=A2=0 group about 30 % fast (0.2137 against 0.3054 ns at tt_025C_1v80), so a correct cell would be left out.
      - medium

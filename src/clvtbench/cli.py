@@ -112,24 +112,20 @@ def parser():
     command.add_argument("--out", default=stagereport.REPORT)
 
     # use cases
-    command = add("window-study", "run every candidate window and slew cap of every use case, or reuse the finished "
-                                  "run of its key, and write reports/use-case-windows.md")
-    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
-    build(command)
-    jobs(command)
-    dry_run(command)
-    command.add_argument("--fresh", action="store_true",
-                         help="run every session again although a finished run of the same key is there")
-    command.add_argument("--out", default=windows.STUDY_REPORT)
-
-    command = add("use-cases", "run the fit and unseen points of every use case at its written window, or reuse the "
-                               "finished run of its key, and write, judge and install each use-case Liberty")
-    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
-    build(command)
-    jobs(command)
-    dry_run(command)
-    command.add_argument("--fresh", action="store_true",
-                         help="run every session again although a finished run of the same key is there")
+    for name, help_text in (
+            ("window-study", "run every candidate window and slew cap of every use case, or reuse the finished run of "
+                             "its key, and write reports/use-case-windows.md"),
+            ("use-cases", "run the fit and unseen points of every use case at its written window, or reuse the "
+                          "finished run of its key, and write, judge and install each use-case Liberty")):
+        command = add(name, help_text)
+        command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+        build(command)
+        jobs(command)
+        dry_run(command)
+        command.add_argument("--fresh", action="store_true",
+                             help="run every session again although a finished run of the same key is there")
+        if name == "window-study":
+            command.add_argument("--out", default=windows.STUDY_REPORT)
 
     command = add("use-cases-report", "write reports/use-cases.md from the finished use-case run")
     command.add_argument("--config", default=config.CONFIGS / "reference.toml")

@@ -4,9 +4,9 @@ import argparse
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+from . import config
 from .config import ROOT
 
 PENDING = ROOT / "signoff" / "pending"
@@ -62,12 +62,7 @@ def problems(found):
 def known_omissions(path=KNOWN_OMISSIONS):
     """{(use case, cell): (arc, error)} of the accepted misses of the unseen-point gate."""
     path = Path(path)
-    try:
-        entries = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    entries = config._load(path)  # a ConfigError is a ValueError
     if unknown := sorted(set(entries) - {"omission"}):
         raise ValueError(f"{path}: unknown key {unknown[0]}")
     if not isinstance(entries.get("omission", []), list):

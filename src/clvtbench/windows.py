@@ -379,17 +379,20 @@ def judge(truth, scaled):
     return judged
 
 
-def unseen_truth(job, use_case, cells, path):
+def unseen_truth(job, use_case, cells, path, read=None):
     """{(cell, pin, kind, slew, load, vdd, temp): ngspice ns} at the unseen points of a written use case, from the
-    finished use-case run in path."""
+    finished use-case run in path, or from the rows already read there ({cell: rows})."""
     shape = usecase.written_window(use_case)
     slews = usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
     truth = {}
     for cell in cells:
         loads = usecase.subset(job.grid.loads[cell.name])
-        one = usecase.UseCaseSession(cell, job.configuration, use_case, usecase.run_points(use_case), job.grid,
-                                     job.conventions, path, slews, loads)
-        rows = usecase.read_rows(job, one, path)
+        if read and cell.name in read:
+            rows = read[cell.name]
+        else:
+            one = usecase.UseCaseSession(cell, job.configuration, use_case, usecase.run_points(use_case), job.grid,
+                                         job.conventions, path, slews, loads)
+            rows = usecase.read_rows(job, one, path)
         for vdd, temp in usecase.unseen_points(use_case.base, shape):
             corner = usecase.point_corner(use_case.base, vdd, temp)
             for (pin, kind), values in values_at(cell, corner, rows, slews, loads).items():
@@ -501,12 +504,12 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
     base_point = (base.vdd, float(base.temp))
     points = [point for point in usecase.fit_points(base, shape) if point != base_point]
     cells = [cell for cell in job.cells if (cell.name, base.name) not in omitted]
-    fits, fit_worst = {}, {}
+    fits, fit_worst, read = {}, {}, {}
     for cell in cells:
         loads = usecase.subset(job.grid.loads[cell.name])
         one = usecase.UseCaseSession(cell, job.configuration, use_case, usecase.run_points(use_case), job.grid,
                                      job.conventions, path, slews, loads)
-        rows = usecase.read_rows(job, one, path)
+        rows = read[cell.name] = usecase.read_rows(job, one, path)
         base_values = values_at(cell, base, nldm_rows[cell.name][0], slews, loads)
         point_values = {(corner.vdd, corner.temp): values_at(cell, corner, rows, slews, loads) for corner in one.corners}
         fits[cell.name] = {}
@@ -520,7 +523,7 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
     with tempfile.TemporaryDirectory(prefix="clvtbench-unseen-") as folder:
         scaled = unseen_scaled(job, use_case, cells, first, folder, jobs)
     first.unlink()
-    truth = unseen_truth(job, use_case, cells, path)
+    truth = unseen_truth(job, use_case, cells, path, read)
     judged = judge(truth, scaled)
     misses = [item for item in judged if item["share"] > 1]
     missed = {item["cell"] for item in misses}

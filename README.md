@@ -73,11 +73,11 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench window-study` | not measured | 47 min 25 s, and about 2 min more to judge the windows |
 | `clvtbench use-cases` | not measured | 8 min 17 s on four workers, and about 1 min more to fit, write and judge |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. CI runs the tests, the main job, the sample, the use cases and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. CI runs the tests, the main job, the sample, the use cases and signoff on two cores.
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study` and `-use-cases`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep`.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-623f3caffb7d` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study` and `-use-cases`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -95,11 +95,11 @@ A configuration file is keyed by its parsed content, so a comment or a moved tab
 
 The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
-`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report` and `sweep` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, for example, a dry run found it and would start no session (the list of sessions is cut short here):
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, and the use-case readers had changed since, a dry run found it and would start no session, but read its rows back through today's checks first (the list of sessions is cut short here):
 
     $ clvtbench run --dry-run
-    run key reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d (nldm)
-    build/runs/reference-23ac21e1e68b-d66d8b563af8-10fe5ffce58d: finished 2026-12-20T21:49:46, would be reused
+    run key reference-23ac21e1e68b-d66d8b563af8-623f3caffb7d (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-623f3caffb7d: finished 2026-12-21T00:37:30, would be reused once its rows pass today's checks, because it was read back by other readers (digest a69012b46077, now 45decd1afeea)
     no session would run
     12 sessions planned, 17,440 points:
       sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
@@ -163,7 +163,7 @@ Sessions are started in order of points planned, most first, so that the longest
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, runs the tests, the main job, the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
+`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, runs the tests beside the main job (the tests keep one of the two cores busy), then the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the use cases, the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
 
 After the sample, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
 
@@ -185,7 +185,7 @@ The temperature slope S(V) of a table at one supply is the least-squares slope o
 
 Each inversion voltage is checked by a second simulation. Fresh decks, each its own ngspice process with `.temp` and plain sources and no `alter`, run the stage a quarter of the bracket below and above the voltage at the five temperatures, and the least-squares slopes there must have the signs of the bracket's lower and upper ends. A fresh point takes the window of the slower bracket end at its temperature and the step of the faster one, by the session's own rule. Ten decks cost about 100 s of core time, so `sweep --check-inversions` checks every inversion of a full sweep, while CI checks only the first inversion of each output edge on l200 in its sample (inv_4 on all four ladders and a21oi_1 on l200). In that sample only falling outputs invert on l200, so CI checks one inversion.
 
-In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
+In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
 
 Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner with a `scaling_factors` group per cell, named by the cell's `scaling_factors` attribute, that holds k_volt and k_temp for cell_rise, cell_fall, rise_transition and fall_transition. OpenSTA scales a table value by (1 + k_temp (T - T0)) (1 + k_volt (V - V0)) from the library's nom_temperature and nom_voltage when `set_pvt` gives an instance another point, so the factors are fitted in exactly that form. A cell's pair for one table kind is fitted to all its arcs together at a window's 3 x 3 grid (both ends and the base in supply and in temperature) over a 4 x 4 subset of each table, four slews spread over the slew index up to the cap and four loads spread over the cell's load index. A delay table holds the slowest side state and a transition table its own worst, as in the NLDM tables. The fit minimises the worst error, where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. A linear programme with the product k_temp k_volt as a free third unknown gives the start, and trust-region steps of the linearised minimax problem go on from there. One entry can set the worst error alone and leave a factor free over a range, so the objective adds a thousandth of the mean error, which picks the pair that fits the other entries best.
 
