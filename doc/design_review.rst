@@ -29,7 +29,7 @@ Findings
      - One k_temp and k_volt pair per table over 1.40 to 1.60 V and 65 to 125 C misses by 2.5 times the bound on a21oi_1. At 1.42 V and 70 C its cell_fall entry at 1.5 ns and 0.5 fF is 259.1 ps in ngspice but 226.8 ps scaled.
      - high
      - The window is measured, not chosen. It starts at about 20 mV and 8 C around the base and is widened only as far as every entry allows. The window reached is reported, and finding 18 adds the search per slew cap.
-     - reports/use-case-windows.md, which gives the window reached per use case and cap from window study run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, and the ``unseen`` bench of signoff/stages.toml at the written window
+     - reports/use-case-windows.md, which gives the window reached per use case and cap from window study run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study, and the ``unseen`` bench of signoff/stages.toml at the written window
    * - 4
      - On the hand-written copy of inv_4, the cell_fall entry at 1.5 ns and 0.5 fF is -13.0 ps at the hot_low_supply base, +38.8 ps at 1.40 V and -50.3 ps at 1.60 V. No factor can scale an entry that changes sign inside the window.
      - high
@@ -110,7 +110,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - With rise_capacitance_range measured over input slew, inv_4 driving one and three inv_4 behind a fast edge reads 18.4 % and 17.6 % slow, because OpenSTA uses the greatest value of the range in late analysis for every edge. The charge over the whole swing hardly moves with slew (8.223 to 8.229 fF), and with it the slow-edge case with six loads comes out 15.8 % fast.
      - high
      - Liberty carries no capacitance range, and pin capacitance remains the charge over the whole swing. No delay calculator of OpenSTA 3.1 reads receiver_capacitance tables from an NLDM library, so the path gate relies on ``when`` groups and on stage errors of either sign offsetting along a path. Every stage error is reported next to its path error. If the gate misses, CCS driver tables with receiver models are measured as the next step.
-     - tests/test_ngspice_runs.py for the pin capacitance against a second simulation, pending row ``unbuilt:yosys:adder`` for the timed-path gate
+     - tests/test_ngspice_runs.py for the pin capacitance against a second simulation, and the ``adder`` bench of signoff/stages.toml for the timed-path gate, whose report reports/adder.md gives every stage's error beside its path's
    * - 13
      - The budget counted 26 arc, edge and side combinations, but the cell table gives 32. Its CI row also left out the k fits and unseen points that the unseen-point gate and the planted k_temp fault depend on.
      - medium
@@ -135,12 +135,12 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - A path through a21oi_1 B1 with A1 and A2 low, timed by OpenSTA on our Liberty, is 12.8 % slower than ngspice at tt_025C_1v80 and 22.8 % slower at 1.50 V and 95 C, past the 10 % path bound. At tt_025C_1v80 the default group holds the slowest side state at 0.3054 ns, while this state takes 0.2137 ns.
      - high
      - Besides the default group, Liberty carries one ``when`` group per side state. When the side inputs are constant, OpenSTA picks the group whose ``when`` holds.
-     - pending rows ``unbuilt:liberty:when_groups`` and ``unbuilt:yosys:adder`` (timed-path gate on the adder)
+     - the conditional groups that src/clvtbench/tables.py writes (tests/test_tables.py, tests/test_liberty.py), which signoff's ``arcs`` check re-simulates in their own side states, and the ``adder`` bench of signoff/stages.toml, whose paths run through a21oi_1 B1 in the states ``!A1&A2`` and ``A1&!A2`` (reports/adder.md). No sensitised path of the mapped adder holds A1 and A2 low at B1, so the gate does not time the state of this finding. tests/test_pathspice.py simulates it in a hand-built chain (inv_4, a21oi_1 B1 with A1 and A2 low, inv_4) against the state with A1 high, and no test times that chain in OpenSTA
    * - 18
      - Findings 3 and 4 measured again on our own inv_4 and a21oi_1 at hot_low_supply, with slews up to 1.5 ns. At ±20 mV and ±8 C the best pair misses at 279 % of the bound on inv_4 (cell_fall at 1.5 ns and 0.56 pF, 1270.4 ps simulated against 1092.9 ps scaled) and at 141 % on a21oi_1, far from three quarters. The inv_4 cell_fall entry at 1.5 ns and 0.5 fF is +26.8 ps at the base, not -13.0 ps. With max_transition capped at 0.175 ns, both cells hold ±20 mV with ±16 C at both base points (92 % of the bound at worst) and ±40 mV with ±8 C at hot_low_supply. Writing the rise k_temp of a21oi_1 onto its fall table reaches 137 % of the bound at ±16 C but only 68 % at ±8 C.
      - high
      - The window is searched for each slew cap with the cells judged together, and the widest window that passes is written with its cap stated as max_transition. The unseen points sit on the window's temperature edges, where the planted k_temp fault shows once the window reaches ±16 C.
-     - reports/use-case-windows.md, whose window table for each use case and cap comes from window study run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, the ``unseen`` bench of signoff/stages.toml, and the planted fault ``k_temp_rise_on_fall``
+     - reports/use-case-windows.md, whose window table for each use case and cap comes from window study run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study, the ``unseen`` bench of signoff/stages.toml, and the planted fault ``k_temp_rise_on_fall``
    * - 19
      - The run key held the configuration hash and the model-file digest only. A change of the ladder coupling from 1.0 to 0.5 fF (l900c falls from 2.70 to 2.25 pF) would keep the key, and a comparison would read the old sweep as the reference and blame about -17 % drift on the candidate. ``wires-report --reuse`` after a change of ``configs/ladders.toml`` set old measurements against new hand values and exited 0.
      - high
@@ -150,7 +150,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - A cell left out of a use-case Liberty and listed as a known omission still fails signoff, which judges every cell of the library at every corner, so CI could never pass with a listed omission. The adder mapped with another corner's Liberty then cannot link.
      - high
      - CI accepts SIGNOFF OPEN only when every open item is a presence row of a cell and corner that matches a known omission one for one, checked by ``clvtbench pending``. Each corner's paths are timed on a netlist mapped with that corner's own Liberty.
-     - ``clvtbench pending --signoff``, which .ci/run calls on an OPEN verdict, and tests/test_pending.py (a matching row, a row without an omission, an omission without a row, and OPEN reports with and without other items). The adder's part stands in pending row ``unbuilt:yosys:adder``.
+     - ``clvtbench pending --signoff``, which .ci/run calls on an OPEN verdict, and tests/test_pending.py (a matching row, a row without an omission, an omission without a row, and OPEN reports with and without other items). ``clvtbench adder`` maps the adder with each Liberty on its own and times that corner's paths on that netlist (src/clvtbench/adder.py, ``time_library``).
    * - 21
      - Ten fresh decks per inversion, each its own ngspice process with a 9 s model load, cost about 100 s of core time each. If all 18 sampled tables invert, CI on two cores reaches 60 to 64 minutes.
      - high
@@ -160,7 +160,7 @@ Today the bench runs NLDM sessions for six cells (inv_4, a21oi_1, nand3_1, nor2_
      - With ``when`` groups present, an unseen-point gate that simulates only the slowest side state reads a21oi_1 B1's A1=A2=0 group about 30 % fast (0.2137 against 0.3054 ns at tt_025C_1v80), so a correct cell would be left out.
      - medium
      - The gate judges every timing group in its own side state, and a cell's k pair is fitted on its default and conditional groups together.
-     - The gate judges every timing group our Liberty holds today, the default groups, each table in the side state that the NLDM tables take at that point, and fits a cell's pair on all its groups together (src/clvtbench/windows.py). The ``when`` groups and their own side states wait for pending row ``unbuilt:liberty:when_groups``.
+     - The gate judges every timing group the use-case Liberty holds, each conditional group in its own side state, and fits a cell's pair on its default and conditional groups together (src/clvtbench/windows.py, tests/test_windows.py and tests/test_use_case_liberty.py). OpenSTA prints each group's condition before its values (tcl/unseen.tcl), and a group missing, doubled or unknown fails the gate.
    * - 23
      - cold_nominal clipped to -40 to -6 C at a temperature half-width of 24 C puts an unseen point at -42 C, outside the window and the range of the kit.
      - low

@@ -53,12 +53,18 @@ def test_table_entries_pick_their_own_slowest_state():
     cell = config.Cell("nokit_cell", ("B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("B1",), "Y", "!B1", 0.01, (ARC,))
     leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(cell.inputs)}
     model = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit")
-    (arc,) = model.arcs
+    arc, low, high = model.arcs
     # input fall drives the output rise on a negative-unate arc
     assert arc.cell_rise.values == [[0.3, 0.3], [0.3, 0.5]]
     # the slow state's own transition (0.123) is below the other state's (0.15), and the table keeps the larger
     assert arc.rise_transition.values == [[0.15, 0.15], [0.15, 0.15]]
     assert arc.cell_fall.values == [[0.3, 0.3], [0.3, 0.3]]
+    # each conditional group keeps its own state alone
+    assert (arc.when, low.when, high.when) == (None, "!A1&!A2", "!A1&A2")
+    assert low.cell_rise.values == [[0.2, 0.2], [0.2, 0.5]]
+    assert low.rise_transition.values == [[0.1, 0.1], [0.1, 0.123]]
+    assert high.cell_rise.values == [[0.3, 0.3], [0.3, 0.3]]
+    assert high.rise_transition.values == [[0.15, 0.15], [0.15, 0.15]]
     assert model.leakage == [("!B1", pytest.approx(1e-11 * 1.8 * 1e9)), ("B1", pytest.approx(1e-11 * 1.8 * 1e9))]
 
 
@@ -317,11 +323,18 @@ def test_a_non_unate_table_keeps_the_slowest_input_edge(rising_input, falling_in
                     delay = {"rise": rising_input, "fall": falling_input}[edge] + (0.05 if out == "fall" else 0)
                     found[arcs.Point(CORNER.name, "S", side, edge, slew, load)] = row(side, edge, slew, load, delay) | {"pin": "S"}
     leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(MUX.inputs)}
-    (arc,) = tables.cell_model(MUX, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
+    arc, follows, opposes = tables.cell_model(MUX, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
     assert arc.timing_sense == "non_unate"
     # the output rises from S rising in one data state and from S falling in the other
     assert arc.cell_rise.values == [[max(rising_input, falling_input)] * 2] * 2
     assert arc.cell_fall.values == [[max(rising_input, falling_input) + 0.05] * 2] * 2
+    # with A0 high and A1 low the output follows S, with the reverse it opposes it
+    assert (follows.when, follows.timing_sense) == ("A0&!A1", "positive_unate")
+    assert (opposes.when, opposes.timing_sense) == ("!A0&A1", "negative_unate")
+    assert follows.cell_rise.values == [[rising_input] * 2] * 2
+    assert follows.cell_fall.values == [[falling_input + 0.05] * 2] * 2
+    assert opposes.cell_rise.values == [[falling_input] * 2] * 2
+    assert opposes.cell_fall.values == [[rising_input + 0.05] * 2] * 2
 
 
 @pytest.mark.parametrize("first, second", [((0.7, 0.05), (0.4, 0.15)), ((0.4, 0.15), (0.7, 0.05))])
@@ -333,9 +346,11 @@ def test_each_table_keeps_its_own_worst_state(first, second):
         found[point] = found[point] | {"delay": delay, "transition": transition}
     cell = config.Cell("nokit_cell", ("B1", "VGND", "VNB", "VPB", "VPWR", "Y"), ("B1",), "Y", "!B1", 0.01, (ARC,))
     leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(cell.inputs)}
-    (arc,) = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
+    arc, *conditional = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit").arcs
     assert arc.cell_fall.values == [[0.7, 0.7], [0.7, 0.7]]
     assert arc.fall_transition.values == [[0.15, 0.15], [0.15, 0.15]]
+    assert [(group.cell_fall.values[0][0], group.fall_transition.values[0][0]) for group in conditional] == [
+        first, second]
 
 
 @pytest.mark.parametrize("past, passes", [(5e-7, True), (2e-6, False)])
@@ -560,3 +575,190 @@ def test_stage_tables_hold_each_ladder_to_its_own_capacitance(tmp_path, capacita
     first = next(number for number, row in enumerate(rows, 2) if row["ladder"] == refused)
     with pytest.raises(tables.ResultError, match=f"^inv_4.stages.csv line {first}: supply_charge is "):
         read_stage_tables(write_stage_rows(tmp_path / "inv_4.stages.csv", rows), capacitance)
+
+
+# conditional groups
+
+def configured(name):
+    (found,) = [cell for cell in config.cells() if cell.name == f"sky130_fd_sc_hd__{name}"]
+    return found
+
+
+def arc_of(cell, pin):
+    (found,) = [arc for arc in cell.arcs if arc.pin == pin]
+    return found
+
+
+def state_rows(arc, delays, transitions):
+    """Rows of one arc where each side state and input edge has its own delay and transition at the first entry,
+    growing by 0.01 ns a slew and 0.001 ns a load."""
+    found = {}
+    for side in arc.side_names():
+        for edge in arcs.EDGES:
+            for slew_number, slew in enumerate(SLEWS):
+                for load_number, load in enumerate(LOADS):
+                    step = 0.01 * slew_number + 0.001 * load_number
+                    found[arcs.Point(CORNER.name, arc.pin, side, edge, slew, load)] = row(
+                        side, edge, slew, load, delays[side][edge] + step, pin=arc.pin,
+                        transition=transitions[side][edge] + step)
+    return found
+
+
+# input edge of each state, every value its own
+B1_DELAYS = {"A1=0 A2=0": {"rise": 0.21, "fall": 0.31}, "A1=0 A2=1": {"rise": 0.24, "fall": 0.27},
+             "A1=1 A2=0": {"rise": 0.18, "fall": 0.35}}
+B1_TRANSITIONS = {"A1=0 A2=0": {"rise": 0.09, "fall": 0.13}, "A1=0 A2=1": {"rise": 0.06, "fall": 0.16},
+                  "A1=1 A2=0": {"rise": 0.11, "fall": 0.12}}
+S_DELAYS = {"A0=1 A1=0": {"rise": 0.41, "fall": 0.47}, "A0=0 A1=1": {"rise": 0.52, "fall": 0.38}}
+S_TRANSITIONS = {"A0=1 A1=0": {"rise": 0.14, "fall": 0.05}, "A0=0 A1=1": {"rise": 0.07, "fall": 0.16}}
+
+
+def own_table(found, arc, side, edge, measure):
+    return [[found[arcs.Point(CORNER.name, arc.pin, side, edge, slew, load)][measure] for load in LOADS]
+            for slew in SLEWS]
+
+
+def test_one_group_per_side_state_of_a21oi_b1():
+    cell = configured("a21oi_1")
+    arc = arc_of(cell, "B1")
+    found = state_rows(arc, B1_DELAYS, B1_TRANSITIONS)
+    groups = tables.conditional_arcs(cell, CORNER, arc, found, SLEWS, LOADS)
+    assert [group.when for group in groups] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    for group, side in zip(groups, arc.side_names()):
+        assert (group.related_pin, group.timing_sense, group.timing_type) == ("B1", "negative_unate", "combinational")
+        assert group.rise_power is None and group.fall_power is None
+        # an input rise drives the output fall
+        assert group.cell_fall.values == own_table(found, arc, side, "rise", "delay")
+        assert group.fall_transition.values == own_table(found, arc, side, "rise", "transition")
+        assert group.cell_rise.values == own_table(found, arc, side, "fall", "delay")
+        assert group.rise_transition.values == own_table(found, arc, side, "fall", "transition")
+        assert group.cell_fall.slews == SLEWS and group.cell_fall.loads == LOADS
+    # 0.24 ns of A1=0 A2=1 at the first entry, 0.01 ns more a slew and 0.001 ns a load
+    assert groups[1].cell_fall.values[1][1] == pytest.approx(0.251)
+    # the output rise of A1=1 A2=0 from an input fall, 0.12 ns and 0.01 ns more at the second slew
+    assert groups[2].rise_transition.values[1][0] == pytest.approx(0.13)
+    assert groups[0].cell_rise.values[0][1] == pytest.approx(0.311)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as configured", "reversed"])
+def test_each_group_of_mux2i_s_has_the_sense_of_its_state(reverse):
+    cell = configured("mux2i_1")
+    arc = arc_of(cell, "S")
+    if reverse:
+        arc = config.Arc(arc.pin, arc.sense, arc.sides[::-1])
+    found = state_rows(arc, S_DELAYS, S_TRANSITIONS)
+    groups = {group.when: group for group in tables.conditional_arcs(cell, CORNER, arc, found, SLEWS, LOADS)}
+    assert list(groups) == (["!A0&A1", "A0&!A1"] if reverse else ["A0&!A1", "!A0&A1"])
+    follows, opposes = groups["A0&!A1"], groups["!A0&A1"]
+    # Y = !(S ? A1 : A0), so with A0 high and A1 low S rising makes Y rise
+    assert follows.timing_sense == "positive_unate"
+    assert opposes.timing_sense == "negative_unate"
+    assert follows.cell_rise.values == own_table(found, arc, "A0=1 A1=0", "rise", "delay")
+    assert follows.cell_fall.values == own_table(found, arc, "A0=1 A1=0", "fall", "delay")
+    assert follows.rise_transition.values == own_table(found, arc, "A0=1 A1=0", "rise", "transition")
+    assert follows.fall_transition.values == own_table(found, arc, "A0=1 A1=0", "fall", "transition")
+    assert opposes.cell_rise.values == own_table(found, arc, "A0=0 A1=1", "fall", "delay")
+    assert opposes.cell_fall.values == own_table(found, arc, "A0=0 A1=1", "rise", "delay")
+    assert opposes.fall_transition.values == own_table(found, arc, "A0=0 A1=1", "rise", "transition")
+    assert opposes.rise_transition.values == own_table(found, arc, "A0=0 A1=1", "fall", "transition")
+    assert follows.cell_rise.values[0][0] == pytest.approx(0.41)
+    assert opposes.cell_rise.values[0][0] == pytest.approx(0.38)
+    assert opposes.fall_transition.values[1][1] == pytest.approx(0.081)
+
+
+# whether each configured cell has an arc of more than one side state
+CONDITIONAL = {"inv_4": False, "a21oi_1": True, "nand3_1": False, "nor2_2": False, "mux2i_1": True, "buf_8": False}
+
+
+def test_which_cells_carry_conditional_groups():
+    assert {cell.name.removeprefix("sky130_fd_sc_hd__"): tables.conditional(cell) for cell in config.cells()} == \
+        CONDITIONAL
+
+
+@pytest.mark.parametrize("name, pin", [("inv_4", "A"), ("nand3_1", "A"), ("nand3_1", "B"), ("nand3_1", "C"),
+                                       ("nor2_2", "A"), ("nor2_2", "B"), ("buf_8", "A")])
+def test_a_cell_of_single_state_arcs_has_no_conditional_group(name, pin):
+    cell = configured(name)
+    arc = arc_of(cell, pin)
+    (side,) = arc.side_names()
+    found = state_rows(arc, {side: {"rise": 0.2, "fall": 0.3}}, {side: {"rise": 0.1, "fall": 0.15}})
+    assert tables.conditional_arcs(cell, CORNER, arc, found, SLEWS, LOADS) == []
+
+
+def a21oi_model_rows():
+    """Rows of every a21oi_1 arc, each arc and input edge with delays and transitions of its own."""
+    cell = configured("a21oi_1")
+    found = {}
+    for number, arc in enumerate(cell.arcs):
+        if arc.pin == "B1":
+            found |= state_rows(arc, B1_DELAYS, B1_TRANSITIONS)
+            continue
+        (side,) = arc.side_names()
+        found |= state_rows(arc, {side: {"rise": 0.19 + 0.04 * number, "fall": 0.23 + 0.04 * number}},
+                            {side: {"rise": 0.07 + 0.02 * number, "fall": 0.05 + 0.02 * number}})
+    return found
+
+
+@pytest.mark.parametrize("pin, when", [("A1", "A2&!B1"), ("A2", "A1&!B1")])
+def test_an_arc_of_one_state_in_a21oi_has_one_conditional_group(pin, when):
+    cell = configured("a21oi_1")
+    arc = arc_of(cell, pin)
+    found = a21oi_model_rows()
+    (group,) = tables.conditional_arcs(cell, CORNER, arc, found, SLEWS, LOADS)
+    assert (group.related_pin, group.when, group.timing_type) == (pin, when, "combinational")
+    assert group.timing_sense == arc.sense == "negative_unate"
+    assert group.rise_power is None and group.fall_power is None
+
+    # OpenSTA times the arc through this group alone, so it must hold exactly the default group's tables
+    leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(cell.inputs)}
+    model = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit")
+    (default,) = [other for other in model.arcs if other.related_pin == pin and other.when is None]
+    assert [other for other in model.arcs if other.related_pin == pin and other.when is not None] == [group]
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert getattr(group, kind) == getattr(default, kind), kind
+    (side,) = arc.side_names()
+    # an input rise drives the output fall
+    assert group.cell_fall.values == own_table(found, arc, side, "rise", "delay")
+    assert group.rise_transition.values == own_table(found, arc, side, "fall", "transition")
+
+
+def test_a_missing_state_row_fails():
+    cell = configured("a21oi_1")
+    arc = arc_of(cell, "B1")
+    found = state_rows(arc, B1_DELAYS, B1_TRANSITIONS)
+    del found[arcs.Point(CORNER.name, "B1", "A1=1 A2=0", "fall", SLEWS[1], LOADS[0])]
+    with pytest.raises(KeyError):
+        tables.conditional_arcs(cell, CORNER, arc, found, SLEWS, LOADS)
+
+
+def test_the_model_of_mux2i_puts_each_arcs_groups_after_its_default():
+    cell = configured("mux2i_1")
+    found = {}
+    for number, arc in enumerate(cell.arcs):
+        delays = S_DELAYS if arc.pin == "S" else {
+            side: {"rise": 0.2 + 0.03 * number + 0.01 * rank, "fall": 0.25 + 0.03 * number + 0.01 * rank}
+            for rank, side in enumerate(arc.side_names())}
+        transitions = S_TRANSITIONS if arc.pin == "S" else {
+            side: {"rise": 0.08 + 0.01 * rank, "fall": 0.09 + 0.01 * rank} for rank, side in enumerate(arc.side_names())}
+        found |= state_rows(arc, delays, transitions)
+    leakage = {(CORNER.name, arcs.state_name(state)): -1e-11 for state in arcs.input_states(cell.inputs)}
+    model = tables.cell_model(cell, CORNER, found, leakage, SLEWS, LOADS, 5.0, "nokit")
+    assert [(arc.related_pin, arc.when, arc.timing_sense) for arc in model.arcs] == [
+        ("A0", None, "negative_unate"), ("A0", "!A1&!S", "negative_unate"), ("A0", "A1&!S", "negative_unate"),
+        ("A1", None, "negative_unate"), ("A1", "!A0&S", "negative_unate"), ("A1", "A0&S", "negative_unate"),
+        ("S", None, "non_unate"), ("S", "A0&!A1", "positive_unate"), ("S", "!A0&A1", "negative_unate")]
+    for arc in model.arcs:
+        assert (arc.rise_power is None) == (arc.when is not None)
+        assert (arc.fall_power is None) == (arc.when is not None)
+    default = model.arcs[6]
+    # the default group keeps the slower state of each output edge: rise 0.41 against 0.38, fall 0.52 against 0.47
+    assert default.cell_rise.values[0][0] == pytest.approx(0.41)
+    assert default.cell_fall.values[0][0] == pytest.approx(0.52)
+    assert default.rise_transition.values[0][0] == pytest.approx(0.16)
+    assert default.fall_transition.values[0][0] == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("levels, when", [({"A1": 0, "A2": 0}, "!A1&!A2"), ({"A0": 1, "A1": 0}, "A0&!A1"),
+                                          ({"S": 1}, "S"), ({"A2": 1, "A1": 0}, "A2&!A1")])
+def test_when_text(levels, when):
+    assert tables.when_text(levels) == when

@@ -11,8 +11,8 @@ INV = "sky130_fd_sc_hd__inv_4"
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 
 
-def miss(cell, share):
-    return {"cell": cell, "pin": "A", "kind": "cell_fall", "slew": 0.175178, "load": 0.56, "vdd": 1.51,
+def miss(cell, share, pin="A", when=""):
+    return {"cell": cell, "pin": pin, "when": when, "kind": "cell_fall", "slew": 0.175178, "load": 0.56, "vdd": 1.51,
             "temp": 103.0, "sta": 1.0, "ngspice": 1.2, "share": share}
 
 
@@ -64,6 +64,15 @@ def test_the_worst_miss_of_a_cell_is_named(tmp_path, monkeypatch, capsys, order)
     known = {("hot_low_supply", INV): ("A cell_fall", "150 % of the bound")}
     assert command(tmp_path, monkeypatch, [miss(INV, share) for share in order], known) == 0
     assert "at 150 % of the bound" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [(1.5, 1.1), (1.1, 1.5)])
+def test_a_conditional_group_names_its_when(tmp_path, monkeypatch, capsys, order):
+    known = {("hot_low_supply", A21OI): ("B1 when !A1&!A2 cell_fall", "150 % of the bound")}
+    misses = [miss(A21OI, order[0], "B1", "!A1&!A2"), miss(A21OI, order[1], "B1")]
+    assert command(tmp_path, monkeypatch, misses, known) == 0
+    named = "B1 when !A1&!A2 cell_fall at 150 %" if order[0] > order[1] else "B1 cell_fall at 150 %"
+    assert f"hot_low_supply: {A21OI} left out, {named} of the bound" in capsys.readouterr().out
 
 
 def test_the_gate_is_written_into_the_run(tmp_path, monkeypatch):

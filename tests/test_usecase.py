@@ -57,8 +57,8 @@ def test_committed_use_cases():
     hot, cold = found
     assert (hot.base.name, hot.base.vdd, hot.base.temp) == ("tt_095C_1v50", 1.5, 95.0)
     assert (cold.base.name, cold.base.vdd, cold.base.temp) == ("tt_n30C_1v80", 1.8, -30.0)
-    assert hot.written == usecase.Written(20, 8, 0.358, "reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study")
-    assert cold.written == usecase.Written(20, 24, 0.175, "reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study")
+    assert hot.written == usecase.Written(20, 8, 0.358, "reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study")
+    assert cold.written == usecase.Written(20, 24, 0.175, "reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study")
 
 
 def test_missing_and_garbled_files(tmp_path):

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import config, guard, maxload, pending, runner, stagereport, study, sweep, windows, wirereport
+from . import adder, config, guard, maxload, pending, runner, stagereport, study, sweep, windows, wirereport
 
 
 def workers(text):
@@ -139,6 +139,15 @@ def parser():
     command.add_argument("--config", default=config.CONFIGS / "reference.toml")
     build(command)
     jobs(command)
+
+    # the adder
+    command = add("adder", "map the adder with each installed Liberty, prove it equal to its RTL, time its paths in "
+                           "OpenSTA and ngspice, and print the figures that signoff reads")
+    build(command)
+    jobs(command, "one a core")
+    command = add("adder-report", "write reports/adder.md from the adder bench's last result")
+    build(command)
+    command.add_argument("--out", default=adder.REPORT)
     return top
 
 
@@ -147,7 +156,7 @@ ACTIONS = {"run": runner.characterise, "liberty": runner.rewrite, "report": runn
            "wires-report": wirereport.command, "sweep": sweep.command, "inversion-check": sweep.check_command,
            "stages-report": stagereport.command, "window-study": windows.study_command,
            "use-cases": windows.use_cases_command, "unseen-check": windows.check_command,
-           "use-cases-report": windows.report_command}
+           "use-cases-report": windows.report_command, "adder": adder.command, "adder-report": adder.report_command}
 
 
 def main(argv=None):

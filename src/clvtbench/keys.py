@@ -13,11 +13,13 @@ from . import config, session, wires
 from .errors import BenchError
 
 SOURCE = "src/clvtbench"
-# Modules that only read rows back and write Liberty, reports or the command line. They are left out of every key,
-# so that `clvtbench liberty` can write again from a finished run after a writer has changed, and a run made with
-# other readers is read back through today's checks before it is reused.
-READERS = tuple(f"{SOURCE}/{name}" for name in ("cli.py", "inversion.py", "kfit.py", "kitcompare.py", "liberty.py",
-                                                 "model.py", "pending.py", "report.py", "stagereport.py", "tables.py",
+# Modules that shape no row of a run: those that only read rows back and write Liberty, reports or the command
+# line, and the adder bench, which maps, proves and times the Liberty we write with its own decks. They are left out
+# of every key, so that `clvtbench liberty` can write again from a finished run after a writer has changed, and a run
+# made with other readers is read back through today's checks before it is reused.
+READERS = tuple(f"{SOURCE}/{name}" for name in ("adder.py", "cli.py", "inversion.py", "kfit.py", "kitcompare.py",
+                                                 "liberty.py", "model.py", "netlist.py", "pathspice.py", "pathsta.py",
+                                                 "pending.py", "report.py", "stagereport.py", "synth.py", "tables.py",
                                                  "windows.py"))
 VERSION = re.compile(r"\bngspice-\S+")
 

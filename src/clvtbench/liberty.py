@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from . import kit
+from .errors import BenchError
 
 INDENT = "    "
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -14,6 +15,10 @@ SCALING = tuple(f"k_{pvt}_{kind}" for kind in DELAY_TABLES for pvt in ("volt", "
 PG_PINS = (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell"))
 NUMERIC = {"area", "cell_leakage_power", "value", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
            "max_capacitance"}
+
+
+class LibertyError(BenchError, ValueError):
+    """A library that the writer refuses to write."""
 
 
 # writer
@@ -63,7 +68,8 @@ def _templates(library):
             for kind in DELAY_TABLES:
                 delay.setdefault(_size(getattr(arc, kind)), getattr(arc, kind))
             for kind in POWER_TABLES:
-                energy.setdefault(_size(getattr(arc, kind)), getattr(arc, kind))
+                if getattr(arc, kind) is not None:
+                    energy.setdefault(_size(getattr(arc, kind)), getattr(arc, kind))
 
     lines = []
     for group, name, variable, found in (("lu_table_template", "delay_template", "input_net_transition", delay),
@@ -90,10 +96,23 @@ def _conventions(conventions):
 
 
 def _arc(arc):
-    timing = [f'related_pin : "{arc.related_pin}";', f"timing_sense : {arc.timing_sense};",
-              f"timing_type : {arc.timing_type};"]
+    """A timing group, and for a default group its internal_power group; a conditional group (one with a when)
+    carries no power."""
+    timing = [f'related_pin : "{arc.related_pin}";']
+    if arc.when is not None:
+        if not arc.when or '"' in arc.when:
+            raise ValueError(f"cannot write the when {arc.when!r} of a timing group from {arc.related_pin}")
+        timing.append(f'when : "{arc.when}";')
+    timing += [f"timing_sense : {arc.timing_sense};", f"timing_type : {arc.timing_type};"]
     for kind in DELAY_TABLES:
         timing += _table(kind, f"delay_template_{_size(getattr(arc, kind))}", getattr(arc, kind))
+    has_power = [getattr(arc, kind) is not None for kind in POWER_TABLES]
+    if arc.when is not None:
+        if any(has_power):
+            raise ValueError(f"the conditional group {arc.when!r} from {arc.related_pin} carries power tables")
+        return _group("timing ()", timing)
+    if not all(has_power):
+        raise ValueError(f"the default group from {arc.related_pin} lacks a power table")
     power = [f'related_pin : "{arc.related_pin}";']
     for kind in POWER_TABLES:
         power += _table(kind, f"energy_template_{_size(getattr(arc, kind))}", getattr(arc, kind))
@@ -112,9 +131,47 @@ def _scaling(cell):
                   [f"{key} : {number(cell.scaling[key])};" for key in SCALING])
 
 
+def _check_groups(cell):
+    """One default group per related pin, and conditional groups only beside it, each with a when of its own."""
+    defaults, conditional = [], []
+    for arc in cell.arcs:
+        (defaults if arc.when is None else conditional).append(arc)
+    related = [arc.related_pin for arc in defaults]
+    if len(set(related)) != len(related):
+        raise LibertyError(f"{cell.name}: two default timing groups from one pin")
+    seen = set()
+    for arc in conditional:
+        if arc.related_pin not in related:
+            raise LibertyError(f"{cell.name}: conditional timing from {arc.related_pin} without a default group")
+        if (arc.related_pin, arc.when) in seen:
+            raise LibertyError(f"{cell.name}: two timing groups from {arc.related_pin} when {arc.when}")
+        seen.add((arc.related_pin, arc.when))
+
+    # signoff's arcs check takes a default group at any one side state once conditional groups are there, so the
+    # writer holds each default table to the largest of its conditional groups, entry by entry
+    for default in defaults:
+        groups = [arc for arc in conditional if arc.related_pin == default.related_pin]
+        if not groups:
+            continue
+        for kind in DELAY_TABLES:
+            table = getattr(default, kind)
+            others = [getattr(group, kind) for group in groups]
+            if any((other.slews, other.loads) != (table.slews, table.loads) for other in others):
+                raise LibertyError(f"{cell.name}: the {kind} tables from {default.related_pin} differ in their indices")
+            for row, slew in enumerate(table.slews):
+                for column, load in enumerate(table.loads):
+                    slowest = max(other.values[row][column] for other in others)
+                    if table.values[row][column] != slowest:
+                        raise LibertyError(
+                            f"{cell.name}: the default group from {default.related_pin} is not the slowest of its "
+                            f"conditional groups: {kind} at {number(slew)} ns and {number(load)} pF is "
+                            f"{number(table.values[row][column])} ns, and the slowest group gives {number(slowest)} ns")
+
+
 def _cell(cell, max_transition=None):
     if not cell.leakage:
         raise ValueError(f"{cell.name} has no leakage states")
+    _check_groups(cell)
     body = [_comment(cell.area_source), f"area : {number(cell.area)};",
             f"cell_leakage_power : {number(cell.cell_leakage_power)};"]
     if cell.scaling is not None:
@@ -147,8 +204,14 @@ def _cell(cell, max_transition=None):
 def text(library):
     if not library.cells:
         raise ValueError(f"library {library.name} has no cells")
+    for cell in library.cells:
+        for arc in cell.arcs:
+            if missing := [kind for kind in DELAY_TABLES if getattr(arc, kind) is None]:
+                group = f" when {arc.when}" if arc.when is not None else ""
+                raise LibertyError(f"{cell.name}: the timing group from {arc.related_pin}{group} has no {missing[0]} "
+                                   "table")
     slews = [getattr(arc, kind).slews[-1] for cell in library.cells for arc in cell.arcs
-             for kind in DELAY_TABLES + POWER_TABLES]
+             for kind in DELAY_TABLES + POWER_TABLES if getattr(arc, kind) is not None]
     if not slews:
         raise ValueError(f"library {library.name} has no timing arcs")
 
@@ -375,6 +438,7 @@ def _read_cell(group, templates, factors=None):
         "pg_pins": {_label(pin): _simple(pin, "pg_type", name) for pin in _subgroups(group, "pg_pin")},
         "pins": {},
         "arcs": {},
+        "conditional": {},  # {related pin: {when: timing group}}
     }
 
     for pin in _subgroups(group, "pin"):
@@ -388,9 +452,16 @@ def _read_cell(group, templates, factors=None):
 
         for timing in _subgroups(pin, "timing"):
             related = _simple(timing, "related_pin", where)
-            if related in cell["arcs"] and "cell_rise" in cell["arcs"][related]:
-                raise ValueError(f"{where}: two timing groups from {related}")
-            arc = cell["arcs"].setdefault(related, {})
+            if "when" in timing["simple"]:
+                when = _simple(timing, "when", where)
+                groups = cell["conditional"].setdefault(related, {})
+                if when in groups:
+                    raise ValueError(f"{where}: two timing groups from {related} when {when}")
+                arc = groups[when] = {}
+            else:
+                if related in cell["arcs"] and "cell_rise" in cell["arcs"][related]:
+                    raise ValueError(f"{where}: two timing groups from {related}")
+                arc = cell["arcs"].setdefault(related, {})
             arc["timing_sense"] = _simple(timing, "timing_sense", where)
             arc["timing_type"] = _simple(timing, "timing_type", where)
             for kind in DELAY_TABLES:
@@ -398,6 +469,9 @@ def _read_cell(group, templates, factors=None):
                 if len(tables) != 1:
                     raise ValueError(f"{where}: timing from {related} has {len(tables)} {kind} tables")
                 arc[kind] = _read_table(tables[0], templates, f"{where} from {related}")
+        if unconditioned := sorted(related for related in cell["conditional"]
+                                   if "cell_rise" not in cell["arcs"].get(related, {})):
+            raise ValueError(f"{where}: conditional timing from {unconditioned[0]} without a default group")
 
         for power in _subgroups(pin, "internal_power"):
             related = _simple(power, "related_pin", where)

@@ -18,7 +18,9 @@ class Table:
 
 @dataclasses.dataclass
 class TimingArc:
-    """One timing group: the related input pin and the output's tables, slowest side state at each entry."""
+    """One timing group: the related input pin and the output's tables. The default group (when None) holds the
+    slowest side state at each entry and the arc's internal power; a conditional group holds the tables of the one
+    side state that its when names, and no power."""
 
     related_pin: str
     timing_sense: str  # negative_unate, positive_unate or non_unate
@@ -27,8 +29,9 @@ class TimingArc:
     cell_fall: Table
     rise_transition: Table
     fall_transition: Table
-    rise_power: Table  # internal energy, pJ, output rising
-    fall_power: Table  # internal energy, pJ, output falling
+    rise_power: Table = None  # internal energy, pJ, output rising; default group only
+    fall_power: Table = None  # internal energy, pJ, output falling; default group only
+    when: str = None  # Liberty's when of a conditional group, such as "!A1&!A2"
 
 
 @dataclasses.dataclass

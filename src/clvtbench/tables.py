@@ -287,14 +287,46 @@ def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source):
                 tables[table] = Table(slews, loads, [[measure(slowest(rows, corner, arc, transitions, slew, load, measure))
                                                       for load in loads] for slew in slews])
         timing.append(TimingArc(arc.pin, arc.sense, "combinational", **tables))
+        timing += conditional_arcs(cell, corner, arc, rows, slews, loads)
         pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads) for edge in arcs.EDGES))
     leakages = []
     for levels in arcs.input_states(cell.inputs):
         state = arcs.state_name(levels)
-        when = "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
-        leakages.append((when, -leakage[corner.name, state] * corner.vdd * 1e9))
+        leakages.append((when_text(levels), -leakage[corner.name, state] * corner.vdd * 1e9))
     return CellModel(cell.name, area, area_source, [pins[pin] for pin in cell.inputs], cell.output, cell.function,
                      cell.max_load, timing, leakages)
+
+
+def when_text(levels):
+    """Liberty's when of a state {pin: level}, such as "!A1&A2"."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def conditional(cell):
+    """Whether the cell's arcs carry conditional groups: every arc of a cell in which some arc has more than one side
+    state. OpenSTA with sta_cond_default_arcs_enabled off disables every default group of a cell that holds any
+    conditional group, so an arc of one side state in such a cell needs a conditional group of its own to be timed."""
+    return any(len(arc.sides) > 1 for arc in cell.arcs)
+
+
+def conditional_arcs(cell, corner, arc, rows, slews, loads):
+    """One timing group per side state of each arc of a cell that has conditional groups, each with its when, the
+    timing_sense that state gives, and the delay and transition tables of that state alone; none in another cell."""
+    if not conditional(cell):
+        return []
+    found = []
+    for side in arc.sides:
+        levels = dict(side)
+        tables = {}
+        for out in arcs.EDGES:
+            transitions = arcs.pairs(cell.function, arc.pin, [levels], out)
+            for table, measure in ((f"cell_{out}", lambda row: row["delay"]),
+                                   (f"{out}_transition", lambda row: row["transition"])):
+                tables[table] = Table(slews, loads, [[measure(slowest(rows, corner, arc, transitions, slew, load, measure))
+                                                      for load in loads] for slew in slews])
+        found.append(TimingArc(arc.pin, arcs.sense(cell.function, arc.pin, [levels]), "combinational", **tables,
+                               when=when_text(levels)))
+    return found
 
 
 def pin_capacitance(rows, corner, arc, edge, slews, loads):

@@ -32,17 +32,31 @@ class GateError(BenchError, RuntimeError):
 
 # tables at a point
 
-def values_at(cell, corner, rows, slews, loads):
-    """{(pin, kind): {(slew, load): ns}} of one cell at one corner, as the NLDM tables take them: a delay table holds
-    the slowest side state's delay, a transition table its own worst over the side states."""
-    found = {}
+def groups(cell):
+    """(pin, when, side states) of every timing group that the Liberty holds for a cell: each arc's default group,
+    with when "" and all the arc's side states, then in a cell with conditional groups one per side state."""
+    found = []
     for arc in cell.arcs:
+        sides = [dict(side) for side in arc.sides]
+        found.append((arc.pin, "", sides))
+        if tables.conditional(cell):
+            found += [(arc.pin, tables.when_text(side), [side]) for side in sides]
+    return found
+
+
+def values_at(cell, corner, rows, slews, loads):
+    """{(pin, when, kind): {(slew, load): ns}} of one cell at one corner, as the Liberty's timing groups take them: in
+    a default group (when "") a delay table holds the slowest side state's delay and a transition table its own worst
+    over the side states; a conditional group holds its own side state's."""
+    found = {}
+    arc_of = {arc.pin: arc for arc in cell.arcs}
+    for pin, when, sides in groups(cell):
         for out in arcs.EDGES:
-            transitions = arcs.pairs(cell.function, arc.pin, [dict(side) for side in arc.sides], out)
+            transitions = arcs.pairs(cell.function, pin, sides, out)
             for kind, measure in ((f"cell_{out}", lambda row: row["delay"]),
                                   (f"{out}_transition", lambda row: row["transition"])):
-                found[arc.pin, kind] = {
-                    (slew, load): measure(tables.slowest(rows, corner, arc, transitions, slew, load, measure))
+                found[pin, when, kind] = {
+                    (slew, load): measure(tables.slowest(rows, corner, arc_of[pin], transitions, slew, load, measure))
                     for slew in slews for load in loads}
     return found
 
@@ -51,6 +65,7 @@ def values_at(cell, corner, rows, slews, loads):
 class Entry:
     cell: str
     pin: str
+    when: str  # "" for the default group
     kind: str
     slew: float
     load: float
@@ -59,21 +74,22 @@ class Entry:
 
     def __str__(self):
         short = self.cell.removeprefix("sky130_fd_sc_hd__")
-        return (f"{short} {self.pin} {self.kind} at {self.slew:g} ns and {self.load:g} pF, "
+        when = f" when {self.when}" if self.when else ""
+        return (f"{short} {self.pin}{when} {self.kind} at {self.slew:g} ns and {self.load:g} pF, "
                 f"{self.vdd:.2f} V and {self.temp:g} C")
 
 
 def fit_cell(cell, kind, base, base_values, point_values, points, slews, loads):
-    """(Fit, entries) of one table kind of a cell, all its arcs together, at the points given ((vdd, temp) pairs
-    of point_values) and the entries slews x loads."""
+    """(Fit, entries) of one table kind of a cell, all its timing groups together (default and conditional), at the
+    points given ((vdd, temp) pairs of point_values) and the entries slews x loads."""
     entries, values = [], []
-    for arc in cell.arcs:
+    for pin, when, _ in groups(cell):
         for vdd, temp in points:
             for slew in slews:
                 for load in loads:
-                    entries.append(Entry(cell.name, arc.pin, kind, slew, load, vdd, temp))
-                    values.append((base_values[arc.pin, kind][slew, load], point_values[vdd, temp][arc.pin, kind][slew, load],
-                                   temp - base.temp, vdd - base.vdd))
+                    entries.append(Entry(cell.name, pin, when, kind, slew, load, vdd, temp))
+                    values.append((base_values[pin, when, kind][slew, load],
+                                   point_values[vdd, temp][pin, when, kind][slew, load], temp - base.temp, vdd - base.vdd))
     columns = np.array(values, float).T
     return kfit.fit(*columns), entries
 
@@ -179,10 +195,12 @@ def study_report(job, study, use_cases, nldm, path, out, jobs=None):
         f"{nldm.key}; do not edit.",
         "",
         "For each use case, cap and window, every cell's k_volt and k_temp of each table kind (cell_rise, cell_fall, "
-        "rise_transition, fall_transition) are fitted to all its arcs together at the window's 3 x 3 grid, both ends "
-        "and the base in supply and in temperature, over a 4 x 4 subset of each table: four slews spread over the "
-        "slew index up to the cap and four loads spread over the cell's load index. A delay table holds the slowest "
-        "side state, a transition table its own worst, as in the NLDM tables. The fit minimises the worst error, "
+        "rise_transition, fall_transition) are fitted to all its timing groups together at the window's 3 x 3 grid, "
+        "both ends and the base in supply and in temperature, over a 4 x 4 subset of each table: four slews spread "
+        "over the slew index up to the cap and four loads spread over the cell's load index. The groups are those "
+        "of the Liberty: in each arc's default group a delay table holds the slowest side state and a transition "
+        "table its own worst, and in a cell where some arc has more than one side state every arc has a conditional "
+        "group per side state, which holds that state's own tables. The fit minimises the worst error, "
         "where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. The "
         "base point itself is the table, so it holds by construction and is not simulated again. A cell in the "
         "tables below is named by its short name.",
@@ -271,14 +289,15 @@ def _tcl_list(values):
     return "{" + " ".join(values) + "}"
 
 
+GROUP_LINE = re.compile(r"^GROUP(?: (?P<cond>\S+))?$")
 ARC_LINE = re.compile(r"^(?P<pin>\S+) (?P<in>[\^v]) -> (?P<out>\S+) (?P<edge>[\^v])$")
 VALUE_LINE = re.compile(r"^(?P<name>Delay|Slew) = (?P<value>\S+)$")
 PVT_LINE = re.compile(r"^P = (?P<p>\S+) V = (?P<v>\S+) T = (?P<t>\S+)$")
 
 
 def sta_values(library_path, cells, vdd, temp, slews, loads, folder):
-    """{(cell, pin, kind, slew, load): ns} that OpenSTA reports for every arc of cells at one PVT point, each cell
-    an instance of one netlist, and the process the library's nominal."""
+    """{(cell, pin, when, kind, slew, load): ns} that OpenSTA reports for every timing group of cells at one PVT
+    point, each cell an instance of one netlist, and the process the library's nominal."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("sta") is None:
@@ -309,11 +328,21 @@ def _value(text, where):
         raise GateError(str(error)) from None
 
 
+def when_of(cond, where):
+    """Our when, such as "!A1&!A2", of a condition as OpenSTA prints it ("!A1*!A2"), or "" for none."""
+    if cond is None:
+        return ""
+    if not re.fullmatch(r"!?[A-Za-z_]\w*(?:\*!?[A-Za-z_]\w*)*", cond):
+        raise GateError(f"{where}: cannot read the condition {cond!r}")
+    return cond.replace("*", "&")
+
+
 def parse_sta(text, cells, vdd, temp, slews, loads, where="OpenSTA's output"):
-    """The values of report_dcalc after each ENTRY line. Any warning or error, a point other than the one asked,
-    an unread line inside a report or a value missing fails."""
+    """The values of report_dcalc after each ENTRY line, for the timing group of each GROUP line under it. Any
+    warning or error, a point other than the one asked, an unread line inside a report, a group that the cell does
+    not hold, a group given twice or a value missing fails."""
     by_instance = {f"u{number}": cell for number, cell in enumerate(cells)}
-    found, entry, arc_edge, point_seen = {}, None, None, False
+    found, entry, arc_edge, point_seen, when, seen = {}, None, None, False, None, set()
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         here = f"{where} line {number}"
@@ -325,11 +354,26 @@ def parse_sta(text, cells, vdd, temp, slews, loads, where="OpenSTA's output"):
                 raise GateError(f"{here}: cannot read {line!r}")
             cell = by_instance[fields[1]]
             entry = (cell, fields[2], _value(fields[3], here), _value(fields[4], here))
-            arc_edge = None
+            arc_edge, when, seen = None, None, set()
             continue
         if entry is None:
             continue
-        if match := ARC_LINE.match(line):
+        if line.startswith("GROUP") and not GROUP_LINE.match(line):
+            raise GateError(f"{here}: cannot read {line!r}")
+        if match := GROUP_LINE.match(line):
+            when = when_of(match["cond"], here)
+            if when not in {found_when for pin, found_when, _ in groups(entry[0]) if pin == entry[1]}:
+                raise GateError(f"{here}: {entry[0].name} has no timing group from {entry[1]}"
+                                + (f" when {when}" if when else " without a when"))
+            if when in seen:
+                raise GateError(f"{here}: the timing group from {entry[1]}" + (f" when {when}" if when else "")
+                                + " is given twice")
+            seen.add(when)
+            arc_edge = None
+        elif when is None:
+            if ARC_LINE.match(line) or VALUE_LINE.match(line):
+                raise GateError(f"{here}: {line} before any GROUP line")
+        elif match := ARC_LINE.match(line):
             if match["pin"] != entry[1] or match["out"] != entry[0].output:
                 raise GateError(f"{here}: an arc {match['pin']} to {match['out']} under the entry of {entry[1]} to "
                                 f"{entry[0].output}")
@@ -342,20 +386,23 @@ def parse_sta(text, cells, vdd, temp, slews, loads, where="OpenSTA's output"):
             if arc_edge is None or not point_seen:
                 raise GateError(f"{here}: {line} before its arc and point")
             kind = f"cell_{arc_edge}" if match["name"] == "Delay" else f"{arc_edge}_transition"
-            key = (entry[0].name, entry[1], kind, entry[2], entry[3])
+            key = (entry[0].name, entry[1], when, kind, entry[2], entry[3])
             value = _value(match["value"], here)
             # a non_unate arc reaches each output edge from both input edges, and both read the same table
             if key in found and found[key] != value:
-                raise GateError(f"{here}: {kind} of {entry[0].name} {entry[1]} given twice, as {found[key]:g} and "
+                raise GateError(f"{here}: {kind} of {entry[0].name} {entry[1]}" + (f" when {when}" if when else "")
+                                + f" given twice, as {found[key]:g} and "
                                 f"{value:g} ns")
             found[key] = value
     if "DONE" not in text.split():
         raise GateError(f"{where}: OpenSTA did not reach the end of its script")
-    wanted = [(cell.name, arc.pin, kind, slew, load) for cell in cells for arc in cell.arcs for kind in KINDS
-              for slew in slews for load in loads]
+    wanted = [(cell.name, pin, when, kind, slew, load) for cell in cells for pin, when, _ in groups(cell)
+              for kind in KINDS for slew in slews for load in loads]
     if missing := [key for key in wanted if key not in found]:
-        raise GateError(f"{where}: no {missing[0][2]} of {missing[0][0]} {missing[0][1]} at {missing[0][3]:g} ns and "
-                        f"{missing[0][4]:g} pF" + (f", and {len(missing) - 1} more missing" if len(missing) > 1 else ""))
+        cell, pin, when, kind, slew, load = missing[0]
+        raise GateError(f"{where}: no {kind} of {cell} {pin}" + (f" when {when}" if when else "")
+                        + f" at {slew:g} ns and {load:g} pF"
+                        + (f", and {len(missing) - 1} more missing" if len(missing) > 1 else ""))
     return found
 
 
@@ -370,18 +417,20 @@ def known_omissions(path=KNOWN_OMISSIONS):
 
 
 def judge(truth, scaled):
-    """[{entry fields, sta, ngspice, share}] of every entry, from {key: ngspice ns} and {key: OpenSTA ns}."""
+    """[{entry fields, sta, ngspice, share}] of every entry, from {key: ngspice ns} and {key: OpenSTA ns}, each keyed
+    (cell, pin, when, kind, slew, load, vdd, temp)."""
     judged = []
     for key, value in truth.items():
         share = abs(scaled[key] - value) / max(kfit.SHARE * abs(value), kfit.FLOOR)
-        judged.append({"cell": key[0], "pin": key[1], "kind": key[2], "slew": key[3], "load": key[4], "vdd": key[5],
-                       "temp": key[6], "sta": scaled[key], "ngspice": value, "share": share})
+        judged.append({"cell": key[0], "pin": key[1], "when": key[2], "kind": key[3], "slew": key[4], "load": key[5],
+                       "vdd": key[6], "temp": key[7], "sta": scaled[key], "ngspice": value, "share": share})
     return judged
 
 
 def unseen_truth(job, use_case, cells, path, read=None):
-    """{(cell, pin, kind, slew, load, vdd, temp): ngspice ns} at the unseen points of a written use case, from the
-    finished use-case run in path, or from the rows already read there ({cell: rows})."""
+    """{(cell, pin, when, kind, slew, load, vdd, temp): ngspice ns} at the unseen points of a written use case, from
+    the finished use-case run in path, or from the rows already read there ({cell: rows}). Each timing group is
+    judged in its own side states: a default group's delay in the slowest, a conditional group's in its one."""
     shape = usecase.written_window(use_case)
     slews = usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
     truth = {}
@@ -395,9 +444,9 @@ def unseen_truth(job, use_case, cells, path, read=None):
             rows = usecase.read_rows(job, one, path)
         for vdd, temp in usecase.unseen_points(use_case.base, shape):
             corner = usecase.point_corner(use_case.base, vdd, temp)
-            for (pin, kind), values in values_at(cell, corner, rows, slews, loads).items():
+            for (pin, when, kind), values in values_at(cell, corner, rows, slews, loads).items():
                 for (slew, load), value in values.items():
-                    truth[cell.name, pin, kind, slew, load, vdd, temp] = value
+                    truth[cell.name, pin, when, kind, slew, load, vdd, temp] = value
     return truth
 
 
@@ -416,8 +465,8 @@ def unseen_scaled(job, use_case, cells, library_path, folder, jobs):
                                Path(folder) / f"{use_case.name}-{vdd:g}V-{temp:g}C-{number}"): (vdd, temp)
                    for number, (vdd, temp, loads, group) in enumerate(tasks)}
         for future, (vdd, temp) in futures.items():
-            for (cell, pin, kind, slew, load), value in future.result().items():
-                found[cell, pin, kind, slew, load, vdd, temp] = value
+            for (cell, pin, when, kind, slew, load), value in future.result().items():
+                found[cell, pin, when, kind, slew, load, vdd, temp] = value
     return found
 
 
@@ -471,7 +520,8 @@ def write_use_cases(job, use_cases, nldm, path, jobs=None):
             missed = {item["cell"] for item in entry["misses"]}
             for cell in sorted(missed):
                 worst = max((item for item in entry["misses"] if item["cell"] == cell), key=lambda item: item["share"])
-                text = (f"{use_case.name}: {cell} left out, {worst['pin']} {worst['kind']} at {worst['share'] * 100:.0f} % "
+                group = f"{worst['pin']} when {worst['when']}" if worst["when"] else worst["pin"]
+                text = (f"{use_case.name}: {cell} left out, {group} {worst['kind']} at {worst['share'] * 100:.0f} % "
                         f"of the bound at {worst['slew']:g} ns, {worst['load']:g} pF, {worst['vdd']:.2f} V, "
                         f"{worst['temp']:g} C ({worst['sta']:.6g} ns in OpenSTA against {worst['ngspice']:.6g} ns)")
                 print(f"  {text}")
@@ -530,7 +580,7 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
     kept = dataclasses.replace(library, cells=[model for model in library.cells if model.name not in missed])
     worst = {}
     for item in judged:
-        key = f"{item['cell']} {item['pin']} {item['kind']}"
+        key = f"{item['cell']} {item['pin']}" + (f" when {item['when']}" if item["when"] else "") + f" {item['kind']}"
         if key not in worst or item["share"] > worst[key]["share"]:
             worst[key] = item
     entry = {"base": base.name, "window": dataclasses.asdict(shape), "cap": use_case.written.cap,
@@ -610,9 +660,10 @@ def check_command(arguments):
                 scaled = unseen_scaled(job, use_case, cells, library_path, folder, jobs)
             judged = judge(truth, scaled)
             worst = max(judged, key=lambda item: item["share"])
+            group = f"{worst['pin']} when {worst['when']}" if worst["when"] else worst["pin"]
             print(f"{use_case.name}: {len(judged)} values of {len(cells)} cells at "
                   f"{len(usecase.unseen_points(use_case.base, usecase.written_window(use_case)))} unseen points; "
-                  f"worst {worst['cell']} {worst['pin']} {worst['kind']} at {worst['slew']:g} ns, {worst['load']:g} pF, "
+                  f"worst {worst['cell']} {group} {worst['kind']} at {worst['slew']:g} ns, {worst['load']:g} pF, "
                   f"{worst['vdd']:.2f} V, {worst['temp']:g} C", file=sys.stderr)
             print(f"worst_share_{use_case.name} = {worst['share']:.6g}")
     return 0
@@ -680,9 +731,11 @@ def report_command(arguments):
              "4 x 4 subset of each table, minimising the worst error; the error allowed is 5 % of the ngspice value "
              "or 2 ps, whichever is larger. At each of four unseen points on the window's edges, OpenSTA reads the "
              "Liberty, `set_pvt` sets the point on every instance, and `report_dcalc` gives the scaled delay and "
-             "slew of every arc at the sixteen entries, which are judged against ngspice rows of the same run, each "
-             "table in the side state the NLDM tables take (slowest delay, own worst transition). Every cell is "
-             "judged before any is left out."]
+             "slew of every timing group at the sixteen entries, which are judged against ngspice rows of the same run, "
+             "each table in the side state its group takes: in a default group the slowest delay and the own worst "
+             "transition over the arc's side states, in a conditional group the one state its `when` names. The "
+             "factors of a cell are fitted on its default and conditional groups together. Every cell is judged "
+             "before any is left out."]
     for use_case in use_cases:
         lines += ["", f"## {use_case.name}"]
         if use_case.name not in gate:
@@ -706,15 +759,17 @@ def report_command(arguments):
         for cell, kinds in entry["fit_worst"].items():
             lines.append(f"| {_short(cell)} | " + " | ".join(f"{kinds[kind]['worst'] * 100:.0f} %" for kind in KINDS)
                          + " |")
-        lines += ["", "### Unseen points", "", "The worst of each arc over its four tables and the four points:", "",
-                  "| cell | arc | table | worst | at | OpenSTA | ngspice |", "|---|---|---|---|---|---|---|"]
+        lines += ["", "### Unseen points", "", "The worst of each arc over its timing groups, its four tables and the "
+                  "four points:", "",
+                  "| cell | arc | group | table | worst | at | OpenSTA | ngspice |", "|---|---|---|---|---|---|---|---|"]
         by_arc = {}
         for item in entry["worst_by_arc"].values():
             key = (item["cell"], item["pin"])
             if key not in by_arc or item["share"] > by_arc[key]["share"]:
                 by_arc[key] = item
         for item in by_arc.values():
-            lines.append(f"| {_short(item['cell'])} | {item['pin']} | {item['kind']} | {item['share'] * 100:.0f} % | "
+            lines.append(f"| {_short(item['cell'])} | {item['pin']} | {('when ' + item['when']) if item['when'] else 'default'} "
+                         f"| {item['kind']} | {item['share'] * 100:.0f} % | "
                          f"{item['slew']:g} ns, {item['load']:g} pF, {item['vdd']:.2f} V, {item['temp']:g} C | "
                          f"{item['sta'] * 1e3:.2f} ps | {item['ngspice'] * 1e3:.2f} ps |")
         left = entry["left_out"]
@@ -751,7 +806,8 @@ def fault_lines(path, gate, key):
             return max((item for item in found["worst_by_arc"].values() if item["cell"] == PICTURED),
                        key=lambda item: item["share"])
         clean, fault = worst(entry), worst(faulted[name])
-        lines.append(f"| {name} | {clean['share'] * 100:.0f} % | {fault['share'] * 100:.0f} % | {fault['pin']} "
+        lines.append(f"| {name} | {clean['share'] * 100:.0f} % | {fault['share'] * 100:.0f} % | {fault['pin']}"
+                     + (f" when {fault['when']}" if fault["when"] else "") + " "
                      f"{fault['kind']} at {fault['slew']:g} ns, {fault['load']:g} pF, {fault['vdd']:.2f} V, "
                      f"{fault['temp']:g} C |")
     return lines

@@ -2,7 +2,7 @@
 
 clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read, with one Liberty per use case whose k_volt and k_temp scale the tables around its base point. It sweeps every cell driving four RC ladders over supply and temperature and finds the supply at which each arc's temperature slope changes sign. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether that temperature-inversion picture changed. That comparison is not built yet.
 
-This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. It writes the use-case Liberty of hot_low_supply and cold_nominal, whose k factors are fitted over a window that a window study measured, and judges each in OpenSTA against ngspice at points the fit never saw. The adder's timed paths, the `when` groups and the drift bench are not built, and each of them stands as a row of `signoff/pending` with the rest of the plan.
+This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. It writes the use-case Liberty of hot_low_supply and cold_nominal, whose k factors are fitted over a window that a window study measured, and judges each in OpenSTA against ngspice at points the fit never saw. Each Liberty carries, for every arc of a cell with several side states, a conditional timing group per side state beside the arc's default group. Yosys maps a 4-bit ripple-carry adder with each Liberty into our cells, the mapped netlist is proved equal to its RTL, and OpenSTA's delays of its sensitised paths are held within 10 % of ngspice of the same transistors. The drift bench is not built, and it stands as a row of `signoff/pending` with the rest of the plan.
 
 ## Set-up and use
 
@@ -14,7 +14,7 @@ and one runs the tests:
 
     pip install -e '.[test]' && python3 -m pytest -q
 
-The bench runs ngspice itself, and OpenSTA for the unseen-point gate of the use cases (`tcl/unseen.tcl`). Yosys is run only by `signoff`, which reads the Liberty we write.
+The bench runs ngspice itself, OpenSTA for the unseen-point gate of the use cases (`tcl/unseen.tcl`) and for the adder's paths (`tcl/path.tcl`), and Yosys to map the adder and prove the mapping (`designs/adder4.ys` and `designs/adder4_proof.ys`).
 
 ### Commands
 
@@ -35,6 +35,8 @@ The bench runs ngspice itself, and OpenSTA for the unseen-point gate of the use 
 | `clvtbench use-cases` | runs the fit and unseen points of every use case at its written window, fits the k factors, writes each use-case Liberty, judges it in OpenSTA at the unseen points, leaves out every cell that misses and installs the files, or reuses the finished run of the same key |
 | `clvtbench unseen-check` | judges each installed use-case Liberty in OpenSTA at the unseen points of the finished use-case run, and prints the figures that signoff reads |
 | `clvtbench use-cases-report` | writes `reports/use-cases.md` from the finished use-case run, with a plot of the unseen-point errors of each use case |
+| `clvtbench adder` | maps `designs/adder4.v` with each installed Liberty, proves every mapped netlist equal to the RTL, picks and sensitises its paths, times them in OpenSTA and in ngspice, writes `build/adder/adder.json` and prints the figures that signoff reads |
+| `clvtbench adder-report` | writes `reports/adder.md` from `build/adder/adder.json` |
 
 Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `build/`). The other options are these.
 
@@ -53,6 +55,8 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 | `use-cases` | `--config FILE`, `--jobs N`, `--fresh`, `--dry-run` |
 | `unseen-check` | `--config FILE`, `--jobs N` (OpenSTA processes side by side) |
 | `use-cases-report` | `--config FILE`, `--out FILE` (default `reports/use-cases.md`), with the plots written beside it as `use-cases-<use case>.png` |
+| `adder` | `--jobs N` (Liberty files mapped and timed, and ngspice sessions, side by side; default one a core) |
+| `adder-report` | `--out FILE` (default `reports/adder.md`) |
 | `pending` | the pending list (default `signoff/pending`), `--omissions FILE` (default `configs/known_omissions.toml`), `--signoff REPORT` to accept a signoff report.json whose verdict is OPEN only when every open item is a left-out cell that matches a known omission |
 
 `report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads, and so does `inversion-check` (`sign_mismatches = N` and `checked = N`), which reads the finished sample sweep. `sweep --check-inversions` prints every inversion with the slopes of its fresh decks, and exits 1 when any slope has another sign than its bracket end.
@@ -72,12 +76,13 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench sweep` | not measured | 32 min 7 s, and 14 min 46 s more with `--check-inversions` |
 | `clvtbench window-study` | not measured | 47 min 25 s, and about 2 min more to judge the windows |
 | `clvtbench use-cases` | not measured | 8 min 17 s on four workers, and about 1 min more to fit, write and judge |
+| `clvtbench adder` | not measured | 1 min 50 s on six workers, 7 min 46 s of processor time |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. CI runs the tests, the main job, the sample, the use cases and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. After the adder bench was added to the unkeyed modules, the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 took 11 min 46 s on five workers beside other jobs and gave every row of run -623f3caffb7d again, and use-case run reference-23ac21e1e68b-d66d8b563af8-b4e32c46b6af-use-cases took 7 min 1 s on five workers. The window study was run again as reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study in 52.5 min on six workers, and after its name went into `configs/use_cases.toml` the use cases as reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases in 7 min 4 s on six. The adder bench's time is nearly all ngspice, one session of sixteen cases for each of the five corners, about 100 s each on one core. CI runs the tests, the main job, the sample, the use cases and signoff on two cores.
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-623f3caffb7d` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study` and `-use-cases`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-9c778e69b588` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study` and `-use-cases`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -93,7 +98,7 @@ Each kind keys the package's Python source, the cell netlists, the maximum step'
 
 A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is. The window study's key leaves out the table `written` of `use_cases.toml`, because the study itself chooses what goes there, so writing its result in does not make the study run again.
 
-The modules that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `pending.py` and `cli.py`) are left out of every key, so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
+The modules that shape no row of a run are left out of every key: those that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `pending.py` and `cli.py`), and the adder bench (`adder.py`, `netlist.py`, `synth.py`, `pathsta.py` and `pathspice.py`), which maps and times the Liberty with decks of its own and keeps no run. They are left out so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
 `clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, and the use-case readers had changed since, a dry run found it and would start no session, but read its rows back through today's checks first (the list of sessions is cut short here):
 
@@ -130,6 +135,9 @@ Every report and Liberty file names the run that made it.
 | `build/runs/<run>-use-cases/liberty/` | the use-case Liberty of that run |
 | `build/liberty/clvtbench__<use case>.lib` | the use-case Liberty that signoff reads, installed by `use-cases` beside the NLDM files; a later `clvtbench run` or `liberty` replaces the folder and leaves it out until `use-cases` runs again |
 | `build/signoff/stages/report.json` | signoff's report of the last `signoff run signoff/stages.toml`, which `report` reads |
+| `build/adder/<Liberty>/` | the adder mapped with one Liberty (`map/`), its proof (`proof/`), and OpenSTA's script and log for each path and edge (`sta/`, and `sta-sides-disabled/`) |
+| `build/adder/spice-<Liberty>/` | the ngspice session of the paths at that Liberty's corner, shared by the files of one corner and netlist |
+| `build/adder/adder.json` | the last adder bench: cell counts, proofs, paths with their vectors, and every path and stage delay in OpenSTA and ngspice |
 
 Here `<run>-wires`, `<run>-sweep`, `<run>-window-study` and `<run>-use-cases` stand for those kinds' keys, whose input digests are their own. A session of the window study or the use-case run measures no leakage, so its `.leakage.csv` holds only the header. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
 
@@ -167,13 +175,15 @@ Sessions are started in order of points planned, most first, so that the longest
 
 After the sample, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
 
+signoff's `adder` bench runs `clvtbench adder`. For every Liberty we write, the five corners' and the two use cases', it prints the worst error of OpenSTA's path delay against ngspice's over every path and launch edge of the adder mapped with that file, and its `[[spec]]` row holds the figure to 10 %. This is an accuracy gate and never stands in `signoff/pending`. A proof that fails, a mapped cell that is not ours, a warning from OpenSTA or a simulation that fails stops the bench, which signoff then fails. signoff also plants the fault that gives each conditional group the slowest state of its arc in place of its own, which its `arcs` check must catch. Its `arcs` check takes a default group at any one side state once the arc has conditional groups, which a row of `signoff/pending` beginning with "tool:" records, so the Liberty writer holds every default table to the largest of its conditional groups, entry by entry, and the planted fault that writes an arc's first side state into its default group is caught there, by `clvtbench liberty`.
+
 A cell left out of a use-case Liberty is still a cell of signoff's `[library]`, so signoff lists it as `stages:liberty:CELL/CORNER/present` and ends SIGNOFF OPEN. CI accepts OPEN only when `clvtbench pending --signoff build/signoff/stages/report.json` finds that every open item is such a row and that each matches an entry of `configs/known_omissions.toml` one for one. `clvtbench pending` alone checks the same match between the rows of `signoff/pending` and that file.
 
 ## Method
 
 Each session serves one cell in one model section, in a folder of its own, so that the ss session of a cell never reads the tt session's deck. It loads the model file once, then loops over the corners of its section with `alter` and `option temp`, and inside that over arcs, side states, input slews and loads. Every point gets its own transient window, four times the delay plus slew of its faster neighbour. Its maximum step is a share of that neighbour's delay plus slew, so the step follows the output's own time scale and not a window that a slow input ramp makes long. The share is chosen by `clvtbench step-study`, whose report is `reports/step-study.md`. No share met the study's bound of 0.05 % or 0.1 ps at every table corner, because at heavy loads the delay moves by up to about 1 ps as the step shrinks at ngspice's default reltol, so the miss stands in `signoff/pending`. The first point of each arc, side state and edge has no such neighbour and takes its window over 2000. A point whose output has not crossed its last threshold is rerun with a doubled window, at most twice. Only the input, output and supply nodes are saved, and each plot is destroyed after its measurements. One point of every session is rerun from a fresh deck with `.temp` and plain sources and must agree within 0.5 %.
 
-An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. Its cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. The input slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The load index runs geometrically from 0.5 fF to the cell's max_load in eight points. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
+An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The input slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The load index runs geometrically from 0.5 fF to the cell's max_load in eight points. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
 
 The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm and 2 fF a segment, from the Report for Parameterized Model Order Reduction of RCL Interconnects, section 3) are generated from that file and never committed. Their resistors sit on a `.model` of their own with the met1 tc1 and tc2 of the kit's sky130_fd_pr__res_generic_m1 and `tnom` set to its tref of 30 C, because ngspice ignores `tref` and would refer the coefficients to 27 C. The ladder guard holds each ladder's end-to-end resistance to N x 3.5 ohm x (1 + tc1 dT + tc2 dT^2) and its capacitance to N x 2 fF (3 fF with the neighbour grounded) within 0.1 % at -40 and 125 C, and signoff runs it.
 
@@ -187,15 +197,19 @@ Each inversion voltage is checked by a second simulation. Fresh decks, each its 
 
 In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
 
-Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner with a `scaling_factors` group per cell, named by the cell's `scaling_factors` attribute, that holds k_volt and k_temp for cell_rise, cell_fall, rise_transition and fall_transition. OpenSTA scales a table value by (1 + k_temp (T - T0)) (1 + k_volt (V - V0)) from the library's nom_temperature and nom_voltage when `set_pvt` gives an instance another point, so the factors are fitted in exactly that form. A cell's pair for one table kind is fitted to all its arcs together at a window's 3 x 3 grid (both ends and the base in supply and in temperature) over a 4 x 4 subset of each table, four slews spread over the slew index up to the cap and four loads spread over the cell's load index. A delay table holds the slowest side state and a transition table its own worst, as in the NLDM tables. The fit minimises the worst error, where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. A linear programme with the product k_temp k_volt as a free third unknown gives the start, and trust-region steps of the linearised minimax problem go on from there. One entry can set the worst error alone and leave a factor free over a range, so the objective adds a thousandth of the mean error, which picks the pair that fits the other entries best.
+Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner with a `scaling_factors` group per cell, named by the cell's `scaling_factors` attribute, that holds k_volt and k_temp for cell_rise, cell_fall, rise_transition and fall_transition. OpenSTA scales a table value by (1 + k_temp (T - T0)) (1 + k_volt (V - V0)) from the library's nom_temperature and nom_voltage when `set_pvt` gives an instance another point, so the factors are fitted in exactly that form. A cell's pair for one table kind is fitted to all its arcs together at a window's 3 x 3 grid (both ends and the base in supply and in temperature) over a 4 x 4 subset of each table, four slews spread over the slew index up to the cap and four loads spread over the cell's load index. All the cell's timing groups are fitted together, the conditional ones each in its own side state and the default ones as the NLDM tables take them. The fit minimises the worst error, where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. A linear programme with the product k_temp k_volt as a free third unknown gives the start, and trust-region steps of the linearised minimax problem go on from there. One entry can set the worst error alone and leave a factor free over a range, so the objective adds a thousandth of the mean error, which picks the pair that fits the other entries best.
 
 The window is measured. `clvtbench window-study` runs supply half-widths of 20, 40 and 60 mV by temperature half-widths of 8, 16 and 24 C under slew caps of none, 0.733, 0.358 and 0.175 ns (points of the slew index), one NLDM session per cell and use case with the model file loaded once and `alter` over every fit point of every window. Temperatures stay within -40 to 125 C, so cold_nominal's window reaches at most 10 C below its base. A window holds when every entry of every cell is within the bound at its fit points. The written window of a use case is the widest that holds at the largest cap that holds ±20 mV and ±8 C, where the widest is the one of largest area (supply half-width times temperature half-width) and, of equal areas, of wider supply. It is kept in the table `written` of `configs/use_cases.toml` with the run that chose it, and the cap is written as the library's default_max_transition and as every input's max_transition, so that STA flags a slower input edge instead of scaling it. A use case where no cap holds ±20 mV and ±8 C writes no Liberty, and stands in `signoff/pending` with its measured worst error.
 
-The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every arc at the sixteen fit entries (`tcl/unseen.tcl`). OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side state that the NLDM tables take, and every value must agree within 5 % or 2 ps. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
+The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every timing group at the sixteen fit entries (`tcl/unseen.tcl`). OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side states of its group, and every value must agree within 5 % or 2 ps. OpenSTA prints the condition of each timing edge before its values, so every group is judged on its own. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
 
-The window study of run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.8 %). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. In use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound, at worst 79 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 90 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C), so no cell is left out and `configs/known_omissions.toml` is empty.
+The window study of run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.9 %, set by mux2i_1 S in its conditional group `!A0&A1`). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. The study was first judged with the default groups alone (run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study), and adding the conditional groups to the fit moved cold_nominal's worst from 99.8 % to 99.9 % and left every written window as it was. In use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound in every timing group, at worst 79 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 91 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C), so no cell is left out and `configs/known_omissions.toml` is empty.
 
-The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply only from 58 % to 75 %, because that window spans ±8 C. At cold_nominal, whose window reaches 24 C above the base, it reaches 182 % at -6 C (A1 cell_fall), and `use-cases` leaves a21oi_1 out and fails, which is how signoff's faults check catches it. A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
+The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply only from 56 % to 88 %, because that window spans ±8 C. At cold_nominal, whose window reaches 24 C above the base, it goes from 87 % to 194 % at 1.81 V and -6 C (A1 cell_fall), and `use-cases` leaves a21oi_1 out and fails, which is how signoff's faults check catches it (use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases, reused in a patched copy). A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
+
+The adder is the Liberty's proof of use. `designs/adder4.v` is a 4-bit ripple-carry adder with carry in and carry out, and Yosys maps it with each Liberty we write (`designs/adder4.ys`: `synth`, then `abc -liberty`), every corner into 4 a21oi_1, 18 inv_4 and 24 nor2_2. The script writes the mapped netlist as Verilog for OpenSTA and as JSON for the bench, with the same names in both, and a netlist holding a cell that is not ours fails. `designs/adder4_proof.ys` proves each mapped netlist equal to the RTL by a miter and `sat -prove`, with every cell's logic read from that Liberty, and a proof that finds a counterexample or does not decide fails. The paths are picked on each Liberty's own netlist by fixed rules: the longest sensitisable path from a[0] (or cin) to cout, the longest to sum[3], the longest through a21oi_1 B1 in a side state that no earlier path gives it, the longest from cin to cout, the longest to each lower sum bit and the short carry from b[3], eight paths in all. A path's vector is the first in binary order under which every side input of every stage holds its level and a change of the launch input flips every net to the end. OpenSTA times each path from each launch edge with the vector as `set_case_analysis` and `sta_cond_default_arcs_enabled` off (`tcl/path.tcl`), with a 0.1 ns input transition (20 to 80 %) and one inv_4 input capacitance of that Liberty on every output. ngspice runs the same netlist of our transistor cells with the same vector, ramp and load, one session per corner for every path and edge, with a window of 1.5 times OpenSTA's delay plus end slew and a maximum step of a twentieth of the fastest stage's delay plus slew. Halving that step moved no stage by more than a quarter of 0.1 % or 0.1 ps on the adder's sixteen cases at tt_025C_1v80.
+
+In the bench of 2026-12-21 on the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 and the use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases (`reports/adder.md`, 108 s on six workers), every Liberty met the 10 % path gate. The worst path is a rising launch at every corner, from +7.4 % (ss_100C_1v40, sum1) to +8.0 % (tt_025C_1v80 and tt_n30C_1v80, sum2), while falling launches lie between -0.6 % and +5.7 %. Single stages run from -10.3 % to +32.4 %, so errors of both signs offset along a path. Most of the rising paths' pessimism is OpenSTA's and not the tables'. OpenSTA 3.1 gives a pin the largest slew of every arc into it, arcs from inputs that case analysis holds constant included, so the inv_4 behind a21oi_1 sees the slower edge of a21oi_1's constant A1 or A2 arc. Timed again with `set_disable_timing` on those arcs, every path lies between -1.5 % and +6.3 %. A hand-built chain of inv_4, a21oi_1 B1 with A1 and A2 low and inv_4 (`tests/test_finding_17.py`) shows the same effect on a falling launch, 13.2 % slow in OpenSTA against 2.2 % with the side arcs disabled, and stands there as a listed miss. No sensitised path of the mapped adder holds A1 and A2 low at a21oi_1 B1, so the gate times the B1 groups `!A1&A2` and `A1&!A2` but not the state of design review finding 17.
 
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
