@@ -714,3 +714,24 @@ def test_a_liberty_without_inv_4_or_unread_fails(tmp_path):
 def test_figure_names_are_signoffs():
     assert adder.figure_name("clvtbench__hot_low_supply") == "worst_path_error_pct_hot_low_supply"
     assert adder.figure_name("clvtbench__tt_n30C_1v80") == "worst_path_error_pct_tt_n30C_1v80"
+
+
+@pytest.mark.parametrize("corner, names", [
+    ("tt_025C_1v80", ["clvtbench__tt_025C_1v80"]),
+    ("hot_low_supply", ["clvtbench__tt_095C_1v50", "clvtbench__hot_low_supply"]),
+    ("cold_nominal", ["clvtbench__tt_n30C_1v80", "clvtbench__cold_nominal"]),
+    ("ss_100C_1v40", ["clvtbench__ss_100C_1v40"])])
+def test_a_signoff_corner_times_every_file_at_its_point(corner, names):
+    assert [library.name for library in adder.at_corner(adder.libraries(LIBERTY), corner)] == names
+
+
+def test_every_file_is_timed_at_some_signoff_corner():
+    found = adder.libraries(LIBERTY)
+    timed = {library.name for corner in ("tt_025C_1v80", "tt_100C_1v80", "hot_low_supply", "ss_100C_1v40",
+                                         "cold_nominal") for library in adder.at_corner(found, corner)}
+    assert timed == {library.name for library in found}
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(AdderError, match="no Liberty we write is named clvtbench__nokit_corner"):
+        adder.at_corner(adder.libraries(LIBERTY), "nokit_corner")

@@ -376,8 +376,20 @@ def judge(timed, simulated, paths, apart=None):
     return found
 
 
-def run_bench(build, jobs):
-    """The whole bench over every Liberty we write; returns the result that adder.json holds."""
+def at_corner(found, corner_name):
+    """The Liberty files that a signoff corner times: the file of that name and every other file whose transistors
+    sit at the same section, supply and temperature (a use case's base corner beside the use case)."""
+    named = [library for library in found if library.name == f"clvtbench__{corner_name}"]
+    if not named:
+        raise AdderError(f"no Liberty we write is named clvtbench__{corner_name}, so corner {corner_name} has nothing "
+                         "to time")
+    point = (named[0].corner.section, named[0].corner.vdd, named[0].corner.temp)
+    return [library for library in found if (library.corner.section, library.corner.vdd, library.corner.temp) == point]
+
+
+def run_bench(build, jobs, corner_name=None):
+    """The bench over every Liberty we write, or over those of one signoff corner; returns the result that
+    adder.json holds. A corner's run works in a folder of its own, because signoff runs the corners side by side."""
     started = time.monotonic()
     cells = config.cells()
     configuration = config.configuration(config.CONFIGS / "reference.toml")
@@ -387,6 +399,9 @@ def run_bench(build, jobs):
             raise AdderError(f"{tool} not found on PATH")
     found = libraries(FilePath(build) / "liberty")
     out_folder = FilePath(build) / "adder"
+    if corner_name is not None:
+        found = at_corner(found, corner_name)
+        out_folder = out_folder / f"corner-{corner_name}"
     out_folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         timed = list(pool.map(time_library, found, [cells] * len(found), [out_folder] * len(found)))
@@ -438,17 +453,22 @@ def figure_name(library_name):
 
 
 def command(arguments):
-    """Run the bench and print each Liberty's worst path error as signoff reads it. A path past the gate is printed
-    and left to signoff's spec rows to judge; anything that cannot run fails."""
+    """Run the bench and print the worst path error as signoff reads it: one figure per Liberty, or with --corner the
+    worst over that corner's files as one figure. A path past the gate is printed and left to signoff's spec row to
+    judge; anything that cannot run fails."""
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
-    result = run_bench(arguments.build or config.ROOT / "build", jobs)
+    result = run_bench(arguments.build or config.ROOT / "build", jobs, arguments.corner)
     for entry in result["libraries"]:
         item = entry["worst"]
         verdict = "within" if passes(item["error"]) else "past"
         print(f"{entry['name']}: {len(entry['judged'])} path edges, worst {item['path']} {item['edge']} "
               f"{item['error'] * 100:+.2f} % ({item['sta']:.5f} ns in OpenSTA against {item['ngspice']:.5f} ns), "
               f"{verdict} {PATH_LIMIT * 100:g} %", file=sys.stderr)
-        print(f"{figure_name(entry['name'])} = {abs(item['error']) * 100:.4f}")
+        if arguments.corner is None:
+            print(f"{figure_name(entry['name'])} = {abs(item['error']) * 100:.4f}")
+    if arguments.corner is not None:
+        name, item = worst({entry["name"]: entry["worst"]["error"] for entry in result["libraries"]})
+        print(f"worst_path_error_pct = {abs(item) * 100:.4f}")
     print(f"adder bench: {len(result['libraries'])} Liberty files in {result['seconds']:.0f} s on {jobs} workers",
           file=sys.stderr)
     return 0

@@ -145,6 +145,8 @@ def parser():
                            "OpenSTA and ngspice, and print the figures that signoff reads")
     build(command)
     jobs(command, "one a core")
+    command.add_argument("--corner", help="a signoff corner: time only the Liberty of that name and the others of "
+                                          "its section, supply and temperature, and print their worst as one figure")
     command = add("adder-report", "write reports/adder.md from the adder bench's last result")
     build(command)
     command.add_argument("--out", default=adder.REPORT)

@@ -55,7 +55,7 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 | `use-cases` | `--config FILE`, `--jobs N`, `--fresh`, `--dry-run` |
 | `unseen-check` | `--config FILE`, `--jobs N` (OpenSTA processes side by side) |
 | `use-cases-report` | `--config FILE`, `--out FILE` (default `reports/use-cases.md`), with the plots written beside it as `use-cases-<use case>.png` |
-| `adder` | `--jobs N` (Liberty files mapped and timed, and ngspice sessions, side by side; default one a core) |
+| `adder` | `--jobs N` (Liberty files mapped and timed, and ngspice sessions, side by side; default one a core), `--corner NAME` to time only the Liberty of one signoff corner and the others at its section, supply and temperature, in `build/adder/corner-NAME/`, and print their worst as the one figure `worst_path_error_pct` |
 | `adder-report` | `--out FILE` (default `reports/adder.md`) |
 | `pending` | the pending list (default `signoff/pending`), `--omissions FILE` (default `configs/known_omissions.toml`), `--signoff REPORT` to accept a signoff report.json whose verdict is OPEN only when every open item is a left-out cell that matches a known omission |
 
@@ -100,11 +100,11 @@ A configuration file is keyed by its parsed content, so a comment or a moved tab
 
 The modules that shape no row of a run are left out of every key: those that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `pending.py` and `cli.py`), and the adder bench (`adder.py`, `netlist.py`, `synth.py`, `pathsta.py` and `pathspice.py`), which maps and times the Liberty with decks of its own and keeps no run. They are left out so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
-`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, and the use-case readers had changed since, a dry run found it and would start no session, but read its rows back through today's checks first (the list of sessions is cut short here):
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, and the readers had changed since, a dry run found it and would start no session, but read its rows back through today's checks first (the list of sessions is cut short here):
 
     $ clvtbench run --dry-run
-    run key reference-23ac21e1e68b-d66d8b563af8-623f3caffb7d (nldm)
-    build/runs/reference-23ac21e1e68b-d66d8b563af8-623f3caffb7d: finished 2026-12-21T00:37:30, would be reused once its rows pass today's checks, because it was read back by other readers (digest a69012b46077, now 45decd1afeea)
+    run key reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-9c778e69b588: finished 2026-12-21T04:56:50, would be reused once its rows pass today's checks, because it was read back by other readers (digest cf4cb09c4eff, now 013e9146839a)
     no session would run
     12 sessions planned, 17,440 points:
       sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
@@ -138,6 +138,7 @@ Every report and Liberty file names the run that made it.
 | `build/adder/<Liberty>/` | the adder mapped with one Liberty (`map/`), its proof (`proof/`), and OpenSTA's script and log for each path and edge (`sta/`, and `sta-sides-disabled/`) |
 | `build/adder/spice-<Liberty>/` | the ngspice session of the paths at that Liberty's corner, shared by the files of one corner and netlist |
 | `build/adder/adder.json` | the last adder bench: cell counts, proofs, paths with their vectors, and every path and stage delay in OpenSTA and ngspice |
+| `build/adder/corner-<corner>/` | the same for one signoff corner's files, as `adder --corner` writes them |
 
 Here `<run>-wires`, `<run>-sweep`, `<run>-window-study` and `<run>-use-cases` stand for those kinds' keys, whose input digests are their own. A session of the window study or the use-case run measures no leakage, so its `.leakage.csv` holds only the header. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
 
@@ -171,11 +172,11 @@ Sessions are started in order of points planned, most first, so that the longest
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, runs the tests beside the main job (the tests keep one of the two cores busy), then the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the use cases, the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
+`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, starts the tests beside the main job, the CI sample of the stage sweep and the use cases, and waits for them to pass before sign-off. It runs the main job, then the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the use cases, the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
 
 After the sample, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
 
-signoff's `adder` bench runs `clvtbench adder`. For every Liberty we write, the five corners' and the two use cases', it prints the worst error of OpenSTA's path delay against ngspice's over every path and launch edge of the adder mapped with that file, and its `[[spec]]` row holds the figure to 10 %. This is an accuracy gate and never stands in `signoff/pending`. A proof that fails, a mapped cell that is not ours, a warning from OpenSTA or a simulation that fails stops the bench, which signoff then fails. signoff also plants the fault that gives each conditional group the slowest state of its arc in place of its own, which its `arcs` check must catch. Its `arcs` check takes a default group at any one side state once the arc has conditional groups, which a row of `signoff/pending` beginning with "tool:" records, so the Liberty writer holds every default table to the largest of its conditional groups, entry by entry, and the planted fault that writes an arc's first side state into its default group is caught there, by `clvtbench liberty`.
+signoff's `adder` bench runs `clvtbench adder --corner` at each of its corners, side by side, each in a folder of its own under `build/adder/`. It prints the worst error of OpenSTA's path delay against ngspice's over every path and launch edge of the adder mapped with that corner's Liberty, and at hot_low_supply and cold_nominal also with the plain file of their base corner, whose transistors sit at the same point, so that every Liberty we write is timed. Its `[[spec]]` row `timed_path` holds the figure to 10 % at every corner. This is an accuracy gate and never stands in `signoff/pending`. A proof that fails, a mapped cell that is not ours, a warning from OpenSTA or a simulation that fails stops the bench, which signoff then fails. signoff also plants the fault that gives each conditional group the slowest state of its arc in place of its own, which its `arcs` check must catch. Its `arcs` check takes a default group at any one side state once the arc has conditional groups, which a row of `signoff/pending` beginning with "tool:" records, so the Liberty writer holds every default table to the largest of its conditional groups, entry by entry, and the planted fault that writes an arc's first side state into its default group is caught there, by `clvtbench liberty`.
 
 A cell left out of a use-case Liberty is still a cell of signoff's `[library]`, so signoff lists it as `stages:liberty:CELL/CORNER/present` and ends SIGNOFF OPEN. CI accepts OPEN only when `clvtbench pending --signoff build/signoff/stages/report.json` finds that every open item is such a row and that each matches an entry of `configs/known_omissions.toml` one for one. `clvtbench pending` alone checks the same match between the rows of `signoff/pending` and that file.
 
