@@ -9,6 +9,8 @@ import pytest
 from clvtbench import arcs, config, kit, pathspice, session
 from clvtbench.netlist import Instance, Netlist, Path, Stage
 
+import test_session
+
 INV, AOI = "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__a21oi_1"
 CORNER = "tt_025C_1v80"
 SLEW, LOAD = 0.1, 0.005
@@ -216,18 +218,8 @@ def reply(starts=STARTS, late=(), twice=(), slews=SLEWS, extra="", crossings=CRO
     return "\n".join(lines) + "\n"
 
 
-class FakeSession:
-    """Answers each tran with the next scripted reply and keeps what it was sent."""
-
-    def __init__(self, replies):
-        self.replies = list(replies)
-        self.sent = []
-
-    def send(self, lines):
-        self.sent.append(lines)
-        if any(line.startswith("tran ") for line in lines):
-            return self.replies.pop(0)
-        return ""
+class FakeSession(test_session.FakeSession):
+    """The NLDM tests' scripted session, which also lists the tran lines it was sent."""
 
     def trans(self):
         return [[float(value.rstrip("n")) for value in line.split()[1:]] for lines in self.sent for line in lines

@@ -488,10 +488,11 @@ def _pct(value):
     return "n/a" if value is None else f"{value * 100:+.1f} %"
 
 
-def _group(stage):
+def _group(stage, cells=None):
     """The timing group a stage reads: the when of its side state in a cell with conditional groups, else the
-    default group."""
-    cell = next(cell for cell in config.cells() if cell.name == stage["cell"])
+    default group. cells is {name: config.Cell}, read from the configuration when not given."""
+    cells = cells or {cell.name: cell for cell in config.cells()}
+    cell = cells[stage["cell"]]
     if not tables.conditional(cell):
         return "default"
     return "when " + tables.when_text(stage["side"])
@@ -499,6 +500,7 @@ def _group(stage):
 
 def report_lines(result, source):
     libraries = result["libraries"]
+    cells = {cell.name: cell for cell in config.cells()}
     if not libraries:
         raise AdderError(f"{source} holds no Liberty")
     cell_names = sorted({cell for entry in libraries for cell in entry["counts"]})
@@ -540,8 +542,8 @@ def report_lines(result, source):
               "| path | from | to | stages | vector | conditional stages |", "|---|---|---|---|---|---|"]
     for path in first["paths"]:
         vector = " ".join(f"{port}={level}" for port, level in path["vector"].items())
-        conditional = [f"{stage['instance']} {_short(stage['cell'])} {stage['pin']} {_group(stage)}"
-                       for stage in path["stages"] if _group(stage) != "default"]
+        conditional = [f"{stage['instance']} {_short(stage['cell'])} {stage['pin']} {_group(stage, cells)}"
+                       for stage in path["stages"] if _group(stage, cells) != "default"]
         lines.append(f"| {path['name']} | {path['launch']} | {path['end']} | {len(path['stages'])} | {vector} | "
                      + ("; ".join(conditional) or "none") + " |")
     lines += ["", "## Path gate", "", "| Liberty | corner | worst path | OpenSTA (ps) | ngspice (ps) | error | "
@@ -565,7 +567,7 @@ def report_lines(result, source):
                   "| stage | cell | pin | group | edge | load (fF) | OpenSTA (ps) | ngspice (ps) | error |",
                   "|---|---|---|---|---|---|---|---|---|"]
         for stage in item["stages"]:
-            lines.append(f"| {stage['instance']} | {_short(stage['cell'])} | {stage['pin']} | {_group(stage)} | "
+            lines.append(f"| {stage['instance']} | {_short(stage['cell'])} | {stage['pin']} | {_group(stage, cells)} | "
                          f"{stage['input_edge']} to {stage['output_edge']} | {stage['load'] * 1e3:.2f} | "
                          f"{_ps(stage['sta'])} | {_ps(stage['ngspice'])} | {_pct(stage['error'])} |")
     return lines
