@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the twenty-eight findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Findings 24 to 28 come from a review of the plan to give each kind of run its own key, read against the code of 59dce08. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
+This file keeps the twenty-nine findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Findings 24 to 28 come from a review of the plan to give each kind of run its own key, read against the code of 59dce08. Finding 29 comes from a repair of the tables between their index points. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
 
 Findings
 --------
@@ -206,3 +206,8 @@ The plan was changed so that each kind of run keys only the inputs it reads, wit
      - medium
      - Readers are named by path. Their digest is stored in ``run.json``, and a run read back by other readers is read back through today's checks before any reuse, by ``report`` too. The dry run says which of the two applies.
      - tests/test_keys.py: ``test_readers_are_named_by_path`` and ``test_the_readers_leave_every_key_alone``; tests/test_runner.py: ``test_a_run_read_by_other_readers_is_checked_again_before_reuse``; tests/test_cli.py: ``test_a_run_of_other_readers_is_checked_again_before_reuse``
+   * - 29
+     - inv_4 cell_fall at tt_025C_1v80, 1.5 ns and 14.5 fF, between load points: 45.4 ps in the Liberty, 50.6 ps in ngspice.
+     - high
+     - Cells add index points, and every table is judged inside every interval.
+     - ``clvtbench between``; tests/test_between_points.py

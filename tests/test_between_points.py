@@ -1,6 +1,5 @@
 """Committed Liberty between its index points against ngspice, at the entries that once missed 5 % or 2 ps."""
 
-import concurrent.futures
 import tomllib
 
 import pytest
@@ -16,25 +15,38 @@ def case_name(case):
     return f"{case['liberty']}-{case['cell'].removeprefix('sky130_fd_sc_hd__')}-{case['kind']}"
 
 
+def case_corner(case):
+    return config.Corner(corner_name("tt", case["vdd"], case["temp"]), "tt", float(case["vdd"]), float(case["temp"]))
+
+
 @pytest.fixture(scope="module")
 def truth(tmp_path_factory):
-    """{case name: {(cell, pin, when, kind, slew, load, vdd, temp): ngspice ns}}, one session a case with every
-    side state of the cell, so that a default group takes its slowest."""
+    """{case name: {(cell, pin, when, kind, slew, load, vdd, temp): ngspice ns}}, from one session a cell over the
+    points of its cases with every side state, so that a default group takes its slowest."""
     folder = tmp_path_factory.mktemp("between")
-    planned = []
+    by_cell = {}
     for case in CASES:
-        cell = config.cells(names=[case["cell"]])[0]
-        corner = config.Corner(corner_name("tt", case["vdd"], case["temp"]), "tt", float(case["vdd"]),
-                               float(case["temp"]))
-        one = session.NldmSession(cell, config.configuration(), [corner], config.grid([cell]), kit.conventions(),
-                                  folder, slews=(case["slew"],), loads=tuple(case["loads"]), name=case_name(case))
-        planned.append((case, cell, corner, one))
+        by_cell.setdefault(case["cell"], []).append(case)
+    planned = []
+    for name, cases in by_cell.items():
+        cell = config.cells(names=[name])[0]
+        corners = list({case_corner(case).name: case_corner(case) for case in cases}.values())
+        entries = {corner.name: [] for corner in corners}
+        for case in cases:
+            entries[case_corner(case).name] += [(case["slew"], load) for load in case["loads"]]
+        # the fresh deck reruns the middle of a case at the last corner
+        last = [case for case in cases if case_corner(case).name == corners[-1].name][-1]
+        planned.append(session.EntrySession(cell, config.configuration(), corners, config.grid([cell]),
+                                            kit.conventions(), folder, entries, name.removeprefix("sky130_fd_sc_hd__"),
+                                            index=((last["slew"],), tuple(last["loads"]))))
     with ngspice.worker_pool(2) as pool:
-        list(pool.map(lambda item: item[3].run(), planned))
+        list(pool.map(lambda one: one.run(), planned))
+    rows = {one.cell.name: one for one in planned}
     found = {}
-    for case, cell, corner, one in planned:
-        values = windows.values_at(cell, corner, one.measured, (case["slew"],), tuple(case["loads"]))
-        found[case_name(case)] = {(cell.name, pin, when, kind, slew, load, corner.vdd, corner.temp): value
+    for case in CASES:
+        one, corner = rows[case["cell"]], case_corner(case)
+        values = windows.values_at(one.cell, corner, one.measured, (case["slew"],), tuple(case["loads"]))
+        found[case_name(case)] = {(case["cell"], pin, when, kind, slew, load, corner.vdd, corner.temp): value
                                   for (pin, when, kind), table in values.items()
                                   for (slew, load), value in table.items()}
     return found
@@ -51,6 +63,7 @@ def test_table_between_points_against_ngspice(case, truth, tmp_path):
     judged = [item for item in windows.judge(truth[case_name(case)], scaled)
               if item["pin"] == case["pin"] and item["when"] in case["groups"] and item["kind"] == case["kind"]]
     assert len(judged) == len(case["loads"]) * len(case["groups"])
-    misses = [f"{item['load'] * 1e3:g} fF" + (f" when {item['when']}" if item["when"] else "") + f": {item['sta'] * 1e3:.2f} ps in OpenSTA, {item['ngspice'] * 1e3:.2f} ps in "
-              f"ngspice, {item['share']:.2f} of the bound" for item in judged if item["share"] > 1]
+    misses = [f"{item['load'] * 1e3:g} fF" + (f" when {item['when']}" if item["when"] else "")
+              + f": {item['sta'] * 1e3:.2f} ps in OpenSTA, {item['ngspice'] * 1e3:.2f} ps in ngspice, "
+              f"{item['share']:.2f} of the bound" for item in judged if item["share"] > 1]
     assert not misses, misses

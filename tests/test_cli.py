@@ -77,9 +77,9 @@ def test_a_run_of_every_cell_writes_the_library(quick, capsys):
         text = (quick / "liberty" / f"clvtbench__{corner.name}.lib").read_text()
         assert f"run {name};" in text.split("\n")[0]
         assert f"cell ({INV})" in text and f"cell ({A21OI})" in text
-    # four tt corners of 12 slews, 8 loads and two edges, and two leakage states each; one ss corner
-    assert f"{INV} tt: started, 776 points planned" in out and f"{INV} tt: 776 of 776 points" in out
-    assert f"{INV} ss: started, 194 points planned" in out and f"{INV} ss: 194 of 194 points" in out
+    # four tt corners of 14 slews, 13 loads and two edges, and two leakage states each; one ss corner
+    assert f"{INV} tt: started, 1464 points planned" in out and f"{INV} tt: 1464 of 1464 points" in out
+    assert f"{INV} ss: started, 366 points planned" in out and f"{INV} ss: 366 of 366 points" in out
     assert [one["section"] for one in summary["sessions"] if one["cell"] == INV] == ["tt", "ss"]
 
 
@@ -255,9 +255,9 @@ def test_a_dry_run_plans_without_touching_anything(quick, capsys):
     assert out[1] == (f"{os.path.relpath(quick / 'runs' / name)}: the sessions below would run in "
                       f"{os.path.relpath(quick / 'runs' / name)}.work, 2 side by side, and replace it when done; no "
                       "finished run is there yet")
-    assert out[2] == "12 sessions planned, 17,440 points:"
-    assert out[3] == "  sky130_fd_sc_hd__mux2i_1 tt: 4,640 points"
-    assert f"  {INV} ss: 194 points" in out and len(out) == 15
+    assert out[2] == "12 sessions planned, 20,230 points:"
+    assert out[3] == "  sky130_fd_sc_hd__a21oi_1 tt: 4,712 points"
+    assert f"  {INV} ss: 366 points" in out and len(out) == 15
     assert not quick.exists()
 
 
@@ -360,7 +360,7 @@ def test_a_fresh_run_runs_every_session_again(quick, capsys):
     assert "the sessions below would run in" in capsys.readouterr().out
     assert run(quick, "--fresh") == 0
     out = capsys.readouterr().out
-    assert f"{INV} tt: started, 776 points planned" in out and "no session runs" not in out
+    assert f"{INV} tt: started, 1464 points planned" in out and "no session runs" not in out
     assert json.loads((quick / "runs" / key(quick) / "run.json").read_text())["finished"] >= first["finished"]
 
 

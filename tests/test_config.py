@@ -243,3 +243,47 @@ def test_committed_grid_has_no_slew_interval_over_its_limit():
     slews = config.grid(config.cells()).slews
     assert max(upper - lower for lower, upper in zip(slews, slews[1:])) <= 0.2 * (1 + 1e-5)
     assert slews[0] == 0.01 and slews[-1] == 1.5 and len(slews) == 12
+
+
+def added(tmp_path, lines):
+    text = (GRID + CELL.replace("SIDES", "{B = 1}")).replace("max_load = 0.1\n", "max_load = 0.1\n" + lines)
+    path = write(tmp_path, text, "cells.toml")
+    return config.grid(config.cells(path), path)
+
+
+def test_added_points_join_the_cell_index(tmp_path):
+    grid = added(tmp_path, "added_slews = [0.5]\nadded_loads = [0.003, 0.004]\n")
+    assert grid.slews == config.geometric(0.01, 1.5, 8)
+    assert grid.cell_slews("nokit_nand2") == tuple(sorted(grid.slews + (0.5,)))
+    base = config.geometric(0.0005, 0.1, 8)
+    assert grid.loads["nokit_nand2"] == base
+    assert grid.cell_loads("nokit_nand2") == tuple(sorted(base + (0.003, 0.004)))
+    assert grid.capacitance_slew == grid.slews[4]
+
+
+def test_no_added_points_keep_the_base_index(tmp_path):
+    grid = added(tmp_path, "")
+    assert grid.cell_slews("nokit_nand2") == grid.slews
+    assert grid.cell_loads("nokit_nand2") == grid.loads["nokit_nand2"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ("added_loads = [0.1]\n", "added_loads 0.1 is not inside its base index"),
+    ("added_loads = [0.0005]\n", "added_loads 0.0005 is not inside its base index"),
+    ("added_loads = [0.00049]\n", "added_loads 0.00049 is not inside its base index"),
+    ("added_slews = [1.5001]\n", "added_slews 1.5001 is not inside its base index"),
+    ("added_slews = [0.01]\n", "added_slews 0.01 is not inside its base index"),
+    ("added_slews = [0.5, 0.4]\n", "added_slews must be ascending, each value once"),
+    ("added_loads = [0.003, 0.003]\n", "added_loads must be ascending, each value once"),
+    ('added_loads = ["0.003"]\n', "added_loads must be a list of numbers of pF"),
+    ("added_slews = 0.5\n", "added_slews must be a list of numbers of ns"),
+])
+def test_bad_added_points(tmp_path, lines, message):
+    with pytest.raises(config.ConfigError, match=f"cell nokit_nand2 {message}"):
+        added(tmp_path, lines)
+
+
+def test_an_added_point_on_a_base_point_fails(tmp_path):
+    point = config.geometric(0.0005, 0.1, 8)[3]
+    with pytest.raises(config.ConfigError, match="off its points"):
+        added(tmp_path, f"added_loads = [{point}]\n")

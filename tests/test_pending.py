@@ -37,6 +37,7 @@ def test_committed_list_passes(capsys):
     "stages:spec:kit_median_ss_100C_1v40",
     "wires:spec:playback_l900",
     "wires:spec:timed_path_l200c",
+    "stages:spec:between_tt_025C_1v80",
     "stages:spec",
 ])
 def test_gate_fails(tmp_path, capsys, key):

@@ -126,3 +126,46 @@ def test_a_missing_comparison_fails(tmp_path):
     compared = [("nokit_corner", tmp_path / "none.csv", CASES / "kitcompare" / "nokit.lib", tmp_path / "out.png")]
     with pytest.raises(report.ReportError, match="kit comparison at nokit_corner"):
         report.write(CASES / "run_summary.json", CASES / "signoff_report.json", CORNERS, tmp_path / "out.md", compared)
+
+
+# the check between index points
+
+CHECK = {"key": "reference-000000000000-222222222222-between", "finished": "2026-01-02T12:00:00",
+         "fractions": [0.25, 0.5, 0.75], "workers": 8, "wall_seconds": 1800.0,
+         "sessions": [{"simulations": 1000}, {"simulations": 234}]}
+
+
+def judged(share, cell="nokit_inv", slew=0.1, load=0.0145):
+    return {"cell": cell, "pin": "A", "when": "", "kind": "cell_fall", "slew": slew, "load": load, "vdd": 1.8,
+            "temp": 25.0, "sta": 0.04539, "ngspice": 0.05056, "share": share}
+
+
+@pytest.mark.parametrize("order", [(0.4, 2.05), (2.05, 0.4)])
+def test_the_worst_value_between_index_points_in_either_order(order):
+    found = {"tt_025C_1v80": [judged(order[0], slew=0.2), judged(order[1], slew=1.5)],
+             "tt_095C_1v50": [judged(0.3), judged(0.2, cell="nokit_nand")]}
+    lines = report.between_lines(CHECK, found, CORNERS)
+    text = "\n".join(lines)
+    assert "1,234 simulations in 30.0 min on 8 workers" in text and "at 0.25, 0.5, 0.75 of every interval" in text
+    slew = 1.5 if order[1] == 2.05 else 0.2
+    assert (f"| tt_025C_1v80 | 2 | 1 | 205% | nokit_inv A cell_fall at {slew:g} ns and 14.5 fF "
+            "(45.39 ps in the Liberty, 50.56 ps in ngspice) |") in text
+    assert "| tt_095C_1v50 | 2 | 0 | 30% |" in text
+    assert "| nokit_inv | 205% | 30% |" in text and "| nokit_nand | left out | 20% |" in text
+
+
+def test_a_corner_the_check_did_not_judge_fails():
+    with pytest.raises(report.ReportError, match="judged nothing at tt_095C_1v50"):
+        report.between_lines(CHECK, {"tt_025C_1v80": [judged(0.4)]}, CORNERS)
+
+
+def test_a_check_summary_without_its_fractions_fails():
+    with pytest.raises(report.ReportError, match="has no fractions"):
+        report.between_lines({key: value for key, value in CHECK.items() if key != "fractions"},
+                             {"tt_025C_1v80": [judged(0.4)], "tt_095C_1v50": [judged(0.4)]}, CORNERS)
+
+
+def test_the_index_of_each_cell():
+    lines = report.index_lines({"nokit_inv": ((0.01, 0.13, 1.5), (0.0005, 0.0145, 0.56), (0.13,), (0.0145,)),
+                                "nokit_nand": ((0.01, 1.5), (0.0005, 0.1), (), ())})
+    assert "| nokit_inv | 3 | 3 | 0.13 | 14.5 |" in lines and "| nokit_nand | 2 | 2 | none | none |" in lines

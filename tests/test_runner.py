@@ -131,7 +131,7 @@ def test_sessions_start_longest_first(counts, order):
 def test_a_run_starts_the_session_of_most_points_first(tmp_path):
     job = runner.prepare(build=tmp_path)
     planned = runner.longest_first(runner.sessions(job, tmp_path))
-    assert (planned[0].cell.name, planned[0].section) == ("sky130_fd_sc_hd__mux2i_1", "tt")
+    assert (planned[0].cell.name, planned[0].section) == ("sky130_fd_sc_hd__a21oi_1", "tt")
     assert [one.planned() for one in planned] == sorted((one.planned() for one in planned), reverse=True)
 
 

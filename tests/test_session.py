@@ -90,8 +90,9 @@ def test_plan_runs_from_fast_to_slow():
     grid = config.grid([cell])
     one = session.NldmSession(cell, config.configuration(), config.corners()[:1], grid, CONVENTIONS, "/tmp/clvtbench-test")
     points = list(one.plan())
-    assert len(points) == 5 * 2 * 96
-    block = points[:96]
+    # five arc and side state pairs, two edges, and 13 slews by 9 loads of its index
+    assert len(points) == 5 * 2 * 117
+    block = points[:117]
     assert [(p.slew, p.load) for p in block] == sorted((p.slew, p.load) for p in block)
 
 

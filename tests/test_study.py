@@ -221,7 +221,7 @@ def test_a_study_finishes_its_folder_and_reuse_reads_it_back(instant, tmp_path, 
 
     # each session's start and every tenth of its points
     out = capsys.readouterr().out
-    assert f"{A21OI} 1/200: started, 1936 points planned" in out and f"{A21OI} window: 1936 of 1936 points" in out
+    assert f"{A21OI} 1/200: started, 2356 points planned" in out and f"{A21OI} window: 2356 of 2356 points" in out
 
     assert study_command(instant, tmp_path / "again.md", "--reuse") == 0
     assert (tmp_path / "again.md").read_text() == (tmp_path / "first.md").read_text()
@@ -318,11 +318,12 @@ def test_a_dry_run_lists_the_study_sessions_and_runs_none(instant, tmp_path, cap
     assert study_command(instant, tmp_path / "report.md", "--dry-run") == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == f"run key {runner.prepare('step-study', build=instant).key} (step-study)"
-    # six cells at the window over 2000 and six distinct shares, the longest first: 6,976 points a share at two
-    # corners (inv_4 388, a21oi_1 1,936, nand3_1 1,168, nor2_2 776, mux2i_1 2,320 and buf_8 388)
-    assert out[2] == "42 sessions planned, 48,832 points:"
-    assert out[3] == "  sky130_fd_sc_hd__mux2i_1 window: 2,320 points"
-    assert f"  {A21OI} 1/800: 1,936 points" in out
+    # six cells at the window over 2000 and six distinct shares, the longest first: 8,092 points a share at two
+    # corners (inv_4 732, a21oi_1 2,356, nand3_1 1,168, nor2_2 1,128, mux2i_1 2,320 and buf_8 388), each cell's
+    # index with the points it adds
+    assert out[2] == "42 sessions planned, 56,644 points:"
+    assert out[3] == f"  {A21OI} window: 2,356 points"
+    assert f"  {A21OI} 1/800: 2,356 points" in out
     assert not instant.exists()
 
     assert study_command(instant, tmp_path / "report.md", "--dry-run", "--reuse") == 1

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import adder, config, guard, maxload, pending, runner, stagereport, study, sweep, windows, wirereport
+from . import adder, betweencheck, config, guard, maxload, pending, runner, stagereport, study, sweep, windows, wirereport
 
 
 def workers(text):
@@ -127,6 +127,24 @@ def parser():
         if name == "window-study":
             command.add_argument("--out", default=windows.STUDY_REPORT)
 
+    # tables between their index points
+    command = add("between", "run every table of every corner at points between its index points, or reuse the "
+                             "finished run of its key, and judge the installed Liberty against them")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    jobs(command)
+    dry_run(command)
+    command.add_argument("--fresh", action="store_true",
+                         help="run every session again although a finished run of the same key is there")
+    command.add_argument("--sample", action="store_true",
+                         help="the CI sample that configs/between.toml names, in place of every cell and corner")
+
+    command = add("between-check", "judge the installed Liberty of the sample's corners against the finished sample "
+                                   "run between index points, and print the figures that signoff reads")
+    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+    build(command)
+    jobs(command)
+
     command = add("use-cases-report", "write reports/use-cases.md from the finished use-case run")
     command.add_argument("--config", default=config.CONFIGS / "reference.toml")
     build(command)
@@ -158,7 +176,8 @@ ACTIONS = {"run": runner.characterise, "liberty": runner.rewrite, "report": runn
            "wires-report": wirereport.command, "sweep": sweep.command, "inversion-check": sweep.check_command,
            "stages-report": stagereport.command, "window-study": windows.study_command,
            "use-cases": windows.use_cases_command, "unseen-check": windows.check_command,
-           "use-cases-report": windows.report_command, "adder": adder.command, "adder-report": adder.report_command}
+           "use-cases-report": windows.report_command, "adder": adder.command, "adder-report": adder.report_command,
+           "between": betweencheck.run_command, "between-check": betweencheck.check_command}
 
 
 def main(argv=None):

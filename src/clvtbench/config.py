@@ -180,9 +180,27 @@ class Cell:
 
 @dataclasses.dataclass(frozen=True)
 class Grid:
+    """The base grid (the slew index of every cell and each cell's load index) and the points that each cell's
+    tables add to it. The use cases fit and judge on the base grid, and the NLDM tables take the cell's index."""
+
     slews: tuple
     loads: dict  # cell name: tuple of loads
     first_window: float
+    added_slews: dict = dataclasses.field(default_factory=dict)  # cell name: tuple of slews
+    added_loads: dict = dataclasses.field(default_factory=dict)  # cell name: tuple of loads
+
+    def cell_slews(self, name):
+        """The slew index of a cell's tables."""
+        return tuple(sorted(self.slews + self.added_slews.get(name, ())))
+
+    def cell_loads(self, name):
+        """The load index of a cell's tables."""
+        return tuple(sorted(self.loads[name] + self.added_loads.get(name, ())))
+
+    @property
+    def capacitance_slew(self):
+        """The input slew at which pin capacitance is taken: the middle of the base slew index."""
+        return self.slews[len(self.slews) // 2]
 
 
 def geometric(first, last, points):
@@ -262,7 +280,25 @@ def grid(cell_list, path=CONFIGS / "cells.toml"):
 
     slews = split_long(geometric(slew_first, slew_last, slew_points), longest)
     loads = {cell.name: geometric(load_first, cell.max_load, load_points) for cell in cell_list}
-    return Grid(slews, loads, first_window)
+
+    # points a cell's tables add inside its base index
+    cell_tables = _get(path, _load(path), "", "cell", "a table", default={})
+    added_slews, added_loads = {}, {}
+    for cell in cell_list:
+        entry = cell_tables.get(cell.name, {})
+        for key, base, found, unit in (("added_slews", slews, added_slews, " of ns"),
+                                       ("added_loads", loads[cell.name], added_loads, " of pF")):
+            values = tuple(float(value) for value in _get(path, entry, f"cell {cell.name}", key, "a list of numbers",
+                                                          unit, default=[]))
+            for value in values:
+                if not base[0] < value < base[-1] or any(math.isclose(value, point, rel_tol=1e-6) for point in base):
+                    raise ConfigError(f"{path}: cell {cell.name} {key} {value:g} is not inside its base index "
+                                      f"({base[0]:g} to {base[-1]:g}) and off its points")
+            if list(values) != sorted(set(values)):
+                raise ConfigError(f"{path}: cell {cell.name} {key} must be ascending, each value once")
+            if values:
+                found[cell.name] = values
+    return Grid(slews, loads, first_window, added_slews, added_loads)
 
 
 def split_long(values, longest):

@@ -17,10 +17,10 @@ SOURCE = "src/clvtbench"
 # line, and the adder bench, which maps, proves and times the Liberty we write with its own decks. They are left out
 # of every key, so that `clvtbench liberty` can write again from a finished run after a writer has changed, and a run
 # made with other readers is read back through today's checks before it is reused.
-READERS = tuple(f"{SOURCE}/{name}" for name in ("adder.py", "cli.py", "inversion.py", "kfit.py", "kitcompare.py",
-                                                 "liberty.py", "model.py", "netlist.py", "pathspice.py", "pathsta.py",
-                                                 "pending.py", "report.py", "stagereport.py", "synth.py", "tables.py",
-                                                 "windows.py"))
+READERS = tuple(f"{SOURCE}/{name}" for name in ("adder.py", "betweencheck.py", "cli.py", "inversion.py", "kfit.py",
+                                                 "kitcompare.py", "liberty.py", "model.py", "netlist.py",
+                                                 "pathspice.py", "pathsta.py", "pending.py", "report.py",
+                                                 "stagereport.py", "synth.py", "tables.py", "windows.py"))
 VERSION = re.compile(r"\bngspice-\S+")
 
 
@@ -46,6 +46,7 @@ NLDM_DECKS = ("decks/nldm.sp", "decks/point.sp")
 NLDM_CONFIGS = ("configs/cells.toml", "configs/corners.toml")
 USE_CASE_CONFIGS = NLDM_CONFIGS + ("configs/use_cases.toml",)
 STAGE_CONFIGS = ("configs/cells.toml", "configs/ladders.toml", "configs/stages.toml")
+BETWEEN_CONFIGS = NLDM_CONFIGS + ("configs/between.toml",)
 KINDS = {kind.name: kind for kind in (
     Kind("nldm", "", "clvtbench run", NLDM_DECKS, NLDM_CONFIGS),
     Kind("max-load", "-max-load", "clvtbench max-load", NLDM_DECKS, NLDM_CONFIGS),
@@ -56,6 +57,8 @@ KINDS = {kind.name: kind for kind in (
     Kind("window-study", "-window-study", "clvtbench window-study", NLDM_DECKS, USE_CASE_CONFIGS,
          unkeyed=(("configs/use_cases.toml", "written"),)),
     Kind("use-cases", "-use-cases", "clvtbench use-cases", NLDM_DECKS, USE_CASE_CONFIGS),
+    Kind("between", "-between", "clvtbench between", NLDM_DECKS, BETWEEN_CONFIGS),
+    Kind("between-sample", "-between-sample", "clvtbench between --sample", NLDM_DECKS, BETWEEN_CONFIGS),
 )}
 
 

@@ -15,7 +15,7 @@ KNOWN_OMISSIONS = ROOT / "configs" / "known_omissions.toml"
 PRESENT = re.compile(r"(?P<cell>[^/:]+)/(?P<corner>[^/:]+)/present")
 ROW = re.compile(r"(?P<key>\S+) {2,}(?P<reason>\S.*)")
 GATE_CHECKS = ("reference", "arcs")
-GATE_SPEC_ROWS = ("kit_median", "unseen", "timed_path", "playback")
+GATE_SPEC_ROWS = ("kit_median", "unseen", "timed_path", "playback", "between")
 
 
 def rows(path=PENDING):

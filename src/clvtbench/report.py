@@ -77,8 +77,59 @@ def between_points(signoff, corners):
     return worst
 
 
-def render(run, signoff, corners, compared=()):
-    """The report's text; compared holds the Markdown lines of each corner compared entry by entry."""
+def index_lines(indices):
+    """The table index of each cell: {cell: (slews, loads, added slews, added loads)}, ns and pF."""
+    lines = ["", "## Table index", "",
+             "Every cell's slew index starts from the same base, geometric from 10 ps to 1.5 ns with every interval "
+             "over 0.2 ns split evenly, and its load index from eight points geometric from 0.5 fF to its max_load. "
+             "A cell adds points inside these where its tables bend between the base points.", "",
+             "| cell | slews | loads | added slews (ns) | added loads (fF) |", "|---|---|---|---|---|"]
+    for cell, (slews, loads, added_slews, added_loads) in indices.items():
+        lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {len(slews)} | {len(loads)} "
+                     f"| {', '.join(f'{slew:g}' for slew in added_slews) or 'none'} "
+                     f"| {', '.join(f'{load * 1e3:.4g}' for load in added_loads) or 'none'} |")
+    return lines
+
+
+def between_lines(check, judged, corners):
+    """The check between index points: its run summary and {corner: [judged entries]} of its between.json."""
+    missing = [key for key in ("key", "finished", "fractions", "workers", "wall_seconds", "sessions") if key not in check]
+    if missing:
+        raise ReportError(f"the summary of the check between index points has no {', '.join(missing)}")
+    simulations = sum(one.get("simulations", 0) for one in check["sessions"])
+    shares = ", ".join(f"{share:g}" for share in check["fractions"])
+    lines = ["", "## Between index points", "",
+             f"Run {check['key']}, finished {check['finished']}, ran every cell at every corner at points between "
+             f"its table's index points, {simulations:,} simulations in {check['wall_seconds'] / 60:.1f} min on "
+             f"{check['workers']} workers. Each index line of either axis is judged at {shares} of every interval "
+             "of the other axis, and each block of the index at its centre. OpenSTA reads the Liberty at each "
+             "point, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, the larger.",
+             "", "| corner | values judged | past the bound | worst | at |", "|---|---|---|---|---|"]
+    for corner in corners:
+        items = judged.get(corner["name"])
+        if not items:
+            raise ReportError(f"the check between index points judged nothing at {corner['name']}")
+        worst = max(items, key=lambda item: item["share"])
+        group = f"{worst['pin']} when {worst['when']}" if worst["when"] else worst["pin"]
+        lines.append(f"| {corner['name']} | {len(items):,} | {sum(item['share'] > 1 for item in items)} "
+                     f"| {worst['share']:.0%} | {worst['cell'].removeprefix('sky130_fd_sc_hd__')} {group} "
+                     f"{worst['kind']} at {worst['slew']:g} ns and {worst['load'] * 1e3:.4g} fF "
+                     f"({worst['sta'] * 1e3:.2f} ps in the Liberty, {worst['ngspice'] * 1e3:.2f} ps in ngspice) |")
+    cells = list(dict.fromkeys(item["cell"] for items in judged.values() for item in items))
+    lines += ["", "The worst share of the bound of each cell at each corner:", "",
+              "| cell | " + " | ".join(corner["name"] for corner in corners) + " |",
+              "|---|" + "---|" * len(corners)]
+    for cell in cells:
+        shares = [max((item["share"] for item in judged[corner["name"]] if item["cell"] == cell), default=None)
+                  for corner in corners]
+        lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | "
+                     + " | ".join("left out" if share is None else f"{share:.0%}" for share in shares) + " |")
+    return lines
+
+
+def render(run, signoff, corners, compared=(), extra=()):
+    """The report's text; compared holds the Markdown lines of each corner compared entry by entry, and extra those
+    of the table index and the check between index points."""
     missing = [key for key in ("key", "finished", "configuration", "models", "model_files", "cores", "workers",
                                "sessions", "wall_seconds") if key not in run]
     if missing:
@@ -121,6 +172,7 @@ def render(run, signoff, corners, compared=()):
     for corner in corners:
         share, name, text = between[corner["name"]]
         lines.append(f"| {corner['name']} | {name} | {share:.0%} | {text} |")
+    lines += list(extra)
     lines += list(compared)
     lines += [
         "",
@@ -156,9 +208,15 @@ def render(run, signoff, corners, compared=()):
     return "\n".join(lines) + "\n"
 
 
-def write(run_path, signoff_path, corners, out, compared=()):
-    """compared: (corner, signoff's entry CSV, our Liberty, PNG path) of each corner compared entry by entry."""
+def write(run_path, signoff_path, corners, out, compared=(), indices=None, check_path=None):
+    """compared: (corner, signoff's entry CSV, our Liberty, PNG path) of each corner compared entry by entry;
+    indices, each cell's table index for index_lines; check_path, the folder of the finished check between index
+    points."""
     run = _load(run_path, "run summary")
+    extra = index_lines(indices) if indices else []
+    if check_path:
+        extra += between_lines(_load(Path(check_path) / "run.json", "summary of the check between index points"),
+                               _load(Path(check_path) / "between.json", "judgement between index points"), corners)
     signoff = _load(signoff_path, "signoff report")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     sections = []
@@ -169,6 +227,6 @@ def write(run_path, signoff_path, corners, out, compared=()):
             sections += ["", *kitcompare.render(entries, corner, liberty_path, os.path.relpath(png, Path(out).parent))]
         except kitcompare.KitCompareError as error:
             raise ReportError(f"kit comparison at {corner}: {error}") from None
-    text = render(run, signoff, corners, sections)
+    text = render(run, signoff, corners, sections, extra)
     Path(out).write_text(text)
     return text

@@ -343,8 +343,9 @@ def write_liberty(job, folder, out, inputs=None):
                 print(f"  {cell.name} left out of {corner.name}: {omitted[cell.name, corner.name]}")
                 continue
             rows, leakage = results[cell.name]
-            models.append(tables.cell_model(cell, corner, rows, leakage, job.grid.slews, job.grid.loads[cell.name],
-                                            areas[cell.name], AREA_SOURCE))
+            models.append(tables.cell_model(cell, corner, rows, leakage, job.grid.cell_slews(cell.name),
+                                            job.grid.cell_loads(cell.name), areas[cell.name], AREA_SOURCE,
+                                            job.grid.capacitance_slew))
         library = LibraryModel(f"clvtbench__{corner.name}", corner.name, corner.section, corner.vdd, corner.temp,
                                job.conventions, generator, models)
         liberty.write(library, out / f"{library.name}.lib")
@@ -398,8 +399,18 @@ def write_report(arguments):
     compared = [(name, signoff_report.parent / "models" / f"reference.{name}.csv",
                  path / "liberty" / f"clvtbench__{name}.lib", out.with_name(f"{out.stem}-{name}.png"))
                 for name in COMPARED if any(corner.name == name for corner in job.corners)]
-    report.write(path / "run.json", signoff_report, corners, out, compared)
-    print(f"wrote {arguments.out} from run {job.key}")
+    from . import between  # the check's sessions build on this module
+
+    check = between.prepare(config_path=arguments.config, build=arguments.build)[0]
+    with runs.RunFolder(check.build, check.key).acquire("clvtbench report", shared=True):
+        check_path, _ = check.finished()
+        if not (check_path / "between.json").is_file():
+            raise report.ReportError(f"run {check.key} holds no judgement; `clvtbench between` writes it")
+        indices = {cell.name: (job.grid.cell_slews(cell.name), job.grid.cell_loads(cell.name),
+                               job.grid.added_slews.get(cell.name, ()), job.grid.added_loads.get(cell.name, ()))
+                   for cell in job.cells}
+        report.write(path / "run.json", signoff_report, corners, out, compared, indices, check_path)
+    print(f"wrote {arguments.out} from run {job.key} and the check between index points of run {check.key}")
     return 0
 
 

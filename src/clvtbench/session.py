@@ -254,8 +254,8 @@ class NldmSession(PointSession):
             raise SimulationError("one session serves one model section")
         self.section = corner_list[0].section
         super().__init__(cell, configuration, corner_list, conventions, folder, name or f"{cell.name}.{self.section}",
-                         slews or grid.slews)
-        self.loads = tuple(loads or grid.loads[cell.name])
+                         slews or grid.cell_slews(cell.name))
+        self.loads = tuple(loads or grid.cell_loads(cell.name))
         self.first_window = grid.first_window
         self.leakage_results = Path(folder) / f"{self.name}.leakage.csv"
         self.leakage = []
@@ -351,6 +351,55 @@ class NldmSession(PointSession):
 
     def summary(self):
         return super().summary() | {"leakage_rows": len(self.leakage)}
+
+
+class EntrySession(NldmSession):
+    """An NLDM session over its own (slew, load) entries at each corner, in rows of ascending slew and load. Each
+    point takes its window and step from the lighter point before it in its row, and a row's first point from the
+    first point of the row before. It measures no leakage."""
+
+    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, entries, name, index=None):
+        """entries is {corner name: [(slew, load)]}; index, (slews, loads), names the table whose middle entry the
+        fresh deck reruns, and must be planned at the last corner."""
+        super().__init__(cell, configuration, corner_list, grid, conventions, folder, name=name)
+        self.index = index or (self.slews, self.loads)
+        self.rows_of = {}
+        for corner in corner_list:
+            rows = self.rows_of[corner.name] = {}
+            for slew, load in sorted(entries[corner.name]):
+                rows.setdefault(slew, []).append(load)
+
+    def states(self):
+        return []
+
+    def entries(self, corner):
+        """(slew, load) of every entry at a corner, in loop order."""
+        return [(slew, load) for slew, loads in self.rows_of[corner.name].items() for load in loads]
+
+    def plan(self):
+        for corner in self.corners:
+            for arc in self.cell.arcs:
+                for side, edge in itertools.product(arc.side_names(), EDGES):
+                    for slew, loads in self.rows_of[corner.name].items():
+                        for load in loads:
+                            yield Point(corner.name, arc.pin, side, edge, slew, load)
+
+    def neighbours(self, corner, arc, point):
+        rows = self.rows_of[corner.name]
+        slews, row = list(rows), rows[point.slew]
+        at = row.index(point.load)
+        if at:
+            found = self.measured[dataclasses.replace(point, load=row[at - 1])]
+        elif slews.index(point.slew):
+            before = slews[slews.index(point.slew) - 1]
+            found = self.measured[dataclasses.replace(point, slew=before, load=rows[before][0])]
+        else:
+            return self.seeds.get(corner.name), None
+        return found, found
+
+    def middle_point(self, corner, arc):
+        slews, loads = self.index
+        return Point(corner.name, arc.pin, arc.side_names()[0], "rise", slews[len(slews) // 2], loads[len(loads) // 2])
 
 
 def agree(first, second, tolerance):

@@ -271,8 +271,9 @@ def internal_energy(row, output_edge):
     return energy
 
 
-def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source):
-    """The CellModel of one cell at one corner, from checked result rows."""
+def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source, capacitance_slew=None):
+    """The CellModel of one cell at one corner, from checked result rows; pin capacitance at capacitance_slew, by
+    default the middle of slews."""
     timing, pins = [], {}
     for arc in cell.arcs:
         tables = {}
@@ -288,7 +289,8 @@ def cell_model(cell, corner, rows, leakage, slews, loads, area, area_source):
                                                       for load in loads] for slew in slews])
         timing.append(TimingArc(arc.pin, arc.sense, "combinational", **tables))
         timing += conditional_arcs(cell, corner, arc, rows, slews, loads)
-        pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads) for edge in arcs.EDGES))
+        pins[arc.pin] = InputPin(arc.pin, *(pin_capacitance(rows, corner, arc, edge, slews, loads, capacitance_slew)
+                                            for edge in arcs.EDGES))
     leakages = []
     for levels in arcs.input_states(cell.inputs):
         state = arcs.state_name(levels)
@@ -329,9 +331,10 @@ def conditional_arcs(cell, corner, arc, rows, slews, loads):
     return found
 
 
-def pin_capacitance(rows, corner, arc, edge, slews, loads):
-    """Charge drawn from the input's source over its swing, in pF: middle slew, lightest load, largest over side states."""
-    slew = slews[len(slews) // 2]
+def pin_capacitance(rows, corner, arc, edge, slews, loads, slew=None):
+    """Charge drawn from the input's source over its swing, in pF: at slew (by default the middle one), lightest
+    load, largest over side states."""
+    slew = slews[len(slews) // 2] if slew is None else slew
     charges = [rows[Point(corner.name, arc.pin, side, edge, slew, loads[0])]["input_charge"] for side in arc.side_names()]
     sign = -1 if edge == "rise" else 1
     return max(sign * charge for charge in charges) / corner.vdd * 1e12

@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import config, runner, runs, session, tables
+from . import between, config, runner, runs, session, tables
 from .config import ConfigError, Corner, _get, _load
 from .errors import BenchError
 from .stages import TEMPERATURE_LIMITS, corner_name
@@ -256,6 +256,17 @@ def run_points(use_case):
     return [point for point in fit_points(use_case.base, shape) if point != base] + unseen_points(use_case.base, shape)
 
 
+def between_entries(use_case, grid, cell_name):
+    """{(vdd, temp): [(slew, load)]} judged between index points at each unseen point: the centres of the blocks of
+    the cell's table index up to the cap, each column of blocks (a slew interval) at one unseen point, the columns
+    dealt to the points in turn."""
+    points = unseen_points(use_case.base, written_window(use_case))
+    slews = between.inside(cap_slews(grid.cell_slews(cell_name), use_case.written.cap), (between.CENTRE,))
+    loads = between.inside(grid.cell_loads(cell_name), (between.CENTRE,))
+    return {point: [(slew, load) for slew in slews[number::len(points)] for load in loads]
+            for number, point in enumerate(points)}
+
+
 def study_slews(study, slews):
     """Every slew that a cap's subset uses, ascending."""
     return tuple(sorted({slew for cap in study.caps for slew in subset(cap_slews(slews, cap))}))
@@ -263,18 +274,18 @@ def study_slews(study, slews):
 
 # sessions
 
-class UseCaseSession(session.NldmSession):
-    """An NLDM session of one cell at the points of one use case, over a subset of its table entries. It measures no
-    leakage."""
+class UseCaseSession(session.EntrySession):
+    """An NLDM session of one cell at the points of one use case, over a subset of its table entries at every point
+    and, where between gives them ({(vdd, temp): [(slew, load)]}), the entries judged between index points at some
+    of the points. It measures no leakage."""
 
-    def __init__(self, cell, configuration, use_case, points, grid, conventions, folder, slews, loads):
+    def __init__(self, cell, configuration, use_case, points, grid, conventions, folder, slews, loads, between=None):
         corner_list = [point_corner(use_case.base, vdd, temp) for vdd, temp in points]
-        super().__init__(cell, configuration, corner_list, grid, conventions, folder, slews, loads,
-                         name=f"{cell.name}.{use_case.name}")
+        fit = [(slew, load) for slew in slews for load in loads]
+        entries = {corner.name: fit + list((between or {}).get((corner.vdd, corner.temp), ())) for corner in corner_list}
+        super().__init__(cell, configuration, corner_list, grid, conventions, folder, entries,
+                         f"{cell.name}.{use_case.name}", (tuple(slews), tuple(loads)))
         self.use_case = use_case
-
-    def states(self):
-        return []
 
 
 def study_sessions(job, study, use_cases, folder):
@@ -288,10 +299,16 @@ def run_sessions(job, use_cases, folder):
     found = []
     for cell in job.cells:
         for use_case in use_cases:
-            slews = subset(cap_slews(job.grid.slews, use_case.written.cap))
-            found.append(UseCaseSession(cell, job.configuration, use_case, run_points(use_case), job.grid,
-                                        job.conventions, folder, slews, subset(job.grid.loads[cell.name])))
+            found.append(run_session(job, use_case, cell, folder))
     return found
+
+
+def run_session(job, use_case, cell, folder):
+    """The session of one cell in the use-case run: the written window's fit points and its unseen points over the
+    fit entries, and the unseen points between index points too."""
+    return UseCaseSession(cell, job.configuration, use_case, run_points(use_case), job.grid, job.conventions, folder,
+                          subset(cap_slews(job.grid.slews, use_case.written.cap)), subset(job.grid.loads[cell.name]),
+                          between_entries(use_case, job.grid, cell.name))
 
 
 def read_rows(job, one, folder):

@@ -44,10 +44,12 @@ def groups(cell):
     return found
 
 
-def values_at(cell, corner, rows, slews, loads):
+def values_at(cell, corner, rows, slews, loads, entries=None):
     """{(pin, when, kind): {(slew, load): ns}} of one cell at one corner, as the Liberty's timing groups take them: in
     a default group (when "") a delay table holds the slowest side state's delay and a transition table its own worst
-    over the side states; a conditional group holds its own side state's."""
+    over the side states; a conditional group holds its own side state's. The entries are slews x loads, or the
+    (slew, load) pairs of entries where it is given."""
+    entries = [(slew, load) for slew in slews for load in loads] if entries is None else entries
     found = {}
     arc_of = {arc.pin: arc for arc in cell.arcs}
     for pin, when, sides in groups(cell):
@@ -57,7 +59,7 @@ def values_at(cell, corner, rows, slews, loads):
                                   (f"{out}_transition", lambda row: row["transition"])):
                 found[pin, when, kind] = {
                     (slew, load): measure(tables.slowest(rows, corner, arc_of[pin], transitions, slew, load, measure))
-                    for slew in slews for load in loads}
+                    for slew, load in entries}
     return found
 
 
@@ -295,9 +297,11 @@ VALUE_LINE = re.compile(r"^(?P<name>Delay|Slew) = (?P<value>\S+)$")
 PVT_LINE = re.compile(r"^P = (?P<p>\S+) V = (?P<v>\S+) T = (?P<t>\S+)$")
 
 
-def sta_values(library_path, cells, vdd, temp, slews, loads, folder):
+def sta_values(library_path, cells, vdd, temp, slews, loads, folder, entries=None):
     """{(cell, pin, when, kind, slew, load): ns} that OpenSTA reports for every timing group of cells at one PVT
-    point, each cell an instance of one netlist, and the process the library's nominal."""
+    point, each cell an instance of one netlist, and the process the library's nominal. The entries are slews x loads,
+    or the (slew, load) pairs of entries where it is given."""
+    entries = [(slew, load) for slew in slews for load in loads] if entries is None else entries
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("sta") is None:
@@ -308,7 +312,7 @@ def sta_values(library_path, cells, vdd, temp, slews, loads, folder):
     script.write_text("\n".join([
         f"set liberty {{{Path(library_path).resolve()}}}", f"set verilog {{{(folder / 'unseen.v').resolve()}}}",
         f"set top {TOP}", "set process 1", f"set vdd {vdd!r}", f"set temp {temp!r}",
-        f"set slews {_tcl_list(repr(s) for s in slews)}", f"set loads {_tcl_list(repr(l) for l in loads)}",
+        f"set entries {_tcl_list(f'{{{slew!r} {load!r}}}' for slew, load in entries)}",
         f"set arcs {_tcl_list(arc_list)}", f"source {{{STA_SCRIPT}}}", ""]))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
@@ -318,7 +322,7 @@ def sta_values(library_path, cells, vdd, temp, slews, loads, folder):
     (folder / "sta.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise GateError(f"OpenSTA at {vdd:g} V and {temp:g} C exited with {done.returncode}; see {folder / 'sta.log'}")
-    return parse_sta(done.stdout + done.stderr, cells, vdd, temp, slews, loads, folder / "sta.log")
+    return parse_sta(done.stdout + done.stderr, cells, vdd, temp, slews, loads, folder / "sta.log", entries)
 
 
 def _value(text, where):
@@ -337,10 +341,11 @@ def when_of(cond, where):
     return cond.replace("*", "&")
 
 
-def parse_sta(text, cells, vdd, temp, slews, loads, where="OpenSTA's output"):
-    """The values of report_dcalc after each ENTRY line, for the timing group of each GROUP line under it. Any
-    warning or error, a point other than the one asked, an unread line inside a report, a group that the cell does
-    not hold, a group given twice or a value missing fails."""
+def parse_sta(text, cells, vdd, temp, slews, loads, where="OpenSTA's output", entries=None):
+    """The values of report_dcalc after each ENTRY line, for the timing group of each GROUP line under it, at the
+    entries slews x loads or those of entries. Any warning or error, a point other than the one asked, an unread line
+    inside a report, a group that the cell does not hold, a group given twice or a value missing fails."""
+    entries = [(slew, load) for slew in slews for load in loads] if entries is None else entries
     by_instance = {f"u{number}": cell for number, cell in enumerate(cells)}
     found, entry, arc_edge, point_seen, when, seen = {}, None, None, False, None, set()
     for number, line in enumerate(text.splitlines(), 1):
@@ -397,7 +402,7 @@ def parse_sta(text, cells, vdd, temp, slews, loads, where="OpenSTA's output"):
     if "DONE" not in text.split():
         raise GateError(f"{where}: OpenSTA did not reach the end of its script")
     wanted = [(cell.name, pin, when, kind, slew, load) for cell in cells for pin, when, _ in groups(cell)
-              for kind in KINDS for slew in slews for load in loads]
+              for kind in KINDS for slew, load in entries]
     if missing := [key for key in wanted if key not in found]:
         cell, pin, when, kind, slew, load = missing[0]
         raise GateError(f"{where}: no {kind} of {cell} {pin}" + (f" when {when}" if when else "")
@@ -427,43 +432,50 @@ def judge(truth, scaled):
     return judged
 
 
-def unseen_truth(job, use_case, cells, path, read=None):
-    """{(cell, pin, when, kind, slew, load, vdd, temp): ngspice ns} at the unseen points of a written use case, from
-    the finished use-case run in path, or from the rows already read there ({cell: rows}). Each timing group is
-    judged in its own side states: a default group's delay in the slowest, a conditional group's in its one."""
-    shape = usecase.written_window(use_case)
+def unseen_entries(job, use_case, cell):
+    """{(vdd, temp): [(slew, load)]} judged at each unseen point: the sixteen fit entries, then the entries between
+    index points that the point takes."""
+    fit = [(slew, load) for slew in usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
+           for load in usecase.subset(job.grid.loads[cell.name])]
+    return {point: fit + found for point, found in usecase.between_entries(use_case, job.grid, cell.name).items()}
+
+
+def mark_between(judged, job, use_case):
+    """judged, each entry marked with whether it lies between index points (True) or is a fit entry (False)."""
     slews = usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
+    for item in judged:
+        item["between"] = item["slew"] not in slews or item["load"] not in usecase.subset(job.grid.loads[item["cell"]])
+    return judged
+
+
+def unseen_truth(job, use_case, cells, path, read=None):
+    """{(cell, pin, when, kind, slew, load, vdd, temp): ngspice ns} at the unseen points of a written use case, at
+    the fit entries and between index points, from the finished use-case run in path, or from the rows already read
+    there ({cell: rows}). Each timing group is judged in its own side states: a default group's delay in the
+    slowest, a conditional group's in its one."""
     truth = {}
     for cell in cells:
-        loads = usecase.subset(job.grid.loads[cell.name])
         if read and cell.name in read:
             rows = read[cell.name]
         else:
-            one = usecase.UseCaseSession(cell, job.configuration, use_case, usecase.run_points(use_case), job.grid,
-                                         job.conventions, path, slews, loads)
-            rows = usecase.read_rows(job, one, path)
-        for vdd, temp in usecase.unseen_points(use_case.base, shape):
+            rows = usecase.read_rows(job, usecase.run_session(job, use_case, cell, path), path)
+        for (vdd, temp), entries in unseen_entries(job, use_case, cell).items():
             corner = usecase.point_corner(use_case.base, vdd, temp)
-            for (pin, when, kind), values in values_at(cell, corner, rows, slews, loads).items():
+            for (pin, when, kind), values in values_at(cell, corner, rows, (), (), entries).items():
                 for (slew, load), value in values.items():
                     truth[cell.name, pin, when, kind, slew, load, vdd, temp] = value
     return truth
 
 
 def unseen_scaled(job, use_case, cells, library_path, folder, jobs):
-    """OpenSTA's values at every unseen point, one process a point, as unseen_truth keys them."""
-    shape = usecase.written_window(use_case)
-    slews = usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
+    """OpenSTA's values at every unseen point, one process a point and cell, as unseen_truth keys them."""
     found = {}
-    points = usecase.unseen_points(use_case.base, shape)
-    by_loads = {}
-    for cell in cells:
-        by_loads.setdefault(usecase.subset(job.grid.loads[cell.name]), []).append(cell)
-    tasks = [(vdd, temp, loads, group) for vdd, temp in points for loads, group in by_loads.items()]
+    tasks = [(vdd, temp, entries, cell) for cell in cells
+             for (vdd, temp), entries in unseen_entries(job, use_case, cell).items()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(sta_values, library_path, group, vdd, temp, slews, loads,
-                               Path(folder) / f"{use_case.name}-{vdd:g}V-{temp:g}C-{number}"): (vdd, temp)
-                   for number, (vdd, temp, loads, group) in enumerate(tasks)}
+        futures = {pool.submit(sta_values, library_path, [cell], vdd, temp, (), (),
+                               Path(folder) / f"{use_case.name}-{vdd:g}V-{temp:g}C-{number}", entries): (vdd, temp)
+                   for number, (vdd, temp, entries, cell) in enumerate(tasks)}
         for future, (vdd, temp) in futures.items():
             for (cell, pin, when, kind, slew, load), value in future.result().items():
                 found[cell, pin, when, kind, slew, load, vdd, temp] = value
@@ -477,8 +489,9 @@ def use_case_cells(job, nldm, use_case, fits, nldm_rows, omitted, areas):
         if (cell.name, use_case.base.name) in omitted:
             continue
         rows, leakage = nldm_rows[cell.name]
-        model = tables.cell_model(cell, use_case.base, rows, leakage, nldm.grid.slews, nldm.grid.loads[cell.name],
-                                  areas[cell.name], runner.AREA_SOURCE)
+        model = tables.cell_model(cell, use_case.base, rows, leakage, nldm.grid.cell_slews(cell.name),
+                                  nldm.grid.cell_loads(cell.name), areas[cell.name], runner.AREA_SOURCE,
+                                  nldm.grid.capacitance_slew)
         model.scaling = scaling(fits[cell.name])
         models.append(model)
     return models
@@ -557,8 +570,7 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
     fits, fit_worst, read = {}, {}, {}
     for cell in cells:
         loads = usecase.subset(job.grid.loads[cell.name])
-        one = usecase.UseCaseSession(cell, job.configuration, use_case, usecase.run_points(use_case), job.grid,
-                                     job.conventions, path, slews, loads)
+        one = usecase.run_session(job, use_case, cell, path)
         rows = read[cell.name] = usecase.read_rows(job, one, path)
         base_values = values_at(cell, base, nldm_rows[cell.name][0], slews, loads)
         point_values = {(corner.vdd, corner.temp): values_at(cell, corner, rows, slews, loads) for corner in one.corners}
@@ -574,7 +586,7 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
         scaled = unseen_scaled(job, use_case, cells, first, folder, jobs)
     first.unlink()
     truth = unseen_truth(job, use_case, cells, path, read)
-    judged = judge(truth, scaled)
+    judged = mark_between(judge(truth, scaled), job, use_case)
     misses = [item for item in judged if item["share"] > 1]
     missed = {item["cell"] for item in misses}
     kept = dataclasses.replace(library, cells=[model for model in library.cells if model.name not in missed])
@@ -590,9 +602,10 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
              "worst_by_arc": worst, "misses": misses, "left_out": sorted(missed), "all": judged,
              "worst_share": max((item["share"] for item in judged if item["cell"] not in missed), default=None)}
     for cell in cells:
-        shares = [item["share"] for item in judged if item["cell"] == cell.name]
-        print(f"  {use_case.name}: {cell.name} worst {max(shares) * 100:.0f} % of the bound at the unseen points",
-              flush=True)
+        fit, inside = ([item["share"] for item in judged if item["cell"] == cell.name and item["between"] == between]
+                       for between in (False, True))
+        print(f"  {use_case.name}: {cell.name} worst {max(fit) * 100:.0f} % of the bound at the fit entries and "
+              f"{max(inside) * 100:.0f} % between index points, at the unseen points", flush=True)
     return entry, kept
 
 
@@ -658,7 +671,7 @@ def check_command(arguments):
             truth = unseen_truth(job, use_case, cells, path)
             with tempfile.TemporaryDirectory(prefix="clvtbench-unseen-") as folder:
                 scaled = unseen_scaled(job, use_case, cells, library_path, folder, jobs)
-            judged = judge(truth, scaled)
+            judged = mark_between(judge(truth, scaled), job, use_case)
             worst = max(judged, key=lambda item: item["share"])
             group = f"{worst['pin']} when {worst['when']}" if worst["when"] else worst["pin"]
             print(f"{use_case.name}: {len(judged)} values of {len(cells)} cells at "
@@ -731,7 +744,9 @@ def report_command(arguments):
              "4 x 4 subset of each table, minimising the worst error; the error allowed is 5 % of the ngspice value "
              "or 2 ps, whichever is larger. At each of four unseen points on the window's edges, OpenSTA reads the "
              "Liberty, `set_pvt` sets the point on every instance, and `report_dcalc` gives the scaled delay and "
-             "slew of every timing group at the sixteen entries, which are judged against ngspice rows of the same run, "
+             "slew of every timing group at the sixteen fit entries and at the centres of the blocks of the cell's "
+             "table index up to the cap, each column of blocks at one of the four points in turn. These are judged "
+             "against ngspice rows of the same run, "
              "each table in the side state its group takes: in a default group the slowest delay and the own worst "
              "transition over the arc's side states, in a conditional group the one state its `when` names. The "
              "factors of a cell are fitted on its default and conditional groups together. Every cell is judged "
@@ -759,7 +774,13 @@ def report_command(arguments):
         for cell, kinds in entry["fit_worst"].items():
             lines.append(f"| {_short(cell)} | " + " | ".join(f"{kinds[kind]['worst'] * 100:.0f} %" for kind in KINDS)
                          + " |")
-        lines += ["", "### Unseen points", "", "The worst of each arc over its timing groups, its four tables and the "
+        judged = entry["all"]
+        lines += ["", "### Unseen points", "",
+                  f"{len(judged):,} values judged, {sum(not item['between'] for item in judged):,} at the fit entries "
+                  f"and {sum(item['between'] for item in judged):,} between index points. The worst at the fit entries "
+                  f"is {max(item['share'] for item in judged if not item['between']) * 100:.0f} % of the bound and "
+                  f"between index points {max(item['share'] for item in judged if item['between']) * 100:.0f} %.", "",
+                  "The worst of each arc over its timing groups, its four tables, the entries and the "
                   "four points:", "",
                   "| cell | arc | group | table | worst | at | OpenSTA | ngspice |", "|---|---|---|---|---|---|---|---|"]
         by_arc = {}

@@ -2,8 +2,8 @@
 # and use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases was found faster than ngspice by more
 # than 5 % or 2 ps. Each names a committed Liberty file, the timing groups by their when ("" for the default group),
 # the table, the index values (ns, pF) and the PVT point at which OpenSTA reads the file (set_pvt scales a use
-# case's tables there) and ngspice runs the cell. A case with a miss misses on the committed file by the figure
-# given, and the test lists it.
+# case's tables there) and ngspice runs the cell. A case that still misses carries the figure as miss, and the test
+# lists it.
 
 [[case]]
 liberty = "clvtbench__tt_025C_1v80"
@@ -15,7 +15,6 @@ slew = 1.5
 loads = [0.012318, 0.014505, 0.01888, 0.023255]
 vdd = 1.80
 temp = 25
-miss = "2.05 of the bound at 14.505 fF (45.37 ps in OpenSTA, 50.54 ps in ngspice)"
 
 [[case]]
 liberty = "clvtbench__tt_n30C_1v80"
@@ -27,7 +26,6 @@ slew = 1.5
 loads = [0.006925, 0.014505]
 vdd = 1.80
 temp = -30
-miss = "1.92 of the bound at 14.505 fF (58.31 ps in OpenSTA, 64.51 ps in ngspice)"
 
 [[case]]
 liberty = "clvtbench__tt_100C_1v80"
@@ -39,7 +37,6 @@ slew = 1.5
 loads = [0.01888]
 vdd = 1.80
 temp = 100
-miss = "1.19 of the bound at 18.88 fF (79.45 ps in OpenSTA, 84.46 ps in ngspice)"
 
 [[case]]
 liberty = "clvtbench__tt_n30C_1v80"
@@ -51,7 +48,6 @@ slew = 1.404
 loads = [0.004048]
 vdd = 1.80
 temp = -30
-miss = "1.25 of the bound at 4.048 fF (24.44 ps in OpenSTA, 26.95 ps in ngspice)"
 
 [[case]]
 liberty = "clvtbench__tt_025C_1v80"
@@ -63,7 +59,6 @@ slew = 1.5
 loads = [0.003087]
 vdd = 1.80
 temp = 25
-miss = "1.13 of the bound when !A1&A2 (37.83 ps in OpenSTA, 40.09 ps in ngspice), 1.07 when !A1&!A2, 0.99 in the default group"
 
 [[case]]
 liberty = "clvtbench__hot_low_supply"
@@ -75,7 +70,6 @@ slew = 0.1304
 loads = [0.01888]
 vdd = 1.515
 temp = 101
-miss = "1.18 of the bound at 18.88 fF (74.70 ps in OpenSTA, 79.40 ps in ngspice)"
 
 [[case]]
 liberty = "clvtbench__hot_low_supply"
@@ -87,7 +81,6 @@ slew = 0.1304
 loads = [0.0005]
 vdd = 1.515
 temp = 101
-miss = "1.11 of the bound at 0.5 fF (48.98 ps in OpenSTA, 51.85 ps in ngspice)"
 
 [[case]]
 liberty = "clvtbench__cold_nominal"
@@ -99,4 +92,3 @@ slew = 0.0637
 loads = [0.01888]
 vdd = 1.815
 temp = -12
-miss = "1.08 of the bound at 18.88 fF (40.07 ps in OpenSTA, 42.36 ps in ngspice)"

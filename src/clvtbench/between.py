@@ -1,0 +1,98 @@
+"""The points at which every table is judged between its index points, and the ngspice sessions that run them."""
+
+import dataclasses
+from pathlib import Path
+
+from . import config, runner, session
+from .config import ConfigError, _get, _load
+
+BETWEEN = config.CONFIGS / "between.toml"
+CENTRE = 0.5  # the share of both intervals at which each block of the index is judged inside
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    fractions: tuple  # shares of each index interval judged along the index lines of the other axis
+    sample_cells: tuple
+    sample_corners: tuple
+
+
+def read(path=BETWEEN, cell_list=None, corner_list=None):
+    """The Plan of between.toml, its sample cells and corners among the configured ones."""
+    path = Path(path)
+    table = _load(path)
+    if unknown := sorted(set(table) - {"fractions", "sample"}):
+        raise ConfigError(f"{path}: unknown key {unknown[0]}")
+    fractions = _get(path, table, "", "fractions", "a list of numbers", "",
+                     ("ascending shares between 0 and 1, 0.5 among them",
+                      lambda values: bool(values) and CENTRE in values and all(0 < value < 1 for value in values)
+                      and list(values) == sorted(set(values))))
+    sample = _get(path, table, "", "sample", "a table")
+    if unknown := sorted(set(sample) - {"cells", "corners"}):
+        raise ConfigError(f"{path}: sample has an unknown key {unknown[0]}")
+    cells = _get(path, sample, "sample", "cells", "a list of strings", rule=("a non-empty list", bool))
+    corners = _get(path, sample, "sample", "corners", "a list of strings", rule=("a non-empty list", bool))
+    cell_names = [cell.name for cell in (config.cells() if cell_list is None else cell_list)]
+    corner_names = [corner.name for corner in (config.corners() if corner_list is None else corner_list)]
+    for key, names, known in (("cells", cells, cell_names), ("corners", corners, corner_names)):
+        if unknown := [name for name in names if name not in known]:
+            raise ConfigError(f"{path}: sample {key} names {unknown[0]}, which is not configured")
+        if len(set(names)) != len(names):
+            raise ConfigError(f"{path}: sample {key} names one twice")
+    return Plan(tuple(float(value) for value in fractions), tuple(cells), tuple(corners))
+
+
+def inside(values, fractions):
+    """The points at each share of fractions inside every interval of values, to six digits, ascending."""
+    return tuple(float(f"{lower + (upper - lower) * share:.6g}")
+                 for lower, upper in zip(values, values[1:]) for share in fractions)
+
+
+def judged_entries(slews, loads, fractions):
+    """(slew, load) of every point judged on an index of slews x loads, in rows of ascending slew and load: the
+    index points, each index line of either axis at fractions of every interval of the other, and each block at its
+    centre."""
+    centre_slews = set(inside(slews, (CENTRE,)))
+    between_loads, centre_loads = inside(loads, fractions), inside(loads, (CENTRE,))
+    entries = []
+    for slew in sorted(set(slews) | set(inside(slews, fractions))):
+        if slew in slews:
+            row = set(loads) | set(between_loads)
+        elif slew in centre_slews:
+            row = set(loads) | set(centre_loads)
+        else:
+            row = set(loads)
+        entries += [(slew, load) for load in sorted(row)]
+    return entries
+
+
+class BetweenSession(session.EntrySession):
+    """An NLDM session of one cell at one corner over the points judged between its index points."""
+
+    def __init__(self, cell, configuration, corner, grid, conventions, folder, fractions):
+        index = (grid.cell_slews(cell.name), grid.cell_loads(cell.name))
+        super().__init__(cell, configuration, [corner], grid, conventions, folder,
+                         {corner.name: judged_entries(*index, fractions)}, f"{cell.name}.{corner.name}", index)
+
+    def middle_point(self, corner, arc):
+        """The centre of the index's middle block, so that the fresh deck reruns a point between index points."""
+        slews, loads = (inside(values, (CENTRE,)) for values in self.index)
+        return session.Point(corner.name, arc.pin, arc.side_names()[0], "rise", slews[len(slews) // 2],
+                             loads[len(loads) // 2])
+
+
+# the job
+
+def prepare(sample=False, config_path=config.CONFIGS / "reference.toml", build=None):
+    """(job, plan, corners judged) of the check between index points, or of its CI sample."""
+    job = runner.prepare("between-sample" if sample else "between", config_path, None, build)
+    plan = read(cell_list=job.cells, corner_list=job.corners)
+    corners = [corner for corner in job.corners if not sample or corner.name in plan.sample_corners]
+    if sample:
+        job.cells = [cell for cell in job.cells if cell.name in plan.sample_cells]
+    return job, plan, corners
+
+
+def sessions(job, plan, corners, folder):
+    return [BetweenSession(cell, job.configuration, corner, job.grid, job.conventions, folder, plan.fractions)
+            for cell in job.cells for corner in corners]

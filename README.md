@@ -2,7 +2,7 @@
 
 clvtbench is a regression bench for sky130 timing at low supply and high temperature. It characterises a small set of our own cells, built from sky130_fd_pr 1.8 V devices and sized like hd cells, in ngspice, and writes NLDM Liberty that OpenSTA and Yosys read, with one Liberty per use case whose k_volt and k_temp scale the tables around its base point. It sweeps every cell driving four RC ladders over supply and temperature and finds the supply at which each arc's temperature slope changes sign. The bench is meant to report, for a change of model file, corner section or ngspice option, how far stage delays moved and whether that temperature-inversion picture changed. That comparison is not built yet.
 
-This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. It writes the use-case Liberty of hot_low_supply and cold_nominal, whose k factors are fitted over a window that a window study measured, and judges each in OpenSTA against ngspice at points the fit never saw. Each Liberty carries, for every arc of a cell with several side states, a conditional timing group per side state beside the arc's default group. Yosys maps a 4-bit ripple-carry adder with each Liberty into our cells, the mapped netlist is proved equal to its RTL, and OpenSTA's delays of its sensitised paths are held within 10 % of ngspice of the same transistors. The drift bench is not built, and it stands as a row of `signoff/pending` with the rest of the plan.
+This release characterises six cells (inv_4, a21oi_1, nand3_1, nor2_2, mux2i_1 and buf_8) at five corners: tt_025C_1v80 and tt_100C_1v80, the hot low-supply anchor ss_100C_1v40 (ss, 1.40 V, 100 C), and the base points of the two use cases, tt_095C_1v50 for hot_low_supply (tt, 1.50 V, 95 C) and tt_n30C_1v80 for cold_nominal (tt, 1.80 V, -30 C). Every table is held to ngspice between its index points as well as on them, and a cell adds index points where its tables bend between those of the base grid. Besides the Liberty, it measures each cell's max_load, chooses the time step by a convergence study, checks the four RC ladders against hand values, times the slowest stage point on each ladder, runs the stage sweep and places the inversion voltages. It writes the use-case Liberty of hot_low_supply and cold_nominal, whose k factors are fitted over a window that a window study measured, and judges each in OpenSTA against ngspice at points the fit never saw. Each Liberty carries, for every arc of a cell with several side states, a conditional timing group per side state beside the arc's default group. Yosys maps a 4-bit ripple-carry adder with each Liberty into our cells, the mapped netlist is proved equal to its RTL, and OpenSTA's delays of its sensitised paths are held within 10 % of ngspice of the same transistors. The drift bench is not built, and it stands as a row of `signoff/pending` with the rest of the plan.
 
 ## Set-up and use
 
@@ -24,6 +24,8 @@ The bench runs ngspice itself, OpenSTA for the unseen-point gate of the use case
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
 | `clvtbench report` | writes `reports/cells.md` from the last finished run and signoff's report of it, with the ss_100C_1v40 tables compared with the kit's entry by entry |
 | `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there, or if a left-out cell's row and its known omission are not matched one for one |
+| `clvtbench between` | runs every cell at every corner at points between its table's index points, or reuses the finished run of the same key, judges the installed Liberty against them in OpenSTA and fails on any value past 5 % or 2 ps |
+| `clvtbench between-check` | judges the installed Liberty of the CI sample's corners against the finished sample run of `between --sample`, and prints the figures that signoff reads |
 | `clvtbench max-load` | measures each cell's max_load from a load sweep, and fails when `configs/cells.toml` holds another value |
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
 | `clvtbench ladder-guard` | measures each RC ladder's resistance and capacitance in ngspice at -40 and 125 C against the hand values |
@@ -45,6 +47,8 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 | `run` | `--config FILE` (default `configs/reference.toml`), `--cells NAME ...` to work on some of the configured cells, `--jobs N` sessions side by side (default one a core, each session on one thread), `--fresh` to run every session again although a finished run of the same key is there, `--dry-run` |
 | `liberty` | `--config FILE`, `--cells NAME ...` |
 | `report` | `--config FILE`, `--out FILE` (default `reports/cells.md`), with the ss_100C_1v40 histogram written beside it as `cells-ss_100C_1v40.png` |
+| `between` | `--config FILE`, `--jobs N`, `--fresh`, `--dry-run`, `--sample` for the CI sample that `configs/between.toml` names in place of every cell and corner |
+| `between-check` | `--config FILE`, `--jobs N` (OpenSTA processes side by side) |
 | `max-load` | cell names (default every configured cell), `--jobs N` (default one a core, at most one a cell), `--dry-run` |
 | `step-study`, `wires-report` | `--jobs N`, `--out FILE` (default the report under `reports/`), `--reuse` to write the report again from the last finished run instead of running its sessions, `--dry-run` |
 | `ladder-guard` | ladder names (default every configured ladder), `--strict` to exit 1 when a figure is past 0.1 % |
@@ -82,7 +86,7 @@ The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34ef
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-9c778e69b588` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study` and `-use-cases`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-9c778e69b588` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study`, `-use-cases`, `-between` and `-between-sample`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -95,10 +99,11 @@ Each kind keys the package's Python source, the cell netlists, the maximum step'
 | sweep | `sweep` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
 | window study | `window-study` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml` without its table `written` |
 | use cases | `use-cases` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml` |
+| between index points, and its CI sample | `between`, `between --sample` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `between.toml` |
 
 A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is. The window study's key leaves out the table `written` of `use_cases.toml`, because the study itself chooses what goes there, so writing its result in does not make the study run again.
 
-The modules that shape no row of a run are left out of every key: those that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `pending.py` and `cli.py`), and the adder bench (`adder.py`, `netlist.py`, `synth.py`, `pathsta.py` and `pathspice.py`), which maps and times the Liberty with decks of its own and keeps no run. They are left out so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
+The modules that shape no row of a run are left out of every key: those that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `betweencheck.py`, `pending.py` and `cli.py`), and the adder bench (`adder.py`, `netlist.py`, `synth.py`, `pathsta.py` and `pathspice.py`), which maps and times the Liberty with decks of its own and keeps no run. They are left out so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
 `clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, and the readers had changed since, a dry run found it and would start no session, but read its rows back through today's checks first (the list of sessions is cut short here):
 
@@ -130,7 +135,9 @@ Every report and Liberty file names the run that made it.
 | `build/runs/<run>-sweep/<cell>.stages.csv` | every row of the cell's stages, gathered once all of them had finished and been read back |
 | `build/runs/<run>-sweep/inversions.json`, `inversions/` | the check of every inversion by fresh decks, written by `sweep --check-inversions`, and its decks |
 | `build/runs/<run>-window-study/<cell>.<use case>/`, `.csv`, `.json` | one session of the window study: a cell at every fit point of every candidate window of a use case, over the slews that any cap's subset uses |
-| `build/runs/<run>-use-cases/<cell>.<use case>/`, `.csv`, `.json` | one session of the use-case run: a cell at the written window's eight fit points and four unseen points |
+| `build/runs/<run>-use-cases/<cell>.<use case>/`, `.csv`, `.json` | one session of the use-case run: a cell at the written window's eight fit points and four unseen points over the fit entries, and at the unseen points between index points too |
+| `build/runs/<run>-between/<cell>.<corner>/`, `.csv`, `.json` | one session of the check between index points: a cell at one corner over every point judged between its index points |
+| `build/runs/<run>-between/between.json` | every value judged, per corner, with the Liberty's and ngspice's values and its share of the bound; `-between-sample` holds the same for the CI sample |
 | `build/runs/<run>-use-cases/gate.json` | per use case the fitted factors, the worst error at the fit points, every value judged at the unseen points with OpenSTA's and ngspice's values, and the cells left out |
 | `build/runs/<run>-use-cases/liberty/` | the use-case Liberty of that run |
 | `build/liberty/clvtbench__<use case>.lib` | the use-case Liberty that signoff reads, installed by `use-cases` beside the NLDM files; a later `clvtbench run` or `liberty` replaces the folder and leaves it out until `use-cases` runs again |
@@ -140,7 +147,7 @@ Every report and Liberty file names the run that made it.
 | `build/adder/adder.json` | the last adder bench: cell counts, proofs, paths with their vectors, and every path and stage delay in OpenSTA and ngspice |
 | `build/adder/corner-<corner>/` | the same for one signoff corner's files, as `adder --corner` writes them |
 
-Here `<run>-wires`, `<run>-sweep`, `<run>-window-study` and `<run>-use-cases` stand for those kinds' keys, whose input digests are their own. A session of the window study or the use-case run measures no leakage, so its `.leakage.csv` holds only the header. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
+Here `<run>-wires`, `<run>-sweep`, `<run>-window-study`, `<run>-use-cases` and `<run>-between` stand for those kinds' keys, whose input digests are their own. A session of the window study, the use-case run or the check between index points measures no leakage, so its `.leakage.csv` holds only the header. Every row carries its corner's name, model section, supply and temperature, and is checked against that corner when it is read back.
 
 | column | unit | meaning |
 |---|---|---|
@@ -164,7 +171,7 @@ Every result is read back before a run counts as finished. A missing or doubled 
 
 ### Runs that stop
 
-A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` keep the same rules in their own run folders. `ladder-guard`, `inversion-check` and `unseen-check` work in a temporary folder. `sweep --check-inversions` on a finished run writes its check into that run under its lock, and so does `use-cases` with its Liberty and `gate.json`, leaving the rows as they were. A command that only reads a finished run (`inversion-check`, `stages-report`, `unseen-check` and `use-cases-report`) takes the lock as a reader, beside any other reader but never beside a run of the key, because signoff starts a bench that simulates no corner once per corner, all at once.
+A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.lock`, which is removed when the command ends. A second command of the same key refuses to start while the lock is held, and names the process that holds it. Only when every session has finished and its results have been read back does the work folder replace the last finished run, and only a run of every configured cell replaces `build/liberty/`. A run of some cells (`--cells`) writes its Liberty in its own run folder, whose name holds `-cells-` and a hash of the names. Every configuration file a command needs is read before it takes the lock, so a bad one leaves nothing behind. A failed run keeps its work folder, with every session's log, until the next run of that key clears it before its first session. `--reuse` and `report` read only a finished run, never a work folder. `max-load`, `step-study`, `wires-report`, `sweep`, `window-study`, `use-cases` and `between` keep the same rules in their own run folders. `ladder-guard`, `inversion-check`, `unseen-check` and `between-check` work in a temporary folder. `sweep --check-inversions` on a finished run writes its check into that run under its lock, and so do `use-cases` with its Liberty and `gate.json` and `between` with `between.json`, leaving the rows as they were. A command that only reads a finished run (`inversion-check`, `stages-report`, `unseen-check`, `between-check`, `use-cases-report` and `report`) takes the lock as a reader, beside any other reader but never beside a run of the key, because signoff starts a bench that simulates no corner once per corner, all at once.
 
 SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file, a bad configuration or a build folder that cannot be written is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
 
@@ -172,9 +179,11 @@ Sessions are started in order of points planned, most first, so that the longest
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, starts the tests beside the main job, the CI sample of the stage sweep and the use cases, and waits for them to pass before sign-off. It runs the main job, then the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the use cases, the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
+`signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, starts the tests beside the main job, the CI sample of the stage sweep and the use cases, and waits for them to pass before sign-off. It runs the main job, then the CI sample of the check between index points (`clvtbench between --sample --fresh`), the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the use cases, the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
 
-After the sample, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
+The CI sample of the check between index points is inv_4 at tt_025C_1v80 and tt_n30C_1v80, the two corners where the base grid missed by most. `between --sample` fails CI on a value past the bound, and signoff's `between` bench runs `clvtbench between-check`, whose figure per sampled corner is the worst value as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. The full check runs on demand with `clvtbench between`, and `reports/cells.md` gives its figures.
+
+After the samples, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points, at the fit entries and between index points, as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
 
 signoff's `adder` bench runs `clvtbench adder --corner` at each of its corners, side by side, each in a folder of its own under `build/adder/`. It prints the worst error of OpenSTA's path delay against ngspice's over every path and launch edge of the adder mapped with that corner's Liberty, and at hot_low_supply and cold_nominal also with the plain file of their base corner, whose transistors sit at the same point, so that every Liberty we write is timed. Its `[[spec]]` row `timed_path` holds the figure to 10 % at every corner. This is an accuracy gate and never stands in `signoff/pending`. A proof that fails, a mapped cell that is not ours, a warning from OpenSTA or a simulation that fails stops the bench, which signoff then fails. signoff also plants the fault that gives each conditional group the slowest state of its arc in place of its own, which its `arcs` check must catch. Its `arcs` check takes a default group at any one side state once the arc has conditional groups, which a row of `signoff/pending` beginning with "tool:" records, so the Liberty writer holds every default table to the largest of its conditional groups, entry by entry, and the planted fault that writes an arc's first side state into its default group is caught there, by `clvtbench liberty`.
 
@@ -184,7 +193,9 @@ A cell left out of a use-case Liberty is still a cell of signoff's `[library]`, 
 
 Each session serves one cell in one model section, in a folder of its own, so that the ss session of a cell never reads the tt session's deck. It loads the model file once, then loops over the corners of its section with `alter` and `option temp`, and inside that over arcs, side states, input slews and loads. Every point gets its own transient window, four times the delay plus slew of its faster neighbour. Its maximum step is a share of that neighbour's delay plus slew, so the step follows the output's own time scale and not a window that a slow input ramp makes long. The share is chosen by `clvtbench step-study`, whose report is `reports/step-study.md`. No share met the study's bound of 0.05 % or 0.1 ps at every table corner, because at heavy loads the delay moves by up to about 1 ps as the step shrinks at ngspice's default reltol, so the miss stands in `signoff/pending`. The first point of each arc, side state and edge has no such neighbour and takes its window over 2000. A point whose output has not crossed its last threshold is rerun with a doubled window, at most twice. Only the input, output and supply nodes are saved, and each plot is destroyed after its measurements. One point of every session is rerun from a fresh deck with `.temp` and plain sources and must agree within 0.5 %.
 
-An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The input slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The load index runs geometrically from 0.5 fF to the cell's max_load in eight points. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
+An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The base grid of the slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The base grid of a cell's load index runs geometrically from 0.5 fF to its max_load in eight points. A cell's tables take the base grid and the points that `configs/cells.toml` adds for that cell (`added_slews` and `added_loads`), each inside an interval of the base grid where the tables bend more than a straight line between its ends allows. The use cases fit their k factors and judge their fit entries on the base grid alone, so an added point moves no fit. Pin capacitance is taken at the middle of the base slew index. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
+
+Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. OpenSTA reads each corner's installed Liberty at the same points, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points.
 
 The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm and 2 fF a segment, from the Report for Parameterized Model Order Reduction of RCL Interconnects, section 3) are generated from that file and never committed. Their resistors sit on a `.model` of their own with the met1 tc1 and tc2 of the kit's sky130_fd_pr__res_generic_m1 and `tnom` set to its tref of 30 C, because ngspice ignores `tref` and would refer the coefficients to 27 C. The ladder guard holds each ladder's end-to-end resistance to N x 3.5 ohm x (1 + tc1 dT + tc2 dT^2) and its capacitance to N x 2 fF (3 fF with the neighbour grounded) within 0.1 % at -40 and 125 C, and signoff runs it.
 
@@ -202,7 +213,7 @@ Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner
 
 The window is measured. `clvtbench window-study` runs supply half-widths of 20, 40 and 60 mV by temperature half-widths of 8, 16 and 24 C under slew caps of none, 0.733, 0.358 and 0.175 ns (points of the slew index), one NLDM session per cell and use case with the model file loaded once and `alter` over every fit point of every window. Temperatures stay within -40 to 125 C, so cold_nominal's window reaches at most 10 C below its base. A window holds when every entry of every cell is within the bound at its fit points. The written window of a use case is the widest that holds at the largest cap that holds ±20 mV and ±8 C, where the widest is the one of largest area (supply half-width times temperature half-width) and, of equal areas, of wider supply. It is kept in the table `written` of `configs/use_cases.toml` with the run that chose it, and the cap is written as the library's default_max_transition and as every input's max_transition, so that STA flags a slower input edge instead of scaling it. A use case where no cap holds ±20 mV and ±8 C writes no Liberty, and stands in `signoff/pending` with its measured worst error.
 
-The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every timing group at the sixteen fit entries (`tcl/unseen.tcl`). OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side states of its group, and every value must agree within 5 % or 2 ps. OpenSTA prints the condition of each timing edge before its values, so every group is judged on its own. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
+The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every timing group at the sixteen fit entries (`tcl/unseen.tcl`). The gate also judges entries between the index points of the cell's tables, at the centre of each block of the index up to the cap. Each column of blocks, one slew interval, is judged at one unseen point, the columns dealt to the four points in turn, so that every block is judged once and the run grows by a fifth rather than fourfold. The use-case run simulates these entries in the same session as the fit entries. OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side states of its group, and every value must agree within 5 % or 2 ps. OpenSTA prints the condition of each timing edge before its values, so every group is judged on its own. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
 
 The window study of run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.9 %, set by mux2i_1 S in its conditional group `!A0&A1`). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. The study was first judged with the default groups alone (run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study), and adding the conditional groups to the fit moved cold_nominal's worst from 99.8 % to 99.9 % and left every written window as it was. In use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound in every timing group, at worst 79 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 91 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C), so no cell is left out and `configs/known_omissions.toml` is empty.
 
