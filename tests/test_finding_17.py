@@ -62,7 +62,7 @@ def test_a_rising_launch_meets_the_path_gate(chain, name):
 @pytest.mark.xfail(strict=True, reason="OpenSTA 3.1 gives a21oi_1's output the largest slew of every arc into it, "
                                        "the A1 and A2 arcs that case analysis holds constant included, so the last "
                                        "inv_4 sees a 76 ps input edge against about 42 ps from B1, and the path reads "
-                                       "13.2 % (A1 low) and 10.3 % (A1 high) slow at tt_025C_1v80")
+                                       "13.5 % (A1 low) and 10.6 % (A1 high) slow at tt_025C_1v80")
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", ["a0_low", "a0_a1"])
 def test_a_falling_launch_meets_the_path_gate(chain, name):

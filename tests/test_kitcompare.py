@@ -314,3 +314,28 @@ def test_panel_bars_and_limit_lines():
     assert slew_heights == [0] * 11 + [4] + [0] * 9 + [5]
     assert shape["limits"] == (-50, 50)
     assert shape["range"] == (-55, 55) and shape["ticks"] == [-52.5, -25, 0, 25, 52.5]
+
+
+def test_a_conditional_group_is_read_where_signoff_names_its_when():
+    path = config.ROOT / "liberty" / "clvtbench__tt_025C_1v80.lib"
+    plain = ("sky130_fd_sc_hd__a21oi_1", "B1-Y", "combinational", "cell_rise")
+    state = ("sky130_fd_sc_hd__a21oi_1", "B1-Y@!A1&A2", "combinational", "cell_rise")
+    found = kitcompare.lookup(path, [plain, state])
+    assert (found[state].slews, found[state].loads) == (found[plain].slews, found[plain].loads)
+    # the default group holds the slowest state, which !A1&A2 is not at every entry
+    assert found[state].values != found[plain].values
+    assert all(own <= top for row, tops in zip(found[state].values, found[plain].values) for own, top in zip(row, tops))
+    with pytest.raises(KitCompareError, match="has no combinational cell_rise table from B1 when A1&A2"):
+        kitcompare.lookup(path, [("sky130_fd_sc_hd__a21oi_1", "B1-Y@A1&A2", "combinational", "cell_rise")])
+
+
+@pytest.mark.parametrize("arc, good", [("B1-Y@!A1&A2", True), ("B1-Y@", False), ("B1-Y@A1@A2", False)])
+def test_an_arc_with_a_when(tmp_path, arc, good):
+    path = tmp_path / "entries.csv"
+    path.write_text(",".join(kitcompare.COLUMNS) + f"\nnokit_a21oi,{arc},combinational,cell_rise,0 0,10,20\n")
+    if good:
+        (found,) = kitcompare.read(path)
+        assert (found.related_pin, found.output_pin) == ("B1", "Y")
+    else:
+        with pytest.raises(KitCompareError, match="is not RELATED-OUTPUT or RELATED-OUTPUT@WHEN"):
+            kitcompare.read(path)

@@ -169,3 +169,13 @@ def test_the_index_of_each_cell():
     lines = report.index_lines({"nokit_inv": ((0.01, 0.13, 1.5), (0.0005, 0.0145, 0.56), (0.13,), (0.0145,)),
                                 "nokit_nand": ((0.01, 1.5), (0.0005, 0.1), (), ())})
     assert "| nokit_inv | 3 | 3 | 0.13 | 14.5 |" in lines and "| nokit_nand | 2 | 2 | none | none |" in lines
+
+
+def test_a_use_case_base_corner_is_read_where_signoff_judged_its_tables():
+    signoff = json.loads((CASES / "signoff_report.json").read_text().replace("tt_095C_1v50", "nokit_use"))
+    corners = [CORNERS[0], CORNERS[1] | {"use_case": "nokit_use"}]
+    text = report.render(load("run_summary.json"), signoff, corners)
+    assert "| tt_095C_1v50, judged as nokit_use | 1.50 V | 95 C | no kit table | 3 | 3 |" in text
+    assert "| tt_095C_1v50 | nokit_inv/nokit_use/delay/A-Y/rise/between | 50% |" in text
+    with pytest.raises(report.ReportError, match="judged no arc at nokit_other"):
+        report.render(load("run_summary.json"), signoff, [CORNERS[0], CORNERS[1] | {"use_case": "nokit_other"}])

@@ -111,12 +111,14 @@ def parser():
     stage_choice(command)
     command.add_argument("--out", default=stagereport.REPORT)
 
-    # use cases
+    # use cases, and tables between their index points
     for name, help_text in (
             ("window-study", "run every candidate window and slew cap of every use case, or reuse the finished run of "
                              "its key, and write reports/use-case-windows.md"),
             ("use-cases", "run the fit and unseen points of every use case at its written window, or reuse the "
-                          "finished run of its key, and write, judge and install each use-case Liberty")):
+                          "finished run of its key, and write, judge and install each use-case Liberty"),
+            ("between", "run every table of every corner at points between its index points, or reuse the "
+                        "finished run of its key, and judge the installed Liberty against them")):
         command = add(name, help_text)
         command.add_argument("--config", default=config.CONFIGS / "reference.toml")
         build(command)
@@ -126,24 +128,10 @@ def parser():
                              help="run every session again although a finished run of the same key is there")
         if name == "window-study":
             command.add_argument("--out", default=windows.STUDY_REPORT)
-
-    # tables between their index points
-    command = add("between", "run every table of every corner at points between its index points, or reuse the "
-                             "finished run of its key, and judge the installed Liberty against them")
-    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
-    build(command)
-    jobs(command)
-    dry_run(command)
-    command.add_argument("--fresh", action="store_true",
-                         help="run every session again although a finished run of the same key is there")
-    command.add_argument("--sample", action="store_true",
-                         help="the CI sample that configs/between.toml names, in place of every cell and corner")
-
-    command = add("between-check", "judge the installed Liberty of the sample's corners against the finished sample "
-                                   "run between index points, and print the figures that signoff reads")
-    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
-    build(command)
-    jobs(command)
+        if name == "between":
+            command.add_argument("--sample", action="store_true",
+                                 help="the CI sample that configs/between.toml names, in place of every cell and "
+                                      "corner")
 
     command = add("use-cases-report", "write reports/use-cases.md from the finished use-case run")
     command.add_argument("--config", default=config.CONFIGS / "reference.toml")
@@ -152,11 +140,15 @@ def parser():
     command.add_argument("--fault-gate", help="gate.json of the same run made in a copy with the planted k_temp fault, "
                                               "whose figures the report gives beside the clean ones")
 
-    command = add("unseen-check", "judge each installed use-case Liberty in OpenSTA at the unseen points of the "
-                                  "finished use-case run, and print the figures that signoff reads")
-    command.add_argument("--config", default=config.CONFIGS / "reference.toml")
-    build(command)
-    jobs(command)
+    for name, help_text in (
+            ("unseen-check", "judge each installed use-case Liberty in OpenSTA at the unseen points of the finished "
+                             "use-case run, and print the figures that signoff reads"),
+            ("between-check", "judge the installed Liberty of the sample's corners against the finished sample run "
+                              "between index points, and print the figures that signoff reads")):
+        command = add(name, help_text)
+        command.add_argument("--config", default=config.CONFIGS / "reference.toml")
+        build(command)
+        jobs(command, "one a core")
 
     # the adder
     command = add("adder", "map the adder with each installed Liberty, prove it equal to its RTL, time its paths in "

@@ -38,7 +38,7 @@ class Entry:
 
     @property
     def output_pin(self):
-        return self.arc.split("-")[1]
+        return self.arc.split("-")[1].split("@")[0]
 
     @property
     def arc_class(self):
@@ -74,8 +74,8 @@ def _entry(path, line, row):
     for name in ("cell", "arc", "timing_type", "table"):
         if not row[name].strip():
             raise KitCompareError(f"{path} line {line}: {name} is empty")
-    if not re.fullmatch(r"[^\s-]+-[^\s-]+", row["arc"]):
-        raise KitCompareError(f"{path} line {line}: arc {row['arc']!r} is not RELATED-OUTPUT")
+    if not re.fullmatch(r"[^\s@-]+-[^\s@-]+(@[^\s@-]+)?", row["arc"]):
+        raise KitCompareError(f"{path} line {line}: arc {row['arc']!r} is not RELATED-OUTPUT or RELATED-OUTPUT@WHEN")
     if row["table"] not in CLASSES:
         raise KitCompareError(f"{path} line {line}: unknown table {row['table']!r}")
     index = re.fullmatch(r"\s*([0-9]+)\s+([0-9]+)\s*", row["index"])
@@ -213,8 +213,9 @@ def _units(text, path):
 def lookup(liberty, keys):
     """{key: Table} for keys (cell, arc, timing_type, table), from one read of one of our Liberty files.
 
-    The table is the one in the timing group whose related_pin is the arc's input, with its own index_1 (slews in
-    ns), index_2 (loads in pF) and values (ns)."""
+    The table is the one in the timing group whose related_pin is the arc's input, and whose when is the one after
+    the arc's @ where signoff names a conditional group (A1-Y@A2&!B1), with its own index_1 (slews in ns), index_2
+    (loads in pF) and values (ns)."""
     path = Path(liberty)
     try:
         text = path.read_text()
@@ -229,13 +230,18 @@ def lookup(liberty, keys):
     for key in keys:
         cell, arc, timing_type, name = key
         related, output = arc.split("-")
+        output, _, when = output.partition("@")
         if cell not in cells:
             raise KitCompareError(f"{path} has no cell {cell}")
         if cells[cell]["pins"].get(output, {}).get("direction") != "output":
             raise KitCompareError(f"{path}: cell {cell} has no output pin {output}")
-        timing = cells[cell]["arcs"].get(related, {})
+        if when:
+            timing = cells[cell]["conditional"].get(related, {}).get(when, {})
+        else:
+            timing = cells[cell]["arcs"].get(related, {})
+        group = f" when {when}" if when else ""
         if timing.get("timing_type") != timing_type or name not in timing:
-            raise KitCompareError(f"{path}: cell {cell} has no {timing_type} {name} table from {related}")
+            raise KitCompareError(f"{path}: cell {cell} has no {timing_type} {name} table from {related}{group}")
         table = timing[name]
         found[key] = Table(tuple(table["index_1"]), tuple(table["index_2"]), tuple(map(tuple, table["values"])))
     return found

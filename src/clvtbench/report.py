@@ -21,6 +21,11 @@ def _load(path, what):
         raise ReportError(f"{what} {path} is not JSON: {error}") from None
 
 
+def judged_as(corner):
+    """The name under which signoff judges a corner's tables: its use case's, where a use-case Liberty holds them."""
+    return corner.get("use_case") or corner["name"]
+
+
 def corner_rows(signoff, corners):
     """Per corner: (kit median in % or None where the kit ships no table, arcs items judged, passed)."""
     try:
@@ -32,18 +37,18 @@ def corner_rows(signoff, corners):
         raise ReportError(f"signoff's report has no {error}") from None
     rows = {}
     for corner in corners:
-        judged = [item for item in items if item["name"].split("/")[1:2] == [corner["name"]]]
+        judged = [item for item in items if item["name"].split("/")[1:2] == [judged_as(corner)]]
         if not judged:
-            raise ReportError(f"signoff's report judged no arc at {corner['name']}")
+            raise ReportError(f"signoff's report judged no arc at {judged_as(corner)}")
         key = f"kit_median_error_{corner['name']}_plain_pct"
         if corner.get("kit_reference"):
             if key not in figures:
                 raise ReportError(f"signoff's report has no {key}")
             median = figures[key]
-        elif corner["name"] in reference_notes:
+        elif judged_as(corner) in reference_notes:
             median = None
         else:
-            raise ReportError(f"signoff's report neither compares {corner['name']} nor says why not")
+            raise ReportError(f"signoff's report neither compares {judged_as(corner)} nor says why not")
         passed = sum(item["status"] == "pass" for item in judged)
         rows[corner["name"]] = (median, len(judged), passed)
     return rows
@@ -72,9 +77,9 @@ def between_points(signoff, corners):
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise ReportError(f"signoff's between-point items cannot be read: {error!r}") from None
     for corner in corners:
-        if corner["name"] not in worst:
-            raise ReportError(f"signoff's report has no item between grid points at {corner['name']}")
-    return worst
+        if judged_as(corner) not in worst:
+            raise ReportError(f"signoff's report has no item between grid points at {judged_as(corner)}")
+    return {corner["name"]: worst[judged_as(corner)] for corner in corners}
 
 
 def index_lines(indices):
@@ -150,7 +155,8 @@ def render(run, signoff, corners, compared=(), extra=()):
         "",
         "The kit median is signoff's median error of our delay and slew tables against the kit's hd tables "
         "of the same corner, on plain netlists, where the bound is 25 %. Arc items are signoff's re-simulated "
-        "delays, slews, capacitances, leakage and energies.",
+        "delays, slews, capacitances, leakage and energies. signoff judges the tables of a use case's base corner "
+        "in that use case's Liberty, which holds them at the same supply and temperature.",
         "",
         "| corner | supply | temperature | kit median | arc items judged | passed |",
         "|---|---|---|---|---|---|",
@@ -158,7 +164,8 @@ def render(run, signoff, corners, compared=(), extra=()):
     for corner in corners:
         median, judged, passed = rows[corner["name"]]
         shown = f"{median:.1f} %" if median is not None else "no kit table"
-        lines.append(f"| {corner['name']} | {corner['vdd']:.2f} V | {corner['temp']:g} C | {shown} | {judged} | {passed} |")
+        name = corner["name"] + (f", judged as {judged_as(corner)}" if judged_as(corner) != corner["name"] else "")
+        lines.append(f"| {name} | {corner['vdd']:.2f} V | {corner['temp']:g} C | {shown} | {judged} | {passed} |")
     lines += [
         "",
         "signoff also checks every delay and slew table at one point between grid points against the same 5 % or "

@@ -22,7 +22,7 @@ The bench runs ngspice itself, OpenSTA for the unseen-point gate of the use case
 |---|---|
 | `clvtbench run` | characterises the cells in ngspice, one session per cell and model section, and writes the Liberty, or reuses the finished run of the same key and writes its Liberty again |
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
-| `clvtbench report` | writes `reports/cells.md` from the last finished run and signoff's report of it, with the ss_100C_1v40 tables compared with the kit's entry by entry |
+| `clvtbench report` | writes `reports/cells.md` from the last finished run, signoff's report of it and the finished check between index points, with the ss_100C_1v40 tables compared with the kit's entry by entry |
 | `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there, or if a left-out cell's row and its known omission are not matched one for one |
 | `clvtbench between` | runs every cell at every corner at points between its table's index points, or reuses the finished run of the same key, judges the installed Liberty against them in OpenSTA and fails on any value past 5 % or 2 ps |
 | `clvtbench between-check` | judges the installed Liberty of the CI sample's corners against the finished sample run of `between --sample`, and prints the figures that signoff reads |
@@ -63,7 +63,7 @@ Every command but `pending` and `ladder-guard` takes `--build FOLDER` (default `
 | `adder-report` | `--out FILE` (default `reports/adder.md`) |
 | `pending` | the pending list (default `signoff/pending`), `--omissions FILE` (default `configs/known_omissions.toml`), `--signoff REPORT` to accept a signoff report.json whose verdict is OPEN only when every open item is a left-out cell that matches a known omission |
 
-`report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads, and so does `inversion-check` (`sign_mismatches = N` and `checked = N`), which reads the finished sample sweep. `sweep --check-inversions` prints every inversion with the slopes of its fresh decks, and exits 1 when any slope has another sign than its bracket end.
+`report` reads signoff's report, `build/signoff/stages/report.json`, so `signoff run signoff/stages.toml` must have run after `clvtbench run` before `clvtbench report`, and the command says so when that report is missing or older than the run. It also reads the finished run of `clvtbench between` and its judgement, and fails without them. `max-load` prints each cell's measured and configured max_load and exits 1 when they differ. `ladder-guard` prints its figures in the form that signoff reads, and so does `inversion-check` (`sign_mismatches = N` and `checked = N`), which reads the finished sample sweep. `sweep --check-inversions` prints every inversion with the slopes of its fresh decks, and exits 1 when any slope has another sign than its bracket end.
 
 ### Run times
 
@@ -81,8 +81,10 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench window-study` | not measured | 47 min 25 s, and about 2 min more to judge the windows |
 | `clvtbench use-cases` | not measured | 8 min 17 s on four workers, and about 1 min more to fit, write and judge |
 | `clvtbench adder` | not measured | 1 min 50 s on six workers, 7 min 46 s of processor time |
+| `clvtbench between` | not measured | 41 min 56 s of sessions on six workers, and about 2 min more to judge |
+| `clvtbench between --sample` | 3 min 54 s of sessions on two workers | not measured |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. After the adder bench was added to the unkeyed modules, the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 took 11 min 46 s on five workers beside other jobs and gave every row of run -623f3caffb7d again, and use-case run reference-23ac21e1e68b-d66d8b563af8-b4e32c46b6af-use-cases took 7 min 1 s on five workers. The window study was run again as reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study in 52.5 min on six workers, and after its name went into `configs/use_cases.toml` the use cases as reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases in 7 min 4 s on six. The adder bench's time is nearly all ngspice, one session of sixteen cases for each of the five corners, about 100 s each on one core. CI runs the tests, the main job, the sample, the use cases and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. After the adder bench was added to the unkeyed modules, the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 took 11 min 46 s on five workers beside other jobs and gave every row of run -623f3caffb7d again, and use-case run reference-23ac21e1e68b-d66d8b563af8-b4e32c46b6af-use-cases took 7 min 1 s on five workers. The window study was run again as reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study in 52.5 min on six workers, and after its name went into `configs/use_cases.toml` the use cases as reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases in 7 min 4 s on six. The adder bench's time is nearly all ngspice, one session of sixteen cases for each of the five corners, about 100 s each on one core. The table above predates the index points that cells add, which raised the NLDM run from 17,440 to 20,230 points. With them, NLDM run reference-23ac21e1e68b-d66d8b563af8-bd50dbc82208 took 8 min 47 s of sessions on eight workers, the last few minutes beside CI on two of the cores, and use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases 4 min 19 s on eight. The check between index points ran as run reference-23ac21e1e68b-d66d8b563af8-b5789334218e-between on six workers while CI used the other two cores, and its CI sample took 234 s in CI on two cores. CI runs the tests, the main job, both samples, the use cases and signoff on two cores.
 
 ### Where results land
 
@@ -175,7 +177,7 @@ A run works in `build/runs/<run>.work/` and takes the lock `build/runs/<run>.loc
 
 SIGINT or SIGTERM to any command ends every ngspice process it started at once, prints one line and leaves the last finished run as it was. A missing tool, an unreadable kit file, a bad configuration or a build folder that cannot be written is reported in one line that names the file. ngspice runs with `HOME` set to its session folder, because it writes every control line it is sent to `$HOME/.ngspice_history`.
 
-Sessions are started in order of points planned, most first, so that the longest (mux2i_1 in tt) does not set the tail. A sweep orders its sessions by their points times the time per point that `reports/wires.md` measured on their ladder, so that mux2i_1 on l900c starts first. Each session of every command prints a line when it starts and whenever it has done another tenth of its points.
+Sessions are started in order of points planned, most first, so that the longest (a21oi_1 and mux2i_1 in tt) do not set the tail. A sweep orders its sessions by their points times the time per point that `reports/wires.md` measured on their ladder, so that mux2i_1 on l900c starts first. Each session of every command prints a line when it starts and whenever it has done another tenth of its points.
 
 ## Sign-off
 
@@ -195,7 +197,7 @@ Each session serves one cell in one model section, in a folder of its own, so th
 
 An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The base grid of the slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The base grid of a cell's load index runs geometrically from 0.5 fF to its max_load in eight points. A cell's tables take the base grid and the points that `configs/cells.toml` adds for that cell (`added_slews` and `added_loads`), each inside an interval of the base grid where the tables bend more than a straight line between its ends allows. The use cases fit their k factors and judge their fit entries on the base grid alone, so an added point moves no fit. Pin capacitance is taken at the middle of the base slew index. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
 
-Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. OpenSTA reads each corner's installed Liberty at the same points, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points.
+Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. OpenSTA reads each corner's installed Liberty at the same points, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points. With the added points, run reference-23ac21e1e68b-d66d8b563af8-b5789334218e-between judged 76,592 values at each corner and found none past the bound. The worst was 81 % of the bound at tt_025C_1v80 (inv_4 cell_fall at 1.5 ns and 108 fF, in an interval of the base grid that no point splits), 77 % at tt_100C_1v80, 66 % at tt_095C_1v50, 71 % at ss_100C_1v40 and 78 % at tt_n30C_1v80 (`reports/cells.md`).
 
 The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm and 2 fF a segment, from the Report for Parameterized Model Order Reduction of RCL Interconnects, section 3) are generated from that file and never committed. Their resistors sit on a `.model` of their own with the met1 tc1 and tc2 of the kit's sky130_fd_pr__res_generic_m1 and `tnom` set to its tref of 30 C, because ngspice ignores `tref` and would refer the coefficients to 27 C. The ladder guard holds each ladder's end-to-end resistance to N x 3.5 ohm x (1 + tc1 dT + tc2 dT^2) and its capacitance to N x 2 fF (3 fF with the neighbour grounded) within 0.1 % at -40 and 125 C, and signoff runs it.
 
@@ -215,13 +217,13 @@ The window is measured. `clvtbench window-study` runs supply half-widths of 20, 
 
 The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every timing group at the sixteen fit entries (`tcl/unseen.tcl`). The gate also judges entries between the index points of the cell's tables, at the centre of each block of the index up to the cap. Each column of blocks, one slew interval, is judged at one unseen point, the columns dealt to the four points in turn, so that every block is judged once and the run grows by a fifth rather than fourfold. The use-case run simulates these entries in the same session as the fit entries. OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side states of its group, and every value must agree within 5 % or 2 ps. OpenSTA prints the condition of each timing edge before its values, so every group is judged on its own. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
 
-The window study of run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.9 %, set by mux2i_1 S in its conditional group `!A0&A1`). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. The study was first judged with the default groups alone (run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study), and adding the conditional groups to the fit moved cold_nominal's worst from 99.8 % to 99.9 % and left every written window as it was. In use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound in every timing group, at worst 79 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 91 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C), so no cell is left out and `configs/known_omissions.toml` is empty.
+The window study of run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.9 %, set by mux2i_1 S in its conditional group `!A0&A1`). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. The study was first judged with the default groups alone (run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study), and adding the conditional groups to the fit moved cold_nominal's worst from 99.8 % to 99.9 % and left every written window as it was. The window study was not run again after the tables gained points, because the use cases fit on the base grid, whose points the study judged. In use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound in every timing group. At the fit entries the worst was 81 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 91 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C). Between index points it was 86 % at hot_low_supply (nor2_2 B rise_transition at 64 ps and 0.81 fF) and 90 % at cold_nominal (a21oi_1 A2 cell_fall at 15 ps and 6.2 fF, at 1.81 V and -6 C). No cell is left out and `configs/known_omissions.toml` is empty.
 
-The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply only from 56 % to 88 %, because that window spans ±8 C. At cold_nominal, whose window reaches 24 C above the base, it goes from 87 % to 194 % at 1.81 V and -6 C (A1 cell_fall), and `use-cases` leaves a21oi_1 out and fails, which is how signoff's faults check catches it (use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases, reused in a patched copy). A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
+The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply only from 81 % to 89 %, because that window spans ±8 C. At cold_nominal, whose window reaches 24 C above the base, it goes from 90 % to 197 % at 1.81 V and -6 C (A2 cell_fall between index points, 194 % at the fit entries), and `use-cases` leaves a21oi_1 out and fails, which is how signoff's faults check catches it (use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases, reused in a patched copy). A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
 
 The adder is the Liberty's proof of use. `designs/adder4.v` is a 4-bit ripple-carry adder with carry in and carry out, and Yosys maps it with each Liberty we write (`designs/adder4.ys`: `synth`, then `abc -liberty`), every corner into 4 a21oi_1, 18 inv_4 and 24 nor2_2. The script writes the mapped netlist as Verilog for OpenSTA and as JSON for the bench, with the same names in both, and a netlist holding a cell that is not ours fails. `designs/adder4_proof.ys` proves each mapped netlist equal to the RTL by a miter and `sat -prove`, with every cell's logic read from that Liberty, and a proof that finds a counterexample or does not decide fails. The paths are picked on each Liberty's own netlist by fixed rules: the longest sensitisable path from a[0] (or cin) to cout, the longest to sum[3], the longest through a21oi_1 B1 in a side state that no earlier path gives it, the longest from cin to cout, the longest to each lower sum bit and the short carry from b[3], eight paths in all. A path's vector is the first in binary order under which every side input of every stage holds its level and a change of the launch input flips every net to the end. OpenSTA times each path from each launch edge with the vector as `set_case_analysis` and `sta_cond_default_arcs_enabled` off (`tcl/path.tcl`), with a 0.1 ns input transition (20 to 80 %) and one inv_4 input capacitance of that Liberty on every output. ngspice runs the same netlist of our transistor cells with the same vector, ramp and load, one session per corner for every path and edge, with a window of 1.5 times OpenSTA's delay plus end slew and a maximum step of a twentieth of the fastest stage's delay plus slew. Halving that step moved no stage by more than a quarter of 0.1 % or 0.1 ps on the adder's sixteen cases at tt_025C_1v80.
 
-In the bench of 2026-12-21 on the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 and the use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases (`reports/adder.md`, 108 s on six workers), every Liberty met the 10 % path gate. The worst path is a rising launch at every corner, from +7.4 % (ss_100C_1v40, sum1) to +8.0 % (tt_025C_1v80 and tt_n30C_1v80, sum2), while falling launches lie between -0.6 % and +5.7 %. Single stages run from -10.3 % to +32.4 %, so errors of both signs offset along a path. Most of the rising paths' pessimism is OpenSTA's and not the tables'. OpenSTA 3.1 gives a pin the largest slew of every arc into it, arcs from inputs that case analysis holds constant included, so the inv_4 behind a21oi_1 sees the slower edge of a21oi_1's constant A1 or A2 arc. Timed again with `set_disable_timing` on those arcs, every path lies between -1.5 % and +6.3 %. A hand-built chain of inv_4, a21oi_1 B1 with A1 and A2 low and inv_4 (`tests/test_finding_17.py`) shows the same effect on a falling launch, 13.2 % slow in OpenSTA against 2.2 % with the side arcs disabled, and stands there as a listed miss. No sensitised path of the mapped adder holds A1 and A2 low at a21oi_1 B1, so the gate times the B1 groups `!A1&A2` and `A1&!A2` but not the state of design review finding 17.
+In the bench of 2026-12-21 on the NLDM run reference-23ac21e1e68b-d66d8b563af8-bd50dbc82208 and the use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases (`reports/adder.md`, 60 s on seven workers), every Liberty met the 10 % path gate. The worst path is a rising launch at every corner, from +7.7 % (ss_100C_1v40, sum1) to +8.4 % (tt_025C_1v80, sum2), while falling launches lie between -0.1 % and +6.0 %. Single stages run from -9.8 % to +33.2 %, so errors of both signs offset along a path. Most of the rising paths' pessimism is OpenSTA's and not the tables'. OpenSTA 3.1 gives a pin the largest slew of every arc into it, arcs from inputs that case analysis holds constant included, so the inv_4 behind a21oi_1 sees the slower edge of a21oi_1's constant A1 or A2 arc. Timed again with `set_disable_timing` on those arcs, every path lies between -1.5 % and +6.6 %. A hand-built chain of inv_4, a21oi_1 B1 with A1 and A2 low and inv_4 (`tests/test_finding_17.py`) shows the same effect on a falling launch, 13.5 % slow in OpenSTA against 2.4 % with the side arcs disabled, and stands there as a listed miss. No sensitised path of the mapped adder holds A1 and A2 low at a21oi_1 B1, so the gate times the B1 groups `!A1&A2` and `A1&!A2` but not the state of design review finding 17.
 
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
@@ -229,9 +231,9 @@ Thresholds, slew derate and units are read at run time from the header of the ki
 |---|---|
 | `cells/` | our transistor netlists |
 | `decks/` | SPICE deck templates |
-| `configs/` | the pinned reference configuration, corners, cells with their arcs and side states, cells left out, ladders, the stage sweep, the use cases with their written windows, and the known omissions of the unseen-point gate |
-| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, the stage sweep, inversion, use cases and the k fit, reports, pending list |
-| `tcl/` | the OpenSTA script of the unseen-point gate |
+| `configs/` | the pinned reference configuration, corners, cells with their arcs, side states and added index points, cells left out, ladders, the stage sweep, the use cases with their written windows, the known omissions of the unseen-point gate, and the points of the check between index points with its CI sample |
+| `src/clvtbench/` | kit facts, sessions, run folders, result checks, tables, Liberty, the check between index points, the stage sweep, inversion, use cases and the k fit, reports, pending list |
+| `tcl/` | the OpenSTA script of the unseen-point gate and the check between index points |
 | `signoff/` | the signoff configuration and the pending list |
 | `liberty/` | committed copies of the Liberty of the last run, held equal to the built ones by signoff |
 | `reports/` | short reports, each naming the run that made it |
