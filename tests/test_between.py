@@ -53,7 +53,7 @@ def test_a_plan_without_its_sample_fails(tmp_path):
 
 
 def test_points_inside_every_interval():
-    assert between.inside((1.0, 2.0, 4.0), (0.25, 0.5)) == (1.25, 1.5, 2.5, 3.0)
+    assert config.inside((1.0, 2.0, 4.0), (0.25, 0.5)) == (1.25, 1.5, 2.5, 3.0)
 
 
 def test_judged_entries_of_a_small_index():
@@ -113,9 +113,9 @@ def test_an_entry_session_holds_each_corner_to_its_own_entries():
 
 
 def test_between_sessions_plan_every_entry_of_each_side_state_and_edge():
-    job, plan_found, corners = between.prepare()
+    job, plan_found, corners, _ = between.prepare()
     cell = next(cell for cell in job.cells if cell.name == "sky130_fd_sc_hd__a21oi_1")
-    one = between.BetweenSession(cell, job.configuration, corners[0], job.grid, job.conventions, "/tmp/x",
+    one = between.corner_session(cell, job.configuration, corners[0], job.grid, job.conventions, "/tmp/x",
                                  plan_found.fractions)
     entries = between.judged_entries(job.grid.cell_slews(cell.name), job.grid.cell_loads(cell.name),
                                      plan_found.fractions)
@@ -125,8 +125,27 @@ def test_between_sessions_plan_every_entry_of_each_side_state_and_edge():
     assert middle.slew not in job.grid.cell_slews(cell.name) and middle.load not in job.grid.cell_loads(cell.name)
 
 
+def test_the_use_case_views_are_judged_at_their_unseen_points_up_to_the_cap():
+    job, plan_found, corners, use_cases = between.prepare()
+    assert [use_case.name for use_case in use_cases] == ["hot_low_supply", "cold_nominal"]
+    cell = next(cell for cell in job.cells if cell.name == INV)
+    for use_case in use_cases:
+        one = between.view_session(cell, job.configuration, use_case, job.grid, job.conventions, "/tmp/x",
+                                   plan_found.fractions)
+        slews = usecase.cap_slews(job.grid.cell_slews(INV), use_case.written.cap)
+        assert [(corner.vdd, corner.temp) for corner in one.corners] == usecase.unseen_points(
+            use_case.base, usecase.written_window(use_case))
+        entries = between.judged_entries(slews, job.grid.cell_loads(INV), plan_found.fractions)
+        assert all(one.entries(corner) == entries for corner in one.corners)
+        assert max(slew for slew, _ in entries) == slews[-1] < 0.36
+        assert one.middle_point(one.corners[-1], cell.arcs[0]) in set(one.plan())
+    names = [one.name for one in between.sessions(job, plan_found, corners, use_cases, "/tmp/x")]
+    assert len(names) == len(set(names)) == len(job.cells) * (len(corners) + len(use_cases))
+
+
 def test_the_sample_narrows_cells_and_corners():
-    job, found, corners = between.prepare(sample=True)
+    job, found, corners, use_cases = between.prepare(sample=True)
+    assert use_cases == []
     assert [cell.name for cell in job.cells] == [name for name in (cell.name for cell in config.cells())
                                                  if name in found.sample_cells]
     assert [corner.name for corner in corners] == [corner.name for corner in config.corners()
@@ -144,7 +163,7 @@ def test_each_block_up_to_the_cap_is_judged_at_one_unseen_point():
             assert list(found) == usecase.unseen_points(use_case.base, usecase.written_window(use_case))
             slews = usecase.cap_slews(job.grid.cell_slews(cell.name), use_case.written.cap)
             loads = job.grid.cell_loads(cell.name)
-            blocks = [(slew, load) for slew in between.inside(slews, (0.5,)) for load in between.inside(loads, (0.5,))]
+            blocks = [(slew, load) for slew in config.inside(slews, (0.5,)) for load in config.inside(loads, (0.5,))]
             judged = [entry for entries in found.values() for entry in entries]
             assert sorted(judged) == sorted(blocks)
             assert all(slew < use_case.written.cap for slew, _ in judged)
@@ -154,7 +173,7 @@ def test_the_columns_are_dealt_to_the_points_in_turn():
     job, _, use_cases = usecase.prepare("use-cases")
     use_case = use_cases[0]
     found = usecase.between_entries(use_case, job.grid, INV)
-    columns = between.inside(usecase.cap_slews(job.grid.cell_slews(INV), use_case.written.cap), (0.5,))
+    columns = config.inside(usecase.cap_slews(job.grid.cell_slews(INV), use_case.written.cap), (0.5,))
     for number, entries in enumerate(found.values()):
         assert sorted({slew for slew, _ in entries}) == list(columns[number::4])
 
@@ -220,9 +239,12 @@ def test_a_corner_with_nothing_judged_fails():
 
 
 def test_a_missing_liberty_fails(tmp_path):
-    job, found, corners = between.prepare(sample=True)
+    job, found, corners, _ = between.prepare(sample=True)
     with pytest.raises(betweencheck.BetweenError, match="clvtbench run` writes it"):
-        betweencheck.judge_run(job, found, corners, tmp_path, tmp_path, 1)
+        betweencheck.judge_run(job, found, corners, [], tmp_path, tmp_path, 1)
+    job, found, corners, use_cases = between.prepare()
+    with pytest.raises(betweencheck.BetweenError, match="clvtbench__hot_low_supply.lib: `clvtbench use-cases` writes"):
+        betweencheck.judge_run(job, found, [], use_cases, tmp_path, tmp_path, 1)
 
 
 # OpenSTA's lookup between index points, which the check takes as the table's value
@@ -259,7 +281,7 @@ def run_between(tmp_path, monkeypatch, judged, *extra):
     import argparse
 
     monkeypatch.setattr(usecase, "run_or_reuse", lambda job, planned, jobs, fresh, command, extra: tmp_path)
-    monkeypatch.setattr(betweencheck, "judge_run", lambda job, plan, corners, path, folder, jobs: judged)
+    monkeypatch.setattr(betweencheck, "judge_run", lambda job, plan, corners, use_cases, path, folder, jobs: judged)
     arguments = argparse.Namespace(sample="--sample" in extra, config=config.CONFIGS / "reference.toml",
                                    build=tmp_path / "build", jobs=1, dry_run=False, fresh=True)
     return betweencheck.run_command(arguments)
@@ -273,15 +295,16 @@ def test_a_run_within_the_bound_passes_and_keeps_its_judgement(tmp_path, monkeyp
 
 def test_a_value_just_past_the_bound_fails_and_is_named(tmp_path, monkeypatch, capsys):
     assert run_between(tmp_path, monkeypatch, {"tt_025C_1v80": [item(0.4), item(1.001, slew=0.2)]}) == 1
-    assert f"error: tt_025C_1v80: {INV} A cell_fall at 0.2 ns and 10 fF, 1.00 of the bound" in capsys.readouterr().err
+    assert (f"error: tt_025C_1v80: {INV} A cell_fall at 0.2 ns and 10 fF, 1.80 V and 25 C, 1.00 of the bound"
+            in capsys.readouterr().err)
 
 
 def test_the_check_prints_each_corner_of_the_sample(tmp_path, monkeypatch, capsys):
     import argparse
 
-    job, found, corners = between.prepare(sample=True)
+    job, found, corners, _ = between.prepare(sample=True)
     monkeypatch.setattr(runner.Job, "finished", lambda self, recheck=None: (tmp_path, {}))
-    monkeypatch.setattr(betweencheck, "judge_run", lambda job, plan, corners, path, folder, jobs: {
+    monkeypatch.setattr(betweencheck, "judge_run", lambda job, plan, corners, use_cases, path, folder, jobs: {
         corner.name: [item(0.25 + number / 10)] for number, corner in enumerate(corners)})
     arguments = argparse.Namespace(config=config.CONFIGS / "reference.toml", build=tmp_path / "build", jobs=1)
     assert betweencheck.check_command(arguments) == 0

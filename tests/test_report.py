@@ -143,15 +143,18 @@ def judged(share, cell="nokit_inv", slew=0.1, load=0.0145):
 @pytest.mark.parametrize("order", [(0.4, 2.05), (2.05, 0.4)])
 def test_the_worst_value_between_index_points_in_either_order(order):
     found = {"tt_025C_1v80": [judged(order[0], slew=0.2), judged(order[1], slew=1.5)],
-             "tt_095C_1v50": [judged(0.3), judged(0.2, cell="nokit_nand")]}
+             "tt_095C_1v50": [judged(0.3), judged(0.2, cell="nokit_nand")],
+             "nokit_use": [judged(0.6) | {"vdd": 1.51, "temp": 103.0}]}
     lines = report.between_lines(CHECK, found, CORNERS)
     text = "\n".join(lines)
     assert "1,234 simulations in 30.0 min on 8 workers" in text and "at 0.25, 0.5, 0.75 of every interval" in text
     slew = 1.5 if order[1] == 2.05 else 0.2
-    assert (f"| tt_025C_1v80 | 2 | 1 | 205% | nokit_inv A cell_fall at {slew:g} ns and 14.5 fF "
+    assert (f"| tt_025C_1v80 | 2 | 1 | 205% | nokit_inv A cell_fall at {slew:g} ns and 14.5 fF, 1.80 V and 25 C "
             "(45.39 ps in the Liberty, 50.56 ps in ngspice) |") in text
     assert "| tt_095C_1v50 | 2 | 0 | 30% |" in text
-    assert "| nokit_inv | 205% | 30% |" in text and "| nokit_nand | left out | 20% |" in text
+    assert "| nokit_use | 1 | 0 | 60% | nokit_inv A cell_fall at 0.1 ns and 14.5 fF, 1.51 V and 103 C" in text
+    assert "| cell | tt_025C_1v80 | tt_095C_1v50 | nokit_use |" in text
+    assert "| nokit_inv | 205% | 30% | 60% |" in text and "| nokit_nand | left out | 20% | left out |" in text
 
 
 def test_a_corner_the_check_did_not_judge_fails():

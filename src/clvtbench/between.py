@@ -3,11 +3,10 @@
 import dataclasses
 from pathlib import Path
 
-from . import config, runner, session
+from . import config, runner, session, usecase
 from .config import ConfigError, _get, _load
 
 BETWEEN = config.CONFIGS / "between.toml"
-CENTRE = 0.5  # the share of both intervals at which each block of the index is judged inside
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,7 +24,7 @@ def read(path=BETWEEN, cell_list=None, corner_list=None):
         raise ConfigError(f"{path}: unknown key {unknown[0]}")
     fractions = _get(path, table, "", "fractions", "a list of numbers", "",
                      ("ascending shares between 0 and 1, 0.5 among them",
-                      lambda values: bool(values) and CENTRE in values and all(0 < value < 1 for value in values)
+                      lambda values: bool(values) and usecase.CENTRE in values and all(0 < value < 1 for value in values)
                       and list(values) == sorted(set(values))))
     sample = _get(path, table, "", "sample", "a table")
     if unknown := sorted(set(sample) - {"cells", "corners"}):
@@ -42,20 +41,14 @@ def read(path=BETWEEN, cell_list=None, corner_list=None):
     return Plan(tuple(float(value) for value in fractions), tuple(cells), tuple(corners))
 
 
-def inside(values, fractions):
-    """The points at each share of fractions inside every interval of values, to six digits, ascending."""
-    return tuple(float(f"{lower + (upper - lower) * share:.6g}")
-                 for lower, upper in zip(values, values[1:]) for share in fractions)
-
-
 def judged_entries(slews, loads, fractions):
     """(slew, load) of every point judged on an index of slews x loads, in rows of ascending slew and load: the
     index points, each index line of either axis at fractions of every interval of the other, and each block at its
     centre."""
-    centre_slews = set(inside(slews, (CENTRE,)))
-    between_loads, centre_loads = inside(loads, fractions), inside(loads, (CENTRE,))
+    centre_slews = set(config.inside(slews, (usecase.CENTRE,)))
+    between_loads, centre_loads = config.inside(loads, fractions), config.inside(loads, (usecase.CENTRE,))
     entries = []
-    for slew in sorted(set(slews) | set(inside(slews, fractions))):
+    for slew in sorted(set(slews) | set(config.inside(slews, fractions))):
         if slew in slews:
             row = set(loads) | set(between_loads)
         elif slew in centre_slews:
@@ -67,32 +60,55 @@ def judged_entries(slews, loads, fractions):
 
 
 class BetweenSession(session.EntrySession):
-    """An NLDM session of one cell at one corner over the points judged between its index points."""
+    """An NLDM session of one cell over the points judged between the index points of its tables, at each of its
+    corners. It is named and indexed by corner_session or view_session."""
 
-    def __init__(self, cell, configuration, corner, grid, conventions, folder, fractions):
-        index = (grid.cell_slews(cell.name), grid.cell_loads(cell.name))
-        super().__init__(cell, configuration, [corner], grid, conventions, folder,
-                         {corner.name: judged_entries(*index, fractions)}, f"{cell.name}.{corner.name}", index)
+    def __init__(self, cell, configuration, corner_list, grid, conventions, folder, fractions, name, index):
+        entries = judged_entries(*index, fractions)
+        super().__init__(cell, configuration, corner_list, grid, conventions, folder,
+                         {corner.name: entries for corner in corner_list}, name, index)
 
     def middle_point(self, corner, arc):
         """The centre of the index's middle block, so that the fresh deck reruns a point between index points."""
-        slews, loads = (inside(values, (CENTRE,)) for values in self.index)
+        slews, loads = (config.inside(values, (usecase.CENTRE,)) for values in self.index)
         return session.Point(corner.name, arc.pin, arc.side_names()[0], "rise", slews[len(slews) // 2],
                              loads[len(loads) // 2])
+
+
+def corner_session(cell, configuration, corner, grid, conventions, folder, fractions):
+    """The session of one cell at one corner, over its whole index."""
+    return BetweenSession(cell, configuration, [corner], grid, conventions, folder, fractions,
+                          f"{cell.name}.{corner.name}", (grid.cell_slews(cell.name), grid.cell_loads(cell.name)))
+
+
+def view_session(cell, configuration, use_case, grid, conventions, folder, fractions):
+    """The session of one cell at the four unseen points of a use case, over its index up to the use case's cap."""
+    corner_list = [usecase.point_corner(use_case.base, vdd, temp)
+                   for vdd, temp in usecase.unseen_points(use_case.base, usecase.written_window(use_case))]
+    return BetweenSession(cell, configuration, corner_list, grid, conventions, folder, fractions,
+                          f"{cell.name}.{use_case.name}",
+                          (usecase.cap_slews(grid.cell_slews(cell.name), use_case.written.cap),
+                           grid.cell_loads(cell.name)))
 
 
 # the job
 
 def prepare(sample=False, config_path=config.CONFIGS / "reference.toml", build=None):
-    """(job, plan, corners judged) of the check between index points, or of its CI sample."""
+    """(job, plan, corners judged, use cases judged) of the check between index points, or of its CI sample, which
+    judges no use case."""
     job = runner.prepare("between-sample" if sample else "between", config_path, None, build)
     plan = read(cell_list=job.cells, corner_list=job.corners)
     corners = [corner for corner in job.corners if not sample or corner.name in plan.sample_corners]
     if sample:
         job.cells = [cell for cell in job.cells if cell.name in plan.sample_cells]
-    return job, plan, corners
+        return job, plan, corners, []
+    _, use_cases = usecase.read(corner_list=job.corners)
+    return job, plan, corners, [use_case for use_case in use_cases if use_case.written]
 
 
-def sessions(job, plan, corners, folder):
-    return [BetweenSession(cell, job.configuration, corner, job.grid, job.conventions, folder, plan.fractions)
-            for cell in job.cells for corner in corners]
+def sessions(job, plan, corners, use_cases, folder):
+    """A session for each cell at each corner, and for each cell at the unseen points of each use case."""
+    return [corner_session(cell, job.configuration, corner, job.grid, job.conventions, folder, plan.fractions)
+            for cell in job.cells for corner in corners] + [
+        view_session(cell, job.configuration, use_case, job.grid, job.conventions, folder, plan.fractions)
+        for cell in job.cells for use_case in use_cases]

@@ -29,31 +29,39 @@ def truth_and_tables(job, corner, cell, rows, entries, library_path, folder):
     return truth, table
 
 
-def judge_run(job, plan, corners, path, library_folder, jobs):
-    """{corner: [judged entries]} of every cell that each corner's Liberty in library_folder holds, against the rows
-    of the finished run in path. A cell that a Liberty leaves out is not judged there."""
+def judge_run(job, plan, corners, use_cases, path, library_folder, jobs):
+    """{name: [judged entries]} of each corner, and of each use case at its unseen points, from the Liberty of that
+    name in library_folder against the rows of the finished run in path. A cell that a Liberty leaves out is not
+    judged there."""
+    views = [(corner.name, lambda cell, corner=corner: between.corner_session(
+                 cell, job.configuration, corner, job.grid, job.conventions, path, plan.fractions))
+             for corner in corners]
+    views += [(use_case.name, lambda cell, use_case=use_case: between.view_session(
+                  cell, job.configuration, use_case, job.grid, job.conventions, path, plan.fractions))
+              for use_case in use_cases]
     tasks = []
-    for corner in corners:
-        library_path = Path(library_folder) / f"clvtbench__{corner.name}.lib"
+    for name, session_of in views:
+        library_path = Path(library_folder) / f"clvtbench__{name}.lib"
         if not library_path.is_file():
-            raise BetweenError(f"no {os.path.relpath(library_path)}: `clvtbench run` writes it")
+            raise BetweenError(f"no {os.path.relpath(library_path)}: `clvtbench "
+                               f"{'run' if name in {corner.name for corner in corners} else 'use-cases'}` writes it")
         in_file = liberty.read_back(library_path)
         for cell in job.cells:
             if cell.name not in in_file:
                 print(f"  {cell.name} is not in {library_path.name}, so it is not judged there", flush=True)
                 continue
-            one = between.BetweenSession(cell, job.configuration, corner, job.grid, job.conventions, path,
-                                         plan.fractions)
-            tasks.append((corner, cell, usecase.read_rows(job, one, path), one.entries(corner), library_path))
-    judged = {corner.name: [] for corner in corners}
+            one = session_of(cell)
+            rows = usecase.read_rows(job, one, path)
+            tasks += [(name, corner, cell, rows, one.entries(corner), library_path) for corner in one.corners]
+    judged = {name: [] for name, _ in views}
     with tempfile.TemporaryDirectory(prefix="clvtbench-between-") as folder:
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = [(corner, pool.submit(truth_and_tables, job, corner, cell, rows, entries, library_path,
-                                            Path(folder) / f"{cell.name}.{corner.name}"))
-                       for corner, cell, rows, entries, library_path in tasks]
-            for corner, future in futures:
+            futures = [(name, pool.submit(truth_and_tables, job, corner, cell, rows, entries, library_path,
+                                          Path(folder) / f"{cell.name}.{corner.name}"))
+                       for name, corner, cell, rows, entries, library_path in tasks]
+            for name, future in futures:
                 truth, table = future.result()
-                judged[corner.name] += windows.judge(truth, table)
+                judged[name] += windows.judge(truth, table)
     return judged
 
 
@@ -75,7 +83,8 @@ def summary_of(judged):
 def describe(item):
     group = f"{item['pin']} when {item['when']}" if item["when"] else item["pin"]
     return (f"{item['cell']} {group} {item['kind']} at {item['slew']:g} ns and {item['load'] * 1e3:.4g} fF, "
-            f"{item['share']:.2f} of the bound ({item['sta'] * 1e3:.2f} ps in the Liberty, "
+            f"{item['vdd']:.2f} V and {item['temp']:g} C, {item['share']:.2f} of the bound ({item['sta'] * 1e3:.2f} ps "
+            "in the Liberty, "
             f"{item['ngspice'] * 1e3:.2f} ps in ngspice)")
 
 
@@ -84,19 +93,21 @@ def describe(item):
 def run_command(arguments):
     """Run the sessions of the check between index points, or reuse the finished run of its key, and judge the
     installed Liberty of every corner. Exit 1 on any table past the bound."""
-    job, plan, corners = between.prepare(arguments.sample, arguments.config, arguments.build)
+    job, plan, corners, use_cases = between.prepare(arguments.sample, arguments.config, arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
-    planned = runner.longest_first(between.sessions(job, plan, corners, job.work))
+    planned = runner.longest_first(between.sessions(job, plan, corners, use_cases, job.work))
     reuse = job.state()[0] != "none" and not arguments.fresh
     if arguments.dry_run:
         return runner.dry_run(job, [(one.name, one.planned()) for one in planned], reuse, jobs)
     command = job.kind.command
     path = usecase.run_or_reuse(job, planned, jobs, arguments.fresh, command,
-                                {"corners": [corner.name for corner in corners], "fractions": list(plan.fractions)})
+                                {"corners": [corner.name for corner in corners],
+                                 "use_cases": [use_case.name for use_case in use_cases],
+                                 "fractions": list(plan.fractions)})
     if path is None:
         return 1
     with runs.RunFolder(job.build, job.key).acquire(command):
-        judged = judge_run(job, plan, corners, path, job.library_folder, jobs)
+        judged = judge_run(job, plan, corners, use_cases, path, job.library_folder, jobs)
         (path / (JUDGED + ".new")).write_text(json.dumps(judged, indent=1) + "\n")
         (path / (JUDGED + ".new")).replace(path / JUDGED)
     failed = False
@@ -111,11 +122,11 @@ def run_command(arguments):
 def check_command(arguments):
     """signoff's check between index points: each installed Liberty of the sample's corners judged against the
     finished sample run, and its worst share of the bound printed per corner."""
-    job, plan, corners = between.prepare(True, arguments.config, arguments.build)
+    job, plan, corners, use_cases = between.prepare(True, arguments.config, arguments.build)
     jobs = arguments.jobs or len(os.sched_getaffinity(0))
     with runs.RunFolder(job.build, job.key).acquire("clvtbench between-check", shared=True):
         path, _ = job.finished()
-        judged = judge_run(job, plan, corners, path, job.library_folder, jobs)
+        judged = judge_run(job, plan, corners, use_cases, path, job.library_folder, jobs)
     for corner, found in summary_of(judged).items():
         print(f"{corner}: {found['count']} values, worst {describe(found['worst'])}", file=sys.stderr)
         print(f"worst_share_{corner} = {found['worst']['share']:.6g}")

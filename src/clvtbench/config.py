@@ -301,6 +301,12 @@ def grid(cell_list, path=CONFIGS / "cells.toml"):
     return Grid(slews, loads, first_window, added_slews, added_loads)
 
 
+def inside(values, fractions):
+    """The points at each share of fractions inside every interval of values, to six digits, ascending."""
+    return tuple(float(f"{lower + (upper - lower) * share:.6g}")
+                 for lower, upper in zip(values, values[1:]) for share in fractions)
+
+
 def split_long(values, longest):
     """values with every interval longer than longest split into equal parts no longer than it."""
     split = [values[0]]

@@ -46,7 +46,7 @@ NLDM_DECKS = ("decks/nldm.sp", "decks/point.sp")
 NLDM_CONFIGS = ("configs/cells.toml", "configs/corners.toml")
 USE_CASE_CONFIGS = NLDM_CONFIGS + ("configs/use_cases.toml",)
 STAGE_CONFIGS = ("configs/cells.toml", "configs/ladders.toml", "configs/stages.toml")
-BETWEEN_CONFIGS = NLDM_CONFIGS + ("configs/between.toml",)
+BETWEEN_CONFIGS = USE_CASE_CONFIGS + ("configs/between.toml",)
 KINDS = {kind.name: kind for kind in (
     Kind("nldm", "", "clvtbench run", NLDM_DECKS, NLDM_CONFIGS),
     Kind("max-load", "-max-load", "clvtbench max-load", NLDM_DECKS, NLDM_CONFIGS),

@@ -97,7 +97,8 @@ def index_lines(indices):
 
 
 def between_lines(check, judged, corners):
-    """The check between index points: its run summary and {corner: [judged entries]} of its between.json."""
+    """The check between index points: its run summary and {corner or use case: [judged entries]} of its
+    between.json. Every corner must be judged there, and a use case that is is given after the corners."""
     missing = [key for key in ("key", "finished", "fractions", "workers", "wall_seconds", "sessions") if key not in check]
     if missing:
         raise ReportError(f"the summary of the check between index points has no {', '.join(missing)}")
@@ -108,25 +109,29 @@ def between_lines(check, judged, corners):
              f"its table's index points, {simulations:,} simulations in {check['wall_seconds'] / 60:.1f} min on "
              f"{check['workers']} workers. Each index line of either axis is judged at {shares} of every interval "
              "of the other axis, and each block of the index at its centre. OpenSTA reads the Liberty at each "
-             "point, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, the larger.",
-             "", "| corner | values judged | past the bound | worst | at |", "|---|---|---|---|---|"]
-    for corner in corners:
-        items = judged.get(corner["name"])
+             "point, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, the larger. "
+             "A use case's Liberty is judged at its four unseen points, where `set_pvt` scales its tables, over its "
+             "index up to its slew cap.",
+             "", "| Liberty | values judged | past the bound | worst | at |", "|---|---|---|---|---|"]
+    names = [corner["name"] for corner in corners]
+    names += [name for name in judged if name not in names]
+    for name in names:
+        items = judged.get(name)
         if not items:
-            raise ReportError(f"the check between index points judged nothing at {corner['name']}")
+            raise ReportError(f"the check between index points judged nothing at {name}")
         worst = max(items, key=lambda item: item["share"])
         group = f"{worst['pin']} when {worst['when']}" if worst["when"] else worst["pin"]
-        lines.append(f"| {corner['name']} | {len(items):,} | {sum(item['share'] > 1 for item in items)} "
+        lines.append(f"| {name} | {len(items):,} | {sum(item['share'] > 1 for item in items)} "
                      f"| {worst['share']:.0%} | {worst['cell'].removeprefix('sky130_fd_sc_hd__')} {group} "
-                     f"{worst['kind']} at {worst['slew']:g} ns and {worst['load'] * 1e3:.4g} fF "
+                     f"{worst['kind']} at {worst['slew']:g} ns and {worst['load'] * 1e3:.4g} fF, "
+                     f"{worst['vdd']:.2f} V and {worst['temp']:g} C "
                      f"({worst['sta'] * 1e3:.2f} ps in the Liberty, {worst['ngspice'] * 1e3:.2f} ps in ngspice) |")
     cells = list(dict.fromkeys(item["cell"] for items in judged.values() for item in items))
-    lines += ["", "The worst share of the bound of each cell at each corner:", "",
-              "| cell | " + " | ".join(corner["name"] for corner in corners) + " |",
-              "|---|" + "---|" * len(corners)]
+    lines += ["", "The worst share of the bound of each cell in each Liberty:", "",
+              "| cell | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for cell in cells:
-        shares = [max((item["share"] for item in judged[corner["name"]] if item["cell"] == cell), default=None)
-                  for corner in corners]
+        shares = [max((item["share"] for item in judged[name] if item["cell"] == cell), default=None)
+                  for name in names]
         lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} | "
                      + " | ".join("left out" if share is None else f"{share:.0%}" for share in shares) + " |")
     return lines

@@ -399,9 +399,7 @@ def write_report(arguments):
     compared = [(name, signoff_report.parent / "models" / f"reference.{name}.csv",
                  path / "liberty" / f"clvtbench__{name}.lib", out.with_name(f"{out.stem}-{name}.png"))
                 for name in COMPARED if any(corner.name == name for corner in job.corners)]
-    from . import between  # the check's sessions build on this module
-
-    check = between.prepare(config_path=arguments.config, build=arguments.build)[0]
+    check = prepare("between", arguments.config, None, arguments.build)
     with runs.RunFolder(check.build, check.key).acquire("clvtbench report", shared=True):
         check_path, _ = check.finished()
         if not (check_path / "between.json").is_file():

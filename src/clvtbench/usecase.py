@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import between, config, runner, runs, session, tables
+from . import config, runner, runs, session, tables
 from .config import ConfigError, Corner, _get, _load
 from .errors import BenchError
 from .stages import TEMPERATURE_LIMITS, corner_name
@@ -20,6 +20,7 @@ WRITTEN = "written"  # the table of use_cases.toml that the window study's resul
 SUBSET = 4  # entries of each index that the fit and the unseen points use
 SUPPLY_STEP_MV = 10  # supplies stay on this grid
 CAP_MATCH = 0.0005  # ns: a configured cap names the slew index point within half a ps of it
+CENTRE = 0.5  # the share of an interval at which a block's centre lies
 
 
 class UseCaseError(BenchError, RuntimeError):
@@ -261,8 +262,8 @@ def between_entries(use_case, grid, cell_name):
     the cell's table index up to the cap, each column of blocks (a slew interval) at one unseen point, the columns
     dealt to the points in turn."""
     points = unseen_points(use_case.base, written_window(use_case))
-    slews = between.inside(cap_slews(grid.cell_slews(cell_name), use_case.written.cap), (between.CENTRE,))
-    loads = between.inside(grid.cell_loads(cell_name), (between.CENTRE,))
+    slews = config.inside(cap_slews(grid.cell_slews(cell_name), use_case.written.cap), (CENTRE,))
+    loads = config.inside(grid.cell_loads(cell_name), (CENTRE,))
     return {point: [(slew, load) for slew in slews[number::len(points)] for load in loads]
             for number, point in enumerate(points)}
 

@@ -24,7 +24,7 @@ The bench runs ngspice itself, OpenSTA for the unseen-point gate of the use case
 | `clvtbench liberty` | writes the Liberty again from the last finished run, and names that run |
 | `clvtbench report` | writes `reports/cells.md` from the last finished run, signoff's report of it and the finished check between index points, with the ss_100C_1v40 tables compared with the kit's entry by entry |
 | `clvtbench pending` | prints `signoff/pending`, and fails if an accuracy gate stands there, or if a left-out cell's row and its known omission are not matched one for one |
-| `clvtbench between` | runs every cell at every corner at points between its table's index points, or reuses the finished run of the same key, judges the installed Liberty against them in OpenSTA and fails on any value past 5 % or 2 ps |
+| `clvtbench between` | runs every cell at every corner, and at the unseen points of every use case, at points between its table's index points, or reuses the finished run of the same key, judges the installed Liberty against them in OpenSTA and fails on any value past 5 % or 2 ps |
 | `clvtbench between-check` | judges the installed Liberty of the CI sample's corners against the finished sample run of `between --sample`, and prints the figures that signoff reads |
 | `clvtbench max-load` | measures each cell's max_load from a load sweep, and fails when `configs/cells.toml` holds another value |
 | `clvtbench step-study` | chooses the maximum step of a point by a convergence study and writes `reports/step-study.md` |
@@ -101,7 +101,7 @@ Each kind keys the package's Python source, the cell netlists, the maximum step'
 | sweep | `sweep` | `stage.sp` | `cells.toml`, `ladders.toml`, `stages.toml`, and the model name, tc1, tc2 and tref read for each layer |
 | window study | `window-study` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml` without its table `written` |
 | use cases | `use-cases` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml` |
-| between index points, and its CI sample | `between`, `between --sample` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `between.toml` |
+| between index points, and its CI sample | `between`, `between --sample` | `nldm.sp`, `point.sp` | `cells.toml`, `corners.toml`, `use_cases.toml`, `between.toml` |
 
 A configuration file is keyed by its parsed content, so a comment or a moved table leaves the key alone. The order of corners, arcs, side states and temperatures still counts, because it sets each session's seed points and its chain of faster neighbours. A new release of the models at the same path, another ngspice, or a changed netlist, deck, ladder or line of the simulation code therefore gets a run of its own, while an edit of `stages.toml` leaves the NLDM run as it is. The window study's key leaves out the table `written` of `use_cases.toml`, because the study itself chooses what goes there, so writing its result in does not make the study run again.
 
@@ -138,8 +138,8 @@ Every report and Liberty file names the run that made it.
 | `build/runs/<run>-sweep/inversions.json`, `inversions/` | the check of every inversion by fresh decks, written by `sweep --check-inversions`, and its decks |
 | `build/runs/<run>-window-study/<cell>.<use case>/`, `.csv`, `.json` | one session of the window study: a cell at every fit point of every candidate window of a use case, over the slews that any cap's subset uses |
 | `build/runs/<run>-use-cases/<cell>.<use case>/`, `.csv`, `.json` | one session of the use-case run: a cell at the written window's eight fit points and four unseen points over the fit entries, and at the unseen points between index points too |
-| `build/runs/<run>-between/<cell>.<corner>/`, `.csv`, `.json` | one session of the check between index points: a cell at one corner over every point judged between its index points |
-| `build/runs/<run>-between/between.json` | every value judged, per corner, with the Liberty's and ngspice's values and its share of the bound; `-between-sample` holds the same for the CI sample |
+| `build/runs/<run>-between/<cell>.<corner>/`, `.csv`, `.json` | one session of the check between index points: a cell at one corner, or at the unseen points of one use case, over every point judged between its index points |
+| `build/runs/<run>-between/between.json` | every value judged, per corner and use case, with the Liberty's and ngspice's values and its share of the bound; `-between-sample` holds the same for the CI sample |
 | `build/runs/<run>-use-cases/gate.json` | per use case the fitted factors, the worst error at the fit points, every value judged at the unseen points with OpenSTA's and ngspice's values, and the cells left out |
 | `build/runs/<run>-use-cases/liberty/` | the use-case Liberty of that run |
 | `build/liberty/clvtbench__<use case>.lib` | the use-case Liberty that signoff reads, installed by `use-cases` beside the NLDM files; a later `clvtbench run` or `liberty` replaces the folder and leaves it out until `use-cases` runs again |
@@ -183,7 +183,7 @@ Sessions are started in order of points planned, most first, so that the longest
 
 `signoff` is the project's sign-off tool and the project needs it. `signoff run signoff/stages.toml` re-simulates our Liberty against the cell netlists, reads it in OpenSTA and Yosys, and compares the tt tables with the kit's. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI (`.ci/run`) installs the package, starts the tests beside the main job, the CI sample of the stage sweep and the use cases, and waits for them to pass before sign-off. It runs the main job, then the CI sample of the check between index points (`clvtbench between --sample --fresh`), the CI sample of the stage sweep (`clvtbench sweep --sample --fresh`), the use cases, the pending list and `signoff run` whole. signoff runs `clvtbench inversion-check` on that sample as its `inversions` bench, which must check at least one inversion and find no slope sign that disagrees, and plants the fault that interpolates the inversion voltage from the wrong end of its bracket.
 
-The CI sample of the check between index points is inv_4 at tt_025C_1v80 and tt_n30C_1v80, the two corners where the base grid missed by most. `between --sample` fails CI on a value past the bound, and signoff's `between` bench runs `clvtbench between-check`, whose figure per sampled corner is the worst value as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. The full check runs on demand with `clvtbench between`, and `reports/cells.md` gives its figures.
+The CI sample of the check between index points is inv_4 at tt_025C_1v80 and tt_n30C_1v80, the two corners where the base grid missed by most. `between --sample` fails CI on a value past the bound, and signoff's `between` bench runs `clvtbench between-check`, whose figure per sampled corner is the worst value as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. The full check, with the use cases' views at their unseen points, runs on demand with `clvtbench between`, and `reports/cells.md` gives its figures.
 
 After the samples, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points, at the fit entries and between index points, as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
 
@@ -197,7 +197,7 @@ Each session serves one cell in one model section, in a folder of its own, so th
 
 An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The base grid of the slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The base grid of a cell's load index runs geometrically from 0.5 fF to its max_load in eight points. A cell's tables take the base grid and the points that `configs/cells.toml` adds for that cell (`added_slews` and `added_loads`), each inside an interval of the base grid where the tables bend more than a straight line between its ends allows. The use cases fit their k factors and judge their fit entries on the base grid alone, so an added point moves no fit. Pin capacitance is taken at the middle of the base slew index. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
 
-Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. OpenSTA reads each corner's installed Liberty at the same points, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points. With the added points, run reference-23ac21e1e68b-d66d8b563af8-b5789334218e-between judged 76,592 values at each corner and found none past the bound. The worst was 81 % of the bound at tt_025C_1v80 (inv_4 cell_fall at 1.5 ns and 108 fF, in an interval of the base grid that no point splits), 77 % at tt_100C_1v80, 66 % at tt_095C_1v50, 71 % at ss_100C_1v40 and 78 % at tt_n30C_1v80 (`reports/cells.md`).
+Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. It runs each cell at the four unseen points of each use case too, over its index up to the use case's slew cap. OpenSTA reads each corner's installed Liberty at the same points, and each use case's Liberty at its unseen points, where `set_pvt` scales the tables, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points. With the added points, run reference-23ac21e1e68b-d66d8b563af8-b5789334218e-between judged 76,592 values at each corner and found none past the bound. The worst was 81 % of the bound at tt_025C_1v80 (inv_4 cell_fall at 1.5 ns and 108 fF, in an interval of the base grid that no point splits), 77 % at tt_100C_1v80, 66 % at tt_095C_1v50, 71 % at ss_100C_1v40 and 78 % at tt_n30C_1v80 (`reports/cells.md`).
 
 The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm and 2 fF a segment, from the Report for Parameterized Model Order Reduction of RCL Interconnects, section 3) are generated from that file and never committed. Their resistors sit on a `.model` of their own with the met1 tc1 and tc2 of the kit's sky130_fd_pr__res_generic_m1 and `tnom` set to its tref of 30 C, because ngspice ignores `tref` and would refer the coefficients to 27 C. The ladder guard holds each ladder's end-to-end resistance to N x 3.5 ohm x (1 + tc1 dT + tc2 dT^2) and its capacitance to N x 2 fF (3 fF with the neighbour grounded) within 0.1 % at -40 and 125 C, and signoff runs it.
 
