@@ -1,9 +1,11 @@
-# Table entries between index points where the Liberty of NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588
-# and use-case run reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases was found faster than ngspice by more
-# than 5 % or 2 ps. Each names a committed Liberty file, the timing groups by their when ("" for the default group),
-# the table, the index values (ns, pF) and the PVT point at which OpenSTA reads the file (set_pvt scales a use
-# case's tables there) and ngspice runs the cell. A case that still misses carries the figure as miss, and the test
-# lists it.
+# Table entries between index points where a committed Liberty was found faster than ngspice by more than 5 % or
+# 2 ps: the first eight in the Liberty of NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 and use-case run
+# reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases, the last in that of NLDM run
+# reference-23ac21e1e68b-d66d8b563af8-c1f62a6d3de7 and use-case run
+# reference-23ac21e1e68b-d66d8b563af8-fc6432fbdf37-use-cases. Each names a committed Liberty file, the timing groups
+# by their when ("" for the default group), the table, the index values (ns, pF) and the PVT point at which OpenSTA
+# reads the file (set_pvt scales a use case's tables there) and ngspice runs the cell. A case that still misses
+# carries the figure as miss, and the test lists it.
 
 [[case]]
 liberty = "clvtbench__tt_025C_1v80"
@@ -92,3 +94,15 @@ slew = 0.0637
 loads = [0.01888]
 vdd = 1.815
 temp = -12
+
+[[case]]
+liberty = "clvtbench__cold_nominal"
+cell = "sky130_fd_sc_hd__nor2_2"
+pin = "B"
+groups = [""]
+kind = "rise_transition"
+slew = 0.108015
+loads = [0.0005]
+vdd = 1.81
+temp = -6
+miss = "0.5 fF: 36.82 ps in OpenSTA, 39.16 ps in ngspice, 1.17 of the bound"
