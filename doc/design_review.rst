@@ -1,7 +1,7 @@
 Design review
 =============
 
-This file keeps the twenty-nine findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Findings 24 to 28 come from a review of the plan to give each kind of run its own key, read against the code of 59dce08. Finding 29 comes from a repair of the tables between their index points. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
+This file keeps the thirty findings of the design review in our own tables. Findings 1 to 10 come from the review of the plan, which measured hand-written copies of the cells and numpy versions of the planned algorithms. Findings 11 to 18 come from the review of the changes after the first landing, which ran short ngspice and OpenSTA checks on our own inv_4 and a21oi_1 netlists and probed the landed code. Findings 19 to 23 come from a review of the next steps against main at 517cfe5. Findings 24 to 28 come from a review of the plan to give each kind of run its own key, read against the code of 59dce08. Findings 29 and 30 come from repairs of the tables between their index points. Each row gives the case that failed, its severity, the fix the design now carries (or why there is none) and what covers it. Where the part is built, the last column names its test or run. Otherwise it names the row of ``signoff/pending`` that stands for the part until it is built. Between the two tables of findings, a short table gives two rules that a second look at the plan added.
 
 Findings
 --------
@@ -211,3 +211,8 @@ The plan was changed so that each kind of run keys only the inputs it reads, wit
      - high
      - Cells add index points, and every table is judged inside every interval.
      - ``clvtbench between``; tests/test_between_points.py
+   * - 30
+     - cold_nominal nor2_2 rise_transition at 1.81 V, -6 C, 0.108 ns, 0.5 fF: 36.8 ps in the Liberty, 39.2 in ngspice.
+     - high
+     - Factors are fitted over the index up to the cap and its interval middles.
+     - ``clvtbench use-cases``; tests/test_between_points.py

@@ -57,7 +57,7 @@ def test_points_inside_every_interval():
 
 
 def test_judged_entries_of_a_small_index():
-    entries = between.judged_entries((1.0, 2.0, 4.0), (10.0, 20.0), (0.25, 0.5, 0.75))
+    entries = usecase.judged_entries((1.0, 2.0, 4.0), (10.0, 20.0), (0.25, 0.5, 0.75))
     rows = {}
     for slew, load in entries:
         rows.setdefault(slew, []).append(load)
@@ -70,7 +70,7 @@ def test_judged_entries_of_a_small_index():
 def test_every_interval_of_both_axes_is_judged_inside():
     grid = config.grid(config.cells())
     slews, loads = grid.cell_slews(INV), grid.cell_loads(INV)
-    entries = between.judged_entries(slews, loads, (0.25, 0.5, 0.75))
+    entries = usecase.judged_entries(slews, loads, (0.25, 0.5, 0.75))
     for lower, upper in zip(slews, slews[1:]):
         assert {share for share in (0.25, 0.5, 0.75)
                 if any(abs(slew - (lower + share * (upper - lower))) < 1e-5 * upper for slew, _ in entries)} \
@@ -117,7 +117,7 @@ def test_between_sessions_plan_every_entry_of_each_side_state_and_edge():
     cell = next(cell for cell in job.cells if cell.name == "sky130_fd_sc_hd__a21oi_1")
     one = between.corner_session(cell, job.configuration, corners[0], job.grid, job.conventions, "/tmp/x",
                                  plan_found.fractions)
-    entries = between.judged_entries(job.grid.cell_slews(cell.name), job.grid.cell_loads(cell.name),
+    entries = usecase.judged_entries(job.grid.cell_slews(cell.name), job.grid.cell_loads(cell.name),
                                      plan_found.fractions)
     assert one.planned() == len(entries) * 2 * sum(len(arc.sides) for arc in cell.arcs)
     middle = one.middle_point(corners[0], cell.arcs[0])
@@ -135,7 +135,7 @@ def test_the_use_case_views_are_judged_at_their_unseen_points_up_to_the_cap():
         slews = usecase.cap_slews(job.grid.cell_slews(INV), use_case.written.cap)
         assert [(corner.vdd, corner.temp) for corner in one.corners] == usecase.unseen_points(
             use_case.base, usecase.written_window(use_case))
-        entries = between.judged_entries(slews, job.grid.cell_loads(INV), plan_found.fractions)
+        entries = usecase.judged_entries(slews, job.grid.cell_loads(INV), plan_found.fractions)
         assert all(one.entries(corner) == entries for corner in one.corners)
         assert max(slew for slew, _ in entries) == slews[-1] < 0.36
         assert one.middle_point(one.corners[-1], cell.arcs[0]) in set(one.plan())
@@ -155,60 +155,71 @@ def test_the_sample_narrows_cells_and_corners():
 
 # use cases
 
-def test_each_block_up_to_the_cap_is_judged_at_one_unseen_point():
+def test_every_entry_up_to_the_cap_is_fitted_at_one_fit_point_and_judged_at_one_unseen_point():
     job, _, use_cases = usecase.prepare("use-cases")
     for use_case in use_cases:
+        shape = usecase.written_window(use_case)
+        base = (use_case.base.vdd, float(use_case.base.temp))
+        fit_points = [point for point in usecase.fit_points(use_case.base, shape) if point != base]
+        unseen = usecase.unseen_points(use_case.base, shape)
         for cell in job.cells:
             found = usecase.between_entries(use_case, job.grid, cell.name)
-            assert list(found) == usecase.unseen_points(use_case.base, usecase.written_window(use_case))
+            assert list(found) == fit_points + unseen
             slews = usecase.cap_slews(job.grid.cell_slews(cell.name), use_case.written.cap)
-            loads = job.grid.cell_loads(cell.name)
-            blocks = [(slew, load) for slew in config.inside(slews, (0.5,)) for load in config.inside(loads, (0.5,))]
-            judged = [entry for entries in found.values() for entry in entries]
-            assert sorted(judged) == sorted(blocks)
-            assert all(slew < use_case.written.cap for slew, _ in judged)
+            index = usecase.judged_entries(slews, job.grid.cell_loads(cell.name), (0.5,))
+            fit = usecase.fit_entries(use_case, job.grid, cell.name)
+            assert len(fit) == 16 and set(fit) <= set(index)
+            for points in (fit_points, unseen):
+                dealt = [entry for point in points for entry in found[point]]
+                assert len(dealt) == len(set(dealt)) and sorted(dealt) == sorted(set(index) - set(fit))
+            assert all(slew <= use_case.written.cap + usecase.CAP_MATCH for slew, _ in index)
 
 
-def test_the_columns_are_dealt_to_the_points_in_turn():
-    job, _, use_cases = usecase.prepare("use-cases")
-    use_case = use_cases[0]
-    found = usecase.between_entries(use_case, job.grid, INV)
-    columns = config.inside(usecase.cap_slews(job.grid.cell_slews(INV), use_case.written.cap), (0.5,))
-    for number, entries in enumerate(found.values()):
-        assert sorted({slew for slew, _ in entries}) == list(columns[number::4])
+def test_the_rows_are_dealt_to_the_points_in_turn():
+    entries = [(slew, load) for slew in (1.0, 1.5, 2.0, 3.0, 4.0) for load in (10.0, 20.0)][1:]
+    assert usecase.deal(entries, ["a", "b", "c", "d"]) == {
+        "a": [(1.0, 20.0), (4.0, 10.0), (4.0, 20.0)], "b": [(1.5, 10.0), (1.5, 20.0)],
+        "c": [(2.0, 10.0), (2.0, 20.0)], "d": [(3.0, 10.0), (3.0, 20.0)]}
+    assert usecase.deal([(1.0, 10.0)], ["a", "b"]) == {"a": [(1.0, 10.0)], "b": []}
 
 
-def test_the_use_case_run_adds_its_between_entries_at_the_unseen_points_alone():
+def test_the_judged_entries_of_an_index_line_and_a_block():
+    entries = usecase.judged_entries((1.0, 2.0, 4.0), (10.0, 20.0), (0.5,))
+    assert entries == [(1.0, 10.0), (1.0, 15.0), (1.0, 20.0), (1.5, 10.0), (1.5, 15.0), (1.5, 20.0),
+                       (2.0, 10.0), (2.0, 15.0), (2.0, 20.0), (3.0, 10.0), (3.0, 15.0), (3.0, 20.0),
+                       (4.0, 10.0), (4.0, 15.0), (4.0, 20.0)]
+
+
+def test_the_use_case_run_takes_the_fit_entries_and_a_share_of_the_others_at_every_point():
     job, _, use_cases = usecase.prepare("use-cases")
     cell = next(cell for cell in job.cells if cell.name == INV)
     for use_case in use_cases:
         one = usecase.run_session(job, use_case, cell, "/tmp/x")
-        fit = {(slew, load) for slew in usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
-               for load in usecase.subset(job.grid.loads[INV])}
-        inside = usecase.between_entries(use_case, job.grid, INV)
+        fit = set(usecase.fit_entries(use_case, job.grid, INV))
+        dealt = usecase.between_entries(use_case, job.grid, INV)
         for corner in one.corners:
-            expected = fit | set(inside.get((corner.vdd, corner.temp), ()))
-            assert set(one.entries(corner)) == expected, corner.name
+            assert set(one.entries(corner)) == fit | set(dealt[corner.vdd, corner.temp]), corner.name
         unseen = usecase.unseen_points(use_case.base, usecase.written_window(use_case))
         assert [(corner.vdd, corner.temp) for corner in one.corners][-len(unseen):] == unseen
         assert one.middle_point(one.corners[-1], cell.arcs[0]) in set(one.plan())
 
 
-def test_the_gate_marks_the_entries_between_index_points():
+def test_the_gate_marks_the_place_of_each_entry():
     from clvtbench import windows
 
     job, _, use_cases = usecase.prepare("use-cases")
     use_case = use_cases[0]
     fit_slew = usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))[1]
     fit_load = usecase.subset(job.grid.loads[INV])[2]
-    inside = next(iter(usecase.between_entries(use_case, job.grid, INV).values()))[0]
-    judged = [item(0.5, slew=fit_slew) | {"load": fit_load}, item(0.5, slew=inside[0]) | {"load": inside[1]},
-              item(0.5, slew=fit_slew) | {"load": inside[1]}]
-    assert [entry["between"] for entry in windows.mark_between(judged, job, use_case)] == [False, True, True]
+    index_load = next(load for load in job.grid.cell_loads(INV) if load not in usecase.subset(job.grid.loads[INV]))
+    inside = config.inside(job.grid.cell_loads(INV), (0.5,))[0]
+    judged = [item(0.5, slew=fit_slew) | {"load": load} for load in (fit_load, index_load, inside)]
+    assert [entry["place"] for entry in windows.mark_places(judged, job, use_case)] == ["fit", "index", "between"]
     entries = windows.unseen_entries(job, use_case, next(cell for cell in job.cells if cell.name == INV))
-    between_found = usecase.between_entries(use_case, job.grid, INV)
+    dealt = usecase.between_entries(use_case, job.grid, INV)
     assert {point: len(found) for point, found in entries.items()} == {
-        point: 16 + len(found) for point, found in between_found.items()}
+        point: 16 + len(dealt[point]) for point in usecase.unseen_points(use_case.base,
+                                                                          usecase.written_window(use_case))}
     assert all((fit_slew, fit_load) in found for found in entries.values())
 
 

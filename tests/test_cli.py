@@ -255,7 +255,7 @@ def test_a_dry_run_plans_without_touching_anything(quick, capsys):
     assert out[1] == (f"{os.path.relpath(quick / 'runs' / name)}: the sessions below would run in "
                       f"{os.path.relpath(quick / 'runs' / name)}.work, 2 side by side, and replace it when done; no "
                       "finished run is there yet")
-    assert out[2] == "12 sessions planned, 20,230 points:"
+    assert out[2] == "12 sessions planned, 20,430 points:"
     assert out[3] == "  sky130_fd_sc_hd__a21oi_1 tt: 4,712 points"
     assert f"  {INV} ss: 366 points" in out and len(out) == 15
     assert not quick.exists()

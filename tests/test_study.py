@@ -318,10 +318,10 @@ def test_a_dry_run_lists_the_study_sessions_and_runs_none(instant, tmp_path, cap
     assert study_command(instant, tmp_path / "report.md", "--dry-run") == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == f"run key {runner.prepare('step-study', build=instant).key} (step-study)"
-    # six cells at the window over 2000 and six distinct shares, the longest first: 8,092 points a share at two
-    # corners (inv_4 732, a21oi_1 2,356, nand3_1 1,168, nor2_2 1,128, mux2i_1 2,320 and buf_8 388), each cell's
+    # six cells at the window over 2000 and six distinct shares, the longest first: 8,172 points a share at two
+    # corners (inv_4 732, a21oi_1 2,356, nand3_1 1,168, nor2_2 1,208, mux2i_1 2,320 and buf_8 388), each cell's
     # index with the points it adds
-    assert out[2] == "42 sessions planned, 56,644 points:"
+    assert out[2] == "42 sessions planned, 57,204 points:"
     assert out[3] == f"  {A21OI} window: 2,356 points"
     assert f"  {A21OI} 1/800: 2,356 points" in out
     assert not instant.exists()

@@ -395,9 +395,9 @@ def fit_values(k_temp, k_volt, conditional_k_temp=None):
     return base_values, point_values
 
 
-def fit_a21oi(base_values, point_values):
-    return windows.fit_cell(cell(A21OI), "cell_fall", CORNER, base_values, point_values, FIT_POINTS, FIT_SLEWS,
-                            FIT_LOADS)
+def fit_a21oi(base_values, point_values, entries=None):
+    entries = windows.product(FIT_POINTS, FIT_SLEWS, FIT_LOADS) if entries is None else entries
+    return windows.fit_cell(cell(A21OI), "cell_fall", CORNER, base_values, point_values, entries)
 
 
 def test_fit_entries_hold_every_group():
@@ -429,6 +429,22 @@ def test_the_fit_reads_each_conditional_group_its_own_values(conditional_k_temp)
     shares = [share(entry) for entry in entries]
     assert max(shares) == pytest.approx(fitted.worst, rel=1e-9)
     assert share(entries[fitted.at]) == pytest.approx(fitted.worst, rel=1e-9)
+
+
+def test_an_entry_given_at_one_point_is_fitted_there_alone():
+    base_values, point_values = fit_values(-1.1e-3, -0.64)
+    # the slow corner of the table grows twice as fast with temperature at the hottest point alone
+    hot = FIT_POINTS[2]
+    for group in point_values[hot]:
+        point_values[hot][group][0.08, 0.05] *= 1 + 1.1e-3 * (hot[1] - CORNER.temp)
+    entries = {point: [(0.01, 0.005)] for point in FIT_POINTS} | {hot: [(0.01, 0.005), (0.08, 0.05)]}
+    fitted, found = fit_a21oi(base_values, point_values, entries)
+    assert len(found) == 8 * (len(FIT_POINTS) + 1)
+    # the fit trades the slow corner against the fast one at that point, which sets the worst
+    assert (found[fitted.at].vdd, found[fitted.at].temp) == hot
+    assert fitted.worst > 0.05
+    # without it every entry fits exactly
+    assert fit_a21oi(base_values, point_values, {point: [(0.01, 0.005)] for point in FIT_POINTS})[0].worst < 1e-6
 
 
 def test_an_entry_names_its_group():

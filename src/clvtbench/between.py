@@ -41,30 +41,12 @@ def read(path=BETWEEN, cell_list=None, corner_list=None):
     return Plan(tuple(float(value) for value in fractions), tuple(cells), tuple(corners))
 
 
-def judged_entries(slews, loads, fractions):
-    """(slew, load) of every point judged on an index of slews x loads, in rows of ascending slew and load: the
-    index points, each index line of either axis at fractions of every interval of the other, and each block at its
-    centre."""
-    centre_slews = set(config.inside(slews, (usecase.CENTRE,)))
-    between_loads, centre_loads = config.inside(loads, fractions), config.inside(loads, (usecase.CENTRE,))
-    entries = []
-    for slew in sorted(set(slews) | set(config.inside(slews, fractions))):
-        if slew in slews:
-            row = set(loads) | set(between_loads)
-        elif slew in centre_slews:
-            row = set(loads) | set(centre_loads)
-        else:
-            row = set(loads)
-        entries += [(slew, load) for load in sorted(row)]
-    return entries
-
-
 class BetweenSession(session.EntrySession):
     """An NLDM session of one cell over the points judged between the index points of its tables, at each of its
     corners. It is named and indexed by corner_session or view_session."""
 
     def __init__(self, cell, configuration, corner_list, grid, conventions, folder, fractions, name, index):
-        entries = judged_entries(*index, fractions)
+        entries = usecase.judged_entries(*index, fractions)
         super().__init__(cell, configuration, corner_list, grid, conventions, folder,
                          {corner.name: entries for corner in corner_list}, name, index)
 

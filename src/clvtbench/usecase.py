@@ -257,15 +257,60 @@ def run_points(use_case):
     return [point for point in fit_points(use_case.base, shape) if point != base] + unseen_points(use_case.base, shape)
 
 
+def judged_entries(slews, loads, fractions):
+    """(slew, load) of every point judged on an index of slews x loads, in rows of ascending slew and load: the
+    index points, each index line of either axis at fractions of every interval of the other, and each block at its
+    centre."""
+    centre_slews = set(config.inside(slews, (CENTRE,)))
+    between_loads, centre_loads = config.inside(loads, fractions), config.inside(loads, (CENTRE,))
+    entries = []
+    for slew in sorted(set(slews) | set(config.inside(slews, fractions))):
+        if slew in slews:
+            row = set(loads) | set(between_loads)
+        elif slew in centre_slews:
+            row = set(loads) | set(centre_loads)
+        else:
+            row = set(loads)
+        entries += [(slew, load) for load in sorted(row)]
+    return entries
+
+
+def fit_entries(use_case, grid, cell_name):
+    """The sixteen entries taken at every point: a 4 x 4 subset of the base grid's slews up to the cap and of the
+    cell's base loads."""
+    return [(slew, load) for slew in subset(cap_slews(grid.slews, use_case.written.cap))
+            for load in subset(grid.loads[cell_name])]
+
+
+def dealt_entries(use_case, grid, cell_name):
+    """Every other entry of the cell's own index up to the cap, each index line at the middle of every interval of
+    the other axis, and each block at its centre, in rows of ascending slew and load."""
+    fit = set(fit_entries(use_case, grid, cell_name))
+    index = judged_entries(cap_slews(grid.cell_slews(cell_name), use_case.written.cap), grid.cell_loads(cell_name),
+                           (CENTRE,))
+    return [entry for entry in index if entry not in fit]
+
+
+def deal(entries, points):
+    """{point: [entry]} with the rows of entries (one slew each) dealt to the points in turn. A row goes whole to
+    one point because each entry takes its window from the lighter one before it in its row."""
+    rows = {}
+    for slew, load in entries:
+        rows.setdefault(slew, []).append((slew, load))
+    found = {point: [] for point in points}
+    for number, row in enumerate(rows.values()):
+        found[points[number % len(points)]] += row
+    return found
+
+
 def between_entries(use_case, grid, cell_name):
-    """{(vdd, temp): [(slew, load)]} judged between index points at each unseen point: the centres of the blocks of
-    the cell's table index up to the cap, each column of blocks (a slew interval) at one unseen point, the columns
-    dealt to the points in turn."""
-    points = unseen_points(use_case.base, written_window(use_case))
-    slews = config.inside(cap_slews(grid.cell_slews(cell_name), use_case.written.cap), (CENTRE,))
-    loads = config.inside(grid.cell_loads(cell_name), (CENTRE,))
-    return {point: [(slew, load) for slew in slews[number::len(points)] for load in loads]
-            for number, point in enumerate(points)}
+    """{(vdd, temp): [(slew, load)]} that each point of the use-case run takes beside the sixteen fit entries: the
+    rows of the dealt entries go to the eight fit points in turn, and again to the four unseen points in turn."""
+    shape = written_window(use_case)
+    base = (use_case.base.vdd, float(use_case.base.temp))
+    entries = dealt_entries(use_case, grid, cell_name)
+    fit = [point for point in fit_points(use_case.base, shape) if point != base]
+    return deal(entries, fit) | deal(entries, unseen_points(use_case.base, shape))
 
 
 def study_slews(study, slews):
@@ -277,8 +322,8 @@ def study_slews(study, slews):
 
 class UseCaseSession(session.EntrySession):
     """An NLDM session of one cell at the points of one use case, over a subset of its table entries at every point
-    and, where between gives them ({(vdd, temp): [(slew, load)]}), the entries judged between index points at some
-    of the points. It measures no leakage."""
+    and, where between gives them ({(vdd, temp): [(slew, load)]}), further entries at some of the points. It
+    measures no leakage."""
 
     def __init__(self, cell, configuration, use_case, points, grid, conventions, folder, slews, loads, between=None):
         corner_list = [point_corner(use_case.base, vdd, temp) for vdd, temp in points]
@@ -305,8 +350,8 @@ def run_sessions(job, use_cases, folder):
 
 
 def run_session(job, use_case, cell, folder):
-    """The session of one cell in the use-case run: the written window's fit points and its unseen points over the
-    fit entries, and the unseen points between index points too."""
+    """The session of one cell in the use-case run: the written window's fit points and its unseen points, each over
+    the sixteen fit entries and its share of the dealt entries."""
     return UseCaseSession(cell, job.configuration, use_case, run_points(use_case), job.grid, job.conventions, folder,
                           subset(cap_slews(job.grid.slews, use_case.written.cap)), subset(job.grid.loads[cell.name]),
                           between_entries(use_case, job.grid, cell.name))

@@ -23,6 +23,7 @@ KNOWN_OMISSIONS = config.CONFIGS / "known_omissions.toml"
 STA_SCRIPT = config.ROOT / "tcl" / "unseen.tcl"
 STUDY_REPORT = config.ROOT / "reports" / "use-case-windows.md"
 GATE = "gate.json"
+PLACES = ("fit", "index", "between")  # of an entry judged at the unseen points
 TOP = "clvtbench_unseen"
 
 
@@ -81,19 +82,23 @@ class Entry:
                 f"{self.vdd:.2f} V and {self.temp:g} C")
 
 
-def fit_cell(cell, kind, base, base_values, point_values, points, slews, loads):
+def fit_cell(cell, kind, base, base_values, point_values, entries):
     """(Fit, entries) of one table kind of a cell, all its timing groups together (default and conditional), at the
-    points given ((vdd, temp) pairs of point_values) and the entries slews x loads."""
-    entries, values = [], []
+    points and entries of entries ({(vdd, temp): [(slew, load)]}), from the base values and each point's values."""
+    found, values = [], []
     for pin, when, _ in groups(cell):
-        for vdd, temp in points:
-            for slew in slews:
-                for load in loads:
-                    entries.append(Entry(cell.name, pin, when, kind, slew, load, vdd, temp))
-                    values.append((base_values[pin, when, kind][slew, load],
-                                   point_values[vdd, temp][pin, when, kind][slew, load], temp - base.temp, vdd - base.vdd))
+        for (vdd, temp), pairs in entries.items():
+            for slew, load in pairs:
+                found.append(Entry(cell.name, pin, when, kind, slew, load, vdd, temp))
+                values.append((base_values[pin, when, kind][slew, load],
+                               point_values[vdd, temp][pin, when, kind][slew, load], temp - base.temp, vdd - base.vdd))
     columns = np.array(values, float).T
-    return kfit.fit(*columns), entries
+    return kfit.fit(*columns), found
+
+
+def product(points, slews, loads):
+    """{point: slews x loads} for every point."""
+    return {point: [(slew, load) for slew in slews for load in loads] for point in points}
 
 
 def scaling(fits):
@@ -115,8 +120,8 @@ def _study_task(task):
     results = []
     for cell in cells:
         for kind in KINDS:
-            fitted, entries = fit_cell(cell, kind, base, base_values[cell.name], point_values[cell.name], points,
-                                       slews, loads[cell.name])
+            fitted, entries = fit_cell(cell, kind, base, base_values[cell.name], point_values[cell.name],
+                                       product(points, slews, loads[cell.name]))
             results.append({"cell": cell.name, "kind": kind, "k_temp": fitted.k_temp, "k_volt": fitted.k_volt,
                             "worst": fitted.worst, "entry": str(entries[fitted.at])})
     return use_case.name, cap, shape, results
@@ -433,18 +438,38 @@ def judge(truth, scaled):
 
 
 def unseen_entries(job, use_case, cell):
-    """{(vdd, temp): [(slew, load)]} judged at each unseen point: the sixteen fit entries, then the entries between
-    index points that the point takes."""
-    fit = [(slew, load) for slew in usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
-           for load in usecase.subset(job.grid.loads[cell.name])]
-    return {point: fit + found for point, found in usecase.between_entries(use_case, job.grid, cell.name).items()}
+    """{(vdd, temp): [(slew, load)]} judged at each unseen point: the sixteen fit entries, then the point's share of
+    the dealt entries."""
+    return _point_entries(job, use_case, cell, usecase.unseen_points(use_case.base, usecase.written_window(use_case)))
 
 
-def mark_between(judged, job, use_case):
-    """judged, each entry marked with whether it lies between index points (True) or is a fit entry (False)."""
-    slews = usecase.subset(usecase.cap_slews(job.grid.slews, use_case.written.cap))
+def fit_point_entries(job, use_case, cell):
+    """{(vdd, temp): [(slew, load)]} that the factors are fitted on at each fit point: the sixteen fit entries, then
+    the point's share of the dealt entries."""
+    base = (use_case.base.vdd, float(use_case.base.temp))
+    points = [point for point in usecase.fit_points(use_case.base, usecase.written_window(use_case)) if point != base]
+    return _point_entries(job, use_case, cell, points)
+
+
+def _point_entries(job, use_case, cell, points):
+    fit = usecase.fit_entries(use_case, job.grid, cell.name)
+    dealt = usecase.between_entries(use_case, job.grid, cell.name)
+    return {point: fit + dealt[point] for point in points}
+
+
+def mark_places(judged, job, use_case):
+    """judged, each entry marked with its place: "fit" at a fit entry, "index" at another point of the cell's index
+    and "between" between index points."""
+    fit = {cell.name: set(usecase.fit_entries(use_case, job.grid, cell.name)) for cell in job.cells}
+    index = {cell.name: (set(job.grid.cell_slews(cell.name)), set(job.grid.cell_loads(cell.name))) for cell in job.cells}
     for item in judged:
-        item["between"] = item["slew"] not in slews or item["load"] not in usecase.subset(job.grid.loads[item["cell"]])
+        slews, loads = index[item["cell"]]
+        if (item["slew"], item["load"]) in fit[item["cell"]]:
+            item["place"] = "fit"
+        elif item["slew"] in slews and item["load"] in loads:
+            item["place"] = "index"
+        else:
+            item["place"] = "between"
     return judged
 
 
@@ -483,7 +508,7 @@ def unseen_scaled(job, use_case, cells, library_path, folder, jobs):
 
 
 def use_case_cells(job, nldm, use_case, fits, nldm_rows, omitted, areas):
-    """CellModel of each cell of the base corner's Liberty, with its fitted factors."""
+    """CellModel of each cell of the base corner's Liberty, with its fitted factors (none where fits is None)."""
     models = []
     for cell in job.cells:
         if (cell.name, use_case.base.name) in omitted:
@@ -492,7 +517,7 @@ def use_case_cells(job, nldm, use_case, fits, nldm_rows, omitted, areas):
         model = tables.cell_model(cell, use_case.base, rows, leakage, nldm.grid.cell_slews(cell.name),
                                   nldm.grid.cell_loads(cell.name), areas[cell.name], runner.AREA_SOURCE,
                                   nldm.grid.capacitance_slew)
-        model.scaling = scaling(fits[cell.name])
+        model.scaling = scaling(fits[cell.name]) if fits is not None else None
         models.append(model)
     return models
 
@@ -559,6 +584,24 @@ def write_use_cases(job, use_cases, nldm, path, jobs=None):
     return 1 if problems else 0
 
 
+def base_lookup(job, nldm, use_case, cells, entries, nldm_rows, omitted, areas, jobs):
+    """{cell: {(pin, when, kind): {(slew, load): ns}}} that OpenSTA looks up in the base corner's tables at the base
+    point, at every entry of entries ({cell: {point: [(slew, load)]}}), which the factors then scale."""
+    models = use_case_cells(dataclasses.replace(job, cells=cells), nldm, use_case, None, nldm_rows, omitted, areas)
+    found = {}
+    with tempfile.TemporaryDirectory(prefix="clvtbench-base-") as scratch:
+        library = liberty.write(library_model(job, nldm, use_case, models, job.key), Path(scratch) / "base.lib")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {cell.name: pool.submit(sta_values, library, [cell], use_case.base.vdd, use_case.base.temp, (),
+                                              (), Path(scratch) / cell.name,
+                                              sorted({entry for pairs in entries[cell.name].values() for entry in pairs}))
+                       for cell in cells}
+            for name, future in futures.items():
+                for (_, pin, when, kind, slew, load), value in future.result().items():
+                    found.setdefault(name, {}).setdefault((pin, when, kind), {})[slew, load] = value
+    return found
+
+
 def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, jobs):
     """(gate entry, LibraryModel without the cells that miss) of one use case."""
     base = use_case.base
@@ -567,16 +610,17 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
     base_point = (base.vdd, float(base.temp))
     points = [point for point in usecase.fit_points(base, shape) if point != base_point]
     cells = [cell for cell in job.cells if (cell.name, base.name) not in omitted]
+    fit_entries = {cell.name: fit_point_entries(job, use_case, cell) for cell in cells}
+    base_values = base_lookup(job, nldm, use_case, cells, fit_entries, nldm_rows, omitted, areas, jobs)
     fits, fit_worst, read = {}, {}, {}
     for cell in cells:
-        loads = usecase.subset(job.grid.loads[cell.name])
         one = usecase.run_session(job, use_case, cell, path)
         rows = read[cell.name] = usecase.read_rows(job, one, path)
-        base_values = values_at(cell, base, nldm_rows[cell.name][0], slews, loads)
-        point_values = {(corner.vdd, corner.temp): values_at(cell, corner, rows, slews, loads) for corner in one.corners}
+        point_values = {point: values_at(cell, usecase.point_corner(base, *point), rows, (), (), entries)
+                        for point, entries in fit_entries[cell.name].items()}
         fits[cell.name] = {}
         for kind in KINDS:
-            fitted, entries = fit_cell(cell, kind, base, base_values, point_values, points, slews, loads)
+            fitted, entries = fit_cell(cell, kind, base, base_values[cell.name], point_values, fit_entries[cell.name])
             fits[cell.name][kind] = fitted
             fit_worst.setdefault(cell.name, {})[kind] = {"worst": fitted.worst, "entry": str(entries[fitted.at])}
     models = use_case_cells(dataclasses.replace(job, cells=cells), nldm, use_case, fits, nldm_rows, omitted, areas)
@@ -586,7 +630,7 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
         scaled = unseen_scaled(job, use_case, cells, first, folder, jobs)
     first.unlink()
     truth = unseen_truth(job, use_case, cells, path, read)
-    judged = mark_between(judge(truth, scaled), job, use_case)
+    judged = mark_places(judge(truth, scaled), job, use_case)
     misses = [item for item in judged if item["share"] > 1]
     missed = {item["cell"] for item in misses}
     kept = dataclasses.replace(library, cells=[model for model in library.cells if model.name not in missed])
@@ -602,10 +646,11 @@ def fit_and_judge(job, nldm, use_case, nldm_rows, omitted, areas, path, staged, 
              "worst_by_arc": worst, "misses": misses, "left_out": sorted(missed), "all": judged,
              "worst_share": max((item["share"] for item in judged if item["cell"] not in missed), default=None)}
     for cell in cells:
-        fit, inside = ([item["share"] for item in judged if item["cell"] == cell.name and item["between"] == between]
-                       for between in (False, True))
-        print(f"  {use_case.name}: {cell.name} worst {max(fit) * 100:.0f} % of the bound at the fit entries and "
-              f"{max(inside) * 100:.0f} % between index points, at the unseen points", flush=True)
+        fit, index, inside = (max(item["share"] for item in judged if item["cell"] == cell.name and item["place"] == place)
+                              for place in PLACES)
+        print(f"  {use_case.name}: {cell.name} worst {fit * 100:.0f} % of the bound at the fit entries, "
+              f"{index * 100:.0f} % at the other index points and {inside * 100:.0f} % between index points, at the "
+              "unseen points", flush=True)
     return entry, kept
 
 
@@ -671,7 +716,7 @@ def check_command(arguments):
             truth = unseen_truth(job, use_case, cells, path)
             with tempfile.TemporaryDirectory(prefix="clvtbench-unseen-") as folder:
                 scaled = unseen_scaled(job, use_case, cells, library_path, folder, jobs)
-            judged = mark_between(judge(truth, scaled), job, use_case)
+            judged = mark_places(judge(truth, scaled), job, use_case)
             worst = max(judged, key=lambda item: item["share"])
             group = f"{worst['pin']} when {worst['when']}" if worst["when"] else worst["pin"]
             print(f"{use_case.name}: {len(judged)} values of {len(cells)} cells at "
@@ -740,17 +785,20 @@ def report_command(arguments):
              f"({summary.get('date', '?')}).", "",
              "Each use case is the NLDM Liberty of its base corner with a scaling_factors group per cell, whose "
              "k_volt and k_temp OpenSTA applies as (1 + k_temp dT)(1 + k_volt dV). The factors of a cell and table "
-             "kind are fitted to all its arcs at the written window's eight fit points around the base, over a "
-             "4 x 4 subset of each table, minimising the worst error; the error allowed is 5 % of the ngspice value "
-             "or 2 ps, whichever is larger. At each of four unseen points on the window's edges, OpenSTA reads the "
-             "Liberty, `set_pvt` sets the point on every instance, and `report_dcalc` gives the scaled delay and "
-             "slew of every timing group at the sixteen fit entries and at the centres of the blocks of the cell's "
-             "table index up to the cap, each column of blocks at one of the four points in turn. These are judged "
-             "against ngspice rows of the same run, "
-             "each table in the side state its group takes: in a default group the slowest delay and the own worst "
-             "transition over the arc's side states, in a conditional group the one state its `when` names. The "
-             "factors of a cell are fitted on its default and conditional groups together. Every cell is judged "
-             "before any is left out."]
+             "kind are fitted to all its timing groups, default and conditional together, at the written window's "
+             "eight fit points around the base, minimising the worst error. The error allowed is 5 % of the ngspice "
+             "value or 2 ps, whichever is larger. Every fit point takes a 4 x 4 subset of each table (the fit "
+             "entries). The other points of the cell's table index up to the cap, the middle of every interval "
+             "along each index line and the centre of every block are dealt to the eight points in turn, so each "
+             "of them is fitted at one point. The value that a factor scales is OpenSTA's lookup in the base "
+             "corner's table at the base point.", "",
+             "At each of four unseen points on the window's edges, OpenSTA reads the Liberty, `set_pvt` sets the "
+             "point on every instance, and `report_dcalc` gives the scaled delay and slew of every timing group at "
+             "the sixteen fit entries and at the point's share of the same entries as above, now dealt to the four "
+             "unseen points in turn. These are judged against ngspice rows of the same run, each table in the side "
+             "state its group takes: in a default group the slowest delay and the own worst transition over the "
+             "arc's side states, in a conditional group the one state its `when` names. Every cell is judged before "
+             "any is left out."]
     for use_case in use_cases:
         lines += ["", f"## {use_case.name}"]
         if use_case.name not in gate:
@@ -775,11 +823,12 @@ def report_command(arguments):
             lines.append(f"| {_short(cell)} | " + " | ".join(f"{kinds[kind]['worst'] * 100:.0f} %" for kind in KINDS)
                          + " |")
         judged = entry["all"]
+        counts = {place: [item["share"] for item in judged if item["place"] == place] for place in PLACES}
         lines += ["", "### Unseen points", "",
-                  f"{len(judged):,} values judged, {sum(not item['between'] for item in judged):,} at the fit entries "
-                  f"and {sum(item['between'] for item in judged):,} between index points. The worst at the fit entries "
-                  f"is {max(item['share'] for item in judged if not item['between']) * 100:.0f} % of the bound and "
-                  f"between index points {max(item['share'] for item in judged if item['between']) * 100:.0f} %.", "",
+                  f"{len(judged):,} values judged: {len(counts['fit']):,} at the fit entries, {len(counts['index']):,} "
+                  f"at the other index points and {len(counts['between']):,} between index points. The worst is "
+                  f"{max(counts['fit']) * 100:.0f} %, {max(counts['index']) * 100:.0f} % and "
+                  f"{max(counts['between']) * 100:.0f} % of the bound there.", "",
                   "The worst of each arc over its timing groups, its four tables, the entries and the "
                   "four points:", "",
                   "| cell | arc | group | table | worst | at | OpenSTA | ngspice |", "|---|---|---|---|---|---|---|---|"]

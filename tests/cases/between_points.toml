@@ -105,4 +105,3 @@ slew = 0.108015
 loads = [0.0005]
 vdd = 1.81
 temp = -6
-miss = "0.5 fF: 36.82 ps in OpenSTA, 39.16 ps in ngspice, 1.17 of the bound"

@@ -79,16 +79,16 @@ Each figure is the whole command's wall time on this machine. The eight-core col
 | `clvtbench ladder-guard` | 1.0 s | not measured |
 | `clvtbench sweep` | not measured | 32 min 7 s, and 14 min 46 s more with `--check-inversions` |
 | `clvtbench window-study` | not measured | 47 min 25 s, and about 2 min more to judge the windows |
-| `clvtbench use-cases` | not measured | 8 min 17 s on four workers, and about 1 min more to fit, write and judge |
+| `clvtbench use-cases` | not measured | 4 min 57 s of sessions on eight workers, and 33 s more to fit, write and judge |
 | `clvtbench adder` | not measured | 1 min 50 s on six workers, 7 min 46 s of processor time |
-| `clvtbench between` | not measured | 41 min 56 s of sessions on six workers, and about 2 min more to judge |
+| `clvtbench between` | not measured | 31 min of sessions on eight workers, partly beside signoff and the adder bench, and under a minute more to judge |
 | `clvtbench between --sample` | 3 min 54 s of sessions on two workers | not measured |
 
-The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. After the adder bench was added to the unkeyed modules, the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 took 11 min 46 s on five workers beside other jobs and gave every row of run -623f3caffb7d again, and use-case run reference-23ac21e1e68b-d66d8b563af8-b4e32c46b6af-use-cases took 7 min 1 s on five workers. The window study was run again as reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study in 52.5 min on six workers, and after its name went into `configs/use_cases.toml` the use cases as reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases in 7 min 4 s on six. The adder bench's time is nearly all ngspice, one session of sixteen cases for each of the five corners, about 100 s each on one core. The table above predates the index points that cells add, which raised the NLDM run from 17,440 to 20,230 points. With them, NLDM run reference-23ac21e1e68b-d66d8b563af8-bd50dbc82208 took 8 min 47 s of sessions on eight workers, the last few minutes beside CI on two of the cores, and use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases 4 min 19 s on eight. The check between index points ran as run reference-23ac21e1e68b-d66d8b563af8-b5789334218e-between on six workers while CI used the other two cores, and its CI sample took 234 s in CI on two cores. CI runs the tests, the main job, both samples, the use cases and signoff on two cores.
+The eight-core figures come from runs reference-23ac21e1e68b-d66d8b563af8-7d34efeef248 (and its `-step-study`, `-wires` and `-max-load` runs), and the one-core figures from the same commands at reference-23ac21e1e68b-d66d8b563af8-553b4cfc1580, whose simulation code is the same. The one-core test figure counts 608 tests. On eight cores the main job waits for mux2i_1's tt session (431 s), and the tests run one after another whatever the core count. The step study took 25 min 12 s on four cores. The full sweep ran as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-sweep, and its wall time is that of its longest session, mux2i_1 on l900c (31 min 55 s). After the package source changed, run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep gave the same rows to the last digit in 45.5 min on four workers beside other jobs, and 35.0 min more to check its 76 inversions; `reports/stages.md` is written from it. With eight sessions side by side a point cost 1.5 to 1.9 times what `reports/wires.md` measured, so the sweep took nearly twice that report's budget of 17 min. The CI sample (`clvtbench sweep --sample --fresh`) took 6 min 38 s on two cores as run reference-23ac21e1e68b-d66d8b563af8-98a41b3759c2-stages-9255feb0-sweep, its sessions 397 s of it, while the last two sessions of the NLDM run used two other cores. The window study ran as run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study, 105,682 simulations in 12 sessions, and its wall time is that of mux2i_1 at hot_low_supply (47 min 15 s); for its last 17 minutes the full sweep ran beside it on four cores. The use-case run reference-23ac21e1e68b-d66d8b563af8-7564b11ad7e7-use-cases took its 8 min 17 s on four workers beside that sweep's four. After the adder bench was added to the unkeyed modules, the NLDM run reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 took 11 min 46 s on five workers beside other jobs and gave every row of run -623f3caffb7d again, and use-case run reference-23ac21e1e68b-d66d8b563af8-b4e32c46b6af-use-cases took 7 min 1 s on five workers. The window study was run again as reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study in 52.5 min on six workers, and after its name went into `configs/use_cases.toml` the use cases as reference-23ac21e1e68b-d66d8b563af8-87a213fe2a10-use-cases in 7 min 4 s on six. The adder bench's time is nearly all ngspice, one session of sixteen cases for each of the five corners, about 100 s each on one core. The table above predates the index points that cells add, which raised the NLDM run from 17,440 to 20,230 points. With them, NLDM run reference-23ac21e1e68b-d66d8b563af8-e84b0c76f9ee took 5 min 18 s of sessions on five workers while both CI samples ran on three other cores, and use-case run reference-23ac21e1e68b-d66d8b563af8-e4dec1c38dc4-use-cases, whose fit and gate take the rest of each table up to the cap (39,356 points), 4 min 57 s on eight. The check between index points ran as run reference-23ac21e1e68b-d66d8b563af8-09daba6fd569-between. CI runs the tests, the main job, both samples, the use cases and signoff on two cores.
 
 ### Where results land
 
-Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-9c778e69b588` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study`, `-use-cases`, `-between` and `-between-sample`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
+Every command that runs sessions writes them into a run folder named by its run key. The key holds the configuration's name and hash, the first twelve digits of a SHA-256 digest over the model file and every file it includes, and the first twelve digits of a digest over every other input that shapes a row of that kind of run, for example `reference-23ac21e1e68b-d66d8b563af8-e84b0c76f9ee` for the NLDM run of this release. The other kinds add their name (`-wires`, `-step-study`, `-max-load`, `-sweep`, `-window-study`, `-use-cases`, `-between` and `-between-sample`). A sweep of some of the stages, such as the CI sample, also adds `-stages-` and a hash of the stage names, for example `reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-stages-9255feb0-sweep`.
 
 Each kind keys the package's Python source, the cell netlists, the maximum step's share, the thresholds and units read from the kit's Liberty and the line of `ngspice --version` that names the release. Only the decks and configuration files that the kind reads go into its key.
 
@@ -107,14 +107,14 @@ A configuration file is keyed by its parsed content, so a comment or a moved tab
 
 The modules that shape no row of a run are left out of every key: those that only read rows back and write Liberty, reports or the command line (`src/clvtbench/tables.py`, `liberty.py`, `model.py`, `report.py`, `kitcompare.py`, `inversion.py`, `stagereport.py`, `kfit.py`, `windows.py`, `betweencheck.py`, `pending.py` and `cli.py`), and the adder bench (`adder.py`, `netlist.py`, `synth.py`, `pathsta.py` and `pathspice.py`), which maps and times the Liberty with decks of its own and keeps no run. They are left out so that `clvtbench liberty` can write the Liberty again from a finished run after its writer has changed. Their own digest is stored in `run.json`. A finished run read back by other readers than today's is read back again through today's checks before it is reused, by `report` as by every other command, and a row that fails them stops the command. `run.json` also lists the digest of every keyed input. When a command finds no finished run of its key, it names the command that makes one and the newest finished run of the same configuration and kind, with the inputs that differ.
 
-`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, and the readers had changed since, a dry run found it and would start no session, but read its rows back through today's checks first (the list of sessions is cut short here):
+`clvtbench run` reuses a finished run of its key: no session runs, and its Liberty is written again from its rows. `--fresh` runs every session again. `--dry-run` on `run`, `max-load`, `step-study`, `wires-report`, `sweep`, `window-study` and `use-cases` prints the key, the folder, whether a finished run there would be reused or its rows checked again first, and the sessions planned with their points, and starts nothing. After the NLDM run of this release had finished, a dry run found it and would start no session (the list of sessions is cut short here). Had the readers changed since, it would say that the rows are read back through today's checks before reuse:
 
     $ clvtbench run --dry-run
-    run key reference-23ac21e1e68b-d66d8b563af8-9c778e69b588 (nldm)
-    build/runs/reference-23ac21e1e68b-d66d8b563af8-9c778e69b588: finished 2026-12-21T04:56:50, would be reused once its rows pass today's checks, because it was read back by other readers (digest cf4cb09c4eff, now 013e9146839a)
+    run key reference-23ac21e1e68b-d66d8b563af8-e84b0c76f9ee (nldm)
+    build/runs/reference-23ac21e1e68b-d66d8b563af8-e84b0c76f9ee: finished 2026-12-21T23:41:55, would be reused
     no session would run
-    12 sessions planned, 17,440 points:
-      sky130_fd_sc_hd__mux2i_1 tt: 4,640 points
+    12 sessions planned, 20,430 points:
+      sky130_fd_sc_hd__a21oi_1 tt: 4,712 points
       ...
       sky130_fd_sc_hd__buf_8 ss: 194 points
 
@@ -137,7 +137,7 @@ Every report and Liberty file names the run that made it.
 | `build/runs/<run>-sweep/<cell>.stages.csv` | every row of the cell's stages, gathered once all of them had finished and been read back |
 | `build/runs/<run>-sweep/inversions.json`, `inversions/` | the check of every inversion by fresh decks, written by `sweep --check-inversions`, and its decks |
 | `build/runs/<run>-window-study/<cell>.<use case>/`, `.csv`, `.json` | one session of the window study: a cell at every fit point of every candidate window of a use case, over the slews that any cap's subset uses |
-| `build/runs/<run>-use-cases/<cell>.<use case>/`, `.csv`, `.json` | one session of the use-case run: a cell at the written window's eight fit points and four unseen points over the fit entries, and at the unseen points between index points too |
+| `build/runs/<run>-use-cases/<cell>.<use case>/`, `.csv`, `.json` | one session of the use-case run: a cell at the written window's eight fit points and four unseen points, each over the sixteen fit entries and its share of the rest of the index up to the cap |
 | `build/runs/<run>-between/<cell>.<corner>/`, `.csv`, `.json` | one session of the check between index points: a cell at one corner, or at the unseen points of one use case, over every point judged between its index points |
 | `build/runs/<run>-between/between.json` | every value judged, per corner and use case, with the Liberty's and ngspice's values and its share of the bound; `-between-sample` holds the same for the CI sample |
 | `build/runs/<run>-use-cases/gate.json` | per use case the fitted factors, the worst error at the fit points, every value judged at the unseen points with OpenSTA's and ngspice's values, and the cells left out |
@@ -185,7 +185,7 @@ Sessions are started in order of points planned, most first, so that the longest
 
 The CI sample of the check between index points is inv_4 at tt_025C_1v80 and tt_n30C_1v80, the two corners where the base grid missed by most. `between --sample` fails CI on a value past the bound, and signoff's `between` bench runs `clvtbench between-check`, whose figure per sampled corner is the worst value as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. The full check, with the use cases' views at their unseen points, runs on demand with `clvtbench between`, and `reports/cells.md` gives its figures.
 
-After the samples, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points, at the fit entries and between index points, as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
+After the samples, CI runs `clvtbench use-cases --fresh`, which simulates the fit and unseen points of both use cases afresh and writes `build/liberty/clvtbench__hot_low_supply.lib` and `clvtbench__cold_nominal.lib`. These two files are signoff's corners at 1.50 V and 95 C and at 1.80 V and -30 C, in place of the plain files of their base corners, so signoff re-simulates their tables, reads them in OpenSTA and Yosys and holds the committed copies in `liberty/` equal to them. Its `unseen` bench runs `clvtbench unseen-check`, whose figure per use case is the worst error at the unseen points, at the fit entries and at the rest of each table up to the cap, as a share of the bound, at most 1. This is an accuracy gate and never stands in `signoff/pending`. signoff also plants the fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp, which `clvtbench use-cases` must catch.
 
 signoff's `adder` bench runs `clvtbench adder --corner` at each of its corners, side by side, each in a folder of its own under `build/adder/`. It prints the worst error of OpenSTA's path delay against ngspice's over every path and launch edge of the adder mapped with that corner's Liberty, and at hot_low_supply and cold_nominal also with the plain file of their base corner, whose transistors sit at the same point, so that every Liberty we write is timed. Its `[[spec]]` row `timed_path` holds the figure to 10 % at every corner. This is an accuracy gate and never stands in `signoff/pending`. A proof that fails, a mapped cell that is not ours, a warning from OpenSTA or a simulation that fails stops the bench, which signoff then fails. signoff also plants the fault that gives each conditional group the slowest state of its arc in place of its own, which its `arcs` check must catch. Its `arcs` check takes a default group at any one side state once the arc has conditional groups, which a row of `signoff/pending` beginning with "tool:" records, so the Liberty writer holds every default table to the largest of its conditional groups, entry by entry, and the planted fault that writes an arc's first side state into its default group is caught there, by `clvtbench liberty`.
 
@@ -195,9 +195,9 @@ A cell left out of a use-case Liberty is still a cell of signoff's `[library]`, 
 
 Each session serves one cell in one model section, in a folder of its own, so that the ss session of a cell never reads the tt session's deck. It loads the model file once, then loops over the corners of its section with `alter` and `option temp`, and inside that over arcs, side states, input slews and loads. Every point gets its own transient window, four times the delay plus slew of its faster neighbour. Its maximum step is a share of that neighbour's delay plus slew, so the step follows the output's own time scale and not a window that a slow input ramp makes long. The share is chosen by `clvtbench step-study`, whose report is `reports/step-study.md`. No share met the study's bound of 0.05 % or 0.1 ps at every table corner, because at heavy loads the delay moves by up to about 1 ps as the step shrinks at ngspice's default reltol, so the miss stands in `signoff/pending`. The first point of each arc, side state and edge has no such neighbour and takes its window over 2000. A point whose output has not crossed its last threshold is rerun with a doubled window, at most twice. Only the input, output and supply nodes are saved, and each plot is destroyed after its measurements. One point of every session is rerun from a fresh deck with `.temp` and plain sources and must agree within 0.5 %.
 
-An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The base grid of the slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The base grid of a cell's load index runs geometrically from 0.5 fF to its max_load in eight points. A cell's tables take the base grid and the points that `configs/cells.toml` adds for that cell (`added_slews` and `added_loads`), each inside an interval of the base grid where the tables bend more than a straight line between its ends allows. The use cases fit their k factors and judge their fit entries on the base grid alone, so an added point moves no fit. Pin capacitance is taken at the middle of the base slew index. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
+An arc's output edge follows from the cell's function and the side state, so the select arc of mux2i_1 is non-unate: S rising makes Y rise with A0 high and A1 low, and fall with the reverse. The default timing group's cell_rise table keeps, at each entry, the slowest of every side state and input edge that makes Y rise. Every transition and energy table of an arc with several side states keeps its own largest value over the same states, because the slowest state's own slew can be far below another's: mux2i_1 S to Y falls in 689 ps with a 47 ps slew from one data state and in 387 ps with a 155 ps slew from the other at ss_100C_1v40. Beside the default groups, a cell in which some arc has more than one side state (a21oi_1 and mux2i_1) gets a conditional group with a `when` for every side state of every arc, holding the tables of that state alone and the timing_sense it gives, so mux2i_1 S has a positive_unate group when A0 is high and A1 low and a negative_unate group for the reverse. An arc of one side state in such a cell, such as a21oi_1 A1, gets one too, because OpenSTA 3.1 with `sta_cond_default_arcs_enabled` off disables every default group of a cell that holds any conditional group. Internal power stays in the default group alone. The base grid of the slew index runs geometrically from 10 ps to 1.5 ns in eight points, and every interval longer than 0.2 ns is split into equal parts, twelve points in all, because at light loads delay bends steeply with slew near the top of the axis and a straight line across a longer interval misses signoff's 2 ps between grid points. The base grid of a cell's load index runs geometrically from 0.5 fF to its max_load in eight points. A cell's tables take the base grid and the points that `configs/cells.toml` adds for that cell (`added_slews` and `added_loads`), each inside an interval of the base grid where the tables bend more than a straight line between its ends allows. The use cases take their sixteen fit entries from the base grid, and fit and judge the added points with the rest of each table up to the cap. Pin capacitance is taken at the middle of the base slew index. Each cell's largest load, max_load, is measured by `clvtbench max-load` as the largest load at which every output transition stays within 1.5 ns for a 1.5 ns input at tt_025C_1v80.
 
-Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. It runs each cell at the four unseen points of each use case too, over its index up to the use case's slew cap. OpenSTA reads each corner's installed Liberty at the same points, and each use case's Liberty at its unseen points, where `set_pvt` scales the tables, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points. With the added points, run reference-23ac21e1e68b-d66d8b563af8-b5789334218e-between judged 76,592 values at each corner and found none past the bound. The worst was 81 % of the bound at tt_025C_1v80 (inv_4 cell_fall at 1.5 ns and 108 fF, in an interval of the base grid that no point splits), 77 % at tt_100C_1v80, 66 % at tt_095C_1v50, 71 % at ss_100C_1v40 and 78 % at tt_n30C_1v80 (`reports/cells.md`).
+Every table is held to ngspice between its index points as well as on them, because a table can agree at each index point and still bend away from the transistors between two of them. `clvtbench between` runs each cell at each corner in a session of its own at points inside every interval of both axes of its index (`configs/between.toml`): along every index line of either axis at a quarter, half and three quarters of each interval of the other, and at the centre of each block of the index. It runs each cell at the four unseen points of each use case too, over its index up to the use case's slew cap. OpenSTA reads each corner's installed Liberty at the same points, and each use case's Liberty at its unseen points, where `set_pvt` scales the tables, and every timing group is held to ngspice in its own side states within 5 % or 2 ps, whichever is larger, as the unseen-point gate holds the use cases. A value past the bound fails the command, and `between.json` in the run keeps every value judged. The fresh deck of each session reruns the centre of the middle block of its index. On the base grid alone, run reference-23ac21e1e68b-d66d8b563af8-07a13bfafc1c-between judged 66,144 values at each corner and found 90 past the bound, all at tt_025C_1v80, tt_100C_1v80 and tt_n30C_1v80 and all with the table faster than ngspice. 77 were inv_4's fall delay with a slow input, which turns from negative to positive between 3.7 and 28 fF, worst at 1.5 ns and 14.5 fF at tt_025C_1v80 (45.39 ps in the Liberty, 50.56 ps in ngspice, 2.05 times the bound). The other 13 were nor2_2's B fall delay at slow inputs and light loads (up to 1.25 times the bound) and a21oi_1's B1 fall delay at 1.5 ns and 3.1 fF (up to 1.13). The points that `configs/cells.toml` adds split those intervals, and split the slew intervals from 86 ps to 358 ps of inv_4, nor2_2 and a21oi_1, whose use-case views also hold the k fit's own error between index points. With the added points, run reference-23ac21e1e68b-d66d8b563af8-09daba6fd569-between judged 77,200 values at each corner and found none past the bound. The worst was 81 % of the bound at tt_025C_1v80 (inv_4 cell_fall at 1.5 ns and 108 fF, in an interval of the base grid that no point splits), 77 % at tt_100C_1v80, 66 % at tt_095C_1v50, 71 % at ss_100C_1v40 and 78 % at tt_n30C_1v80. At the four unseen points of each use case it judged 157,504 values of hot_low_supply and 128,256 of cold_nominal, none past the bound. The worst was 92 % at hot_low_supply (a21oi_1 B1 cell_fall when !A1&!A2 at 267 ps and 0.76 fF, 1.48 V and 99 C) and 96 % at cold_nominal (a21oi_1 A1 cell_fall at 10 ps and 5.2 fF, 1.81 V and -6 C), and `reports/cells.md` gives each cell's worst.
 
 The RC ladders of `configs/ladders.toml` (l200, l200c, l900 and l900c, 3.5 ohm and 2 fF a segment, from the Report for Parameterized Model Order Reduction of RCL Interconnects, section 3) are generated from that file and never committed. Their resistors sit on a `.model` of their own with the met1 tc1 and tc2 of the kit's sky130_fd_pr__res_generic_m1 and `tnom` set to its tref of 30 C, because ngspice ignores `tref` and would refer the coefficients to 27 C. The ladder guard holds each ladder's end-to-end resistance to N x 3.5 ohm x (1 + tc1 dT + tc2 dT^2) and its capacitance to N x 2 fF (3 fF with the neighbour grounded) within 0.1 % at -40 and 125 C, and signoff runs it.
 
@@ -211,19 +211,19 @@ Each inversion voltage is checked by a second simulation. Fresh decks, each its 
 
 In the full sweep of run reference-23ac21e1e68b-d66d8b563af8-16ffb07226d8-sweep (`reports/stages.md`), every falling output inverts once. For five of the cells the crossing lies between 1.02 and 1.13 V on every ladder, and buf_8 inverts at 1.39 V on l200, 1.34 V on l200c, 1.09 V on l900 and 1.08 V on l900c. Below the crossing the stage is slower when cold, and above it slower when hot. A rising output, pulled up by hvt PMOS, is slower when cold at every supply up to 1.95 V, with two exceptions on the long ladders. inv_4 turns slower when hot at 1.70 V on l900 and 1.72 V on l900c, and buf_8 at 1.49 V on l900 and 1.50 V on l900c, where the ladder's own resistance, which rises by 68 % from -40 to 125 C, outweighs a strong driver. The side states of one arc and output edge invert within 2 mV of each other, except those of mux2i_1's falling output from S, whose two data states invert up to 32 mV apart (1.091 and 1.123 V on l200).
 
-Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner with a `scaling_factors` group per cell, named by the cell's `scaling_factors` attribute, that holds k_volt and k_temp for cell_rise, cell_fall, rise_transition and fall_transition. OpenSTA scales a table value by (1 + k_temp (T - T0)) (1 + k_volt (V - V0)) from the library's nom_temperature and nom_voltage when `set_pvt` gives an instance another point, so the factors are fitted in exactly that form. A cell's pair for one table kind is fitted to all its arcs together at a window's 3 x 3 grid (both ends and the base in supply and in temperature) over a 4 x 4 subset of each table, four slews spread over the slew index up to the cap and four loads spread over the cell's load index. All the cell's timing groups are fitted together, the conditional ones each in its own side state and the default ones as the NLDM tables take them. The fit minimises the worst error, where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. A linear programme with the product k_temp k_volt as a free third unknown gives the start, and trust-region steps of the linearised minimax problem go on from there. One entry can set the worst error alone and leave a factor free over a range, so the objective adds a thousandth of the mean error, which picks the pair that fits the other entries best.
+Each use case of `configs/use_cases.toml` is the NLDM Liberty of its base corner with a `scaling_factors` group per cell, named by the cell's `scaling_factors` attribute, that holds k_volt and k_temp for cell_rise, cell_fall, rise_transition and fall_transition. OpenSTA scales a table value by (1 + k_temp (T - T0)) (1 + k_volt (V - V0)) from the library's nom_temperature and nom_voltage when `set_pvt` gives an instance another point, so the factors are fitted in exactly that form. A cell's pair for one table kind is fitted to all its arcs together at a window's 3 x 3 grid (both ends and the base in supply and in temperature). Every fit point takes a 4 x 4 subset of each table, four slews spread over the base grid's slew index up to the cap and four loads spread over the cell's base loads, and these are the fit entries. The rest of the cell's own index up to the cap, each index line at the middle of every interval of the other axis and each block at its centre, is dealt to the eight fit points a row (one slew) at a time, in turn. A row goes whole to one point because each entry takes its window from the lighter one before it. So the fit sees how each table moves with supply and temperature between the fit entries too, each entry at one point, and the run simulates about a quarter of the entries that every entry at every point would take. The value that a factor scales is OpenSTA's lookup in the base corner's table at the base point, which is what `set_pvt` scales. All the cell's timing groups are fitted together, the conditional ones each in its own side state and the default ones as the NLDM tables take them. The fit minimises the worst error, where an entry's error is |scaled - ngspice| over the larger of 5 % of the ngspice value and 2 ps. A linear programme with the product k_temp k_volt as a free third unknown gives the start, and trust-region steps of the linearised minimax problem go on from there. One entry can set the worst error alone and leave a factor free over a range, so the objective adds a thousandth of the mean error, which picks the pair that fits the other entries best.
 
 The window is measured. `clvtbench window-study` runs supply half-widths of 20, 40 and 60 mV by temperature half-widths of 8, 16 and 24 C under slew caps of none, 0.733, 0.358 and 0.175 ns (points of the slew index), one NLDM session per cell and use case with the model file loaded once and `alter` over every fit point of every window. Temperatures stay within -40 to 125 C, so cold_nominal's window reaches at most 10 C below its base. A window holds when every entry of every cell is within the bound at its fit points. The written window of a use case is the widest that holds at the largest cap that holds ±20 mV and ±8 C, where the widest is the one of largest area (supply half-width times temperature half-width) and, of equal areas, of wider supply. It is kept in the table `written` of `configs/use_cases.toml` with the run that chose it, and the cap is written as the library's default_max_transition and as every input's max_transition, so that STA flags a slower input edge instead of scaling it. A use case where no cap holds ±20 mV and ±8 C writes no Liberty, and stands in `signoff/pending` with its measured worst error.
 
-The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every timing group at the sixteen fit entries (`tcl/unseen.tcl`). The gate also judges entries between the index points of the cell's tables, at the centre of each block of the index up to the cap. Each column of blocks, one slew interval, is judged at one unseen point, the columns dealt to the four points in turn, so that every block is judged once and the run grows by a fifth rather than fourfold. The use-case run simulates these entries in the same session as the fit entries. OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side states of its group, and every value must agree within 5 % or 2 ps. OpenSTA prints the condition of each timing edge before its values, so every group is judged on its own. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
+The unseen-point gate holds the written Liberty to ngspice at four points on the window's edges and off its grid, (V0 + dV/2, T0 + dT), (V0 - dV/2, T0 - dT), (V0 + dV, T0 - dT/2) and (V0 - dV, T0 + dT/2), where each dT is the half-width of its own side after clipping. At each point OpenSTA reads the Liberty and a netlist with one instance of every cell, `set_pvt` sets the point, and `report_dcalc` gives the scaled delay and slew of every timing group at the sixteen fit entries (`tcl/unseen.tcl`). The gate also judges the rest of the index up to the cap, with the middle of every interval along each index line and the centre of each block, the entries that the fit points share. Their rows are dealt to the four unseen points in turn, so every entry is judged at one point. The 0.5 fF line of nor2_2 at cold_nominal, for example, is judged at 15, 31, 42, 64, 97, 108, 119, 130 and 153 ps, each at one point, and at 10, 20, 86 and 175 ps, its fit entries, at all four. The use-case run simulates these entries in the same session as the fit entries. OpenSTA 3.1 ends with a segmentation fault when `set_pvt` follows a delay calculation, so every point is a process of its own. Rows of the same use-case run at that point are the truth, each table in the side states of its group, and every value must agree within 5 % or 2 ps. OpenSTA prints the condition of each timing edge before its values, so every group is judged on its own. Every cell is judged at every point before any is left out. A cell with any value past the bound is left out of that use case's Liberty whole, so that a netlist using it fails to link, and the arc is printed by name with its measured error. `configs/known_omissions.toml` lists the accepted misses, and `use-cases` fails on a miss that it does not list and on a listing that no longer misses.
 
-The window study of run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.9 %, set by mux2i_1 S in its conditional group `!A0&A1`). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. The study was first judged with the default groups alone (run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study), and adding the conditional groups to the fit moved cold_nominal's worst from 99.8 % to 99.9 % and left every written window as it was. The window study was not run again after the tables gained points, because the use cases fit on the base grid, whose points the study judged. In use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound in every timing group. At the fit entries the worst was 81 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 91 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C). Between index points it was 86 % at hot_low_supply (nor2_2 B rise_transition at 64 ps and 0.81 fF) and 90 % at cold_nominal (a21oi_1 A2 cell_fall at 15 ps and 6.2 fF, at 1.81 V and -6 C). No cell is left out and `configs/known_omissions.toml` is empty.
+The window study of run reference-23ac21e1e68b-d66d8b563af8-01d79a48af50-window-study (`reports/use-case-windows.md`) found no window at all with the whole slew index or with the cap at 0.733 ns, at either base. At hot_low_supply, ±20 mV and ±8 C misses at 279 % of the bound on inv_4's cell_fall at 1.5 ns and 0.56 pF, and inv_4's slow-slew, light-load fall entry falls by about 5 ps every 10 mV and turns negative at 1.56 V and 71 C. hot_low_supply is written at the cap of 0.358 ns with ±20 mV and ±8 C (78.0 % at the fit points), and cold_nominal at 0.175 ns with ±20 mV, 10 C below and 24 C above its base (99.9 %, set by mux2i_1 S in its conditional group `!A0&A1`). With the cap at 0.175 ns, hot_low_supply would have held ±40 mV with ±8 C. The study was first judged with the default groups alone (run reference-23ac21e1e68b-d66d8b563af8-7fa6dd9c4fa4-window-study), and adding the conditional groups to the fit moved cold_nominal's worst from 99.8 % to 99.9 % and left every written window as it was. The window study was not run again after the tables gained points or after the fit took in the rest of each table, so its figures are those of a fit on the 4 x 4 subset alone. In use-case run reference-23ac21e1e68b-d66d8b563af8-e4dec1c38dc4-use-cases (`reports/use-cases.md`) every cell met the unseen-point bound in every timing group. At the fit entries the worst was 79 % at hot_low_supply (inv_4 cell_fall at 1.52 V and 91 C) and 91 % at cold_nominal (mux2i_1 A0 rise_transition at 1.81 V and -6 C). At the other index points it was 60 % and 94 %, and between index points 92 % at hot_low_supply (a21oi_1 B1 cell_fall when !A1&!A2 at 267 ps and 0.76 fF, at 1.48 V and 99 C) and 95 % at cold_nominal (a21oi_1 A2 cell_fall at 10 ps and 3.6 fF, at 1.81 V and -6 C). nor2_2's B rise_transition at 108 ps and 0.5 fF, 1.81 V and -6 C, the entry that `tests/test_between_points.py` holds, is at 80 % of the bound. No cell is left out and `configs/known_omissions.toml` is empty.
 
-The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply only from 81 % to 89 %, because that window spans ±8 C. At cold_nominal, whose window reaches 24 C above the base, it goes from 90 % to 197 % at 1.81 V and -6 C (A2 cell_fall between index points, 194 % at the fit entries), and `use-cases` leaves a21oi_1 out and fails, which is how signoff's faults check catches it (use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases, reused in a patched copy). A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
+The planted fault that writes a21oi_1's cell_rise k_temp in place of its cell_fall k_temp moves its worst share at hot_low_supply from 92 % to 108 % (B1 cell_fall when !A1&!A2 at 1.48 V and 99 C), although that window spans only ±8 C. At cold_nominal, whose window reaches 24 C above the base, it goes from 95 % to 200 % at 1.81 V and -6 C (A2 cell_fall at 10 ps and 3.6 fF). `use-cases` leaves a21oi_1 out of both files and fails, which is how signoff's faults check catches it (use-case run reference-23ac21e1e68b-d66d8b563af8-e4dec1c38dc4-use-cases, reused in a patched copy). A read-back test (`tests/test_use_case_liberty.py`) holds every factor of the written Liberty equal to its fitted value as a second line.
 
 The adder is the Liberty's proof of use. `designs/adder4.v` is a 4-bit ripple-carry adder with carry in and carry out, and Yosys maps it with each Liberty we write (`designs/adder4.ys`: `synth`, then `abc -liberty`), every corner into 4 a21oi_1, 18 inv_4 and 24 nor2_2. The script writes the mapped netlist as Verilog for OpenSTA and as JSON for the bench, with the same names in both, and a netlist holding a cell that is not ours fails. `designs/adder4_proof.ys` proves each mapped netlist equal to the RTL by a miter and `sat -prove`, with every cell's logic read from that Liberty, and a proof that finds a counterexample or does not decide fails. The paths are picked on each Liberty's own netlist by fixed rules: the longest sensitisable path from a[0] (or cin) to cout, the longest to sum[3], the longest through a21oi_1 B1 in a side state that no earlier path gives it, the longest from cin to cout, the longest to each lower sum bit and the short carry from b[3], eight paths in all. A path's vector is the first in binary order under which every side input of every stage holds its level and a change of the launch input flips every net to the end. OpenSTA times each path from each launch edge with the vector as `set_case_analysis` and `sta_cond_default_arcs_enabled` off (`tcl/path.tcl`), with a 0.1 ns input transition (20 to 80 %) and one inv_4 input capacitance of that Liberty on every output. ngspice runs the same netlist of our transistor cells with the same vector, ramp and load, one session per corner for every path and edge, with a window of 1.5 times OpenSTA's delay plus end slew and a maximum step of a twentieth of the fastest stage's delay plus slew. Halving that step moved no stage by more than a quarter of 0.1 % or 0.1 ps on the adder's sixteen cases at tt_025C_1v80.
 
-In the bench of 2026-12-21 on the NLDM run reference-23ac21e1e68b-d66d8b563af8-bd50dbc82208 and the use-case run reference-23ac21e1e68b-d66d8b563af8-2392637f54e2-use-cases (`reports/adder.md`, 60 s on seven workers), every Liberty met the 10 % path gate. The worst path is a rising launch at every corner, from +7.7 % (ss_100C_1v40, sum1) to +8.4 % (tt_025C_1v80, sum2), while falling launches lie between -0.1 % and +6.0 %. Single stages run from -9.8 % to +33.2 %, so errors of both signs offset along a path. Most of the rising paths' pessimism is OpenSTA's and not the tables'. OpenSTA 3.1 gives a pin the largest slew of every arc into it, arcs from inputs that case analysis holds constant included, so the inv_4 behind a21oi_1 sees the slower edge of a21oi_1's constant A1 or A2 arc. Timed again with `set_disable_timing` on those arcs, every path lies between -1.5 % and +6.6 %. A hand-built chain of inv_4, a21oi_1 B1 with A1 and A2 low and inv_4 (`tests/test_finding_17.py`) shows the same effect on a falling launch, 13.5 % slow in OpenSTA against 2.4 % with the side arcs disabled, and stands there as a listed miss. No sensitised path of the mapped adder holds A1 and A2 low at a21oi_1 B1, so the gate times the B1 groups `!A1&A2` and `A1&!A2` but not the state of design review finding 17.
+In the bench of 2026-12-21 on the NLDM run reference-23ac21e1e68b-d66d8b563af8-e84b0c76f9ee and the use-case run reference-23ac21e1e68b-d66d8b563af8-e4dec1c38dc4-use-cases (`reports/adder.md`, 76 s on five workers), every Liberty met the 10 % path gate. The worst path is a rising launch at every corner, from +7.7 % (ss_100C_1v40, sum1) to +8.4 % (tt_025C_1v80, sum2), while falling launches lie between -0.1 % and +6.0 %. Single stages run from -9.8 % to +33.2 %, so errors of both signs offset along a path. Most of the rising paths' pessimism is OpenSTA's and not the tables'. OpenSTA 3.1 gives a pin the largest slew of every arc into it, arcs from inputs that case analysis holds constant included, so the inv_4 behind a21oi_1 sees the slower edge of a21oi_1's constant A1 or A2 arc. Timed again with `set_disable_timing` on those arcs, every path lies between -1.5 % and +6.6 %. A hand-built chain of inv_4, a21oi_1 B1 with A1 and A2 low and inv_4 (`tests/test_finding_17.py`) shows the same effect on a falling launch, 13.5 % slow in OpenSTA against 2.4 % with the side arcs disabled, and stands there as a listed miss. No sensitised path of the mapped adder holds A1 and A2 low at a21oi_1 B1, so the gate times the B1 groups `!A1&A2` and `A1&!A2` but not the state of design review finding 17.
 
 Thresholds, slew derate and units are read at run time from the header of the kit's hd Liberty at tt_025C_1v80. Leakage is taken from operating points with gmin lowered to 1e-15, because at ngspice's default gmin the junction conductances draw more than the devices leak.
 
